@@ -1,0 +1,199 @@
+array_tb: bias, unit array and switch pairs at the operating point
+
+* ----------------------------------------------------------------------------
+* array_tb.sp    static current path headroom and cell currents
+* ----------------------------------------------------------------------------
+* Run with signoff sim signoff/lodrivesegdac.toml array_block --corner NAME, which
+* supplies the models, temperature and supply of that corner.
+
+.param vdd  = 1.2
+.param dvdd = vdd
+
+.include ../../spice/bias.spice
+.include ../../spice/unit_array.spice
+.include ../../spice/switch_lsb.spice
+.include ../../spice/switch_msb.spice
+
+* ----------------------------------------------------------------------------
+* Design under test
+* ----------------------------------------------------------------------------
+* Bias first, array second, then the pairs, so the mismatch draws match the
+* whole DAC's.
+
+xbias   IREF VBN VBC AVDD 0  bias
+xarray
++ CL1 CL2 CL3 CL4 CL5 CL6 CL7
++ CM1 CM2 CM3 CM4 CM5 CM6 CM7 CM8 CM9 CM10 CM11 CM12 CM13 CM14 CM15 CM16
++ CM17 CM18 CM19 CM20 CM21 CM22 CM23 CM24 CM25 CM26 CM27 CM28 CM29 CM30 CM31
++ VBN VBC 0  unit_array
+
+xswl1   CL1   DVDD 0  OUTL1   AVDD 0  switch_lsb
+xswl2   CL2   DVDD 0  OUTL2   AVDD 0  switch_lsb
+xswl3   CL3   DVDD 0  OUTL3   AVDD 0  switch_lsb
+xswl4   CL4   DVDD 0  OUTL4   AVDD 0  switch_lsb
+xswl5   CL5   DVDD 0  OUTL5   AVDD 0  switch_lsb
+xswl6   CL6   DVDD 0  OUTL6   AVDD 0  switch_lsb
+xswl7   CL7   DVDD 0  OUTL7   AVDD 0  switch_lsb
+xswm1   CM1   DVDD 0  OUTM1   AVDD 0  switch_msb
+xswm2   CM2   DVDD 0  OUTM2   AVDD 0  switch_msb
+xswm3   CM3   DVDD 0  OUTM3   AVDD 0  switch_msb
+xswm4   CM4   DVDD 0  OUTM4   AVDD 0  switch_msb
+xswm5   CM5   DVDD 0  OUTM5   AVDD 0  switch_msb
+xswm6   CM6   DVDD 0  OUTM6   AVDD 0  switch_msb
+xswm7   CM7   DVDD 0  OUTM7   AVDD 0  switch_msb
+xswm8   CM8   DVDD 0  OUTM8   AVDD 0  switch_msb
+xswm9   CM9   DVDD 0  OUTM9   AVDD 0  switch_msb
+xswm10  CM10  DVDD 0  OUTM10  AVDD 0  switch_msb
+xswm11  CM11  DVDD 0  OUTM11  AVDD 0  switch_msb
+xswm12  CM12  DVDD 0  OUTM12  AVDD 0  switch_msb
+xswm13  CM13  DVDD 0  OUTM13  AVDD 0  switch_msb
+xswm14  CM14  DVDD 0  OUTM14  AVDD 0  switch_msb
+xswm15  CM15  DVDD 0  OUTM15  AVDD 0  switch_msb
+xswm16  CM16  DVDD 0  OUTM16  AVDD 0  switch_msb
+xswm17  CM17  DVDD 0  OUTM17  AVDD 0  switch_msb
+xswm18  CM18  DVDD 0  OUTM18  AVDD 0  switch_msb
+xswm19  CM19  DVDD 0  OUTM19  AVDD 0  switch_msb
+xswm20  CM20  DVDD 0  OUTM20  AVDD 0  switch_msb
+xswm21  CM21  DVDD 0  OUTM21  AVDD 0  switch_msb
+xswm22  CM22  DVDD 0  OUTM22  AVDD 0  switch_msb
+xswm23  CM23  DVDD 0  OUTM23  AVDD 0  switch_msb
+xswm24  CM24  DVDD 0  OUTM24  AVDD 0  switch_msb
+xswm25  CM25  DVDD 0  OUTM25  AVDD 0  switch_msb
+xswm26  CM26  DVDD 0  OUTM26  AVDD 0  switch_msb
+xswm27  CM27  DVDD 0  OUTM27  AVDD 0  switch_msb
+xswm28  CM28  DVDD 0  OUTM28  AVDD 0  switch_msb
+xswm29  CM29  DVDD 0  OUTM29  AVDD 0  switch_msb
+xswm30  CM30  DVDD 0  OUTM30  AVDD 0  switch_msb
+xswm31  CM31  DVDD 0  OUTM31  AVDD 0  switch_msb
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and output holds
+* ----------------------------------------------------------------------------
+* Each hold stands for the full-scale output level, and its current is the
+* cell current.
+
+vavdd   AVDD  0     {vdd}
+vdvdd   DVDD  0     {dvdd}
+iref    AVDD  IREF  4u
+rref    AVDD  IREF  50meg
+cref    AVDD  IREF  0.5p
+
+vholdl1   OUTL1   0  {vdd - 0.102}
+vholdl2   OUTL2   0  {vdd - 0.102}
+vholdl3   OUTL3   0  {vdd - 0.102}
+vholdl4   OUTL4   0  {vdd - 0.102}
+vholdl5   OUTL5   0  {vdd - 0.102}
+vholdl6   OUTL6   0  {vdd - 0.102}
+vholdl7   OUTL7   0  {vdd - 0.102}
+vholdm1   OUTM1   0  {vdd - 0.102}
+vholdm2   OUTM2   0  {vdd - 0.102}
+vholdm3   OUTM3   0  {vdd - 0.102}
+vholdm4   OUTM4   0  {vdd - 0.102}
+vholdm5   OUTM5   0  {vdd - 0.102}
+vholdm6   OUTM6   0  {vdd - 0.102}
+vholdm7   OUTM7   0  {vdd - 0.102}
+vholdm8   OUTM8   0  {vdd - 0.102}
+vholdm9   OUTM9   0  {vdd - 0.102}
+vholdm10  OUTM10  0  {vdd - 0.102}
+vholdm11  OUTM11  0  {vdd - 0.102}
+vholdm12  OUTM12  0  {vdd - 0.102}
+vholdm13  OUTM13  0  {vdd - 0.102}
+vholdm14  OUTM14  0  {vdd - 0.102}
+vholdm15  OUTM15  0  {vdd - 0.102}
+vholdm16  OUTM16  0  {vdd - 0.102}
+vholdm17  OUTM17  0  {vdd - 0.102}
+vholdm18  OUTM18  0  {vdd - 0.102}
+vholdm19  OUTM19  0  {vdd - 0.102}
+vholdm20  OUTM20  0  {vdd - 0.102}
+vholdm21  OUTM21  0  {vdd - 0.102}
+vholdm22  OUTM22  0  {vdd - 0.102}
+vholdm23  OUTM23  0  {vdd - 0.102}
+vholdm24  OUTM24  0  {vdd - 0.102}
+vholdm25  OUTM25  0  {vdd - 0.102}
+vholdm26  OUTM26  0  {vdd - 0.102}
+vholdm27  OUTM27  0  {vdd - 0.102}
+vholdm28  OUTM28  0  {vdd - 0.102}
+vholdm29  OUTM29  0  {vdd - 0.102}
+vholdm30  OUTM30  0  {vdd - 0.102}
+vholdm31  OUTM31  0  {vdd - 0.102}
+
+* ----------------------------------------------------------------------------
+* Operating point and figures
+* ----------------------------------------------------------------------------
+
+.control
+op
+
+let sink_min    = 1
+let cascode_min = 1
+let switch_min  = 1
+let full_scale  = 0
+
+* LSB cells
+foreach k 1 2 3 4 5 6 7
+  let sd   = v(xarray.sdl{$k})
+  let sink = sd - @n.xarray.xsink_lsb{$k}.nsg13_lv_nmos[vdss]
+  let casc = v(cl{$k}) - sd - @n.xarray.xcascode_lsb{$k}.nsg13_lv_nmos[vdss]
+  let swi  = v(outl{$k}) - v(cl{$k}) - @n.xswl{$k}.xswitch_p.nsg13_lv_nmos[vdss]
+  if sink < sink_min
+    let sink_min = sink
+  end
+  if casc < cascode_min
+    let cascode_min = casc
+  end
+  if swi < switch_min
+    let switch_min = swi
+  end
+  let cell = -i(vholdl{$k}) * 1e6
+  let full_scale = full_scale + cell
+  echo "cell_l{$k}_ua = $&cell"
+end
+
+* MSB cells
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  foreach j 1 2 3 4 5 6 7 8
+    let sd   = v(xarray.sdm{$k}_{$j})
+    let sink = sd - @n.xarray.xsink_msb{$k}_{$j}.nsg13_lv_nmos[vdss]
+    let casc = v(cm{$k}) - sd - @n.xarray.xcascode_msb{$k}_{$j}.nsg13_lv_nmos[vdss]
+    if sink < sink_min
+      let sink_min = sink
+    end
+    if casc < cascode_min
+      let cascode_min = casc
+    end
+  end
+  let swi  = v(outm{$k}) - v(cm{$k}) - @n.xswm{$k}.xswitch_p.nsg13_lv_nmos[vdss]
+  if swi < switch_min
+    let switch_min = swi
+  end
+  let cell = -i(vholdm{$k}) * 1e6
+  let full_scale = full_scale + cell
+  echo "cell_m{$k}_ua = $&cell"
+end
+
+* unit overdrive, LSB cell 1
+let sink_vov    = v(vbn) - @n.xarray.xsink_lsb1.nsg13_lv_nmos[vth]
+let cascode_vov = v(vbc) - v(xarray.sdl1) - @n.xarray.xcascode_lsb1.nsg13_lv_nmos[vth]
+let switch_vov  = v(dvdd) - v(cl1) - @n.xswl1.xswitch_p.nsg13_lv_nmos[vth]
+
+let sink_margin_mv    = sink_min * 1000
+let cascode_margin_mv = cascode_min * 1000
+let switch_margin_mv  = switch_min * 1000
+let full_scale_ma     = full_scale / 1000
+let sink_vov_mv       = sink_vov * 1000
+let cascode_vov_mv    = cascode_vov * 1000
+let switch_vov_mv     = switch_vov * 1000
+let vbn_mv            = v(vbn) * 1000
+let vbc_mv            = v(vbc) * 1000
+echo "full_scale_ma = $&full_scale_ma"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "switch_margin_mv = $&switch_margin_mv"
+echo "sink_vov_mv = $&sink_vov_mv"
+echo "cascode_vov_mv = $&cascode_vov_mv"
+echo "switch_vov_mv = $&switch_vov_mv"
+echo "vbn_mv = $&vbn_mv"
+echo "vbc_mv = $&vbc_mv"
+.endc
+
+.end

@@ -1,0 +1,23 @@
+* boundary: whole DAC over codes 0 to 7 and every segment boundary
+* ----------------------------------------------------------------------------
+* boundary.sp    segment-boundary levels of the whole DAC
+* ----------------------------------------------------------------------------
+
+.include ../spice/lodrivesegdac.spice
+.include dac_fixture.inc
+
+.model stimulus d_source(input_file="$ROOT/tests/cases/boundary.vec")
+
+.param vdd=1.2 dvdd=1.2
+.options method=gear reltol=1e-4
+
+.control
+save v(ioutp) v(ioutn)
+tran 5p 382.5n 0 100p
+let vout = v(ioutn) - v(ioutp)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vout
+.endc
+
+.end

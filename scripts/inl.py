@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# inl.py    static INL, DNL and full scale from cell currents
+# ----------------------------------------------------------------------------
+"""Post script of the mismatch bench.
+
+    inl.py LOGFILE
+
+LOGFILE is the ngspice log of the static bench, which prints the current of
+each cell's on-side drain source as "i(vol1) = -3.99e-06" (LSB cells 1 to 7)
+and "i(vom1) = ..." (MSB cells 1 to 31). A source that sinks the cell current
+reads negative. Any missing, repeated or unreadable current exits with status
+2 and prints no figure.
+"""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+LSB_CELLS = 7
+MSB_CELLS = 31
+LINE = re.compile(r"^\s*i\((vo[lm]\d+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+class BadRecord(Exception):
+    pass
+
+
+def names():
+    return [f"vol{k}" for k in range(1, LSB_CELLS + 1)] + [f"vom{k}" for k in range(1, MSB_CELLS + 1)]
+
+
+def read_currents(text):
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise BadRecord(f"the current of {name} is printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BadRecord(f"the current of {name} is not a number: {match[2]!r}")
+        if not math.isfinite(value):
+            raise BadRecord(f"the current of {name} is not finite")
+        found[name] = -value
+    missing = [name for name in names() if name not in found]
+    if missing:
+        raise BadRecord(f"no current for {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
+    extra = [name for name in found if name not in names()]
+    if extra:
+        raise BadRecord(f"unknown sources {', '.join(extra)}")
+    lsb = np.array([found[f"vol{k}"] for k in range(1, LSB_CELLS + 1)])
+    msb = np.array([found[f"vom{k}"] for k in range(1, MSB_CELLS + 1)])
+    return lsb, msb
+
+
+def transfer(lsb, msb):
+    """Output current at every code: cells 1..n of each segment are on, as the thermometer lines give."""
+    lsb_sums = np.concatenate([[0.0], np.cumsum(lsb)])
+    msb_sums = np.concatenate([[0.0], np.cumsum(msb)])
+    return np.array([msb_sums[code >> 3] + lsb_sums[code & 7] for code in range(256)])
+
+
+def linearity(lsb, msb):
+    current = transfer(lsb, msb)
+    step = current[255] / 255
+    if step <= 0:
+        raise BadRecord("the full-scale current is not positive")
+    inl = (current - current[0]) / step - np.arange(256)
+    steps = np.diff(current) / step
+    dnl = steps - 1
+    return {
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "min_step_lsb": float(np.min(steps)),
+        "fs_current_ma": float(current[255] * 1e3),
+        "inl_code": int(np.argmax(np.abs(inl))),
+        "dnl_code": int(np.argmax(np.abs(dnl)) + 1),
+    }
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: inl.py LOGFILE", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as stream:
+            lsb, msb = read_currents(stream.read())
+        figures = linearity(lsb, msb)
+    except (OSError, BadRecord) as error:
+        print(f"inl: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# stimulus.py    code sequences and clock timing of the DAC benches
+# ----------------------------------------------------------------------------
+"""One place for the clock, the code sequences and the sampling instants.
+
+The vector files in tests/cases/ are written from here (make vectors), and the
+post scripts read the same timing, so a deck and its analysis cannot drift.
+"""
+
+PERIOD_NS = 5.0
+FIRST_EDGE_NS = 2.025       # 50 % point of the first rising CLK edge
+RESET_CYCLES = 2
+ZERO_CYCLES = 3
+LATENCY_EDGES = 1           # decoder register edge to the latch edge that shows it
+SAMPLE_BEFORE_NS = 0.1      # a level is read this long before the next latch edge
+TAIL_CYCLES = 2
+
+
+def boundary_codes():
+    codes = list(range(0, 7))
+    for segment in range(31):
+        codes += [8 * segment + 7, 8 * segment + 8]
+    return codes
+
+
+def glitch_codes():
+    codes = []
+    for code in (0, 255, 7, 8, 127, 128):
+        codes += [code] * 3
+    return codes
+
+
+def fullscale_codes():
+    return [0, 255] * 6
+
+
+SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes}
+
+
+def edge_ns(n):
+    return FIRST_EDGE_NS + n * PERIOD_NS
+
+
+def schedule(codes):
+    """(rst_n, code) presented to the decoder at each rising edge, reset and zeros first."""
+    rows = [(0, 0)] * RESET_CYCLES + [(1, 0)] * ZERO_CYCLES
+    rows += [(1, code) for code in codes]
+    rows += [(1, codes[-1])] * TAIL_CYCLES
+    return rows
+
+
+def first_code_edge():
+    return RESET_CYCLES + ZERO_CYCLES
+
+
+def latch_edge_ns(index):
+    """The CLK edge at which the latches take the index-th code of the sequence."""
+    return edge_ns(first_code_edge() + index + LATENCY_EDGES)
+
+
+def sample_ns(index):
+    """Where the settled level of the index-th code is read."""
+    return latch_edge_ns(index) + PERIOD_NS - SAMPLE_BEFORE_NS
+
+
+def stop_ns(codes):
+    return edge_ns(len(schedule(codes))) + 0.5
+
+
+def vector_text(name):
+    """An XSPICE d_source file: a time, then rst_n and code[7:0] from the MSB down."""
+    codes = SEQUENCES[name]()
+    lines = [f"* {name} sequence, written by scripts/stimulus.py: time rst_n code[7] .. code[0]"]
+    for n, (reset_n, code) in enumerate(schedule(codes)):
+        # Data changes half a period ahead of its edge, well clear of setup and hold.
+        at = max(0.0, edge_ns(n) - PERIOD_NS / 2)
+        bits = [reset_n] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
+        lines.append(f"{at * 1e-9:.6e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import pathlib
+    import sys
+
+    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
+    for name in SEQUENCES:
+        (folder / f"{name}.vec").write_text(vector_text(name))
+        print(f"{name}: {len(schedule(SEQUENCES[name]()))} cycles, stop at {stop_ns(SEQUENCES[name]()):.3f} ns")

@@ -1,0 +1,29 @@
+# lodrivesegdac design notes
+
+Each entry is a design failure met during the first cut, with its cause and fix.
+
+## 1. Bias and array
+
+1. **VBC too low with a quarter-size diode at unit current.** The sink Vdsat (0.16 to 0.23 V) is far above the cascode Vov (about 0.05 V), and the cascode has body effect, so a quarter-size diode at 4 uA left the sinks in triode. Fix: the VBC diode runs at four unit currents (16 uA) through a 1:16 PMOS mirror.
+2. **Cascode Vov over the limit.** A 1u/0.5u cascode had a Vov of 0.10 to 0.12 V. Fix: the cascode was widened to 2u/0.5u and the VBC diode to 0.5u/0.5u.
+3. **Full scale 1.26 % high at ff_hot.** The reference cascode had about 90 mV of Vds and ran in triode, so the array's sink drains sat 26 to 29 mV above the reference's. Fix: the reference cascode is drawn at twice the unit's width, which brings full scale to -0.43 % to +0.56 % over the corners. A longer cascode did not help.
+4. **Zero-current state in the VBC branch.** A cascode on VBC above the copy sink lets the branch rest with VBC at VSS. Fix: the copy sink has no cascode.
+5. **Start-up overshoot at ss_cold.** The always-on NMOS that joins IREF and VBN is weak at ss_cold (about 20 kOhm), and VBN overshoots by 21 mV during the supply ramp before it settles without ringing. It is left as it is, because the overshoot settles within 1.5 us.
+
+## 2. Latch, driver and clock tree
+
+1. **Unequal rise and fall paths.** A transmission-gate slave delivered one data edge an inverter later than the other (0.63 ns against 0.88 ns from CLK to crossing at tt), which skews an MSB cell turning on against LSB cells turning off. Fix: the slave is a NAND set-reset latch driven by NAND(CK, M) and NAND(CK, MB), and both edges now take 0.286 ns.
+2. **Slow four-level clock tree.** Each stage saw the slow slope of the one before it, so the tree took 0.43 ns at ss_cold. Fix: two levels, with the branch drivers on the pin, take 0.17 ns.
+3. **Cell current reverses during an edge.** Make-before-break separates the two gate edges in time, so their charge no longer cancels. The rising gate pumps the common source up through the switch's gate-source capacitance and the current at the cell net reverses for about 20 ps. A slower pull-up raised the least current but pushed the LSB-to-MSB skew to 25 ps. The skew was kept, and the slice row on the least cell current is open.
+4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt. The 3u pull-up holds this within the 20 ps budget.
+5. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
+
+## 3. Decoder co-simulation
+
+1. **Output bits above 31 lost.** The stock d_cosim Verilator shim shifts an int (1 << i), so therm_msb[30:25] copied bits [5:0]. Fix: scripts/build_cosim.sh compiles a copy of the shim with 64-bit shifts.
+2. **Hidden library name.** vlnggen names its library after a .v source, and with .sv sources alone it writes a file called ".so". Fix: the build script renames it.
+3. **Lower-cased paths.** Unquoted paths, and the simulation path once sim_args is added, are lower-cased by ngspice. Fix: quoted paths and no sim_args.
+
+## 4. Benches
+
+1. **Transient run time.** The whole DAC holds about 2,100 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps, at reltol 1e-4.
