@@ -26,9 +26,9 @@ are the first review's findings, R2-1 to R2-3 the second review's cases.
      - High
      - Make-before-break drivers in the latch. A gate falls only after its
        partner has passed two sense inverters whose first stage trips near
-       DVDD, so the crossing sits within a few mV of DVDD.
-     - Bench slice (rows slice_skew, slice_pair_current, slice_cs_dip and
-       slice_cascode_edge at tt)
+       DVDD, so the gates cross within 20 mV of DVDD (bench latch_block).
+     - Bench slice, with the project rows slice_skew, slice_pair_current,
+       slice_cs_dip and slice_cascode_edge at every corner
    * - DR2
      - The model's block runs and the whole DAC place different devices
        ahead of the array, so the same seed draws a different array.

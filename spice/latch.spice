@@ -45,10 +45,10 @@ xrtd   RSTB MB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 * ----------------------------------------------------------------------------
 * Slave, a NAND set-reset latch
 * ----------------------------------------------------------------------------
-* Q = NAND(SETB, QB) and QB = NAND(RSTB, Q). The drivers take Q and QB, which
-* change only with the data, because SETB and RSTB return high on every
-* falling CK edge and pushed GP and GN 40 mV above DVDD through the driver
-* PMOS when they drove it directly.
+* Q = NAND(SETB, QB) and QB = NAND(RSTB, Q). The drivers take Q and QB,
+* which change only with the data. SETB and RSTB return high on every
+* falling CK edge, and driving the gates from them pushed GP and GN 40 mV
+* above DVDD through the pull-up's gate-drain capacitance.
 xqn1   Q    SETB QX    VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1    $ stack of two, drives about 8 fF
 xqn2   QX   QB   VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 xqp1   Q    SETB DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1

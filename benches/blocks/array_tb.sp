@@ -194,6 +194,12 @@ echo "cascode_vov_mv = $&cascode_vov_mv"
 echo "switch_vov_mv = $&switch_vov_mv"
 echo "vbn_mv = $&vbn_mv"
 echo "vbc_mv = $&vbc_mv"
+
+* Junction areas, which the kit computes when as and ad are left at 0
+let sink_drain_area_um2   = @n.xarray.xsink_lsb1.nsg13_lv_nmos[ad] * 1e12
+let switch_drain_area_um2 = @n.xswm1.xswitch_p.nsg13_lv_nmos[ad] * 1e12
+echo "sink_drain_area_um2 = $&sink_drain_area_um2"
+echo "switch_drain_area_um2 = $&switch_drain_area_um2"
 .endc
 
 .end

@@ -14,9 +14,10 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 
 1. **Unequal rise and fall paths.** A transmission-gate slave delivered one data edge an inverter later than the other (0.63 ns against 0.88 ns from CLK to crossing at tt), which skews an MSB cell turning on against LSB cells turning off. Fix: the slave is a NAND set-reset latch driven by NAND(CK, M) and NAND(CK, MB), and both edges now take 0.286 ns.
 2. **Slow four-level clock tree.** Each stage saw the slow slope of the one before it, so the tree took 0.43 ns at ss_cold. Fix: two levels, with the branch drivers on the pin, take 0.17 ns.
-3. **Cell current reverses during an edge.** Make-before-break separates the two gate edges in time, so their charge no longer cancels. The rising gate pumps the common source up through the switch's gate-source capacitance and the current at the cell net reverses for about 20 ps. A slower pull-up raised the least current but pushed the LSB-to-MSB skew to 25 ps. The skew was kept, and the slice row on the least cell current is open.
+3. **Cell current reverses at the cell net during an edge.** Make-before-break separates the two gate edges in time, so their charge no longer cancels. The rising gate pumps the common source up through the switch's gate-source capacitance, and the current read at the cell net reverses for about 20 ps. That current is mostly gate charge, not cell current. Fix: the slice bench reads the cell current from a unit-size cascode replica held at the terminal voltages of unit 1 of MSB cell 16. It dips to 69 to 85 % of its resting value over the corners, and never near zero.
 4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt. The 3u pull-up holds this within the 20 ps budget.
-5. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
+5. **Gate lines bumped on every falling clock edge.** The set-reset slave drove the driver NANDs directly, so SETB and RSTB returned high on every falling CK edge and pushed every high gate 40 mV above DVDD through the 3u pull-up's gate-drain capacitance. Each on-side common source followed, and the output moved by up to 13 mV for 2 ns at codes near 0 and 255. Settling read 4.09 ns and the boundary glitch area 10.2 pV*s at tt. Fix: a NAND set-reset latch (Q, QB) sits between the set and reset gates and the drivers, so the drivers' inputs change only with the data. Settling fell to 1.35 ns and the glitch area to 0.47 pV*s, and CLK to crossing rose from 0.29 to 0.43 ns at tt.
+6. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
 
 ## 3. Decoder co-simulation
 
@@ -26,4 +27,5 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 
 ## 4. Benches
 
-1. **Transient run time.** The whole DAC holds about 2,100 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps, at reltol 1e-4.
+1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps, at reltol 1e-4.
+2. **Co-simulation time behind the analog time.** At each rising CLK edge ngspice can reject a time step after the decoder has already taken the edge, and d_cosim then logs 'XSPICE time is behind vtime' with a difference under 1 ps. Verilator cannot step back, so the register takes the edge up to 1 ps early. The clock input is already high when the edge is solved again, so no second edge reaches the register. This is accepted, and the boundary levels at every corner confirm that each code arrives once.
