@@ -47,9 +47,9 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 Every figure below comes from the schematic, with estimated wire loads in place of an extracted array, simulated in ngspice by `signoff sim` on 2026-12-23 at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The static rows take 20 fixed mismatch seeds at each corner. The run of each figure is named in the last column, as follows:
 - R1: `signoff sim signoff/lodrivesegdac.toml headroom mismatch --corner tt,ss_cold,ff_hot` (20 seeds at each corner).
-- R2: `signoff sim signoff/lodrivesegdac.toml boundary glitch fullscale --corner ss_cold,ff_hot`.
+- R2: `signoff sim signoff/lodrivesegdac.toml boundary glitch fullscale --corner ss_cold,ff_hot`, with the boundary deck at reltol 1e-4.
 - R3: `signoff sim signoff/lodrivesegdac.toml glitch fullscale slice --corner tt`.
-- R4: `signoff sim signoff/lodrivesegdac.toml boundary --corner tt`.
+- R4: `signoff sim` of the boundary deck as committed (reltol 3e-4) at tt and ss_cold. The same deck at reltol 1e-4 gave the same levels to four digits (0.0055 LSB at tt, 0.0042 LSB at ss_cold) and took 32 and 28 minutes.
 - R5: `signoff sim signoff/lodrivesegdac.toml slice --corner tt,ss_cold,ff_hot`.
 - R6: `signoff sim signoff/lodrivesegdac.toml decoder` (Icarus, no transistors).
 
@@ -57,8 +57,8 @@ The results are listed in the following table.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | BTT_FIGURE LSB | tt | R4 |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0062 LSB | ff_hot (ss_cold 0.0042) | R2, R4 |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0055 LSB | tt | R4 |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0062 LSB | ff_hot (tt 0.0055, ss_cold 0.0042) | R2, R4 |
 | inl, endpoint fit | 0.75 LSB at most | 0.298 LSB | ss_cold, 20 seeds | R1 |
 | dnl | 0.5 LSB at most | 0.151 LSB | ss_cold, 20 seeds | R1 |
 | monotonic, smallest step | 0 LSB at least | 0.861 LSB | ss_cold, 20 seeds | R1 |
@@ -86,11 +86,11 @@ The planted faults were each caught by the rows they aim at, in a copy of the tr
 
 ## 4. Run times
 
-The CPU time of one run of each bench on this machine, one ngspice thread a run, is listed below. They were read from the run folders of the runs in section 3. A whole-DAC run holds about 2,400 PSP devices, and the boundary bench sets the length of a CI run because its three corners run side by side. In all, one CI run takes about 155 CPU minutes.
+The CPU time of one run of each bench on this machine, one ngspice thread a run, is listed below. They were read from the run folders of the runs in section 3. A whole-DAC run holds about 2,400 PSP devices, and the boundary bench sets the length of a CI run because its three corners run side by side. In all, one CI run takes about 140 CPU minutes.
 
 | Bench | Circuit | CPU minutes a run | Runs in CI |
 |---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles | 27 to 28 | 3 |
+| boundary | Whole DAC, 69 codes, 76 cycles | 23 to 24 | 3 |
 | glitch | Whole DAC, 18 codes, 25 cycles | 10.5 to 11 | 3 |
 | fullscale | Whole DAC, 12 codes, 19 cycles | 7.5 | 3 |
 | slice | Bias, array, tree, 38 latches and pairs, 5 cycles | 2.3 | 3 |

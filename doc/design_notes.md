@@ -27,5 +27,5 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 
 ## 4. Benches
 
-1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps, at reltol 1e-4.
+1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps. The boundary deck, which reads only settled levels, runs at reltol 3e-4. Its levels matched the reltol 1e-4 run to four digits at tt and ss_cold, and a run took 23 to 24 minutes instead of 28 to 32.
 2. **Co-simulation time behind the analog time.** At each rising CLK edge ngspice can reject a time step after the decoder has already taken the edge, and d_cosim then logs 'XSPICE time is behind vtime' with a difference under 1 ps. Verilator cannot step back, so the register takes the edge up to 1 ps early. The clock input is already high when the edge is solved again, so no second edge reaches the register. This is accepted, and the boundary levels at every corner confirm that each code arrives once.
