@@ -26,7 +26,8 @@ are the first review's findings, R2-1 to R2-3 the second review's cases.
      - High
      - Make-before-break drivers in the latch. A gate falls only after its
        partner has passed two sense inverters whose first stage trips near
-       DVDD, so the gates cross within 20 mV of DVDD (bench latch_block).
+       DVDD, so the gates cross within 20 mV of DVDD on the schematic (bench
+       latch_block).
      - Bench slice, with the project rows slice_skew, slice_pair_current,
        slice_cs_dip and slice_cascode_edge at every corner
    * - DR2
@@ -70,7 +71,7 @@ are the first review's findings, R2-1 to R2-3 the second review's cases.
        margin over 20 seeds at ss_cold.
      - Medium
      - Reference sink of 16 units in 4 series by 4 parallel, and a sink Vov
-       of 0.166 V at ss_cold.
+       of 0.166 V at ss_cold on the schematic (bench array_block).
      - Bench mismatch, row full_scale at every corner, 20 seeds
    * - R2-1
      - The latches see CLK through the tree, later than the decoder

@@ -1,22 +1,22 @@
 # lodrivesegdac design notes
 
-Each entry is a design failure met during the first cut, with its cause and fix.
+Each entry is a design failure met during the first cut, with its cause and fix. Every figure here comes from the schematic, simulated on 2026-12-23 in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration.
 
 ## 1. Bias and array
 
-1. **VBC too low with a quarter-size diode at unit current.** The sink Vdsat (0.16 to 0.23 V) is far above the cascode Vov (about 0.05 V), and the cascode has body effect, so a quarter-size diode at 4 uA left the sinks in triode. Fix: the VBC diode runs at four unit currents (16 uA) through a 1:16 PMOS mirror.
-2. **Cascode Vov over the limit.** A 1u/0.5u cascode had a Vov of 0.10 to 0.12 V. Fix: the cascode was widened to 2u/0.5u and the VBC diode to 0.5u/0.5u.
-3. **Full scale 1.26 % high at ff_hot.** The reference cascode had about 90 mV of Vds and ran in triode, so the array's sink drains sat 26 to 29 mV above the reference's. Fix: the reference cascode is drawn at twice the unit's width, which brings full scale to -0.43 % to +0.56 % over the corners. A longer cascode did not help.
+1. **VBC too low with a quarter-size diode at unit current.** The sink Vdsat (0.16 to 0.23 V) is far above the cascode Vov (about 0.05 V), and the cascode has body effect, so a quarter-size diode at 4 uA left the sinks in triode. Fix: the VBC diode runs at four unit currents (16 uA) through a 1:16 PMOS mirror (bench array_block).
+2. **Cascode Vov over the limit.** A 1u/0.5u cascode had a Vov of 0.10 to 0.12 V. Fix: the cascode was widened to 2u/0.5u and the VBC diode to 0.5u/0.5u (bench array_block).
+3. **Full scale 1.26 % high at ff_hot.** The reference cascode had about 90 mV of Vds and ran in triode, so the array's sink drains sat 26 to 29 mV above the reference's. Fix: the reference cascode is drawn at twice the unit's width, which brings full scale to -0.43 % to +0.56 % over the corners without mismatch (bench array_block). A longer cascode did not help.
 4. **Zero-current state in the VBC branch.** A cascode on VBC above the copy sink lets the branch rest with VBC at VSS. Fix: the copy sink has no cascode.
-5. **Start-up overshoot at ss_cold.** The always-on NMOS that joins IREF and VBN is weak at ss_cold (about 20 kOhm), and VBN overshoots by 21 mV during the supply ramp before it settles without ringing. It is left as it is, because the overshoot settles within 1.5 us.
+5. **Start-up overshoot at ss_cold.** The always-on NMOS that joins IREF and VBN is weak at ss_cold (about 20 kOhm), and VBN overshoots by 21 mV during the supply ramp before it settles without ringing. It is left as it is, because the overshoot settles within 1.5 us (bench bias_block).
 
 ## 2. Latch, driver and clock tree
 
-1. **Unequal rise and fall paths.** A transmission-gate slave delivered one data edge an inverter later than the other (0.63 ns against 0.88 ns from CLK to crossing at tt), which skews an MSB cell turning on against LSB cells turning off. Fix: the slave is a NAND set-reset latch driven by NAND(CK, M) and NAND(CK, MB), and both edges now take 0.286 ns.
-2. **Slow four-level clock tree.** Each stage saw the slow slope of the one before it, so the tree took 0.43 ns at ss_cold. Fix: two levels, with the branch drivers on the pin, take 0.17 ns.
-3. **Cell current reverses at the cell net during an edge.** Make-before-break separates the two gate edges in time, so their charge no longer cancels. The rising gate pumps the common source up through the switch's gate-source capacitance, and the current read at the cell net reverses for about 20 ps. That current is mostly gate charge, not cell current. Fix: the slice bench reads the cell current from a unit-size cascode replica held at the terminal voltages of unit 1 of MSB cell 16. It dips to 69 to 85 % of its resting value over the corners, and never near zero.
-4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt. The 3u pull-up holds this within the 20 ps budget.
-5. **Gate lines bumped on every falling clock edge.** The set-reset slave drove the driver NANDs directly, so SETB and RSTB returned high on every falling CK edge and pushed every high gate 40 mV above DVDD through the 3u pull-up's gate-drain capacitance. Each on-side common source followed, and the output moved by up to 13 mV for 2 ns at codes near 0 and 255. Settling read 4.09 ns and the boundary glitch area 10.2 pV*s at tt. Fix: a NAND set-reset latch (Q, QB) sits between the set and reset gates and the drivers, so the drivers' inputs change only with the data. Settling fell to 1.35 ns and the glitch area to 0.47 pV*s, and CLK to crossing rose from 0.29 to 0.43 ns at tt.
+1. **Unequal rise and fall paths.** A transmission-gate slave delivered one data edge an inverter later than the other (0.63 ns against 0.88 ns from CLK to crossing at tt), which skews an MSB cell turning on against LSB cells turning off. Fix: the slave is a NAND set-reset latch driven by NAND(CK, M) and NAND(CK, MB), and both edges then took 0.286 ns (bench latch_block).
+2. **Slow four-level clock tree.** Each stage saw the slow slope of the one before it, so the tree took 0.43 ns at ss_cold. Fix: two levels, with the branch drivers on the pin, take 0.17 ns (bench tree_block).
+3. **Cell current reverses at the cell net during an edge.** Make-before-break separates the two gate edges in time, so their charge no longer cancels. The rising gate pumps the common source up through the switch's gate-source capacitance, and the current read at the cell net reverses for about 20 ps. That current is mostly gate charge, not cell current. Fix: the slice bench reads the cell current from a unit-size cascode replica held at the terminal voltages of unit 1 of MSB cell 16. It dips to 69 to 85 % of its resting value over the corners, and never near zero (bench slice).
+4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt (bench latch_block). The 3u pull-up holds this within the 20 ps budget.
+5. **Gate lines bumped on every falling clock edge.** The set-reset slave drove the driver NANDs directly, so SETB and RSTB returned high on every falling CK edge and pushed every high gate 40 mV above DVDD through the 3u pull-up's gate-drain capacitance. Each on-side common source followed, and the output moved by up to 13 mV for 2 ns at codes near 0 and 255. Settling read 4.09 ns and the boundary glitch area 10.2 pV*s at tt (benches fullscale and glitch). Fix: a NAND set-reset latch (Q, QB) sits between the set and reset gates and the drivers, so the drivers' inputs change only with the data. Settling fell to 1.35 ns and the glitch area to 0.47 pV*s, and CLK to crossing rose from 0.29 to 0.43 ns at tt (benches fullscale, glitch and slice).
 6. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
 
 ## 3. Decoder co-simulation
@@ -27,5 +27,5 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 
 ## 4. Benches
 
-1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one. Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps. The boundary deck, which reads only settled levels, runs at reltol 3e-4. Its levels matched the reltol 1e-4 run to four digits at tt and ss_cold, and a run took 23 to 24 minutes instead of 28 to 32.
+1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one (50 ns of the fullscale deck at tt, run by hand). Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps. The boundary deck, which reads only settled levels, runs at reltol 3e-4. Its levels matched the reltol 1e-4 run to four digits at tt and ss_cold, and a run took 23 to 24 minutes instead of 28 to 32.
 2. **Co-simulation time behind the analog time.** At each rising CLK edge ngspice can reject a time step after the decoder has already taken the edge, and d_cosim then logs 'XSPICE time is behind vtime' with a difference under 1 ps. Verilator cannot step back, so the register takes the edge up to 1 ps early. The clock input is already high when the edge is solved again, so no second edge reaches the register. This is accepted, and the boundary levels at every corner confirm that each code arrives once.
