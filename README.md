@@ -111,7 +111,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project, which builds the decoder's co-simulation library, runs the Python tests and then `signoff run signoff/lodrivesegdac.toml`. Other targets are `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also bias_block, array_block, tree_block and cosim_block).
 
-One run of `.ci/run` on a clean clone with shared/ beside it, on 8 cores on 2026-12-23, ended in SIGNOFF OPEN after 25.5 minutes of wall time (1530 s). Its spec table gave every figure of section 3 again, to four digits, with the boundary deck at reltol 3e-4 at every corner (0.0062 LSB at ff_hot). It also caught the three planted faults.
+The last run of `.ci/run` on a clean clone of commit fb37a84 with shared/ beside it, on 8 cores on 2026-12-23 with an empty HOME, exited 0 and ended in SIGNOFF OPEN after 19.7 minutes of wall time (1180 s). Its spec table passed 19 of 23 rows; the four open rows are those of signoff/pending (model_agreement, flow_setup, flow_hold, flow_violations). It gave every figure of section 3 again, to four digits, with the boundary deck at reltol 3e-4 at every corner (0.0062 LSB at ff_hot), and it caught the three planted faults. An earlier clean-clone run of commit 3b7941c gave the same figures in 25.5 minutes (1530 s); the cause of the difference in time was not looked into.
 
 ## 6. Open items
 
