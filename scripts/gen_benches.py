@@ -30,8 +30,23 @@ def bias_and_array():
             f"xarray {nets}", "+ VBN VBC VSS unit_array", ""]
 
 
+def supplies(decoder=False):
+    """AVDD, DVDD and VSS; VDEC too where the decoder's output cells are present."""
+    lines = ["vavdd  AVDD    0     {vdd}", "vdvdd  DVDD    0     {dvdd}"]
+    if decoder:
+        lines.append("vdec   VDEC    0     {vdd}")
+    return lines + ["vvss   VSS     0     0"]
+
+
+def clock():
+    """The 200 MHz clock through 100 ohm, with 50 ps edges."""
+    return ["vclk   CLKSRC  0     pulse(0 {dvdd} 2n 50p 50p 2.45n 5n)",
+            "rclk   CLKSRC  CLK   100"]
+
+
 def reference():
-    """The bench reference: 4 uA from a cascoded PMOS source of 50 Mohm and 0.5 pF."""
+    """The bench reference: an ideal 4 uA with 50 Mohm and 0.5 pF beside it, which
+    stand for the output of a cascoded PMOS reference outside the core."""
     return ["iref   AVDD    IREF  4u",
             "rref   AVDD    IREF  50meg",
             "cref   AVDD    IREF  0.5p"]
@@ -60,10 +75,7 @@ def static_core():
               "* its current is the cell current."]
     for kind, k in cells():
         lines.append(f"vo{kind}{k:<3} O{kind.upper()}{k:<3} 0 {{vdd-0.102}}")
-    lines += ["", RULE, "* Supplies and reference", RULE,
-              "vavdd  AVDD  0  {vdd}",
-              "vdvdd  DVDD  0  {dvdd}",
-              "vvss   VSS   0  0"] + reference() + [""]
+    lines += ["", RULE, "* Supplies and reference", RULE] + supplies() + reference() + [""]
     return "\n".join(lines)
 
 
@@ -79,14 +91,8 @@ def dac_fixture():
     lines += nodesets("xdut.")
     lines += ["", RULE, "* Supplies", RULE,
               "* VDEC feeds the decoder's output cells and is not counted as DAC power.",
-              "vavdd  AVDD  0  {vdd}",
-              "vdvdd  DVDD  0  {dvdd}",
-              "vdec   VDEC  0  {vdd}",
-              "vvss   VSS   0  0", ""]
-    lines += [RULE, "* Clock, reference and loads", RULE,
-              "vclk   CLKSRC  0     pulse(0 {dvdd} 2n 50p 50p 2.45n 5n)",
-              "rclk   CLKSRC  CLK   100",
-              ] + reference() + loads() + [""]
+              ] + supplies(decoder=True) + [""]
+    lines += [RULE, "* Clock, reference and loads", RULE] + clock() + reference() + loads() + [""]
     codes = " ".join(f"dcode{bit}" for bit in range(7, -1, -1))
     outputs = " ".join([f"qm{k}" for k in range(MSB_CELLS, 0, -1)] + [f"ql{k}" for k in range(LSB_CELLS, 0, -1)])
     lines += [RULE, "* Decoder under co-simulation", RULE,
@@ -142,14 +148,8 @@ def slice_core():
     lines += ["xcwioutp IOUTP VSS cparasitic c=100f", "xcwioutn IOUTN VSS cparasitic c=100f", ""]
     lines += ["* The latches are bistable at the operating point. Each starts with its cell off."]
     lines += nodesets("")
-    lines += ["", RULE, "* Supplies, clock, data, reference and loads", RULE,
-              "vavdd  AVDD    0     {vdd}",
-              "vdvdd  DVDD    0     {dvdd}",
-              "vdec   VDEC    0     {vdd}",
-              "vvss   VSS     0     0",
-              "vhalf  HALF    0     {0.5*dvdd}",
-              "vclk   CLKSRC  0     pulse(0 {dvdd} 2n 50p 50p 2.45n 5n)",
-              "rclk   CLKSRC  CLK   100",
+    lines += ["", RULE, "* Supplies, clock, data, reference and loads", RULE]
+    lines += supplies(decoder=True) + ["vhalf  HALF    0     {0.5*dvdd}"] + clock() + [
               "* Data toggles half a period ahead of each edge, through the decoder's output cell.",
               "vdata  DSRC    0     pulse(0 {vdd} 4.485n 80p 80p 4.92n 10n)",
               "rdata  DSRC    DIN   100",
