@@ -80,23 +80,25 @@ The results are listed in the following table.
 | flow_setup, flow_hold, flow_violations | 0 ns at least, 0 | not built | | |
 | sfdr (stretch) | 50 dBc at least | not built | | |
 
-The kit computes junction areas from each device's width and fingers, and the operating point of the block bench array_block gives 0.85 um2 for a unit sink drain and 1.52 um2 for an MSB switch drain.
+The kit computes junction areas from each device's width and fingers, and the operating point of the block bench array_block at tt (`signoff sim signoff/lodrivesegdac.toml array_block --corner tt`, on the schematic, 2026-12-23) gives 0.85 um2 for a unit sink drain and 1.52 um2 for an MSB switch drain.
 
-The planted faults were each caught by the rows they aim at, in a copy of the tree (`signoff sim` on the patched copy, 2026-12-23). The VBC diode drawn at the cascode's W/L takes the sink margin to -83 to -103 mV, and one unit of MSB cell 16 wired to cell 17 takes the DNL to 1.07 LSB. The decoder bench counts 102 mismatching outputs with do11 as the paper prints it.
+The planted faults were each caught by the rows they aim at, in a patched copy of the tree, in the clean-clone CI run of commit fb37a84 (section 5). The VBC diode drawn at the cascode's W/L takes the sink margin to -82.6 to -102.8 mV over the three corners, and one unit of MSB cell 16 wired to cell 17 takes the DNL to 0.98 to 1.09 LSB over the 60 seeds. The decoder bench counts 102 mismatching outputs with do11 as the paper prints it.
 
 ## 4. Run times
 
-The CPU time of one run of each bench on this machine, one ngspice thread a run, is listed below. They were read from the run folders of the runs in section 3. A whole-DAC run holds about 2,400 PSP devices, and the boundary bench sets the length of a CI run because its three corners run side by side. In all, one CI run takes about 140 CPU minutes.
+The time of one run of each bench in the clean-clone CI run of commit fb37a84 (section 5) is listed below, read from the file times of its run folders. Each run is one ngspice thread, so each figure is the run's wall time and an upper bound on its CPU time; ngspice's own CPU time was not recorded. A whole-DAC run holds about 2,400 PSP devices, and the boundary bench sets the length of a CI run because its three corners run side by side. In all, one CI run takes at most about 115 CPU minutes.
 
-| Bench | Circuit | CPU minutes a run | Runs in CI |
+| Bench | Circuit | Minutes a run | Runs in CI |
 |---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles | 23 to 24 | 3 |
-| glitch | Whole DAC, 18 codes, 25 cycles | 10.5 to 11 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles | 7.5 | 3 |
-| slice | Bias, array, tree, 38 latches and pairs, 5 cycles | 2.3 | 3 |
-| headroom | Static bias, array and pairs, one operating point | 0.05 | 3, and 3 for a fault |
-| mismatch | Same static circuit, one operating point | 0.05 | 60, and 60 for a fault |
-| decoder | Icarus benches | under 0.1 | 1, and 1 for a fault |
+| boundary | Whole DAC, 69 codes, 76 cycles | 17.1 to 18.3 | 3 |
+| glitch | Whole DAC, 18 codes, 25 cycles | 9.6 to 10.2 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles | 7.0 to 7.1 | 3 |
+| slice | Bias, array, tree, 38 latches and pairs, 5 cycles | 1.9 to 2.0 | 3 |
+| headroom | Static bias, array and pairs, one operating point | 0.03 to 0.05 | 3, and 3 for a fault |
+| mismatch | Same static circuit, one operating point | 0.02 to 0.07 | 60, and 60 for a fault |
+| decoder | Icarus benches | under 0.02 | 1, and 1 for a fault |
+
+The earlier runs of section 3 took longer, 23 to 24 minutes for a boundary run at reltol 3e-4 (R4); the cause was not looked into.
 
 ## 5. Use
 
@@ -111,7 +113,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project, which builds the decoder's co-simulation library, runs the Python tests and then `signoff run signoff/lodrivesegdac.toml`. Other targets are `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also bias_block, array_block, tree_block and cosim_block).
 
-The last run of `.ci/run` on a clean clone of commit fb37a84 with shared/ beside it, on 8 cores on 2026-12-23 with an empty HOME, exited 0 and ended in SIGNOFF OPEN after 19.7 minutes of wall time (1180 s). Its spec table passed 19 of 23 rows; the four open rows are those of signoff/pending (model_agreement, flow_setup, flow_hold, flow_violations). It gave every figure of section 3 again, to four digits, with the boundary deck at reltol 3e-4 at every corner (0.0062 LSB at ff_hot), and it caught the three planted faults. An earlier clean-clone run of commit 3b7941c gave the same figures in 25.5 minutes (1530 s); the cause of the difference in time was not looked into.
+A run of `.ci/run` on a clean clone of commit fb37a84 with shared/ beside it, on 8 cores on 2026-12-23 with an empty HOME, exited 0 and ended in SIGNOFF OPEN after 19.7 minutes of wall time (1180 s). Its spec table passed 19 of 23 rows; the four open rows are those of signoff/pending (model_agreement, flow_setup, flow_hold, flow_violations). It gave every figure of section 3 again, to four digits, with the boundary deck at reltol 3e-4 at every corner (0.0062 LSB at ff_hot), and it caught the three planted faults. An earlier clean-clone run of commit 3b7941c gave the same figures in 25.5 minutes (1530 s); the cause of the difference in time was not looked into.
 
 ## 6. Open items
 
