@@ -21,12 +21,12 @@ ecelll    RCELLL  0  CL1             0  1
 esinkm    RSINKM  0  xarray.sdm16_1  0  1
 ecellm    RCELLM  0  CM16            0  1
 
-xsinkl    RSINKL  VBN   0       0  sg13_lv_nmos  w={wsink}   l={lsink}
+xsinkl    RSINKL  IREF  0       0  sg13_lv_nmos  w={wsink}   l={lsink}
 xcasl     RCELLL  VBC   RSINKL  0  sg13_lv_nmos  w={wcas}    l={lcas}
-xswitchrl OL1     DVDD  RCELLL  0  sg13_lv_nmos  w={wswitch} l={lswitch}
-xsinkm    RSINKM  VBN   0       0  sg13_lv_nmos  w={wsink}   l={lsink}
+xswitchrl OL1     AVDD  RCELLL  0  sg13_lv_nmos  w={wswitch} l={lswitch}
+xsinkm    RSINKM  IREF  0       0  sg13_lv_nmos  w={wsink}   l={lsink}
 xcasm     RCELLM  VBC   RSINKM  0  sg13_lv_nmos  w={wcas}    l={lcas}
-xswitchrm OM16    DVDD  RCELLM  0  sg13_lv_nmos  w={wswitch} l={lswitch}
+xswitchrm OM16    AVDD  RCELLM  0  sg13_lv_nmos  w={wswitch} l={lswitch}
 
 .control
 op
@@ -42,7 +42,7 @@ compose switches values switchl switchm
 let sink_margin_mv    = 1000 * vecmin(sinks)
 let cascode_margin_mv = 1000 * vecmin(cascodes)
 let switch_margin_mv  = 1000 * vecmin(switches)
-let vbn_mv            = 1000 * v(vbn)
+let vbn_mv            = 1000 * v(iref)
 let vbc_mv            = 1000 * v(vbc)
 let cs_lsb_mv         = 1000 * v(cl1)
 let cs_msb_mv         = 1000 * v(cm16)

@@ -25,9 +25,10 @@ def bias_and_array():
     nets = " ".join(f"C{kind.upper()}{k}" for kind, k in cells())
     return [RULE, "* Design under test", RULE,
             "* Bias first and array second, as in the top level, so that a seed draws",
-            "* the same reference and units as the whole DAC.",
-            "xbias  IREF VBN VBC AVDD VSS bias",
-            f"xarray {nets}", "+ VBN VBC VSS unit_array", ""]
+            "* the same reference and units as the whole DAC. IREF is also the sink",
+            "* gate line, the mirror's diode connection.",
+            "xbias  IREF IREF VBC AVDD VSS bias",
+            f"xarray {nets}", "+ IREF VBC VSS unit_array", ""]
 
 
 def supplies(decoder=False):
@@ -60,16 +61,17 @@ def loads():
 
 
 def nodesets(prefix):
-    return [f".nodeset v({prefix}gp{kind}{k})=0 v({prefix}gn{kind}{k})=1" for kind, k in cells()]
+    return [f".nodeset v({prefix}q{kind}{k})=0 v({prefix}qb{kind}{k})=1 v({prefix}gp{kind}{k})=0 v({prefix}gn{kind}{k})=1"
+            for kind, k in cells()]
 
 
 def static_core():
     lines = banner("static_core.inc", "bias, array and switch pairs at rest")
     lines += bias_and_array()
-    lines += ["* Every pair on: GP at DVDD, GN at VSS"]
+    lines += ["* Every pair on: GP at AVDD, the drivers' high level, and GN at VSS"]
     for kind, k in cells():
         block = "switch_lsb" if kind == "l" else "switch_msb"
-        lines.append(f"xswitch{kind}{k:<3} C{kind.upper()}{k:<3} DVDD VSS O{kind.upper()}{k:<3} AVDD VSS {block}")
+        lines.append(f"xswitch{kind}{k:<3} C{kind.upper()}{k:<3} AVDD VSS O{kind.upper()}{k:<3} AVDD VSS {block}")
     lines += ["", RULE, "* On-side drains", RULE,
               "* Each source stands for the output at full scale, 102 mV below AVDD, and",
               "* its current is the cell current."]
@@ -127,7 +129,7 @@ SLICE_STATIC_ON = range(1, 16)
 
 
 def slice_core():
-    """Bias, array, tree and every latch; LSB cell 1 and MSB cell 16 toggle, the rest hold a mid-scale code."""
+    """Bias, array, tree, every latch and driver; LSB cell 1 and MSB cell 16 toggle, the rest hold a mid-scale code."""
     lines = banner("slice_core.inc", "one LSB and one MSB cell switching")
     lines += bias_and_array()
     clocks = " ".join(f"CK{n}" for n in range(1, len(cells()) + 1))
@@ -135,7 +137,11 @@ def slice_core():
     toggled = {("l", SLICE_LSB): "DTOGGLE", ("m", SLICE_MSB): "DTOGGLE"}
     for n, (kind, k) in enumerate(cells(), start=1):
         data = toggled.get((kind, k)) or ("DVDD" if kind == "m" and k in SLICE_STATIC_ON else "VSS")
-        lines.append(f"xlatch{kind}{k:<3} {data:<7} CK{n:<3} GP{kind.upper()}{k:<3} GN{kind.upper()}{k:<3} DVDD VSS latch")
+        lines.append(f"xlatch{kind}{k:<3} {data:<7} CK{n:<3} Q{kind.upper()}{k:<3} QB{kind.upper()}{k:<3} DVDD VSS latch")
+    lines.append("")
+    for kind, k in cells():
+        name = f"{kind.upper()}{k}"
+        lines.append(f"xdriver{kind}{k:<3} Q{name:<4} QB{name:<4} GP{name:<4} GN{name:<4} AVDD VSS driver")
     lines.append("")
     for kind, k in cells():
         block = "switch_lsb" if kind == "l" else "switch_msb"

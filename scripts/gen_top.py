@@ -27,10 +27,12 @@ def netlist():
 
     lines += [rule, "* Bias and array", rule,
               "* Both come ahead of every other device, so that a mismatch seed draws the",
-              "* same reference and units here as in the static benches.",
-              "xbias  IREF VBN VBC AVDD VSS bias"]
+              "* same reference and units here as in the static benches. IREF is also the",
+              "* sink gate line, because the bias generator's IREF and VBN pins form the",
+              "* mirror's diode connection.",
+              "xbias  IREF IREF VBC AVDD VSS bias"]
     cell_nets = " ".join(f"C{kind}{k}" for kind, k in cells())
-    lines += [f"xarray {cell_nets}", "+ VBN VBC VSS unit_array", ""]
+    lines += [f"xarray {cell_nets}", "+ IREF VBC VSS unit_array", ""]
 
     lines += [rule, "* Clock tree", rule]
     clocks = " ".join(f"CK{n}" for n in range(1, len(cells()) + 1))
@@ -38,7 +40,14 @@ def netlist():
 
     lines += [rule, "* Retiming latches", rule]
     for n, (kind, k) in enumerate(cells(), start=1):
-        lines.append(f"xlatch{kind.lower()}{k:<3} D{kind}{k:<3} CK{n:<3} GP{kind}{k:<3} GN{kind}{k:<3} DVDD VSS latch")
+        lines.append(f"xlatch{kind.lower()}{k:<3} D{kind}{k:<3} CK{n:<3} Q{kind}{k:<3} QB{kind}{k:<3} DVDD VSS latch")
+    lines.append("")
+
+    lines += [rule, "* Switch drivers", rule,
+              "* On AVDD, so that each on-side common source follows the supply of the",
+              "* output it steers into."]
+    for kind, k in cells():
+        lines.append(f"xdriver{kind.lower()}{k:<3} Q{kind}{k:<3} QB{kind}{k:<3} GP{kind}{k:<3} GN{kind}{k:<3} AVDD VSS driver")
     lines.append("")
 
     lines += [rule, "* Switch pairs", rule]

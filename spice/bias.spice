@@ -31,9 +31,9 @@ xref16   REF4_3  VBN   VSS     VSS   sg13_lv_nmos  w=2.5u   l=4u     ng=1   $ un
 * sink drains, which holds the full-scale error within 0.6 % at every corner.
 xrefcas  IREF    VBC   REFD    VSS   sg13_lv_nmos  w=4u     l=0.5u   ng=1   $ twice the unit cascode, less triode at ff_hot
 
-* An always-on NMOS joins IREF to VBN, because a subcircuit cannot short two
-* of its own ports. It carries only gate leakage, so VBN equals IREF in DC.
-xlink    IREF    AVDD  VBN     VSS   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ 1 to 21 kohm over the corners, no DC current
+* The sink gates (VBN) and the cascode drain (IREF) are one net, the
+* mirror's diode connection. A subcircuit cannot short two of its own pins,
+* so the level above joins them, and the bias generator is never used alone.
 
 * ----------------------------------------------------------------------------
 * Cascode bias branch

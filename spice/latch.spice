@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* latch.spice    retiming latch with make-before-break driver
+* latch.spice    master-slave retiming latch
 * ----------------------------------------------------------------------------
 
-.subckt latch D CK GP GN DVDD VSS
+.subckt latch D CK Q QB DVDD VSS
 
 * ----------------------------------------------------------------------------
 * Local clock
@@ -57,32 +57,5 @@ xbn1   QB   RSTB QBX   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 xbn2   QBX  Q    VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 xbp1   QB   RSTB DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
 xbp2   QB   Q    DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
-
-* ----------------------------------------------------------------------------
-* Make-before-break driver
-* ----------------------------------------------------------------------------
-* GP = NAND(QB, GNS) and GN = NAND(Q, GPS). A gate rises as soon as its
-* input falls, but falls only after its partner has passed two sense
-* inverters, whose first stage trips late because its NMOS is weak.
-
-* GP side
-xgpu   GP   QB   DVDD  DVDD  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2    $ make edge into about 30 fF
-xgph   GP   GNS  DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1    $ holds GP high between edges
-xgpt   GP   GNS  GPX   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1    $ late input next to the output
-xgpb   GPX  QB   VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xs1pn  GPI  GP   VSS   VSS   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1    $ weak, so the trip point sits high
-xs1pp  GPI  GP   DVDD  DVDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-xs2pn  GPS  GPI  VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-xs2pp  GPS  GPI  DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-
-* GN side
-xgnu   GN   Q    DVDD  DVDD  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2
-xgnh   GN   GPS  DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-xgnt   GN   GPS  GNX   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xgnb   GNX  Q    VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xs1nn  GNI  GN   VSS   VSS   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-xs1np  GNI  GN   DVDD  DVDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
-xs2nn  GNS  GNI  VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-xs2np  GNS  GNI  DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 
 .ends latch

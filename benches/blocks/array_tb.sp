@@ -7,7 +7,6 @@ array_tb: bias, unit array and switch pairs at the operating point
 * supplies the models, temperature and supply of that corner.
 
 .param vdd  = 1.2
-.param dvdd = vdd
 
 .include ../../spice/bias.spice
 .include ../../spice/unit_array.spice
@@ -20,51 +19,51 @@ array_tb: bias, unit array and switch pairs at the operating point
 * Bias first, array second, then the pairs, so the mismatch draws match the
 * whole DAC's.
 
-xbias   IREF VBN VBC AVDD 0  bias
+xbias   VBN  VBN VBC AVDD 0  bias
 xarray
 + CL1 CL2 CL3 CL4 CL5 CL6 CL7
 + CM1 CM2 CM3 CM4 CM5 CM6 CM7 CM8 CM9 CM10 CM11 CM12 CM13 CM14 CM15 CM16
 + CM17 CM18 CM19 CM20 CM21 CM22 CM23 CM24 CM25 CM26 CM27 CM28 CM29 CM30 CM31
 + VBN VBC 0  unit_array
 
-xswl1   CL1   DVDD 0  OUTL1   AVDD 0  switch_lsb
-xswl2   CL2   DVDD 0  OUTL2   AVDD 0  switch_lsb
-xswl3   CL3   DVDD 0  OUTL3   AVDD 0  switch_lsb
-xswl4   CL4   DVDD 0  OUTL4   AVDD 0  switch_lsb
-xswl5   CL5   DVDD 0  OUTL5   AVDD 0  switch_lsb
-xswl6   CL6   DVDD 0  OUTL6   AVDD 0  switch_lsb
-xswl7   CL7   DVDD 0  OUTL7   AVDD 0  switch_lsb
-xswm1   CM1   DVDD 0  OUTM1   AVDD 0  switch_msb
-xswm2   CM2   DVDD 0  OUTM2   AVDD 0  switch_msb
-xswm3   CM3   DVDD 0  OUTM3   AVDD 0  switch_msb
-xswm4   CM4   DVDD 0  OUTM4   AVDD 0  switch_msb
-xswm5   CM5   DVDD 0  OUTM5   AVDD 0  switch_msb
-xswm6   CM6   DVDD 0  OUTM6   AVDD 0  switch_msb
-xswm7   CM7   DVDD 0  OUTM7   AVDD 0  switch_msb
-xswm8   CM8   DVDD 0  OUTM8   AVDD 0  switch_msb
-xswm9   CM9   DVDD 0  OUTM9   AVDD 0  switch_msb
-xswm10  CM10  DVDD 0  OUTM10  AVDD 0  switch_msb
-xswm11  CM11  DVDD 0  OUTM11  AVDD 0  switch_msb
-xswm12  CM12  DVDD 0  OUTM12  AVDD 0  switch_msb
-xswm13  CM13  DVDD 0  OUTM13  AVDD 0  switch_msb
-xswm14  CM14  DVDD 0  OUTM14  AVDD 0  switch_msb
-xswm15  CM15  DVDD 0  OUTM15  AVDD 0  switch_msb
-xswm16  CM16  DVDD 0  OUTM16  AVDD 0  switch_msb
-xswm17  CM17  DVDD 0  OUTM17  AVDD 0  switch_msb
-xswm18  CM18  DVDD 0  OUTM18  AVDD 0  switch_msb
-xswm19  CM19  DVDD 0  OUTM19  AVDD 0  switch_msb
-xswm20  CM20  DVDD 0  OUTM20  AVDD 0  switch_msb
-xswm21  CM21  DVDD 0  OUTM21  AVDD 0  switch_msb
-xswm22  CM22  DVDD 0  OUTM22  AVDD 0  switch_msb
-xswm23  CM23  DVDD 0  OUTM23  AVDD 0  switch_msb
-xswm24  CM24  DVDD 0  OUTM24  AVDD 0  switch_msb
-xswm25  CM25  DVDD 0  OUTM25  AVDD 0  switch_msb
-xswm26  CM26  DVDD 0  OUTM26  AVDD 0  switch_msb
-xswm27  CM27  DVDD 0  OUTM27  AVDD 0  switch_msb
-xswm28  CM28  DVDD 0  OUTM28  AVDD 0  switch_msb
-xswm29  CM29  DVDD 0  OUTM29  AVDD 0  switch_msb
-xswm30  CM30  DVDD 0  OUTM30  AVDD 0  switch_msb
-xswm31  CM31  DVDD 0  OUTM31  AVDD 0  switch_msb
+xswl1   CL1   AVDD 0  OUTL1   AVDD 0  switch_lsb
+xswl2   CL2   AVDD 0  OUTL2   AVDD 0  switch_lsb
+xswl3   CL3   AVDD 0  OUTL3   AVDD 0  switch_lsb
+xswl4   CL4   AVDD 0  OUTL4   AVDD 0  switch_lsb
+xswl5   CL5   AVDD 0  OUTL5   AVDD 0  switch_lsb
+xswl6   CL6   AVDD 0  OUTL6   AVDD 0  switch_lsb
+xswl7   CL7   AVDD 0  OUTL7   AVDD 0  switch_lsb
+xswm1   CM1   AVDD 0  OUTM1   AVDD 0  switch_msb
+xswm2   CM2   AVDD 0  OUTM2   AVDD 0  switch_msb
+xswm3   CM3   AVDD 0  OUTM3   AVDD 0  switch_msb
+xswm4   CM4   AVDD 0  OUTM4   AVDD 0  switch_msb
+xswm5   CM5   AVDD 0  OUTM5   AVDD 0  switch_msb
+xswm6   CM6   AVDD 0  OUTM6   AVDD 0  switch_msb
+xswm7   CM7   AVDD 0  OUTM7   AVDD 0  switch_msb
+xswm8   CM8   AVDD 0  OUTM8   AVDD 0  switch_msb
+xswm9   CM9   AVDD 0  OUTM9   AVDD 0  switch_msb
+xswm10  CM10  AVDD 0  OUTM10  AVDD 0  switch_msb
+xswm11  CM11  AVDD 0  OUTM11  AVDD 0  switch_msb
+xswm12  CM12  AVDD 0  OUTM12  AVDD 0  switch_msb
+xswm13  CM13  AVDD 0  OUTM13  AVDD 0  switch_msb
+xswm14  CM14  AVDD 0  OUTM14  AVDD 0  switch_msb
+xswm15  CM15  AVDD 0  OUTM15  AVDD 0  switch_msb
+xswm16  CM16  AVDD 0  OUTM16  AVDD 0  switch_msb
+xswm17  CM17  AVDD 0  OUTM17  AVDD 0  switch_msb
+xswm18  CM18  AVDD 0  OUTM18  AVDD 0  switch_msb
+xswm19  CM19  AVDD 0  OUTM19  AVDD 0  switch_msb
+xswm20  CM20  AVDD 0  OUTM20  AVDD 0  switch_msb
+xswm21  CM21  AVDD 0  OUTM21  AVDD 0  switch_msb
+xswm22  CM22  AVDD 0  OUTM22  AVDD 0  switch_msb
+xswm23  CM23  AVDD 0  OUTM23  AVDD 0  switch_msb
+xswm24  CM24  AVDD 0  OUTM24  AVDD 0  switch_msb
+xswm25  CM25  AVDD 0  OUTM25  AVDD 0  switch_msb
+xswm26  CM26  AVDD 0  OUTM26  AVDD 0  switch_msb
+xswm27  CM27  AVDD 0  OUTM27  AVDD 0  switch_msb
+xswm28  CM28  AVDD 0  OUTM28  AVDD 0  switch_msb
+xswm29  CM29  AVDD 0  OUTM29  AVDD 0  switch_msb
+xswm30  CM30  AVDD 0  OUTM30  AVDD 0  switch_msb
+xswm31  CM31  AVDD 0  OUTM31  AVDD 0  switch_msb
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and output holds
@@ -73,10 +72,9 @@ xswm31  CM31  DVDD 0  OUTM31  AVDD 0  switch_msb
 * cell current.
 
 vavdd   AVDD  0     {vdd}
-vdvdd   DVDD  0     {dvdd}
-iref    AVDD  IREF  4u
-rref    AVDD  IREF  50meg
-cref    AVDD  IREF  0.5p
+iref    AVDD  VBN   4u
+rref    AVDD  VBN   50meg
+cref    AVDD  VBN   0.5p
 
 vholdl1   OUTL1   0  {vdd - 0.102}
 vholdl2   OUTL2   0  {vdd - 0.102}
@@ -174,7 +172,7 @@ end
 * unit overdrive, LSB cell 1
 let sink_vov    = v(vbn) - @n.xarray.xsink_lsb1.nsg13_lv_nmos[vth]
 let cascode_vov = v(vbc) - v(xarray.sdl1) - @n.xarray.xcascode_lsb1.nsg13_lv_nmos[vth]
-let switch_vov  = v(dvdd) - v(cl1) - @n.xswl1.xswitch_p.nsg13_lv_nmos[vth]
+let switch_vov  = v(avdd) - v(cl1) - @n.xswl1.xswitch_p.nsg13_lv_nmos[vth]
 
 let sink_margin_mv    = sink_min * 1000
 let cascode_margin_mv = cascode_min * 1000

@@ -17,7 +17,7 @@ bias_tb: bias generator start-up and reference step into the array load
 * The array's gates load VBN and VBC. Its 38 cell nets share one node held
 * near the switches' common-source level.
 
-xbias   IREF VBN VBC AVDD 0  bias
+xbias   VBN  VBN VBC AVDD 0  bias
 xarray
 + CN CN CN CN CN CN CN
 + CN CN CN CN CN CN CN CN CN CN CN CN CN CN CN CN
@@ -35,9 +35,9 @@ xarray
 .param edge  = 0.1u
 
 vavdd   AVDD  0     pwl(0 0  {ramp} {vdd})
-iref    AVDD  IREF  pwl(0 0  {ramp} 4u  40u 4u  {40u + edge} {4u + step}  70u {4u + step}  {70u + edge} 4u)
-rref    AVDD  IREF  50meg
-cref    AVDD  IREF  0.5p
+iref    AVDD  VBN   pwl(0 0  {ramp} 4u  40u 4u  {40u + edge} {4u + step}  70u {4u + step}  {70u + edge} 4u)
+rref    AVDD  VBN   50meg
+cref    AVDD  VBN   0.5p
 ecn     CN    0     AVDD  0  0.42
 
 .option method=gear reltol=1e-4
@@ -47,9 +47,7 @@ ecn     CN    0     AVDD  0  0.42
 * ----------------------------------------------------------------------------
 * Settling is taken to 1 % of the step for the IREF steps and to 1 mV of the
 * final level for the start-up. Overshoot is in percent of the step, and
-* start-up overshoot in mV above the final level. At ss_cold the nodes pass
-* their final level once near the end of the ramp, while the IREF link is
-* still weak, and then fall back without ringing.
+* start-up overshoot in mV above the final level.
 
 .control
 save v(vbn) v(vbc) vavdd#branch
