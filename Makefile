@@ -2,10 +2,11 @@
 # Makefile    build, benches and sign-off of lodrivesegdac
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/lodrivesegdac.toml
-PYTHON  ?= python3
-CORNERS := tt,ss_cold,ff_hot
-SIM     := signoff sim $(CONFIG)
+CONFIG       := signoff/lodrivesegdac.toml
+ARRAY_CONFIG := signoff/unit_array.toml
+PYTHON       ?= python3
+CORNERS      := tt,ss_cold,ff_hot
+SIM          := signoff sim $(CONFIG)
 
 .PHONY: all build cosim generated test tt corners mismatch inl crossings check clean
 
@@ -15,7 +16,8 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: cosim
+# The array's GDS is built too, because every deck simulates it extracted
+build: cosim layout
 
 cosim:
 	bash scripts/build_cosim.sh
@@ -44,21 +46,29 @@ tt: build
 corners: build
 	$(SIM) boundary glitch fullscale headroom slice --corner $(CORNERS)
 
-mismatch:
+mismatch: build
 	$(SIM) mismatch --samples 20 --corner $(CORNERS)
 
 inl:
 	$(PYTHON) scripts/inl_table.py build/signoff
 
-# Each block's shortest bench at every corner of signoff/crossings.toml. A
-# bench that misses a figure does not stop the sweep; the table says so.
+# Each block's shortest bench at the crossing corners that no locked corner
+# reaches. The headroom and slice benches also run at the supply split both
+# ways and at 85 C with 1.08 V there, because their crossing rows ask for it,
+# so only the block benches need the split corners of their own. A bench that
+# misses a figure does not stop the sweep; the table says so.
 CROSS_CONFIG  := signoff/crossings.toml
-CROSS_CORNERS := sf_cold,fs_cold,sf_hot,fs_hot,sf_cold_dhi,sf_cold_ahi,fs_cold_dhi,fs_cold_ahi,ss_cold_high,ss_hot_low,ff_hot_low,ff_hot_dhi,ss_cold_dhi,ss_cold_bcs,ff_hot_wcs
-CROSS_BENCHES := headroom slice array_block bias_block latch_block driver_block tree_block
+CROSS_CORNERS := sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_high,ss_cold_bcs,ff_hot_wcs
+SPLIT_CORNERS := sf_cold_dhi,sf_cold_ahi,fs_cold_dhi,fs_cold_ahi,ss_cold_dhi,ff_hot_dhi
+ROW_BENCHES   := headroom slice
+BLOCK_BENCHES := array_block bias_block latch_block driver_block tree_block
 
 crossings: build
-	for bench in $(CROSS_BENCHES); do \
+	for bench in $(ROW_BENCHES); do \
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
+	done
+	for bench in $(BLOCK_BENCHES); do \
+	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(SPLIT_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/crossings.md
 	@echo "crossings: table in build/crossings.md"
@@ -69,6 +79,22 @@ crossings: build
 
 check: test
 	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+ARRAY_GDS  := build/gds/unit_array.gds
+
+.PHONY: layout pex
+
+layout:
+	$(PYTHON_EXE) layout/unit_array.py $(ARRAY_GDS)
+
+pex: layout
+	signoff extract $(ARRAY_CONFIG) unit_array

@@ -14,11 +14,6 @@ CASCODE = "w=2u     l=0.5u   ng=1"
 SINK_REASON = "10 um2 for matching, Vov 0.17 V at ss_cold"
 CASCODE_REASON = "W/L 4 for Vov near 55 mV, short L for a light cell net"
 
-# estimated wire loads for a 16 x 16 common-centroid grid of 5 x 8 um units
-LSB_WIRE = "15f"
-MSB_WIRE = "80f"
-BIAS_WIRE = "200f"
-
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "unit_array.spice"
 RULE = "* " + "-" * 76
 
@@ -69,20 +64,7 @@ def main():
         "",
         f"xsink_dummy      VSS      VSS  VSS         VSS  sg13_lv_nmos  {SINK}  $ fills the 256th grid place",
         f"xcascode_dummy   VSS      VSS  VSS         VSS  sg13_lv_nmos  {CASCODE}  $ fills the 256th grid place",
-        "",
-        RULE,
-        "* Estimated wire loads",
-        RULE,
-        "* LSB units sit at the centre, and every MSB net spans the four quadrants.",
-        "* Remove these once the array is drawn and extracted.",
-        "",
     ]
-    for net in lsb_nets:
-        lines.append(f"xcw_{net.lower():<5} {net:<5} VSS  cparasitic  c={LSB_WIRE}   $ centre unit to the top edge")
-    for net in msb_nets:
-        lines.append(f"xcw_{net.lower():<5} {net:<5} VSS  cparasitic  c={MSB_WIRE}   $ eight column tracks and the top join")
-    lines.append(f"xcw_vbn   VBN   VSS  cparasitic  c={BIAS_WIRE}  $ 16 gate rows and the spine")
-    lines.append(f"xcw_vbc   VBC   VSS  cparasitic  c={BIAS_WIRE}  $ 16 gate rows and the spine")
     lines += ["", ".ends unit_array", ""]
 
     OUTPUT.write_text("\n".join(lines))
