@@ -6,9 +6,12 @@ lodrivesegdac design review record
 ===========
 
 The plan was reviewed before design work started, and a second review of the
-plan followed. Each finding below gives the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. DR1 to DR7
-are the first review's findings, R2-1 to R2-3 the second review's cases.
+plan followed. The first cut was then run at the crossings of the
+specification's ranges, and the changed plan was read once more. Each finding
+below gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. DR1 to DR7 are the first review's
+findings, R2-1 to R2-3 the second review's cases and R3-1 to R3-7 the cases of
+the review of the first cut.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -45,7 +48,7 @@ are the first review's findings, R2-1 to R2-3 the second review's cases.
      - Medium
      - Vds comes from node voltages (SDL1, SDM16_1, CL1, CM16) and Vdsat
        from unit-size kit replicas held at the same voltages in the deck.
-     - Bench headroom, fault vbc_diode
+     - Bench headroom on the extracted array, fault vbc_diode
    * - DR4
      - An inverted DAC lies on its own endpoint line, so the level error
        stays near zero and function_tt passes.
@@ -96,7 +99,68 @@ are the first review's findings, R2-1 to R2-3 the second review's cases.
      - The settling and glitch rows are specified on the extracted array,
        but nothing puts the extracted array into the whole-DAC decks.
      - Medium
-     - Once the array is drawn, the glitch and fullscale decks must include
-       the unit_array netlist extracted in the same run at every corner.
-       Until then the schematic array keeps its estimated wire loads.
-     - Not built yet, listed in signoff/pending
+     - The array is drawn, and the models configuration gives unit_array its
+       layout with parasitics = "c", so signoff extracts it in the same run
+       and every deck that holds it (boundary, glitch, fullscale, headroom,
+       mismatch, slice) simulates it extracted at every corner. Its
+       estimated wire loads are gone from the array netlist.
+     - Every whole-DAC row in CI, which the run reports as extracted for
+       unit_array
+   * - R3-1
+     - In the slice bench at fs, 1.08 V, -40 C, and at ss, -40 C with DVDD
+       at 1.32 V and AVDD and the decoder supply at 1.08 V, the latch never
+       captures a 1, so the whole DAC would rest at code 0.
+     - High
+     - LATCH_FIX
+     - LATCH_COVER
+   * - R3-2
+     - The switch gate's high level was DVDD, so at ff, 85 C, AVDD 1.08 V
+       and DVDD 1.32 V the switch margin fell to 0.4 mV.
+     - High
+     - The drivers are a block of their own on AVDD, and the headroom and
+       mismatch benches hold the on-side gates at AVDD. The switch margin at
+       that case is 202.9 mV (bench headroom, extracted array).
+     - Rows headroom_*_dvdd_high and headroom_*_avdd_high, slice_*_dvdd_high
+       and slice_*_avdd_high at every corner; driver static current at the
+       split from bench driver_block (README, section 3)
+   * - R3-3
+     - Once the array has its layout key, the dnl fault that patches only the
+       array netlist no longer reaches the simulation.
+     - Medium
+     - The fault patches the layout script and the array netlist together,
+       and its entry rebuilds the layout, so LVS still matches and the
+       extracted array carries the slip.
+     - Fault cell16_unit (build make layout, fails dnl) in CI
+   * - R3-4
+     - A row of the array alone on ideal bias and held cell nets shows
+       cascode margins near 0.6 V where the circuit has 50 to 120 mV.
+     - Medium
+     - The array's configuration judges its row on the headroom circuit:
+       the schematic bias generator first, the extracted array, then the 38
+       switch pairs with their drains at AVDD - 102 mV.
+     - Row array_cascode_margin of signoff/unit_array.toml
+   * - R3-5
+     - The cascode margin is lowest at ss, 1.08 V, 85 C, which no locked
+       corner reaches, and sf and fs are reached by none.
+     - Medium
+     - Rows with at = {temp = 85, vdd = 1.08, dvdd = 1.08} reach ss and ff
+       at 85 C from the locked corners. sf and fs, ss at 1.32 V and -40 C
+       and the passives against the transistors run in make crossings.
+     - Rows headroom_*_hot_low and slice_*_hot_low; make crossings, with its
+       table in doc/crossings.md
+   * - R3-6
+     - An always-on NMOS joined IREF to VBN, 1 to 21 kohm over the corners,
+       where no resistance is needed.
+     - Low
+     - The pins are joined as one net in the level above, since no current
+       flows between them. The VBN start-up overshoot at ss_cold fell from
+       21 mV to 0 (bench bias_block, schematic).
+     - Bench bias_block at the three corners and in make crossings
+   * - R3-7
+     - A 0 to 255 step kicks the output 75 to 90 mV the wrong way for about
+       0.3 ns, because the make and break edges of a cell come at different
+       times.
+     - Low
+     - None for the rows, since settling holds with margin. The fullscale
+       bench prints the kick as kick_mv, and the datasheet will state it.
+     - Bench fullscale (figure kick_mv), tests/test_dacwave.py

@@ -148,6 +148,15 @@ def settle_time(time, vout, index, lsb):
     return 0.0 if len(outside) == 0 else float(grid[outside[-1]] + GRID_S - edge)
 
 
+def kick(time, vout, index, rising):
+    """How far the output first moves against a full-scale step, in volts, from its level before the edge."""
+    edge = stimulus.latch_edge_ns(index) * 1e-9
+    before = level(time, vout, stimulus.sample_ns(index - 1) * 1e-9)
+    _, sampled = resample(time, vout, edge, stimulus.sample_ns(index) * 1e-9)
+    wrong_way = before - sampled if rising else sampled - before
+    return max(0.0, float(np.max(wrong_way)))
+
+
 def fullscale(time, vout, psupply):
     codes = stimulus.fullscale_codes()
     found = levels(time, vout, codes)
@@ -158,10 +167,12 @@ def fullscale(time, vout, psupply):
     lsb = (high - low) / 255
     rise = [settle_time(time, vout, index, lsb) for index in range(1, len(codes)) if codes[index] == 255]
     fall = [settle_time(time, vout, index, lsb) for index in range(1, len(codes)) if codes[index] == 0]
+    kicks = [kick(time, vout, index, codes[index] == 255) for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
     start = stimulus.latch_edge_ns(1) * 1e-9
     stop = stimulus.latch_edge_ns(len(codes) - 1) * 1e-9
     grid, power = resample(time, psupply, start, stop)
     return {
+        "kick_mv": max(kicks) * 1e3,
         "settle_ns": max(rise + fall) * 1e9,
         "settle_rise_ns": max(rise) * 1e9,
         "settle_fall_ns": max(fall) * 1e9,

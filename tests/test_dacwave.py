@@ -142,6 +142,31 @@ def test_settling_worst_of_rise_and_fall(tau_rise, tau_fall):
     assert figures["power_mw"] == pytest.approx(2.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("rising_kick, falling_kick", [(0.08, 0.05), (0.05, 0.08)])
+def test_kick_against_the_step(rising_kick, falling_kick):
+    delay = 0.3e-9
+    codes = stimulus.fullscale_codes()
+    time, vout = synthetic(codes, delay=delay, tau_rise=125e-12, tau_fall=125e-12)
+    # Each step first moves the wrong way for 0.2 ns, as gate feedthrough does.
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1]:
+            continue
+        edge = stimulus.latch_edge_ns(index) * 1e-9
+        rising = codes[index] == 255
+        height = -rising_kick if rising else falling_kick
+        window = (time >= edge) & (time < edge + 0.2e-9)
+        vout[window] += height
+    figures, _ = dacwave.fullscale(time, vout, np.full_like(time, 1e-3))
+    assert figures["kick_mv"] == pytest.approx(1e3 * max(rising_kick, falling_kick), rel=1e-3)
+
+
+def test_no_kick_on_a_clean_step():
+    codes = stimulus.fullscale_codes()
+    time, vout = synthetic(codes, tau_rise=125e-12, tau_fall=125e-12)
+    figures, _ = dacwave.fullscale(time, vout, np.full_like(time, 1e-3))
+    assert figures["kick_mv"] == pytest.approx(0, abs=1e-9)
+
+
 def test_power_is_a_time_average():
     codes = stimulus.fullscale_codes()
     time, vout = synthetic(codes, tau_rise=100e-12, tau_fall=100e-12)
