@@ -57,9 +57,9 @@ inl:
 # ways and at 85 C with 1.08 V there, because their crossing rows ask for it,
 # so only the block benches need the split corners of their own. A bench that
 # misses a figure does not stop the sweep; the table says so.
-CROSS_CONFIG  := signoff/crossings.toml
+CROSS_CONFIG  := sweeps/crossings.toml
 CROSS_CORNERS := sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_high,ss_cold_bcs,ff_hot_wcs
-SPLIT_CORNERS := sf_cold_dhi,sf_cold_ahi,fs_cold_dhi,fs_cold_ahi,ss_cold_dhi,ff_hot_dhi
+BLOCK_CORNERS := sf_cold_dhi,sf_cold_ahi,fs_cold_dhi,fs_cold_ahi,ss_cold_dhi,ff_hot_dhi,ss_hot_low,ff_hot_low
 ROW_BENCHES   := headroom slice
 BLOCK_BENCHES := array_block bias_block latch_block driver_block tree_block
 
@@ -68,7 +68,7 @@ crossings: build
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
 	for bench in $(BLOCK_BENCHES); do \
-	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(SPLIT_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
+	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(BLOCK_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/crossings.md
 	@echo "crossings: table in build/crossings.md"

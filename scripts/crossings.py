@@ -37,13 +37,15 @@ FIGURES = {
     ],
     "latch_block": [
         ("wrong_captures", "<=", 0),
-        ("clk_to_crossing_ns", None, None),
-        ("skew_ps", "<=", 20),
+        ("clk_to_cross_rise_ns", "<=", 0.6),
+        ("clk_to_cross_fall_ns", "<=", 0.6),
+        ("msb_minus_lsb_rise_ps", None, None),
+        ("latch_rest_current_ua", None, None),
     ],
     "driver_block": [
-        ("partner_below_avdd_mv", "<=", 75),
+        ("partner_below_avdd_at_fall_mv", "<=", 75),
         ("pair_current_min_pct", ">=", 50),
-        ("static_current_ua", None, None),
+        ("idle_current_ua", None, None),
     ],
     "tree_block": [
         ("skew_all_ps", "<=", 10),

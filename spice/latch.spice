@@ -21,24 +21,27 @@ xckdp  CKD  CKB  DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 xmtn   D    CKB  M     VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 xmtp   D    CKD  M     DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 xmin   MB   M    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-xmip   MB   M    DVDD  DVDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+xmip   MB   M    DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1    $ narrow, partly on while D sits below DVDD
 
-* The keeper is ratioed rather than clocked to save two devices. It is long
-* and narrow so that the transmission gate overwrites it at ss_cold.
-xmkn   M    MB   VSS   VSS   sg13_lv_nmos  w=0.15u  l=0.50u  ng=1
-xmkp   M    MB   DVDD  DVDD  sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
+* The keeper is clocked and lets go of M while the transmission gate is on,
+* so D never has to overpower it. The ratioed keeper of the first cut held M
+* at 0.50 V against D = 1.08 V at ss_cold with DVDD at 1.32 V.
+xmkn   M    CKD  MKN   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1    $ clock next to M
+xmkm   MKN  MB   VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1    $ beats the gate's leakage when D is above DVDD
+xmkp   M    CKB  MKP   DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
+xmkq   MKP  MB   DVDD  DVDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 
 * ----------------------------------------------------------------------------
 * Set and reset gates, active while CK is high
 * ----------------------------------------------------------------------------
 * SETB = NAND(CK, M) and RSTB = NAND(CK, MB) are one stage from CK each, so
 * GP and GN start at the same delay for either data edge.
-xstt   SETB CK   SETX  VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1    $ CK arrives last, next to the output
-xstb   SETX M    VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
+xstt   SETB CK   SETX  VSS   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1    $ CK arrives last, next to the output
+xstb   SETX M    VSS   VSS   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1
 xstc   SETB CK   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 xstd   SETB M    DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
-xrtt   RSTB CK   RSTX  VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xrtb   RSTX MB   VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
+xrtt   RSTB CK   RSTX  VSS   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1
+xrtb   RSTX MB   VSS   VSS   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1
 xrtc   RSTB CK   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 xrtd   RSTB MB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 
@@ -49,13 +52,13 @@ xrtd   RSTB MB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 * which change only with the data. SETB and RSTB return high on every
 * falling CK edge, and driving the gates from them pushed GP and GN 40 mV
 * above DVDD through the pull-up's gate-drain capacitance.
-xqn1   Q    SETB QX    VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1    $ stack of two, drives about 8 fF
-xqn2   QX   QB   VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xqp1   Q    SETB DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
-xqp2   Q    QB   DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1    $ holds Q high once SETB returns
-xbn1   QB   RSTB QBX   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xbn2   QBX  Q    VSS   VSS   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-xbp1   QB   RSTB DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
-xbp2   QB   Q    DVDD  DVDD  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1
+xqn1   Q    SETB QX    VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1    $ Q and QB each carry a 3u driver input
+xqn2   QX   QB   VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+xqp1   Q    SETB DVDD  DVDD  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
+xqp2   Q    QB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1    $ only holds Q high once SETB returns
+xbn1   QB   RSTB QBX   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+xbn2   QBX  Q    VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+xbp1   QB   RSTB DVDD  DVDD  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
+xbp2   QB   Q    DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 
 .ends latch

@@ -1,6 +1,6 @@
 # lodrivesegdac design notes
 
-Each entry is a design failure met during the first cut, with its cause and fix. Every figure here comes from the schematic, simulated on 2026-12-23 in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration.
+Each entry is a design failure met during the first cut or while closing the corners, with its cause and fix. Every figure here was simulated on 2026-12-23 in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration. Figures of section 1 to 4 come from the schematic with estimated wire loads on the array, unless an entry says the array was extracted.
 
 ## 1. Bias and array
 
@@ -8,7 +8,9 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 2. **Cascode Vov over the limit.** A 1u/0.5u cascode had a Vov of 0.10 to 0.12 V. Fix: the cascode was widened to 2u/0.5u and the VBC diode to 0.5u/0.5u (bench array_block).
 3. **Full scale 1.26 % high at ff_hot.** The reference cascode had about 90 mV of Vds and ran in triode, so the array's sink drains sat 26 to 29 mV above the reference's. Fix: the reference cascode is drawn at twice the unit's width, which brings full scale to -0.43 % to +0.56 % over the corners without mismatch (bench array_block). A longer cascode did not help.
 4. **Zero-current state in the VBC branch.** A cascode on VBC above the copy sink lets the branch rest with VBC at VSS. Fix: the copy sink has no cascode.
-5. **Start-up overshoot at ss_cold.** The always-on NMOS that joins IREF and VBN is weak at ss_cold (about 20 kOhm), and VBN overshoots by 21 mV during the supply ramp before it settles without ringing. It is left as it is, because the overshoot settles within 1.5 us (bench bias_block).
+5. **Start-up overshoot at ss_cold.** The always-on NMOS that joins IREF and VBN is weak at ss_cold (about 20 kOhm), and VBN overshoots by 21 mV during the supply ramp before it settles without ringing. It was first left as it was, because the overshoot settles within 1.5 us (bench bias_block), and item 6 later removed the device.
+6. **A transistor where no resistance is meant.** The NMOS of item 5 stood between two pins of the bias generator only because a subcircuit cannot short its own pins, and its resistance ran from 1 to 21 kOhm over the corners. No current flows between IREF and VBN, so no resistance is needed there. Fix: the device is gone, and the level above joins IREF and VBN as one net, the mirror's diode connection. The start-up overshoot at ss_cold fell from 21 mV to 0 (bench bias_block).
+7. **Switch margin lost at the supply split.** The drivers ran from DVDD, so the on-side gate, and with it the common source, followed DVDD while the output followed AVDD. The switch margin was 0.4 mV at ff, 85 C, AVDD 1.08 V and DVDD 1.32 V (bench headroom). Fix: the drivers are a block of their own on AVDD, and the headroom and mismatch benches hold the on-side gates at AVDD. The same case gives 202.9 mV (bench headroom with at = {vdd = 1.08, dvdd = 1.32} at ff_hot).
 
 ## 2. Latch, driver and clock tree
 
@@ -18,6 +20,10 @@ Each entry is a design failure met during the first cut, with its cause and fix.
 4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt (bench latch_block). The 3u pull-up holds this within the 20 ps budget.
 5. **Gate lines bumped on every falling clock edge.** The set-reset slave drove the driver NANDs directly, so SETB and RSTB returned high on every falling CK edge and pushed every high gate 40 mV above DVDD through the 3u pull-up's gate-drain capacitance. Each on-side common source followed, and the output moved by up to 13 mV for 2 ns at codes near 0 and 255. Settling read 4.09 ns and the boundary glitch area 10.2 pV*s at tt (benches fullscale and glitch). Fix: a NAND set-reset latch (Q, QB) sits between the set and reset gates and the drivers, so the drivers' inputs change only with the data. Settling fell to 1.35 ns and the glitch area to 0.47 pV*s, and CLK to crossing rose from 0.29 to 0.43 ns at tt (benches fullscale, glitch and slice).
 6. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
+
+7. **Master latch does not take a 1 at fs and cold, or with DVDD above the decoder supply.** The master's ratioed keeper (0.15u/0.5u) fought the 0.30u transmission gate and won. It held M at 0.50 V against D = 1.08 V at ss, -40 C with DVDD at 1.32 V (bench latch_block, all 38 latches), and at 0.46 V at fs, 1.08 V, -40 C, where D also sagged to 1.01 V because the decoder cell fed the keeper NMOS through the gate (bench slice, no gate crossing found). Fix: a clocked keeper that lets go of M while the transmission gate conducts, so the write never depends on a ratio. The latch then made no wrong capture in 190 at each of tt, ss_cold, ff_hot and the 15 crossing corners of signoff/crossings.toml (bench latch_block).
+8. **CLK to crossing over its budget.** The first cut took 0.70 ns from the CLK pin to the gate crossing at ss_cold, against the 0.6 ns of the timing budget (bench latch_block). Fix: wider slave NAND stacks and set and reset gates, and a faster sense stage in the driver, which took it to 0.585 ns. The rising gate is then at most 39 mV below AVDD when its partner starts to fall, inside the 75 mV allowance (bench driver_block, every corner).
+9. **Driver current at the supply split.** The driver's inputs swing to DVDD, so with AVDD at 1.32 V and DVDD at 1.08 V the 3u make PMOS is left with -0.24 V on its gate. At ff, 85 C it draws 1.83 uA a driver, 69.5 uA for 38, and the low gate sits 4.9 mV above VSS. It is accepted, since it adds 0.09 mW at a corner where power is not judged, and the other split draws 0.011 uA a driver (bench driver_block, transient).
 
 ## 3. Decoder co-simulation
 
