@@ -42,10 +42,12 @@ printf 'set sourcepath = ( %s %s )\n' "$out/shim" "$(dirname "$stock_shim")" > "
 
 # Verilate and link
 # vlnggen names its output after a .v argument, and with only .sv files it
-# writes a file called ".so", which is renamed here.
+# writes a file called ".so", which is renamed here. Its inner make must echo
+# the compile lines that the check below reads, so a caller's make -s is not
+# passed on.
 (
     cd "$out"
-    ngspice vlnggen -- --build-jobs 2 --top-module decoder_cosim "${sources[@]}"
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL ngspice vlnggen -- --build-jobs 2 --top-module decoder_cosim "${sources[@]}"
 ) > "$out/build.log" 2>&1 || true
 if [[ ! -f $out/.so ]] || ! grep -q -- "-I$out/shim " "$out/build.log"; then
     echo "build_cosim: vlnggen failed, see $out/build.log" >&2
