@@ -70,8 +70,8 @@ crossings: build
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(BLOCK_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
-	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/crossings.md
-	@echo "crossings: table in build/crossings.md"
+	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > doc/crossings.md
+	@echo "crossings: table in doc/crossings.md"
 
 # ----------------------------------------------------------------------------
 # Sign-off, as CI runs it

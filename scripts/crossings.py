@@ -114,22 +114,38 @@ def bench_table(bench, folder):
     return lines, limits, misses
 
 
+def netlists(log):
+    """signoff's own line naming the blocks that stayed schematic in the run."""
+    if not log.is_file():
+        raise BadRun(f"no log {log}")
+    found = [line.strip() for line in log.read_text(errors="replace").splitlines() if "Schematic of" in line
+             or "Extracted netlists" in line]
+    if not found:
+        raise BadRun(f"{log} does not say which netlists were simulated")
+    return found[-1].removeprefix("Not a sign-off. ").split("; runs in")[0]
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: crossings.py FOLDER RUN", file=sys.stderr)
         return 2
     root = pathlib.Path(argv[1])
-    out = [f"Run: {argv[2]}", ""]
+    out = ["# lodrivesegdac crossing corners", "",
+           "Written by scripts/crossings.py from the run logs of make crossings, so it is not edited by hand. "
+           "A corner name with dvdd, vdd or temp after it is that corner with those values set by a crossing row. "
+           "The netlists line of each bench is signoff's own statement of the blocks that stayed schematic.", "",
+           f"Run: {argv[2]}.", ""]
     total = 0
     for bench in FIGURES:
         folder = root / f"crossings.sim.{bench}"
         try:
             lines, limits, misses = bench_table(bench, folder)
+            simulated = netlists(root / f"crossings.{bench}.log")
         except BadRun as error:
             print(f"crossings: {error}", file=sys.stderr)
             return 2
         total += misses
-        out += [f"### {bench}", "", f"Limits: {limits}.", ""] + lines + [""]
+        out += [f"## {bench}", "", f"Netlists: {simulated}.", "", f"Limits: {limits}.", ""] + lines + [""]
     out.append(f"Figures outside their limit or missing: {total}.")
     print("\n".join(out))
     return 0

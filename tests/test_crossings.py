@@ -38,3 +38,19 @@ def test_missing_bench_fails(tmp_path):
     with pytest.raises(crossings.BadRun):
         crossings.bench_table("slice", tmp_path / "crossings.sim.slice")
     assert crossings.main(["crossings.py", str(tmp_path), "test"]) == 2
+
+
+def test_table_names_the_netlists(tmp_path):
+    for bench in crossings.FIGURES:
+        write_run(tmp_path, bench, "fs_cold", "skew_ps = 1\n")
+        (tmp_path / f"crossings.{bench}.log").write_text(
+            "Not a sign-off. Schematic of bias, latch; runs in build/signoff/x\n")
+    assert crossings.main(["crossings.py", str(tmp_path), "test"]) == 0
+
+
+def test_log_without_netlists_fails(tmp_path):
+    log = tmp_path / "crossings.slice.log"
+    log.write_text("slice fs_cold: skew_ps=1\n")
+    with pytest.raises(crossings.BadRun):
+        crossings.netlists(log)
+
