@@ -49,7 +49,7 @@ CENTRE = {
 # Geometry, um, in one unit's frame
 # ----------------------------------------------------------------------------
 
-PITCH_X        = 5.0
+PITCH_X        = 7.74    # nine tracks with their shields
 PITCH_Y        = 8.0
 DEVICE_X       = 1.0     # left edge of both actives
 TAP_Y          = 0.2
@@ -59,11 +59,13 @@ SINK_GATE_Y    = 3.54
 CASCODE_Y      = 6.1
 CASCODE_GATE_Y = 6.69
 DRAIN_Y        = 7.52
-TRACK_X        = 0.3
-TRACK_PITCH    = 0.46
+TRACK_X        = 0.3     # first shield's centre
+TRACK_PITCH    = 0.86    # a track and the shield beside it
 TRACK_WIDTH    = 0.22
+SHIELD_WIDTH   = 0.2
+TRACKS         = 9       # most cell nets in one column
 M2_WIDTH       = 0.36    # under 0.39, clear of the wide-metal spacing
-BUS_PITCH      = 0.6
+BUS_PITCH      = 1.0
 BUS_WIDTH      = 0.3
 VIA            = 0.19
 
@@ -151,8 +153,12 @@ def ys(row):
     return (15 - row) * PITCH_Y
 
 
+def shield_x(column, place):
+    return xs(column) + TRACK_X + place * TRACK_PITCH
+
+
 def track_x(column, track):
-    return xs(column) + TRACK_X + track * TRACK_PITCH + TRACK_WIDTH / 2
+    return shield_x(column, track) + TRACK_PITCH / 2
 
 
 def draw(table, nets, devices, canvas):
@@ -209,6 +215,22 @@ def draw(table, nets, devices, canvas):
             canvas.square("via3", x, bus_y)
         canvas.box("m4", min(places) - 0.4, bus_y - BUS_WIDTH / 2, max(places) + 0.4, bus_y + BUS_WIDTH / 2)
         canvas.text("m4_text", net, min(places), bus_y)
+
+    # VSS shields between the column tracks
+    # Neighbouring cell nets coupled by up to 90 fF, so a switching cell's
+    # common source kicked the idle cells beside it and tripled the glitch
+    # area. Each track now runs between two grounded Metal3 lines, tied to
+    # every rail. The last shield of a column is the first of the next.
+    top = ys(-1) + PITCH_Y + 1.5 + len(ports) * BUS_PITCH
+    for column in range(16):
+        for place in range(TRACKS + (column == 15)):
+            x = shield_x(column, place)
+            canvas.box("m3", x - SHIELD_WIDTH / 2, ys(16) + RAIL[0], x + SHIELD_WIDTH / 2, top)
+            for row in range(-1, 17):
+                y = ys(row) + sum(RAIL) / 2
+                canvas.box("m2", x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+                canvas.square("via1", x, y)
+                canvas.square("via2", x, y)
 
     # probed sink drains
     for name, label in (("SDL1", "L1"), ("SDM16_1", "M16")):

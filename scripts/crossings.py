@@ -28,7 +28,6 @@ FIGURES = {
     ],
     "array_block": [
         ("full_scale_ma", "range", (0.9792, 1.0608)),
-        ("sink_vov_mv", ">=", 150),
     ],
     "bias_block": [
         ("vbn_startup_overshoot_mv", None, None),

@@ -4,7 +4,9 @@ array_tb: bias, unit array and switch pairs at the operating point
 * array_tb.sp    static current path headroom and cell currents
 * ----------------------------------------------------------------------------
 * Run with signoff sim signoff/lodrivesegdac.toml array_block --corner NAME, which
-* supplies the models, temperature and supply of that corner.
+* supplies the models, temperature and supply of that corner. The margins and
+* overdrives read device probes inside the array, which only the schematic
+* keeps, so they need --schematic. The cell currents and full scale do not.
 
 .param vdd  = 1.2
 
