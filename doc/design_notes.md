@@ -35,3 +35,7 @@ Each entry is a design failure met during the first cut or while closing the cor
 
 1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one (50 ns of the fullscale deck at tt, run by hand). Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps. The boundary deck, which reads only settled levels, runs at reltol 3e-4. Its levels matched the reltol 1e-4 run to four digits at tt and ss_cold, and a run took 23 to 24 minutes instead of 28 to 32.
 2. **Co-simulation time behind the analog time.** At each rising CLK edge ngspice can reject a time step after the decoder has already taken the edge, and d_cosim then logs 'XSPICE time is behind vtime' with a difference under 1 ps. Verilator cannot step back, so the register takes the edge up to 1 ps early. The clock input is already high when the edge is solved again, so no second edge reaches the register. This is accepted, and the boundary levels at every corner confirm that each code arrives once.
+
+## 5. Array layout
+
+1. **Cell nets coupled through their column tracks.** The first drawn array ran its cell-net tracks on Metal3 at 0.46 um pitch, so neighbouring cell nets coupled by up to 88 fF, 2.49 pF in all against 0.17 pF from cell nets to VSS. When a cell switched, its common source kicked the idle cells beside it through that coupling, and the boundary glitch area at ss_cold rose from 0.26 pV*s with the schematic array, which carries no wire loads, to 1.06 pV*s with the extracted one (bench glitch), over the 1 pV*s stretch limit. A short deck that toggles only the 7 to 8 transition showed the same, 0.20 against 0.82 pV*s (run by hand through `signoff sim`, ss_cold). Fix: every track runs between two grounded Metal3 shields tied to each rail, and the buses above the array are 1 um apart instead of 0.6 um. Cell-to-cell coupling fell to 0.20 pF, the array grew from 92.8 by 167.7 um to 142.1 by 183.3 um, and the short deck gave 0.35 pV*s for both edges at ss_cold. The glitch bench figures after the fix are in the README.
