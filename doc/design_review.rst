@@ -111,8 +111,13 @@ the review of the first cut.
        at 1.32 V and AVDD and the decoder supply at 1.08 V, the latch never
        captures a 1, so the whole DAC would rest at code 0.
      - High
-     - LATCH_FIX
-     - LATCH_COVER
+     - The master's ratioed keeper, which D had to overpower, became a
+       clocked keeper that lets go of M while the transmission gate
+       conducts. No wrong capture in 190 at each of 18 corners, sf and fs
+       and both supply splits among them (bench latch_block, schematic).
+     - Rows slice_*_dvdd_high and slice_*_avdd_high at every corner;
+       make crossings (latch_block, driver_block and slice at sf and fs),
+       table in doc/crossings.md
    * - R3-2
      - The switch gate's high level was DVDD, so at ff, 85 C, AVDD 1.08 V
        and DVDD 1.32 V the switch margin fell to 0.4 mV.
