@@ -64,13 +64,15 @@ ROW_BENCHES   := headroom slice
 BLOCK_BENCHES := array_block bias_block latch_block driver_block tree_block
 
 crossings: build
+	mkdir -p build/signoff
 	for bench in $(ROW_BENCHES); do \
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(BLOCK_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
-	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > doc/crossings.md
+	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 	@echo "crossings: table in doc/crossings.md"
 
 # ----------------------------------------------------------------------------
