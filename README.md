@@ -49,7 +49,7 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 Every figure below was simulated in ngspice through `signoff` on 2026-12-23. In the whole-DAC, headroom, mismatch and slice benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), with DVDD equal to AVDD unless a row sets the two apart. The static rows take 20 fixed mismatch seeds at each corner. The runs are named as follows:
 - C1: `.ci/run` on a clean clone of commit cd7059b with an empty HOME, which runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
 - X1: `make crossings` at commit 4e3e1d1, whose circuits and layout equal those of cd7059b. Its table is doc/crossings.md.
-- B1: `signoff sim signoff/lodrivesegdac.toml latch_block driver_block` at the three corners, and `signoff sim sweeps/crossings.toml` of the same benches at the crossing corners, on the schematic. These benches hold no array.
+- B1: `signoff sim signoff/lodrivesegdac.toml latch_block driver_block` at the three corners, and `signoff sim` of the same benches at the crossing corners of sweeps/crossings.toml (run while that file still sat in signoff/), on the schematic. These benches hold no array. X1 ran both benches again at those corners on the final circuit.
 
 The rows of the specification and the project's rows are listed in the following table.
 
