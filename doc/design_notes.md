@@ -20,7 +20,6 @@ Each entry is a design failure met during the first cut or while closing the cor
 4. **LSB dummy fingers load the gate more than the MSB fingers.** With drain and source on VSS the dummies invert from about 0.4 V, the MSB fingers only above the common source plus Vth, so the LSB pair crosses about 10 ps later at tt (bench latch_block). The 3u pull-up holds this within the 20 ps budget.
 5. **Gate lines bumped on every falling clock edge.** The set-reset slave drove the driver NANDs directly, so SETB and RSTB returned high on every falling CK edge and pushed every high gate 40 mV above DVDD through the 3u pull-up's gate-drain capacitance. Each on-side common source followed, and the output moved by up to 13 mV for 2 ns at codes near 0 and 255. Settling read 4.09 ns and the boundary glitch area 10.2 pV*s at tt (benches fullscale and glitch). Fix: a NAND set-reset latch (Q, QB) sits between the set and reset gates and the drivers, so the drivers' inputs change only with the data. Settling fell to 1.35 ns and the glitch area to 0.47 pV*s, and CLK to crossing rose from 0.29 to 0.43 ns at tt (benches fullscale, glitch and slice).
 6. **Operating point fails with 38 bistable latches.** With the set-reset slave, ngspice's gmin and source stepping found no operating point and the transient fallback failed too. Fix: every whole-DAC and slice deck gives each latch a starting state with .nodeset on GP and GN (cell off). Reset and three cycles of code 0 come before any measurement.
-
 7. **Master latch does not take a 1 at fs and cold, or with DVDD above the decoder supply.** The master's ratioed keeper (0.15u/0.5u) fought the 0.30u transmission gate and won. It held M at 0.50 V against D = 1.08 V at ss, -40 C with DVDD at 1.32 V (bench latch_block, all 38 latches), and at 0.46 V at fs, 1.08 V, -40 C, where D also sagged to 1.01 V because the decoder cell fed the keeper NMOS through the gate (bench slice, no gate crossing found). Fix: a clocked keeper that lets go of M while the transmission gate conducts, so the write never depends on a ratio. The latch then made no wrong capture in 190 at each of tt, ss_cold, ff_hot and the 15 crossing corners of sweeps/crossings.toml (bench latch_block).
 8. **CLK to crossing over its budget.** The first cut took 0.70 ns from the CLK pin to the gate crossing at ss_cold, against the 0.6 ns of the timing budget (bench latch_block). Fix: wider slave NAND stacks and set and reset gates, and a faster sense stage in the driver, which took it to 0.585 ns. The rising gate is then at most 39 mV below AVDD when its partner starts to fall, inside the 75 mV allowance (bench driver_block, every corner).
 9. **Driver current at the supply split.** The driver's inputs swing to DVDD, so with AVDD at 1.32 V and DVDD at 1.08 V the 3u make PMOS is left with -0.24 V on its gate. At ff, 85 C it draws 1.83 uA a driver, 69.5 uA for 38, and the low gate sits 4.9 mV above VSS. It is accepted, since it adds 0.09 mW at a corner where power is not judged, and the other split draws 0.011 uA a driver (bench driver_block, transient).
