@@ -8,7 +8,7 @@ PYTHON       ?= python3
 CORNERS      := tt,ss_cold,ff_hot
 SIM          := signoff sim $(CONFIG)
 
-.PHONY: all build cosim generated test tt corners mismatch inl crossings check clean
+.PHONY: all build cosim flow generated test tt corners mismatch inl model sfdr plots crossings check clean
 
 all: build
 
@@ -16,11 +16,20 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-# The array's GDS is built too, because every deck simulates it extracted
-build: cosim layout
+# The array's GDS is built too, because every deck simulates it extracted,
+# and so is the routed decoder, whose per-line delays every whole-DAC deck
+# reads from build/flow/decoder_delays.inc.
+build: cosim layout flow
 
 cosim:
 	bash scripts/build_cosim.sh
+
+FLOW_SOURCES := rtl/decoder.sv flow/config.mk flow/decoder.sdc scripts/flow.sh scripts/flow_timing.tcl
+
+flow: build/flow/decoder_delays.inc
+
+build/flow/decoder_delays.inc: $(FLOW_SOURCES)
+	bash scripts/flow.sh
 
 # Netlists, fixtures and vector files written by scripts; committed
 generated:
@@ -51,6 +60,20 @@ mismatch: build
 
 inl:
 	$(PYTHON) scripts/inl_table.py build/signoff
+
+# The model against the whole DAC at typical, and the model's SFDR record
+model: build
+	$(SIM) model --corner tt --samples 2
+
+sfdr: build
+	$(SIM) sfdr --corner $(CORNERS) --samples 10
+
+# Datasheet plots from the runs of the last signoff run (needs matplotlib)
+PLOT_RUNS  ?= build/signoff/lodrivesegdac
+PLOT_LABEL ?= signoff run, $$(git rev-parse --short HEAD)
+
+plots:
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc --label "$(PLOT_LABEL)"
 
 # Each block's shortest bench at the crossing corners that no locked corner
 # reaches. The headroom and slice benches also run at the supply split both

@@ -60,9 +60,11 @@ the review of the first cut.
      - The array fault is shared by the block runs and the whole DAC, so it
        moves no model figure.
      - Medium
-     - The model fault swaps GP and GN of MSB cell 16 in the top level. The
-       model is not built yet.
-     - Not built yet, listed in signoff/pending
+     - The model fault swaps GP and GN of MSB cell 16 in the top level,
+       which the mismatch and slice circuits of the block runs do not
+       share, so the whole DAC misses the model by 8 LSB a code.
+     - Fault gp_gn_swap on row model_agreement in CI,
+       tests/test_model_bench.py (test_cell_on_the_wrong_side_gives_eight_lsb)
    * - DR6
      - The plan's run times exceed the 30-minute CI aim.
      - Medium
@@ -82,11 +84,14 @@ the review of the first cut.
        hold races through, and code 128 shows 135 for a cycle. The benches
        delay every output by one fixed 0.8 ns, so they cannot show it.
      - High
-     - The decoder's outputs must carry a minimum-delay constraint above
-       the latch clock delay plus hold, with margin, at every corner, and
-       the boundary bench must run with the flow's fastest per-line delays.
-       The flow is not built yet.
-     - Not built yet, listed in signoff/pending
+     - The decoder registers the code on the falling CLK edge, so its lines
+       change half a period away from the latch edges. The SDC holds every
+       line between the latch setup and hold windows as output delays, and
+       the flow's slow and fast timing checks them with a 5 % derate. The
+       whole-DAC decks take each line's delay from the routed decoder, the
+       slowest at ss_cold and the fastest at ff_hot.
+     - Rows flow_setup and flow_hold, bench boundary at ss_cold and ff_hot
+       (function_corners), tb/decoder_reset_tb.sv on the falling edge
    * - R2-2
      - No whole-DAC code ends in anything but 000 or 111, so an LSB latch
        wired to the wrong thermometer line passes every row.
@@ -167,5 +172,6 @@ the review of the first cut.
        times.
      - Low
      - None for the rows, since settling holds with margin. The fullscale
-       bench prints the kick as kick_mv, and the datasheet will state it.
+       bench prints the kick as kick_mv, and the datasheet states it
+       (doc/datasheet.md, section 5).
      - Bench fullscale (figure kick_mv), tests/test_dacwave.py

@@ -17,7 +17,10 @@ module decoder (
     logic [15:1] base;
 
     // Input register
-    always_ff @(posedge clk or negedge rst_n) begin
+    // It takes the code on the falling edge, half a period ahead of the
+    // latches, so its outputs settle while every latch master is open and
+    // cannot race the latch clock tree.
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             code_q <= '0;
         else

@@ -105,9 +105,12 @@ def dac_fixture():
               f"astim   [drst_n {codes}] stimulus",
               f"adecode [dclk drst_n {codes}]",
               f"+ [{outputs}] decoder_model", ""]
-    lines += ["* Clock-to-output delay of the decoder, until the flow gives one"]
+    lines += ["* Delay of each decoder line from the falling CLK edge to its output cell,",
+              "* from the routed decoder at the library that the supply selects (slow at",
+              "* 1.08 V, typical at 1.2 V, fast at 1.32 V)",
+              ".include $ROOT/build/flow/decoder_delays.inc"]
     for kind, k in cells():
-        lines.append(f"adelay{kind}{k:<3} q{kind}{k:<3} e{kind}{k:<3} decoder_delay")
+        lines.append(f"adelay{kind}{k:<3} q{kind}{k:<3} e{kind}{k:<3} decoder_delay_{kind}{k}")
     ends = " ".join(f"e{kind}{k}" for kind, k in cells())
     inputs = " ".join(f"A{kind.upper()}{k}" for kind, k in cells())
     lines += ["", f"abridge [{ends}]", f"+ [{inputs}] decoder_bridge", "",
@@ -117,7 +120,6 @@ def dac_fixture():
     lines += ["", RULE, "* Models", RULE,
               ".model decoder_model  d_cosim(simulation=\"$ROOT/build/cosim/decoder_cosim.so\" delay=1p)",
               ".model clock_bridge   adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1p fall_delay=1p)",
-              ".model decoder_delay  d_buffer(rise_delay=0.8n fall_delay=0.8n input_load=0)",
               ".model decoder_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=0 t_rise=80p t_fall=80p)",
               ""]
     return "\n".join(lines)
@@ -156,8 +158,9 @@ def slice_core():
     lines += nodesets("")
     lines += ["", RULE, "* Supplies, clock, data, reference and loads", RULE]
     lines += supplies(decoder=True) + ["vhalf  HALF    0     {0.5*dvdd}"] + clock() + [
-              "* Data toggles half a period ahead of each edge, through the decoder's output cell.",
-              "vdata  DSRC    0     pulse(0 {vdd} 4.485n 80p 80p 4.92n 10n)",
+              "* Data toggles 0.8 ns after each falling edge, as the decoder's registered",
+              "* lines do, through the decoder's output cell.",
+              "vdata  DSRC    0     pulse(0 {vdd} 5.285n 80p 80p 4.92n 10n)",
               "rdata  DSRC    DIN   100",
               "xdata  DTOGGLE DIN   VDEC VSS sg13g2_buf_2",
               ] + reference() + loads() + [""]

@@ -66,14 +66,21 @@ def transfer(lsb, msb):
     return np.array([msb_sums[code >> 3] + lsb_sums[code & 7] for code in range(256)])
 
 
-def linearity(lsb, msb):
+def profile(lsb, msb):
+    """INL at every code and DNL at every step, in LSB, against the endpoint line."""
     current = transfer(lsb, msb)
     step = current[255] / 255
     if step <= 0:
         raise BadRecord("the full-scale current is not positive")
     inl = (current - current[0]) / step - np.arange(256)
     steps = np.diff(current) / step
-    dnl = steps - 1
+    return inl, steps - 1
+
+
+def linearity(lsb, msb):
+    current = transfer(lsb, msb)
+    inl, dnl = profile(lsb, msb)
+    steps = dnl + 1
     return {
         "inl_lsb": float(np.max(np.abs(inl))),
         "dnl_lsb": float(np.max(np.abs(dnl))),

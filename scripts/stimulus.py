@@ -11,7 +11,7 @@ PERIOD_NS = 5.0
 FIRST_EDGE_NS = 2.025       # 50 % point of the first rising CLK edge
 RESET_CYCLES = 2
 ZERO_CYCLES = 3
-LATENCY_EDGES = 1           # decoder register edge to the latch edge that shows it
+LATENCY_EDGES = 1           # rising edge of a code row to the latch edge that shows it
 SAMPLE_BEFORE_NS = 0.1      # a level is read this long before the next latch edge
 TAIL_CYCLES = 2
 
@@ -72,8 +72,9 @@ def vector_text(name):
     codes = SEQUENCES[name]()
     lines = [f"* {name} sequence, written by scripts/stimulus.py: time rst_n code[7] .. code[0]"]
     for n, (reset_n, code) in enumerate(schedule(codes)):
-        # Data changes half a period ahead of its edge, well clear of setup and hold.
-        at = max(0.0, edge_ns(n) - PERIOD_NS / 2)
+        # Data changes with the rising edge, half a period ahead of the falling
+        # edge that the decoder registers it on.
+        at = edge_ns(n) if n else 0.0
         bits = [reset_n] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
         lines.append(f"{at * 1e-9:.6e} " + " ".join(f"{bit}s" for bit in bits))
     return "\n".join(lines) + "\n"

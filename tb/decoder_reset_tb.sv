@@ -71,7 +71,7 @@ module decoder_reset_tb;
         // Run, then assert reset between clock edges
         #1 rst_n = 1'b1;
         code = 8'hFF;
-        repeat (3) @(posedge clk);
+        repeat (3) @(negedge clk);
         #1;
         if (therm_msb !== '1 || therm_lsb !== '1)
             $fatal(1, "decoder did not load code 255 after reset");
@@ -81,14 +81,14 @@ module decoder_reset_tb;
         #0.2;
         hold_and_check("running", 16);
 
-        // Assert reset at a rising clock edge
-        @(negedge clk);
+        // Assert reset at a falling clock edge, the register's own
+        @(posedge clk);
         #1 rst_n = 1'b1;
         code = 8'hA5;
-        repeat (2) @(posedge clk);
-        @(negedge clk);
-        code = 8'hFF;
+        repeat (2) @(negedge clk);
         @(posedge clk);
+        code = 8'hFF;
+        @(negedge clk);
         rst_n = 1'b0;
         #0.1;
         check_cleared("at edge");

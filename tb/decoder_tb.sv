@@ -55,17 +55,18 @@ module decoder_tb;
         codes_checked++;
     endtask
 
-    // Code changes 1 ns after the edge and is checked 1 ns after the next one.
+    // Code changes 1 ns after the falling edge that the register uses and is
+    // checked 1 ns after the next one.
     task automatic apply(input logic [7:0] value);
         code = value;
-        @(posedge clk);
+        @(negedge clk);
         #1;
         check(value);
     endtask
 
     initial begin
         // Reset
-        repeat (2) @(posedge clk);
+        repeat (2) @(negedge clk);
         #1 rst_n = 1'b1;
 
         // Rising and falling sweeps

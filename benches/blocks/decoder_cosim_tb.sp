@@ -17,9 +17,9 @@ vvss  VSS  0  0
 * ----------------------------------------------------------------------------
 * Clock, code and reset
 * ----------------------------------------------------------------------------
-* Rising edges at 2.5 ns + k * 5 ns. Codes change at k * 5 ns, half a cycle
-* ahead of the edge that registers them.
-vclk  clk_source  0  pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+* Falling edges, which the decoder registers on, at 2.5 ns + k * 5 ns. Codes
+* change at k * 5 ns, with the rising edges, half a cycle ahead.
+vclk  clk_source  0  pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
 rclk  clk_source  CLK  100
 aclk  [CLK] [clk_d] clock_bridge
 asrc  [rst_n code7 code6 code5 code4 code3 code2 code1 code0] code_source
@@ -146,7 +146,7 @@ xbuf_lsb0   lsb0_x   lsb0_a   VDB  VSS  sg13g2_buf_2
 * ----------------------------------------------------------------------------
 * Analysis and checks
 * ----------------------------------------------------------------------------
-* Each code is read 0.1 ns before the clock edge that replaces it.
+* Each code is read 0.1 ns before the falling edge that replaces it.
 .options method = gear reltol = 1e-4
 .tran 5p 55n
 .save v(CLK) v(lsb0_x) v(lsb6_x) v(msb0_x) v(msb8_x) v(msb10_x) v(msb14_x)
@@ -168,9 +168,9 @@ xbuf_lsb0   lsb0_x   lsb0_a   VDB  VSS  sg13g2_buf_2
 .meas tran code72_msb10_v  find v(msb10_x) at = 47.4n
 .meas tran code88_msb10_v  find v(msb10_x) at = 52.4n
 
-.meas tran clk_to_out_rise_s trig v(CLK) val = {vdd/2} rise = 4
+.meas tran clk_to_out_rise_s trig v(CLK) val = {vdd/2} fall = 4
 + targ v(lsb0_x) val = {vdd/2} rise = 1
-.meas tran clk_to_out_fall_s trig v(CLK) val = {vdd/2} rise = 5
+.meas tran clk_to_out_fall_s trig v(CLK) val = {vdd/2} fall = 5
 + targ v(lsb0_x) val = {vdd/2} fall = 1
 
 .end

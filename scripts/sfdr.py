@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sfdr.py    spurious-free dynamic range of a coherent record
+# ----------------------------------------------------------------------------
+"""SFDR of a coherently sampled sine.
+
+    sfdr.py FILE [--cycles 981] [--length 20000]
+
+FILE holds one sample a line, as written by "model.py record TABLE COLUMN".
+The record is not windowed. Each bin from 1 up to Nyquist is taken as the
+amplitude of a sine, so the Nyquist bin counts half of its DFT magnitude
+against the others. The figure is printed as "sfdr_dbc = X". A file that is
+missing, has the wrong length or holds a value that is not a finite number
+exits with status 2 and prints no figure, as does a record whose largest
+bin is not the fundamental.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+LENGTH = 20000
+CYCLES = 981
+
+
+class BadRecord(Exception):
+    pass
+
+
+def amplitudes(record):
+    """Sine amplitude of each bin from DC to Nyquist."""
+    record = np.asarray(record, dtype=float)
+    length = len(record)
+    spectrum = np.abs(np.fft.rfft(record)) / length
+    spectrum[1:] *= 2
+    if length % 2 == 0:
+        spectrum[-1] /= 2
+    return spectrum
+
+
+def sfdr_dbc(record, cycles):
+    """Fundamental over the largest other bin from 1 up to Nyquist, in dB."""
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or not np.all(np.isfinite(record)):
+        raise BadRecord("the record must be one row of finite numbers")
+    if not 0 < cycles < len(record) / 2:
+        raise BadRecord(f"{cycles} cycles don't fit below Nyquist of a {len(record)}-sample record")
+    spectrum = amplitudes(record)
+    fundamental = spectrum[cycles]
+    others = np.delete(spectrum[1:], cycles - 1)
+    spur = others.max()
+    if not fundamental > spur:
+        raise BadRecord(f"no tone at bin {cycles}: it holds {fundamental:.3e}, the largest other bin {spur:.3e}")
+    return 20 * math.log10(fundamental / spur)
+
+
+def read_record(path, length):
+    try:
+        with open(path) as stream:
+            lines = [line.strip() for line in stream if line.strip()]
+    except OSError as error:
+        raise BadRecord(f"can't read {path}: {error}")
+    if len(lines) != length:
+        raise BadRecord(f"{path} holds {len(lines)} samples, not {length}")
+    values = []
+    for number, line in enumerate(lines, start=1):
+        try:
+            value = float(line)
+        except ValueError:
+            raise BadRecord(f"{path} sample {number} is not a number: {line}")
+        if not math.isfinite(value):
+            raise BadRecord(f"{path} sample {number} is not finite: {line}")
+        values.append(value)
+    return np.array(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SFDR of a coherent record")
+    parser.add_argument("file")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--length", type=int, default=LENGTH)
+    arguments = parser.parse_args(argv)
+    try:
+        figure = sfdr_dbc(read_record(arguments.file, arguments.length), arguments.cycles)
+    except BadRecord as error:
+        print(f"sfdr.py: {error}", file=sys.stderr)
+        return 2
+    print(f"sfdr_dbc = {figure:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    agreement figures and decks of the model bench
+# ----------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+import pytest
+
+import model_bench
+import stimulus
+
+LSB = 0.8e-3
+CODES = stimulus.boundary_codes()
+
+
+def line(codes, lsb=LSB, offset=-0.102):
+    return [offset + code * lsb for code in codes]
+
+
+# Agreement
+
+def test_equal_records_agree():
+    result = model_bench.agreement(line(CODES), line(CODES), CODES)
+    assert result["error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["span_difference_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["lsb_mv"] == pytest.approx(0.8)
+
+
+def test_worst_difference_is_found_in_both_orders():
+    dac = line(CODES)
+    for first, second in ((CODES.index(16), CODES.index(135)), (CODES.index(135), CODES.index(16))):
+        record = list(dac)
+        record[first] += 0.05 * LSB
+        record[second] += 0.12 * LSB
+        result = model_bench.agreement(record, dac, CODES)
+        assert result["error_lsb"] == pytest.approx(0.12, abs=1e-6)
+        assert result["worst_code"] == CODES[second]
+
+
+def test_negative_difference_counts():
+    record = line(CODES)
+    record[CODES.index(64)] -= 0.2 * LSB
+    assert model_bench.agreement(record, line(CODES), CODES)["error_lsb"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_span_difference_has_its_sign():
+    # The model's span is 241 * 0.8 mV; the DAC's is 2 % wider, so the model is short.
+    result = model_bench.agreement(line(CODES), line(CODES, lsb=1.02 * LSB), CODES)
+    assert result["span_difference_lsb"] == pytest.approx(-0.02 * 241 / 1.02, rel=1e-6)
+    assert result["lsb_mv"] == pytest.approx(0.816)
+
+
+def test_cell_on_the_wrong_side_gives_eight_lsb():
+    # MSB cell 16 on the wrong output: +8 LSB below code 128, -8 LSB from it up
+    dac = [value + (8 * LSB if code < 128 else -8 * LSB) for code, value in zip(CODES, line(CODES))]
+    result = model_bench.agreement(line(CODES), dac, CODES)
+    assert result["span_difference_lsb"] == pytest.approx(16 * 241 / 225, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(8 * 241 / 225, rel=1e-6)
+
+
+def test_inverted_or_half_gain_output_gives_no_figure():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement(line(CODES), line(CODES, lsb=-LSB), CODES)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement(line(CODES), line(CODES, lsb=LSB / 2), CODES)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement(line(CODES, lsb=2 * LSB), line(CODES), CODES)
+
+
+# Decks and logs
+
+def test_flatten_reads_includes_and_drops_supply_defaults(tmp_path):
+    (tmp_path / "inner.inc").write_text("r1 a b 1k\n.include $ROOT/tests/conftest.py.none\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include inner.inc\n.param vdd=1.2 dvdd=1.2\nc1 a 0 1p\n")
+    with pytest.raises(model_bench.BenchError, match="conftest.py.none"):
+        model_bench.flatten(deck)
+    (tmp_path / "inner.inc").write_text("r1 a b 1k\n* at $ROOT\n")
+    lines = model_bench.flatten(deck)
+    assert lines == ["* title", "r1 a b 1k", f"* at {model_bench.ROOT}", "c1 a 0 1p"]
+
+
+def test_timing_figures_must_all_be_there():
+    text = "lsb_delay_ns = 0.37\nlsb_ramp_ns = 0.035\nmsb_delay_ns = 0.36\nmsb_ramp_ns = 0.032\n"
+    assert model_bench.figures(text, model_bench.TIMING, "log")["msb_ramp_ns"] == pytest.approx(0.032)
+    with pytest.raises(model_bench.BenchError, match="msb_ramp_ns"):
+        model_bench.figures(text.replace("msb_ramp_ns", "msb_ramp"), model_bench.TIMING, "log")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(text.replace("0.035", "nan"), model_bench.TIMING, "log")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(text.replace("0.37", "-0.37"), model_bench.TIMING, "log")
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main(["model_bench.py", "model"]) == 2
+    assert "sfdr_dbc" not in capsys.readouterr().out

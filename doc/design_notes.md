@@ -39,3 +39,7 @@ Each entry is a design failure met during the first cut or while closing the cor
 
 1. **Cell nets coupled through their column tracks.** The first drawn array ran its cell-net tracks on Metal3 at 0.46 um pitch, so neighbouring cell nets coupled by up to 88 fF, 2.49 pF in all against 0.17 pF from cell nets to VSS. When a cell switched, its common source kicked the idle cells beside it through that coupling, and the boundary glitch area at ss_cold rose from 0.26 pV*s with the schematic array, which carries no wire loads, to 1.06 pV*s with the extracted one (bench glitch), over the 1 pV*s stretch limit. A short deck that toggles only the 7 to 8 transition showed the same, 0.20 against 0.82 pV*s (run by hand through `signoff sim`, ss_cold). Fix: every track runs between two grounded Metal3 shields tied to each rail, and the buses above the array are 1 um apart instead of 0.6 um. Cell-to-cell coupling fell to 0.20 pF, the array grew from 92.8 by 167.7 um to 142.1 by 183.3 um, and the short deck gave 0.35 pV*s for both edges at ss_cold. The glitch bench figures after the fix are in the README.
 2. **Settling slower with the shields.** The shields turn the cell nets' coupling into capacitance to VSS, 145 to 254 fF on an MSB net, and every common source now moves that charge at a full-scale step. Settling rose from 1.02 to 1.54 ns to 1.93 to 2.12 ns over the three corners, and the wrong-way kick of a 0 to 255 step from 39 to 70 mV to 78 to 104 mV (bench fullscale on the extracted array, before the shields in a `signoff sim` run at the three corners and after them in the clean-clone CI run of cd7059b). It is accepted, because settling keeps 0.88 ns inside the 3.0 ns limit while the boundary glitch area fell to 0.68 pV*s at its worst corner. The timing budget's total of 1.6 ns is exceeded by 0.5 ns.
+
+## 6. Decoder timing and the model
+
+1. **Decoder output cell counted twice.** The first per-line delays that scripts/flow.sh wrote ran from the falling CLK edge to the decoder's output port, so they held the flow's own sg13g2_buf_2 port cell (0.05 to 0.20 ns over the libraries), and every whole-DAC deck then added a transistor-level sg13g2_buf_2 after each delay. Each line reached its latch up to 0.2 ns late, which overstates the hold margin at the fast corner. Fix: each delay ends at the input of the port cell, which the timing script checks to be sg13g2_buf_2. The line delays went from 0.833 to 1.554 ns to 0.666 to 1.378 ns at the slow library and from 0.317 to 0.528 ns to 0.256 to 0.478 ns at the fast one (summaries printed by scripts/flow.sh).
