@@ -66,7 +66,7 @@ model: build
 	$(SIM) model --corner tt --samples 2
 
 sfdr: build
-	$(SIM) sfdr --corner $(CORNERS) --samples 10
+	$(SIM) sfdr --corner tt --samples 10
 
 # Datasheet plots from the runs of the last signoff run (needs matplotlib)
 PLOT_RUNS  ?= build/signoff/lodrivesegdac

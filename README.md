@@ -48,79 +48,58 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 ## 3. Results
 
-Every figure below was simulated in ngspice through `signoff` on 2026-12-23. In the whole-DAC, headroom, mismatch and slice benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), with DVDD equal to AVDD unless a row sets the two apart. The static rows take 20 fixed mismatch seeds at each corner. The runs are named as follows:
-- C1: `.ci/run` on a clean clone of commit cd7059b with an empty HOME, which runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
-- X1: `make crossings` at commit 4e3e1d1, whose circuits and layout equal those of cd7059b. Its table is doc/crossings.md.
-- B1: `signoff sim signoff/lodrivesegdac.toml latch_block driver_block` at the three corners, and `signoff sim` of the same benches at the crossing corners of sweeps/crossings.toml (run while that file still sat in signoff/), on the schematic. These benches hold no array. X1 ran both benches again at those corners on the final circuit.
+The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5. Every figure below was simulated in ngspice through `signoff` on 2026-12-23. In the whole-DAC, headroom, mismatch and slice benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The runs are named as follows:
+- C2: `.ci/run` on a clean clone of commit 98c6dd9 with an empty HOME, which runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
+- M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
+- X1: `make crossings` at commit 4e3e1d1, whose circuits and array layout equal those of 98c6dd9. Its table is doc/crossings.md.
 
-The rows of the specification and the project's rows are listed in the following table.
+The rows of the specification are listed in the following table.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C1 |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB | ff_hot (ss_cold 0.0078) | C1 |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C1 |
-| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C1 |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C1 |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold low | C1 |
-| settling to 0.5 LSB | 3.0 ns at most | 2.116 ns | tt (ss_cold 1.929, ff_hot 2.093) | C1 |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s | ff_hot (tt 0.573, ss_cold 0.464) | C1 |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.278 pV*s | ff_hot (tt 0.257, ss_cold 0.229) | C1 |
-| power, alternating full scale | 3.2 mW at most, tt | 2.208 mW | tt (ss_cold 1.880, ff_hot 2.584) | C1 |
-| headroom_sink | 0 mV at least | 54.4 mV | tt | C1 |
-| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C1 |
-| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C1 |
-| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C1 |
-| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C1 |
-| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C1 |
-| slice_skew (project row) | 20 ps at most | 9.66 ps (10.54 at 85 C, 1.08 V) | ss_cold | C1 |
-| slice_pair_current (project row) | 50 % at least | 93.9 % | ff_hot | C1 |
-| slice_cs_dip (project row) | 75 mV at most | 0.20 mV | ss_cold | C1 |
-| slice_cascode_edge (project row) | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C1 |
-| slice rows at both supply splits | as above | skew 9.3 ps, current 95.0 %, dip 0.16 mV, edge margin 122.8 mV | ss_cold, ff_hot | C1 |
-| array_cascode_margin (unit_array configuration) | 0 mV at least | 120.6 mV | ss_cold | C1 |
-| decoder_outputs | 0 outputs | 0 | every code, both orders | C1 |
-| decoder_reset | 0 outputs | 0 | Icarus | C1 |
-| model_agreement | 0.15 LSB at most | not built | | |
-| flow_setup, flow_hold, flow_violations | 0 ns at least, 0 | not built | | |
-| sfdr (stretch) | 50 dBc at least | not built | | |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C2 |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0078) | C2 |
+| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C2 |
+| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C2 |
+| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C2 |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold low | C2 |
+| settling to 0.5 LSB | 3.0 ns at most | 2.117 ns | tt (ss_cold 1.928, ff_hot 2.092) | C2 |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s | ff_hot (tt 0.573, ss_cold 0.463) | C2 |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.278 pV*s | ff_hot (tt 0.257, ss_cold 0.229) | C2 |
+| power, alternating full scale | 3.2 mW at most, tt | 2.208 mW | tt | C2 |
+| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | C2 |
+| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0196 LSB | tt, 2 seeds | C2 |
+| decoder_outputs, decoder_reset | 0 outputs | 0, 0 | Icarus | C2 |
+| flow_setup, flow_hold | 0 ns at least | 0.846 ns, 2.312 ns | slow, fast, 5 % derate | C2 |
+| flow_violations | 0 | 0 | routed decoder | C2 |
+| sfdr (stretch, model) | 50 dBc at least | 64.7 dBc | tt, 10 seeds | C2 |
 
-A 0 to 255 step first moves the output the wrong way, by 94.1 mV at tt, 78.2 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, C1), because the make and break edges of a cell come at different times. The step then settles within the settling row. No crossing corner of X1 put a figure outside its limit, sf and fs at 1.08 V and both supply splits included.
+The project's rows (the slice rows, and the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V, at each corner) were all met in C2. The array configuration's row array_cascode_margin gave 120.6 mV in C1, the clean-clone CI run of cd7059b, whose array equals this one. The datasheet lists them.
 
-The latch and driver figures of B1 are listed below.
-
-| Figure | Value | Where |
-|---|---|---|
-| Wrong captures, 38 latches over 5 edges | 0 of 190 | each of the 3 corners and 15 crossing corners |
-| CLK pin to gate crossing | 0.585 ns | ss_cold (tt 0.370, ff_hot 0.265) |
-| Rising gate below AVDD when its partner starts to fall | 39 mV at most | every corner, 75 mV allowed |
-| Driver static current, AVDD 1.32 V, DVDD 1.08 V | 1.83 uA a driver, 69.5 uA for 38 | ff, 85 C |
-| Driver static current, AVDD 1.08 V, DVDD 1.32 V | 0.011 uA a driver, 0.42 uA for 38 | ff, 85 C |
-| DVDD power, tree and 38 latches toggling every cycle | 0.60 mW | tt |
-
-The drawn array is 142.1 by 183.3 um (26,055 um2). Its configuration signoff/unit_array.toml passed DRC with zero errors in the kit's deck, LVS and extraction in C1 (SIGNOFF PASS), and its planted layout fault was caught. The placement puts every MSB centroid exactly at the array centre, and `make layout` prints that a 1 % linear gradient across the array leaves 0.0013 LSB of INL and a 1 % quadratic one 0.029 LSB, against 0.339 and 0.120 LSB with each MSB cell in one 2 by 4 block. Those figures come from the placement table alone. The drawn array is shown in doc/unit_array.png.
-
-The planted faults were each caught in C1, in a patched copy of the tree, by the check that they aim at:
+Each planted fault aims at one check, and CI runs each in a patched copy of the tree. C1 caught vbc_diode, cell16_unit, do11 and drain_track. gp_gn_swap had not run when C2 was last read (section 5):
 - vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink.
 - cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array.
+- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring, which the block runs do not share) fails model_agreement.
 - do11 (do11 as the reference paper prints it) fails decoder_outputs.
 - drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
 
 ## 4. Run times
 
-The time of one run of each bench in C1 is listed below, read from the file times of its run folders. signoff runs the benches of one corner list side by side, so the whole-DAC runs shared the 8 cores with the slice runs, and each figure is a wall time and an upper bound on its CPU time. ngspice's own CPU time was not recorded.
+The time of one run of each bench in C2 is listed below, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, so each figure is a wall time and an upper bound on its CPU time.
 
 | Bench | Circuit | Minutes a run | Runs in CI |
 |---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles | 23.0 to 29.2 | 3 |
-| glitch | Whole DAC, 18 codes, 25 cycles | 12.0 to 16.0 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles | 9.4 to 11.5 | 3 |
-| slice | Bias, array, tree, 38 latches, drivers and pairs, 5 cycles | 2.3 to 3.4 | 12 |
-| headroom | Static bias, array and pairs, one operating point | 0.03 to 0.07 | 12, and 3 for a fault and 3 in the array's configuration |
-| mismatch | Same static circuit, one operating point | 0.03 to 0.07 | 60, and 60 for a fault |
-| decoder | Icarus benches | under 0.02 | 1, and 1 for a fault |
+| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays | 32.2 (ff_hot), 36.8 (tt), 47.8 (ss_cold) | 3 |
+| model | Mismatch and slice circuits, the model, then the whole DAC over the boundary sequence | about 40 | 2, and 2 for a fault |
+| glitch | Whole DAC, 18 codes, 25 cycles | 17.1 to 22.9 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles | 14.9 to 20.5 | 3 |
+| sfdr | Mismatch and slice circuits, then the model over 20,000 samples (about 4 s) | 2.1 to 2.3 | 10 |
+| slice | Bias, array, tree, 38 latches, drivers and pairs, 5 cycles | 3.4 to 4.4 | 12 |
+| headroom, mismatch | Static bias, array and pairs, one operating point | under 0.1 | 12 and 60, and more for faults |
+| flow | Timing of the routed decoder at slow and fast (the flow itself runs in the build, about 80 s) | under 0.1 | 1 |
+| decoder | Icarus benches | under 0.1 | 1, and 1 for a fault |
 
-C1 took 31.2 minutes of wall time, 1.2 minutes over the 30-minute aim. The boundary bench sets that length. It took 17 to 18 minutes a run in the last CI run of the schematic array and 23 to 29 minutes here, with the extracted array's 2,600 capacitors and the 12 slice runs of the crossing rows on the same cores at the same time. How much each of the two adds was not measured.
+The boundary run at ss_cold sets the length of the bench phase, and the model fault's two whole-DAC runs follow it, so CI is well over the 30-minute aim (doc/design_notes.md, section 6).
 
 ## 5. Use
 
@@ -133,14 +112,14 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 .ci/run       # installs what is missing, builds from source, runs the tests and signoff run
 ```
 
-`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR record, 10 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
+`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR record, 10 seeds at tt, as the row takes them), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C1 exited 0. signoff/lodrivesegdac.toml ended in SIGNOFF OPEN with 40 of 44 spec items met, the four open ones being those of signoff/pending (model_agreement, flow_setup, flow_hold, flow_violations), and 3 of 3 faults caught. signoff/unit_array.toml ended in SIGNOFF PASS. The 58 Python tests passed.
+C2 had not finished when this README was committed. By then every bench of signoff/lodrivesegdac.toml had run at every corner and seed with every figure inside its limit, and the 116 Python tests had passed. The planted faults, the array's configuration, the verdicts and CI's wall time were still running, so they are not recorded here. The earlier clean-clone run C1 (commit cd7059b) caught vbc_diode, cell16_unit, do11 and drain_track, with the same patches. gp_gn_swap is new, and no CI run has judged it yet. The same model runs without the patch gave 0.016 to 0.020 LSB (M1), and tests/test_model_bench.py shows that a cell on the wrong output gives about 8.6 LSB.
 
 ## 6. Open items
 
-Everything not built or not met is listed with its reason in signoff/pending, which CI prints. The model with its planted fault, the SFDR bench, the decoder's flow and its hold constraint, and the datasheet are not built yet.
+signoff/pending lists nothing of the specification. The verdicts and wall time of C2, and gp_gn_swap's catch, are not yet recorded (section 5). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI is over its 30-minute aim (section 4).
 
 ## 7. Documents
 
-doc/design_review.rst holds the review findings and the test or run that covers each. doc/design_notes.md holds each design failure met, with its cause and fix. doc/crossings.md holds the crossing sweep (X1), and doc/unit_array.png the drawn array.
+doc/design_review.rst holds the review findings and the test or run that covers each. doc/design_notes.md holds each design failure met, with its cause and fix. doc/crossings.md holds the crossing sweep (X1). doc/datasheet.md is the datasheet of the IP, with its plots (doc/datasheet_*.png, generated by scripts/plots.py from the runs of C2).
