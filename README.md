@@ -114,7 +114,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR record, 10 seeds at tt, as the row takes them), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C2 had not finished when this README was committed. By then every bench of signoff/lodrivesegdac.toml had run at every corner and seed with every figure inside its limit, and the 116 Python tests had passed. The planted faults, the array's configuration, the verdicts and CI's wall time were still running, so they are not recorded here. The earlier clean-clone run C1 (commit cd7059b) caught vbc_diode, cell16_unit, do11 and drain_track, with the same patches. gp_gn_swap is new, and no CI run has judged it yet. The same model runs without the patch gave 0.016 to 0.020 LSB (M1), and tests/test_model_bench.py shows that a cell on the wrong output gives about 8.6 LSB.
+C2 had not finished when this README was committed. By then the 116 Python tests had passed, and signoff/lodrivesegdac.toml had passed its spec check with 44 of 44 items in 3,249 s (54 minutes). Its planted faults cell16_unit and do11 had run, gp_gn_swap was running, and the array's configuration had not started, so the faults' catches, the verdicts and CI's wall time are not recorded here. The earlier clean-clone run C1 (commit cd7059b) caught vbc_diode, cell16_unit, do11 and drain_track, with the same patches. gp_gn_swap is new, and no CI run has judged it yet. The same model runs without the patch gave 0.016 to 0.020 LSB (M1), and tests/test_model_bench.py shows that a cell on the wrong output gives about 8.6 LSB.
 
 ## 6. Open items
 

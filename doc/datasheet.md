@@ -202,7 +202,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, aimed
 
 ## 12. Open items
 
-signoff/pending lists nothing of the specification. Every row of the specification and every project row was met in C2 as far as it had run when this datasheet was written (every bench at every corner and seed). Its planted faults and verdicts were still running. The items below are open as design facts rather than rows:
+signoff/pending lists nothing of the specification. signoff's spec check of C2 passed 44 of 44 items. Its planted faults, the array's configuration and its verdicts were still running when this datasheet was written. The items below are open as design facts rather than rows:
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
 - CI is over its 30-minute aim. In C2 the boundary runs took 32 to 48 minutes each with the flow's per-line decoder delays, and the model bench's whole-DAC run repeats that work at tt, once more under the planted model fault.
