@@ -192,7 +192,7 @@ doc/design_review.rst holds every finding of the plan's reviews and of the revie
 
 Each planted fault is a patch applied by signoff to a copy of the project, aimed at the check named below. The clean-clone CI run of cd7059b caught vbc_diode, cell16_unit, do11 and drain_track. C2 had not reached the faults when this datasheet was written, so gp_gn_swap has not yet been judged by a CI run.
 
-| Fault | Slip | Caught by |
+| Fault | Slip | Check it aims at |
 |---|---|---|
 | vbc_diode | The VBC diode drawn at the cascode's own W/L | headroom_sink |
 | cell16_unit | One unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together | dnl, on the extracted array |
