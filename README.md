@@ -76,7 +76,7 @@ The rows of the specification are listed in the following table.
 
 The project's rows (the slice rows, and the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V, at each corner) were all met in C2. The array configuration's row array_cascode_margin gave 120.6 mV in C1, the clean-clone CI run of cd7059b, whose array equals this one. The datasheet lists them.
 
-Each planted fault aims at one check, and CI runs each in a patched copy of the tree. C1 caught vbc_diode, cell16_unit, do11 and drain_track. gp_gn_swap had not run when C2 was last read (section 5):
+The planted faults were each caught in C2, in a patched copy of the tree, by the check that they aim at:
 - vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink.
 - cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array.
 - gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring, which the block runs do not share) fails model_agreement.
@@ -114,11 +114,11 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR record, 10 seeds at tt, as the row takes them), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C2 had not finished when this README was committed. By then the 116 Python tests had passed, and signoff/lodrivesegdac.toml had passed its spec check with 44 of 44 items in 3,249 s (54 minutes). Its planted faults cell16_unit and do11 had run, gp_gn_swap was running, and the array's configuration had not started, so the faults' catches, the verdicts and CI's wall time are not recorded here. The earlier clean-clone run C1 (commit cd7059b) caught vbc_diode, cell16_unit, do11 and drain_track, with the same patches. gp_gn_swap is new, and no CI run has judged it yet. The same model runs without the patch gave 0.016 to 0.020 LSB (M1), and tests/test_model_bench.py shows that a cell on the wrong output gives about 8.6 LSB.
+C2 exited 0 after 5,272 s (87.9 minutes) of wall time, inside the 120-minute limit and over the 30-minute aim. signoff/lodrivesegdac.toml ended in SIGNOFF PASS, with 44 of 44 spec items in 3,249 s and 4 of 4 faults caught in 1,903 s, and signoff/unit_array.toml in SIGNOFF PASS with its layout fault caught. The 116 Python tests passed. The commits after 98c6dd9 change .ci/run (an empty signoff/pending no longer stops it), the sfdr make target and documents, and CI was not rerun on them. The earlier clean-clone run C1 (commit cd7059b) caught vbc_diode, cell16_unit, do11 and drain_track, with the same patches. gp_gn_swap is new, and no CI run has judged it yet. The same model runs without the patch gave 0.016 to 0.020 LSB (M1), and tests/test_model_bench.py shows that a cell on the wrong output gives about 8.6 LSB.
 
 ## 6. Open items
 
-signoff/pending lists nothing of the specification. The verdicts and wall time of C2, and gp_gn_swap's catch, are not yet recorded (section 5). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI is over its 30-minute aim (section 4).
+signoff/pending lists nothing of the specification. The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI is over its 30-minute aim (section 4).
 
 ## 7. Documents
 

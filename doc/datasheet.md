@@ -190,9 +190,9 @@ doc/design_review.rst holds every finding of the plan's reviews and of the revie
 
 ## 11. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, aimed at the check named below. The clean-clone CI run of cd7059b caught vbc_diode, cell16_unit, do11 and drain_track. C2 had not reached the faults when this datasheet was written, so gp_gn_swap has not yet been judged by a CI run.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C2 by the check that it aims at.
 
-| Fault | Slip | Check it aims at |
+| Fault | Slip | Caught by |
 |---|---|---|
 | vbc_diode | The VBC diode drawn at the cascode's own W/L | headroom_sink |
 | cell16_unit | One unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together | dnl, on the extracted array |
@@ -202,7 +202,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, aimed
 
 ## 12. Open items
 
-signoff/pending lists nothing of the specification. signoff's spec check of C2 passed 44 of 44 items. Its planted faults, the array's configuration and its verdicts were still running when this datasheet was written. The items below are open as design facts rather than rows:
+signoff/pending lists nothing of the specification. C2 ended in SIGNOFF PASS for both configurations, with 44 of 44 spec items and every planted fault caught. The items below are open as design facts rather than rows:
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
-- CI is over its 30-minute aim. In C2 the boundary runs took 32 to 48 minutes each with the flow's per-line decoder delays, and the model bench's whole-DAC run repeats that work at tt, once more under the planted model fault.
+- CI is over its 30-minute aim. C2 took 87.9 minutes of wall time. The boundary runs took 32 to 48 minutes each with the flow's per-line decoder delays, and the model bench's whole-DAC run repeats that work at tt, once more under the planted model fault.
