@@ -103,7 +103,7 @@ The boundary run at ss_cold sets the length of the bench phase, and the model fa
 
 ## 5. Use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts (in $FLOW_HOME, default /opt/orfs/flow), KLayout's Python module (in $PYTHON_EXE) and Python 3 with numpy and pytest. `make plots` also needs matplotlib, which CI does not install because no check uses it.
+The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts (its flow folder in $FLOW_HOME), KLayout's Python module (in $PYTHON_EXE) and Python 3 with numpy and pytest. `make plots` also needs matplotlib, which CI does not install because no check uses it.
 
 The two set-up commands are:
 
