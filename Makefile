@@ -24,12 +24,12 @@ build: cosim layout flow
 cosim:
 	bash scripts/build_cosim.sh
 
-FLOW_SOURCES := rtl/decoder.sv flow/config.mk flow/decoder.sdc scripts/flow.sh scripts/flow_timing.tcl
+FLOW_SOURCES := rtl/decoder.sv flow/config.mk flow/decoder.sdc flow/flow.sh flow/flow_timing.tcl
 
 flow: build/flow/decoder_delays.inc
 
 build/flow/decoder_delays.inc: $(FLOW_SOURCES)
-	bash scripts/flow.sh
+	bash flow/flow.sh
 
 # Netlists, fixtures and vector files written by scripts; committed
 generated:

@@ -10,7 +10,7 @@ current_design decoder
 
 create_clock -name clk -period 5.0 [get_ports clk]
 
-set data_inputs [get_ports {code[*] rst_n}]
+set data_inputs [get_ports {code[*] dwa_en rst_n}]
 
 # ----------------------------------------------------------------------------
 # Drivers and loads

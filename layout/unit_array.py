@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path += [str(ROOT / "scripts"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+sys.path += [str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev

@@ -7,6 +7,7 @@
 module lodrivesegdac_model (
     input logic       clk,
     input logic       rst_n,
+    input logic       dwa_en,
     input logic [7:0] code
 );
 
@@ -129,6 +130,7 @@ module lodrivesegdac_model (
     decoder decoder (
         .clk       (clk),
         .rst_n     (rst_n),
+        .dwa_en    (dwa_en),
         .code      (code),
         .therm_lsb (therm_lsb),
         .therm_msb (therm_msb)

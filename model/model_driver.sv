@@ -10,19 +10,22 @@ module model_driver;
     localparam real FirstEdgeNs  = 2.025;
     localparam int  LatencyEdges = 1;
 
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [7:0] code  = '0;
+    logic       clk    = 1'b0;
+    logic       rst_n  = 1'b0;
+    logic       dwa_en = 1'b0;
+    logic [7:0] code   = '0;
 
     int    row_reset [$];
+    int    row_mode  [$];
     int    row_code  [$];
     real   phases    [$];
     string phase_names [$];
 
     lodrivesegdac_model dac (
         .clk   (clk),
-        .rst_n (rst_n),
-        .code  (code)
+        .rst_n  (rst_n),
+        .dwa_en (dwa_en),
+        .code   (code)
     );
 
     // ------------------------------------------------------------------------
@@ -31,7 +34,7 @@ module model_driver;
 
     task automatic read_codes();
         string path, line, extra;
-        int    fd, fields, reset_n, value, number;
+        int    fd, fields, reset_n, mode, value, number;
 
         if (!$value$plusargs("codes=%s", path))
             $fatal(1, "no code file, give +codes=FILE");
@@ -41,12 +44,13 @@ module model_driver;
         number = 0;
         while ($fgets(line, fd)) begin
             number++;
-            fields = $sscanf(line, "%d %d %s", reset_n, value, extra);
+            fields = $sscanf(line, "%d %d %d %s", reset_n, mode, value, extra);
             if (fields <= 0)
                 continue;
-            if (fields != 2 || reset_n < 0 || reset_n > 1 || value < 0 || value > 255)
-                $fatal(1, "%s line %0d is not rst_n and a code: %s", path, number, line);
+            if (fields != 3 || reset_n < 0 || reset_n > 1 || mode < 0 || mode > 1 || value < 0 || value > 255)
+                $fatal(1, "%s line %0d is not rst_n, dwa_en and a code: %s", path, number, line);
             row_reset.push_back(reset_n);
+            row_mode.push_back(mode);
             row_code.push_back(value);
         end
         $fclose(fd);
@@ -101,8 +105,9 @@ module model_driver;
     always @(posedge clk) begin
         edge_number++;
         if (edge_number < row_code.size()) begin
-            rst_n <= row_reset[edge_number] != 0;
-            code  <= 8'(row_code[edge_number]);
+            rst_n  <= row_reset[edge_number] != 0;
+            dwa_en <= row_mode[edge_number] != 0;
+            code   <= 8'(row_code[edge_number]);
         end
     end
 
@@ -123,8 +128,9 @@ module model_driver;
 
         read_codes();
         read_phases();
-        rst_n = row_reset[0] != 0;
-        code  = 8'(row_code[0]);
+        rst_n  = row_reset[0] != 0;
+        dwa_en = row_mode[0] != 0;
+        code   = 8'(row_code[0]);
 
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "no output file, give +out=FILE");

@@ -5,43 +5,38 @@
 module decoder (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        dwa_en,
     input  logic [7:0]  code,
     output logic [6:0]  therm_lsb,
     output logic [30:0] therm_msb
 );
 
-    logic [7:0]  code_q;
+    localparam int MsbCells = 31;
+
     logic [2:0]  low;
     logic [3:0]  high;
     logic        top;
+    logic [4:0]  count;
     logic [15:1] base;
+    logic [6:0]  plain_lsb;
+    logic [30:0] plain_msb;
 
-    // Input register
-    // It takes the code on the falling edge, half a period ahead of the
-    // latches, so its outputs settle while every latch master is open and
-    // cannot race the latch clock tree.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            code_q <= '0;
-        else
-            code_q <= code;
-    end
-
-    assign low  = code_q[2:0];
-    assign high = code_q[6:3];
-    assign top  = code_q[7];
+    assign low   = code[2:0];
+    assign high  = code[6:3];
+    assign top   = code[7];
+    assign count = code[7:3];
 
     // Product decoders as in "A Design of 10 bit Current Output Type
     // Digital-to-Analog Converter", section 2.2, tables 2-2 and 2-3
 
     // 3-bit decoder
-    assign therm_lsb[0] = low[0] | low[1] | low[2];
-    assign therm_lsb[1] = low[1] | low[2];
-    assign therm_lsb[2] = (low[0] & low[1]) | low[2];
-    assign therm_lsb[3] = low[2];
-    assign therm_lsb[4] = (low[0] | low[1]) & low[2];
-    assign therm_lsb[5] = low[1] & low[2];
-    assign therm_lsb[6] = low[0] & low[1] & low[2];
+    assign plain_lsb[0] = low[0] | low[1] | low[2];
+    assign plain_lsb[1] = low[1] | low[2];
+    assign plain_lsb[2] = (low[0] & low[1]) | low[2];
+    assign plain_lsb[3] = low[2];
+    assign plain_lsb[4] = (low[0] | low[1]) & low[2];
+    assign plain_lsb[5] = low[1] & low[2];
+    assign plain_lsb[6] = low[0] & low[1] & low[2];
 
     // 4-bit base decoder
     // do11 (base[11]) is (D0*D1 + D2)*D3. The paper prints (D0 + D1 + D2)*D3,
@@ -63,8 +58,61 @@ module decoder (
     assign base[15] = high[0] & high[1] & high[2] & high[3];
 
     // OR/AND extension by code[7]
-    assign therm_msb[14:0]  = base | {15{top}};
-    assign therm_msb[15]    = top;
-    assign therm_msb[30:16] = base & {15{top}};
+    assign plain_msb[14:0]  = base | {15{top}};
+    assign plain_msb[15]    = top;
+    assign plain_msb[30:16] = base & {15{top}};
+
+    // ------------------------------------------------------------------------
+    // Rotation pointer
+    // ------------------------------------------------------------------------
+
+    // The register keeps the pointer that its last edge started from and the
+    // count it took, so the next pointer and every line's offset from it are
+    // formed from registers alone, with a whole period to settle. The late
+    // code then passes one comparison and the mode gate.
+    logic [4:0] start_q;
+    logic [4:0] count_q;
+    logic       dwa_q;
+    logic [5:0] pointer_sum;
+    logic [4:0] pointer_next;
+    logic [4:0] offset [MsbCells];
+    logic [30:0] rotated_msb;
+
+    // Modulo 31, not 32: the segment has 31 cells, so n = 31 turns every
+    // cell on and leaves the pointer where it was.
+    assign pointer_sum  = {1'b0, start_q} + {1'b0, count_q};
+    assign pointer_next = !dwa_q ? 5'd0
+                        : pointer_sum >= 6'd31 ? 5'(pointer_sum - 6'd31) : pointer_sum[4:0];
+
+    always_comb begin
+        for (int k = 0; k < MsbCells; k++) begin
+            offset[k] = 5'(k) >= pointer_next ? 5'(5'(k) - pointer_next)
+                                              : 5'(5'(k) + 5'd31 - pointer_next);
+            rotated_msb[k] = offset[k] < count;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Line register
+    // ------------------------------------------------------------------------
+
+    // It takes the lines on the falling edge, half a period ahead of the
+    // latches, so they settle while every latch master is open and cannot
+    // race the latch clock tree. Every line leaves a flip-flop.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            therm_lsb <= '0;
+            therm_msb <= '0;
+            start_q   <= '0;
+            count_q   <= '0;
+            dwa_q     <= 1'b0;
+        end else begin
+            therm_lsb <= plain_lsb;
+            therm_msb <= dwa_en ? rotated_msb : plain_msb;
+            start_q   <= pointer_next;
+            count_q   <= count;
+            dwa_q     <= dwa_en;
+        end
+    end
 
 endmodule

@@ -99,11 +99,12 @@ def dac_fixture():
     outputs = " ".join([f"qm{k}" for k in range(MSB_CELLS, 0, -1)] + [f"ql{k}" for k in range(LSB_CELLS, 0, -1)])
     lines += [RULE, "* Decoder under co-simulation", RULE,
               "* The deck defines the d_source model stimulus, which holds its code file.",
-              "* The wrapper takes clk, rst_n and code[7:0] in one vector and gives",
-              "* therm_msb[30:0] and therm_lsb[6:0] in another.",
+              "* The wrapper takes clk, rst_n, dwa_en and code[7:0] in one vector and",
+              "* gives therm_msb[30:0] and therm_lsb[6:0] in another. The code file",
+              "* holds DWA_EN, low in every sequence but the dwa bench's.",
               "aclock  [CLK] [dclk] clock_bridge",
-              f"astim   [drst_n {codes}] stimulus",
-              f"adecode [dclk drst_n {codes}]",
+              f"astim   [drst_n ddwa_en {codes}] stimulus",
+              f"adecode [dclk drst_n ddwa_en {codes}]",
               f"+ [{outputs}] decoder_model", ""]
     lines += ["* Delay of each decoder line from the falling CLK edge to its output cell,",
               "* from the routed decoder at the library that the supply selects (slow at",

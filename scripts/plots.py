@@ -322,7 +322,7 @@ def array_shapes(gds):
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise Missing("PYTHON_EXE is not set, and the klayout module is found only there")
-    argv = [python, str(ROOT / "scripts" / "plot_array.py"), str(gds)] + [layer for layer, _, _ in ARRAY_LAYERS]
+    argv = [python, str(ROOT / "layout" / "plot_array.py"), str(gds)] + [layer for layer, _, _ in ARRAY_LAYERS]
     try:
         done = subprocess.run(argv, capture_output=True, text=True, timeout=300)
     except (OSError, subprocess.TimeoutExpired) as error:

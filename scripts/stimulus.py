@@ -36,16 +36,26 @@ def fullscale_codes():
 
 SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes}
 
+# Sequences that run with DWA_EN set; every other one holds it low
+DWA_SEQUENCES = set()
+
+
+def dwa_mode(name):
+    return 1 if name in DWA_SEQUENCES else 0
+
 
 def edge_ns(n):
     return FIRST_EDGE_NS + n * PERIOD_NS
 
 
-def schedule(codes):
-    """(rst_n, code) presented to the decoder at each rising edge, reset and zeros first."""
-    rows = [(0, 0)] * RESET_CYCLES + [(1, 0)] * ZERO_CYCLES
-    rows += [(1, code) for code in codes]
-    rows += [(1, codes[-1])] * TAIL_CYCLES
+def schedule(codes, dwa_en=0):
+    """(rst_n, dwa_en, code) presented to the decoder at each rising edge, reset and zeros first.
+
+    The mode input holds one value over the whole sequence, reset included.
+    """
+    rows = [(0, dwa_en, 0)] * RESET_CYCLES + [(1, dwa_en, 0)] * ZERO_CYCLES
+    rows += [(1, dwa_en, code) for code in codes]
+    rows += [(1, dwa_en, codes[-1])] * TAIL_CYCLES
     return rows
 
 
@@ -68,14 +78,14 @@ def stop_ns(codes):
 
 
 def vector_text(name):
-    """An XSPICE d_source file: a time, then rst_n and code[7:0] from the MSB down."""
+    """An XSPICE d_source file: a time, then rst_n, dwa_en and code[7:0] from the MSB down."""
     codes = SEQUENCES[name]()
-    lines = [f"* {name} sequence, written by scripts/stimulus.py: time rst_n code[7] .. code[0]"]
-    for n, (reset_n, code) in enumerate(schedule(codes)):
+    lines = [f"* {name} sequence, written by scripts/stimulus.py: time rst_n dwa_en code[7] .. code[0]"]
+    for n, (reset_n, dwa_en, code) in enumerate(schedule(codes, dwa_mode(name))):
         # Data changes with the rising edge, half a period ahead of the falling
         # edge that the decoder registers it on.
         at = edge_ns(n) if n else 0.0
-        bits = [reset_n] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
+        bits = [reset_n, dwa_en] + [(code >> bit) & 1 for bit in range(7, -1, -1)]
         lines.append(f"{at * 1e-9:.6e} " + " ".join(f"{bit}s" for bit in bits))
     return "\n".join(lines) + "\n"
 

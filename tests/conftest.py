@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# conftest.py    puts scripts/ on the test import path
+# conftest.py    puts the script folders on the test import path
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / folder) for folder in ("scripts", "model", "layout")]

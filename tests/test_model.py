@@ -55,7 +55,7 @@ def reference(codes, params, phases):
 
     # Piecewise-linear currents into IOUTP, one ramp a group at each latch edge
     knots = {"lsb": ([0.0], [0.0]), "msb": ([0.0], [0.0])}
-    for row, (reset_n, code) in enumerate(rows):
+    for row, (reset_n, _, code) in enumerate(rows):
         latch = stimulus.edge_ns(row + stimulus.LATENCY_EDGES)
         lsb_on, msb_on = steered(code if reset_n else 0, lsb, msb)
         for group, current in (("lsb", lsb_on), ("msb", msb_on)):
@@ -250,9 +250,9 @@ def test_code_file_follows_the_schedule(tmp_path):
     rows = model.write_codes(tmp_path / "codes", [5, 200])
     lines = (tmp_path / "codes").read_text().splitlines()
     assert rows == len(lines) == len(stimulus.schedule([5, 200]))
-    assert lines[0] == "0 0"
-    assert lines[stimulus.first_code_edge()] == "1 5"
-    assert lines[-1] == "1 200"
+    assert lines[0] == "0 0 0"
+    assert lines[stimulus.first_code_edge()] == "1 0 5"
+    assert lines[-1] == "1 0 200"
 
 
 # ----------------------------------------------------------------------------
@@ -283,7 +283,7 @@ def test_bad_parameter_fails(work, tmp_path, line):
 
 def test_bad_code_file_fails(work, tmp_path):
     model.write_params(tmp_path / "params", model.ideal_params())
-    (tmp_path / "codes").write_text("0 0\n1 256\n")
+    (tmp_path / "codes").write_text("0 0 0\n1 0 256\n")
     with pytest.raises(model.ModelError):
         model.run(tmp_path / "params", tmp_path / "codes", tmp_path / "out", work=work)
 
@@ -319,7 +319,7 @@ def test_record_command(tmp_path):
     lines = ["row latch_ns v_4.9 v_avg"]
     lines += [f"{row} {stimulus.edge_ns(row + 1):.6f} {row * 1e-3:.12e} 0.0" for row in range(10)]
     (tmp_path / "out").write_text("\n".join(lines) + "\n")
-    script = model.ROOT / "scripts" / "model.py"
+    script = model.ROOT / "model" / "model.py"
     result = subprocess.run([sys.executable, str(script), "record", str(tmp_path / "out"), "v_4.9"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -22,7 +22,7 @@ vvss  VSS  0  0
 vclk  clk_source  0  pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
 rclk  clk_source  CLK  100
 aclk  [CLK] [clk_d] clock_bridge
-asrc  [rst_n code7 code6 code5 code4 code3 code2 code1 code0] code_source
+asrc  [rst_n dwa_en code7 code6 code5 code4 code3 code2 code1 code0] code_source
 
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1p fall_delay=1p)
@@ -31,10 +31,10 @@ asrc  [rst_n code7 code6 code5 code4 code3 code2 code1 code0] code_source
 * ----------------------------------------------------------------------------
 * Decoder
 * ----------------------------------------------------------------------------
-* The first node of each vector is its highest bit: in_bits[9] is clk,
-* in_bits[8] rst_n, in_bits[7:0] code, out_bits[37:7] therm_msb and
-* out_bits[6:0] therm_lsb.
-adec  [clk_d rst_n code7 code6 code5 code4 code3 code2 code1 code0] [msb30
+* The first node of each vector is its highest bit: in_bits[10] is clk,
+* in_bits[9] rst_n, in_bits[8] dwa_en, in_bits[7:0] code, out_bits[37:7]
+* therm_msb and out_bits[6:0] therm_lsb.
+adec  [clk_d rst_n dwa_en code7 code6 code5 code4 code3 code2 code1 code0] [msb30
 + msb29 msb28 msb27 msb26 msb25 msb24 msb23 msb22 msb21 msb20 msb19 msb18
 + msb17 msb16 msb15 msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5
 + msb4 msb3 msb2 msb1 msb0 lsb6 lsb5 lsb4 lsb3 lsb2 lsb1 lsb0] decoder

@@ -25,13 +25,14 @@ import sys
 
 import numpy as np
 
-import dacwave
-import inl
-import model
-import sfdr
-import stimulus
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import dacwave  # noqa: E402
+import inl  # noqa: E402
+import model  # noqa: E402
+import sfdr  # noqa: E402
+import stimulus  # noqa: E402
 BENCHES = ROOT / "benches"
 
 LOAD_OHM = 100.0

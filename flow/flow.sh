@@ -54,7 +54,7 @@ for corner in slow typ fast; do
     TIMING_REPORTS=$reports \
     TIMING_SDC=$root/flow/decoder.sdc \
     TIMING_REPORT=$work/timing/$corner.rpt \
-        openroad -no_init -no_splash -exit "$root/scripts/flow_timing.tcl" \
+        openroad -no_init -no_splash -exit "$root/flow/flow_timing.tcl" \
         > "$work/timing/$corner.log" 2>&1 \
         || { cat "$work/timing/$corner.log" >&2; exit 1; }
 done
@@ -62,6 +62,6 @@ done
 TIMING_STEP=include \
 TIMING_DIR=$work/timing \
 TIMING_INCLUDE=$work/decoder_delays.inc \
-    openroad -no_init -no_splash -exit "$root/scripts/flow_timing.tcl"
+    openroad -no_init -no_splash -exit "$root/flow/flow_timing.tcl"
 
 echo "flow: $work/decoder_delays.inc" >&2

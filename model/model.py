@@ -23,9 +23,11 @@ import sys
 
 import numpy as np
 
-import stimulus
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import stimulus  # noqa: E402
+
 SOURCES = [ROOT / "model" / "lodrivesegdac_model.sv", ROOT / "model" / "model_driver.sv", ROOT / "rtl" / "decoder.sv"]
 DEFAULT_WORK = ROOT / "build" / "model_work"
 
@@ -72,13 +74,13 @@ def write_params(path, params):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_codes(path, codes):
-    """The schedule of stimulus.schedule, one "rst_n code" line a clock cycle."""
-    rows = stimulus.schedule([int(code) for code in codes])
-    for reset_n, code in rows:
-        if reset_n not in (0, 1) or not 0 <= code <= 255:
-            raise ModelError(f"code row ({reset_n}, {code}) is out of range")
-    pathlib.Path(path).write_text("".join(f"{reset_n} {code}\n" for reset_n, code in rows))
+def write_codes(path, codes, dwa_en=0):
+    """The schedule of stimulus.schedule, one "rst_n dwa_en code" line a clock cycle."""
+    rows = stimulus.schedule([int(code) for code in codes], dwa_en)
+    for reset_n, mode, code in rows:
+        if reset_n not in (0, 1) or mode not in (0, 1) or not 0 <= code <= 255:
+            raise ModelError(f"code row ({reset_n}, {mode}, {code}) is out of range")
+    pathlib.Path(path).write_text("".join(f"{reset_n} {mode} {code}\n" for reset_n, mode, code in rows))
     return len(rows)
 
 

@@ -28,14 +28,14 @@ for corner in slow fast; do
     TIMING_REPORTS=$reports \
     TIMING_SDC=$root/flow/decoder.sdc \
     TIMING_REPORT=$work/$corner.rpt \
-        openroad -no_init -no_splash -exit "$root/scripts/flow_timing.tcl" \
+        openroad -no_init -no_splash -exit "$root/flow/flow_timing.tcl" \
         > "$work/$corner.log" 2>&1 \
         || { cat "$work/$corner.log" >&2; echo "flow_bench: STA failed at $corner" >&2; exit 1; }
 done
 
 # Figures
 TIMING_STEP=figures TIMING_DIR=$work \
-    openroad -no_init -no_splash -exit "$root/scripts/flow_timing.tcl" > "$work/figures.txt" \
+    openroad -no_init -no_splash -exit "$root/flow/flow_timing.tcl" > "$work/figures.txt" \
     || { echo "flow_bench: no figures" >&2; exit 1; }
 pattern='^((setup|hold)_slack_ns = -?[0-9]+\.[0-9]{3}|violations = [0-9]+)$'
 if [[ $(grep -cE "$pattern" "$work/figures.txt") -ne 3 ]]; then
