@@ -12,6 +12,11 @@ export PLATFORM      = ihp-sg13g2
 export VERILOG_FILES = $(REPO_ROOT)/rtl/decoder.sv
 export SDC_FILE      = $(FLOW_CONFIG_DIR)/decoder.sdc
 
+# Synthesis
+# The offsets are kept as one module so that ABC, which sees every input as
+# arriving at once, cannot bury the late code under the pointer adder.
+export SYNTH_KEEP_MODULES = decoder_offsets
+
 # Corners
 # The flow repairs every listed corner, not only the typical one.
 export CORNERS        = slow fast
@@ -19,8 +24,9 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 17.76 18.90 82.08 79.38
+# The core is about half full after repair, with the rotation logic.
+export DIE_AREA      = 0 0 200 200
+export CORE_AREA     = 17.76 18.90 180.96 181.44
 export PLACE_DENSITY = 0.55
 
 # Port cells

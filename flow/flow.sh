@@ -30,7 +30,7 @@ if ! (cd "$work" && HOME=$work/home make -f "$flow_home/Makefile" \
         FLOW_HOME="$flow_home" \
         DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" \
-        NUM_CORES=2 \
+        NUM_CORES="$(nproc)" \
         finish) > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "flow: ORFS failed" >&2

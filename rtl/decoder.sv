@@ -63,34 +63,31 @@ module decoder (
     assign plain_msb[30:16] = base & {15{top}};
 
     // ------------------------------------------------------------------------
-    // Rotation pointer
+    // Rotation
     // ------------------------------------------------------------------------
 
     // The register keeps the pointer that its last edge started from and the
     // count it took, so the next pointer and every line's offset from it are
     // formed from registers alone, with a whole period to settle. The late
     // code then passes one comparison and the mode gate.
-    logic [4:0] start_q;
-    logic [4:0] count_q;
-    logic       dwa_q;
-    logic [5:0] pointer_sum;
-    logic [4:0] pointer_next;
-    logic [4:0] offset [MsbCells];
-    logic [30:0] rotated_msb;
+    logic [4:0]       start_q;
+    logic [4:0]       count_q;
+    logic             dwa_q;
+    logic [4:0]       pointer_next;
+    logic [30:0][4:0] offset;
+    logic [30:0]      rotated_msb;
 
-    // Modulo 31, not 32: the segment has 31 cells, so n = 31 turns every
-    // cell on and leaves the pointer where it was.
-    assign pointer_sum  = {1'b0, start_q} + {1'b0, count_q};
-    assign pointer_next = !dwa_q ? 5'd0
-                        : pointer_sum >= 6'd31 ? 5'(pointer_sum - 6'd31) : pointer_sum[4:0];
+    decoder_offsets offsets (
+        .start   (start_q),
+        .count   (count_q),
+        .dwa     (dwa_q),
+        .pointer (pointer_next),
+        .offset  (offset)
+    );
 
-    always_comb begin
-        for (int k = 0; k < MsbCells; k++) begin
-            offset[k] = 5'(k) >= pointer_next ? 5'(5'(k) - pointer_next)
-                                              : 5'(5'(k) + 5'd31 - pointer_next);
+    always_comb
+        for (int k = 0; k < MsbCells; k++)
             rotated_msb[k] = offset[k] < count;
-        end
-    end
 
     // ------------------------------------------------------------------------
     // Line register
@@ -114,5 +111,34 @@ module decoder (
             dwa_q     <= dwa_en;
         end
     end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Next pointer and line offsets
+// ----------------------------------------------------------------------------
+
+// Synthesis keeps this module whole (flow/config.mk). Flattened, its deep
+// adder paths pushed the late code to the far end of the comparators.
+module decoder_offsets (
+    input  logic [4:0]       start,
+    input  logic [4:0]       count,
+    input  logic             dwa,
+    output logic [4:0]       pointer,
+    output logic [30:0][4:0] offset
+);
+
+    localparam int MsbCells = 31;
+
+    logic [5:0] sum;
+
+    // Modulo 31, not 32: the segment has 31 cells, so n = 31 turns every
+    // cell on and leaves the pointer where it was.
+    assign sum     = {1'b0, start} + {1'b0, count};
+    assign pointer = !dwa ? 5'd0 : sum >= 6'd31 ? 5'(sum - 6'd31) : sum[4:0];
+
+    always_comb
+        for (int k = 0; k < MsbCells; k++)
+            offset[k] = 5'(k) >= pointer ? 5'(5'(k) - pointer) : 5'(5'(k) + 5'd31 - pointer);
 
 endmodule

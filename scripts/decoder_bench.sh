@@ -36,4 +36,5 @@ grep -E '^(MISMATCH|RESET|NOTE)' "$work"/*.log >&2 || true
 grep -E '^checked ' "$work/decoder_tb.log" "$work/decoder_reset_tb.log" | sed 's|^.*/||; s|\.log:| |'
 
 figure mismatches "$work/decoder_tb.log"
+figure dwa_mismatches "$work/decoder_tb.log"
 figure reset_unknowns "$work/decoder_reset_tb.log"
