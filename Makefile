@@ -8,7 +8,7 @@ PYTHON       ?= python3
 CORNERS      := tt,ss_cold,ff_hot
 SIM          := signoff sim $(CONFIG)
 
-.PHONY: all build cosim flow generated test tt corners mismatch inl model sfdr plots crossings check clean
+.PHONY: all build cosim flow generated test tt corners mismatch inl model sfdr dwa plots crossings check clean
 
 all: build
 
@@ -61,12 +61,17 @@ mismatch: build
 inl:
 	$(PYTHON) scripts/inl_table.py build/signoff
 
-# The model against the whole DAC at typical, and the model's SFDR record
+# The model against the whole DAC at typical, the model's SFDR records in
+# both modes (10 seeds at every corner, where CI runs the typical one only)
+# and the DWA mode against the whole DAC
 model: build
 	$(SIM) model --corner tt --samples 2
 
 sfdr: build
-	$(SIM) sfdr --corner tt --samples 10
+	$(SIM) sfdr --corner $(CORNERS) --samples 10
+
+dwa: build
+	$(SIM) dwa --corner tt
 
 # Datasheet plots from the runs of the last signoff run (needs matplotlib)
 PLOT_RUNS  ?= build/signoff/lodrivesegdac

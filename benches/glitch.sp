@@ -9,7 +9,7 @@
 .model stimulus d_source(input_file="$ROOT/tests/cases/glitch.vec")
 
 .param vdd=1.2 dvdd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 save v(ioutp) v(ioutn)

@@ -6,7 +6,7 @@
 .include slice_core.inc
 
 .param vdd=1.2 dvdd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Cascode replica

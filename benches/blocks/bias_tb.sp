@@ -40,7 +40,7 @@ rref    AVDD  VBN   50meg
 cref    AVDD  VBN   0.5p
 ecn     CN    0     AVDD  0  0.42
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Transient and figures

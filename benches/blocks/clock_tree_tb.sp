@@ -207,6 +207,7 @@ xcwn38  GN38  VSS cparasitic c=18f
 * ----------------------------------------------------------------------------
 * The gate lines carry 18 fF each in place of the switch pair (about 8 fF
 * of gate and 10 fF of wire). Edges are taken at 1 ns + 2 tper.
+.options klu
 .tran 50p 13n
 
 .control

@@ -147,7 +147,7 @@ xbuf_lsb0   lsb0_x   lsb0_a   VDB  VSS  sg13g2_buf_2
 * Analysis and checks
 * ----------------------------------------------------------------------------
 * Each code is read 0.1 ns before the falling edge that replaces it.
-.options method = gear reltol = 1e-4
+.options method = gear reltol = 1e-4 klu
 .tran 5p 55n
 .save v(CLK) v(lsb0_x) v(lsb6_x) v(msb0_x) v(msb8_x) v(msb10_x) v(msb14_x)
 + v(msb15_x) v(msb30_x)

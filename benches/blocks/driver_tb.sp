@@ -5,7 +5,7 @@ Driver block bench, one make-before-break driver on an MSB switch pair
 * ----------------------------------------------------------------------------
 
 .param vdd=1.2 dvdd=1.2
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Supplies

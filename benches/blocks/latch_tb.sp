@@ -6,7 +6,7 @@ Latch and driver block bench, 38 cells on the clock tree capturing both values
 
 .param vdd=1.2 dvdd=1.2
 .param tper=5n
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * ----------------------------------------------------------------------------
 * Supplies
