@@ -13,7 +13,7 @@
 
 .control
 save v(ioutp) v(ioutn)
-tran 5p 382.5n 0 100p
+tran 5p 382.5n 0 200p
 let vout = v(ioutn) - v(ioutp)
 set wr_singlescale
 set wr_vecnames

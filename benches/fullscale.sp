@@ -13,7 +13,7 @@
 
 .control
 save v(ioutp) v(ioutn) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
-tran 5p 97.5n 0 20p
+tran 5p 97.5n 0 50p
 let vout = v(ioutn) - v(ioutp)
 let psupply = -(v(avdd) * i(vavdd) + v(dvdd) * i(vdvdd))
 set wr_singlescale

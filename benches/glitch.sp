@@ -13,7 +13,7 @@
 
 .control
 save v(ioutp) v(ioutn)
-tran 5p 127.5n 0 10p
+tran 5p 127.5n 0 20p
 let vout = v(ioutn) - v(ioutp)
 set wr_singlescale
 set wr_vecnames

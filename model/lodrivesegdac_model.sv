@@ -14,7 +14,7 @@ module lodrivesegdac_model (
     localparam int  LsbCells      = 7;
     localparam int  MsbCells      = 31;
     localparam int  Cells         = LsbCells + MsbCells;
-    localparam int  Settings      = 7;
+    localparam int  Settings      = 9;
     localparam int  Parameters    = Settings + Cells;
     localparam int  HistoryLength = 1024;
     localparam real Never         = 1.0e30;
@@ -29,8 +29,10 @@ module lodrivesegdac_model (
     real r_load;
     real c_load;
     real tau;
-    real lsb_delay, lsb_ramp;
-    real msb_delay, msb_ramp;
+    // Each kind has one delay for a cell that turns on and one for a cell
+    // that turns off, and one ramp time
+    real lsb_on_delay, lsb_off_delay, lsb_ramp;
+    real msb_on_delay, msb_off_delay, msb_ramp;
     real cell_current [1:Cells];
     real full_scale;
 
@@ -40,10 +42,12 @@ module lodrivesegdac_model (
             0: return "avdd_v";
             1: return "r_load_ohm";
             2: return "c_load_f";
-            3: return "lsb_delay_ns";
-            4: return "lsb_ramp_ns";
-            5: return "msb_delay_ns";
-            6: return "msb_ramp_ns";
+            3: return "lsb_on_delay_ns";
+            4: return "lsb_off_delay_ns";
+            5: return "lsb_ramp_ns";
+            6: return "msb_on_delay_ns";
+            7: return "msb_off_delay_ns";
+            8: return "msb_ramp_ns";
             default:
                 if (index - Settings < LsbCells)
                     return $sformatf("i_l%0d", index - Settings + 1);
@@ -95,10 +99,12 @@ module lodrivesegdac_model (
         avdd      = values[0];
         r_load    = values[1];
         c_load    = values[2];
-        lsb_delay = values[3];
-        lsb_ramp  = values[4];
-        msb_delay = values[5];
-        msb_ramp  = values[6];
+        lsb_on_delay  = values[3];
+        lsb_off_delay = values[4];
+        lsb_ramp      = values[5];
+        msb_on_delay  = values[6];
+        msb_off_delay = values[7];
+        msb_ramp      = values[8];
         for (int c = 1; c <= Cells; c++)
             cell_current[c] = values[Settings + c - 1];
 
@@ -108,7 +114,8 @@ module lodrivesegdac_model (
             $fatal(1, "a ramp time must not be negative");
         // A ramp is centred on its delay, so a delay under half the ramp
         // would start the ramp ahead of the clock edge that causes it.
-        if (lsb_delay < lsb_ramp / 2.0 || msb_delay < msb_ramp / 2.0)
+        if (lsb_on_delay < lsb_ramp / 2.0 || lsb_off_delay < lsb_ramp / 2.0
+                || msb_on_delay < msb_ramp / 2.0 || msb_off_delay < msb_ramp / 2.0)
             $fatal(1, "a delay must be at least half its ramp");
         for (int c = 1; c <= Cells; c++)
             if (cell_current[c] < 0.0)
@@ -144,9 +151,9 @@ module lodrivesegdac_model (
     // as long over the SFDR record with automatic ones. None of them waits,
     // so two calls can't interleave.
 
-    // Every latch edge adds one ramp a segment group, carrying the net
-    // current that its switched cells move into IOUTP (negative back to
-    // IOUTN). A finished ramp is folded into settled_p. Ramps add, so a ramp
+    // Every latch edge adds one ramp a segment group and direction, carrying
+    // the current that the cells of that group turning on move into IOUTP,
+    // or that those turning off move back to IOUTN (negative). A finished ramp is folded into settled_p. Ramps add, so a ramp
     // may overlap the next edge.
     localparam int RampSlots = 64;
 
@@ -366,25 +373,33 @@ module lodrivesegdac_model (
     bit [Cells:1] lines;
 
     always @(posedge clk) begin
-        real now, lsb_moved, msb_moved;
+        real now, lsb_on, lsb_off, msb_on, msb_off;
 
         now = $realtime;
         lines = {therm_msb, therm_lsb};
         if (lines != latched) begin
             advance(now);
-            lsb_moved = 0.0;
-            msb_moved = 0.0;
+            lsb_on  = 0.0;
+            lsb_off = 0.0;
+            msb_on  = 0.0;
+            msb_off = 0.0;
             for (int c = 1; c <= Cells; c++)
                 if (lines[c] != latched[c]) begin
-                    if (c <= LsbCells)
-                        lsb_moved += lines[c] ? cell_current[c] : -cell_current[c];
+                    if (c <= LsbCells && lines[c])
+                        lsb_on += cell_current[c];
+                    else if (c <= LsbCells)
+                        lsb_off -= cell_current[c];
+                    else if (lines[c])
+                        msb_on += cell_current[c];
                     else
-                        msb_moved += lines[c] ? cell_current[c] : -cell_current[c];
+                        msb_off -= cell_current[c];
                 end
             latched = lines;
 
-            add_ramp(now + lsb_delay - lsb_ramp / 2.0, now + lsb_delay + lsb_ramp / 2.0, lsb_moved);
-            add_ramp(now + msb_delay - msb_ramp / 2.0, now + msb_delay + msb_ramp / 2.0, msb_moved);
+            add_ramp(now + lsb_on_delay - lsb_ramp / 2.0, now + lsb_on_delay + lsb_ramp / 2.0, lsb_on);
+            add_ramp(now + lsb_off_delay - lsb_ramp / 2.0, now + lsb_off_delay + lsb_ramp / 2.0, lsb_off);
+            add_ramp(now + msb_on_delay - msb_ramp / 2.0, now + msb_on_delay + msb_ramp / 2.0, msb_on);
+            add_ramp(now + msb_off_delay - msb_ramp / 2.0, now + msb_off_delay + msb_ramp / 2.0, msb_off);
             // A new ramp may begin at this very edge, so the segment restarts here
             start_segment(now);
         end

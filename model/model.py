@@ -34,7 +34,8 @@ DEFAULT_WORK = ROOT / "build" / "model_work"
 LSB_CELLS = 7
 MSB_CELLS = 31
 UNIT_A = 4e-6
-SETTINGS = ["avdd_v", "r_load_ohm", "c_load_f", "lsb_delay_ns", "lsb_ramp_ns", "msb_delay_ns", "msb_ramp_ns"]
+SETTINGS = ["avdd_v", "r_load_ohm", "c_load_f", "lsb_on_delay_ns", "lsb_off_delay_ns", "lsb_ramp_ns",
+            "msb_on_delay_ns", "msb_off_delay_ns", "msb_ramp_ns"]
 CURRENTS = [f"i_l{k}" for k in range(1, LSB_CELLS + 1)] + [f"i_m{k}" for k in range(1, MSB_CELLS + 1)]
 PARAMETERS = SETTINGS + CURRENTS
 
@@ -51,17 +52,26 @@ class ModelError(Exception):
 # Input files
 # ----------------------------------------------------------------------------
 
+def timing(lsb_delay_ns, lsb_ramp_ns, msb_delay_ns, msb_ramp_ns, lsb_off_delay_ns=None, msb_off_delay_ns=None):
+    """Switch timing of both kinds; an off delay not given equals the on delay."""
+    return {
+        "lsb_on_delay_ns": lsb_delay_ns,
+        "lsb_off_delay_ns": lsb_delay_ns if lsb_off_delay_ns is None else lsb_off_delay_ns,
+        "lsb_ramp_ns": lsb_ramp_ns,
+        "msb_on_delay_ns": msb_delay_ns,
+        "msb_off_delay_ns": msb_delay_ns if msb_off_delay_ns is None else msb_off_delay_ns,
+        "msb_ramp_ns": msb_ramp_ns,
+    }
+
+
 def ideal_params(**changes):
     """Ideal 4 uA units, the nominal load and a typical switching time."""
     params = {
         "avdd_v": 1.2,
         "r_load_ohm": 100.0,
         "c_load_f": 1e-12,
-        "lsb_delay_ns": 0.45,
-        "lsb_ramp_ns": 0.1,
-        "msb_delay_ns": 0.45,
-        "msb_ramp_ns": 0.1,
     }
+    params.update(timing(0.45, 0.1, 0.45, 0.1))
     params.update({name: UNIT_A for name in CURRENTS[:LSB_CELLS]})
     params.update({name: 8 * UNIT_A for name in CURRENTS[LSB_CELLS:]})
     params.update(changes)
@@ -85,7 +95,7 @@ def write_codes(path, codes, dwa_en=0):
 
 
 def sfdr_codes(length=SFDR_LENGTH, cycles=SFDR_CYCLES):
-    """A coherent full-scale sine, 981 cycles in 20,000 samples (9.81 MHz at 200 MS/s)."""
+    """A coherent full-scale sine, by default 981 cycles in 20,000 samples (9.81 MHz at 200 MS/s)."""
     n = np.arange(length)
     codes = np.round(127.5 + 127.5 * np.sin(2 * np.pi * cycles * n / length))
     return [int(code) for code in np.clip(codes, 0, 255)]
@@ -141,12 +151,12 @@ def run(params_path, codes_path, out_path, phases=(4.9,), work=DEFAULT_WORK):
     return table
 
 
-def simulate(codes, params, work=DEFAULT_WORK, phases=(4.9,), name="run"):
+def simulate(codes, params, work=DEFAULT_WORK, phases=(4.9,), name="run", dwa_en=0):
     """Run a code list and return the columns of its own rows, index i for codes[i]."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     write_params(work / f"{name}.params", params)
-    write_codes(work / f"{name}.codes", codes)
+    write_codes(work / f"{name}.codes", codes, dwa_en)
     table = run(work / f"{name}.params", work / f"{name}.codes", work / f"{name}.out", phases, work)
     return code_rows(table, len(codes))
 

@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model_bench.py    model and sfdr command benches
+# model_bench.py    model, sfdr and dwa command benches
 # ----------------------------------------------------------------------------
 """Command benches of the real-number model.
 
-    model_bench.py model|sfdr
+    model_bench.py model|sfdr|dwa
 
-Both run inside signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
+All run inside signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDD for one corner and seed. The cell currents
-come from the mismatch circuit and the switch timing from the slice circuit,
-each simulated here at that corner and seed, and are handed to the model
-through a file in the run folder only. The model bench then runs the whole
+come from the mismatch circuit and the switch timing from the timing run of
+the slice circuit, each simulated here at that corner and seed, and are
+handed to the model through a file in the run folder only. The model bench then runs the whole
 DAC on transistors over the boundary sequence and compares the settled
-levels. Figures are printed as "name = value"; anything that fails prints
-no figure and exits with status 2.
+levels. The dwa bench compares the settled and the period-averaged levels
+over the dwa sequence with the MSB lines rotated. The model gives every MSB
+cell one delay for each direction and one ramp, so its DWA record carries
+the cells' mismatch but not their skew. Figures are printed as "name = value"; anything that fails
+prints no figure and exits with status 2.
 """
 
 import math
@@ -40,7 +43,9 @@ LOAD_OHM = 100.0
 LOAD_F = 1.25e-12
 LSB_NOMINAL_V = 0.8e-3
 SLOPE_TOLERANCE = 0.10
-TIMING = ("lsb_delay_ns", "lsb_ramp_ns", "msb_delay_ns", "msb_ramp_ns")
+TIMING = tuple(model.SETTINGS[3:])
+BLOCK_TIMING = ("lsb_gate_delay_ns", "lsb_ramp_ns", "msb_gate_delay_ns", "msb_ramp_ns",
+                "lsb_on_step_ns", "lsb_off_step_ns", "msb_on_step_ns", "msb_off_step_ns")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 SUPPLY_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -138,22 +143,51 @@ def block_parameters(folder, env):
     lsb, msb = inl.read_currents(simulate("block_mismatch", "mismatch.sp", folder, env))
     if np.any(lsb <= 0) or np.any(msb <= 0):
         raise BenchError("a cell current from the mismatch circuit is not positive")
-    timing = figures(simulate("block_timing", "model_timing.sp", folder, env), TIMING, "block_timing")
+    block = figures(simulate("block_timing", "model_timing.sp", folder, env), BLOCK_TIMING, "block_timing")
     parameters = {"avdd_v": float(env["SIGNOFF_VDD"]), "r_load_ohm": LOAD_OHM, "c_load_f": LOAD_F}
-    parameters.update(timing)
     parameters.update({f"i_l{k}": float(value) for k, value in enumerate(lsb, start=1)})
     parameters.update({f"i_m{k}": float(value) for k, value in enumerate(msb, start=1)})
-    return parameters
+    parameters.update(model_timing(block))
+    return parameters, block
 
 
-def model_record(parameters, codes, folder, column):
-    """The model over a code sequence: one value per code, settled or averaged over the period."""
+def model_timing(block, tau_ns=LOAD_OHM * LOAD_F * 1e9):
+    """Delays and ramps of the model from the timing run.
+
+    A ramp centred at d, seen through the load's time constant tau, encloses
+    the area of an ideal step at d + tau. So each kind's delay for each edge
+    is the output step of that kind and edge, read by its area, less tau,
+    and the ramp is the gates' own.
+    """
+    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns
+              for kind in ("lsb", "msb") for way in ("on", "off")}
+    timing.update({name: block[name] for name in ("lsb_ramp_ns", "msb_ramp_ns")})
+    for kind in ("lsb", "msb"):
+        for way in ("on", "off"):
+            if not timing[f"{kind}_{way}_delay_ns"] >= timing[f"{kind}_ramp_ns"] / 2:
+                raise BenchError(f"the timing run gives a {kind} {way} delay of "
+                                 f"{timing[f'{kind}_{way}_delay_ns']:.4f} ns, under half its ramp: {block}")
+    if not all(math.isfinite(value) and value > 0 for value in timing.values()):
+        raise BenchError(f"the timing run gives no usable model timing: {block}")
+    return {name: timing[name] for name in TIMING}
+
+
+def model_columns(parameters, codes, folder, name="model", dwa_en=0):
+    """The model over a code sequence: the settled and the period-averaged level of each code."""
     settled = stimulus.PERIOD_NS - stimulus.SAMPLE_BEFORE_NS
-    table = model.simulate(codes, parameters, folder / "model", phases=(settled,), name="model")
-    values = table[model.phase_column(settled) if column == "settled" else "v_avg"]
-    if len(values) != len(codes):
-        raise BenchError(f"the model gave {len(values)} values for {len(codes)} codes")
-    return np.asarray(values, dtype=float)
+    table = model.simulate(codes, parameters, folder / "model", phases=(settled,), name=name, dwa_en=dwa_en)
+    columns = []
+    for column in (model.phase_column(settled), "v_avg"):
+        values = np.asarray(table[column], dtype=float)
+        if len(values) != len(codes):
+            raise BenchError(f"the model gave {len(values)} values for {len(codes)} codes")
+        columns.append(values)
+    return columns
+
+
+def model_record(parameters, codes, folder, column, name="model", dwa_en=0):
+    settled, average = model_columns(parameters, codes, folder, name, dwa_en)
+    return settled if column == "settled" else average
 
 
 def slope(levels, codes):
@@ -177,11 +211,89 @@ def agreement(model_levels, dac_levels, codes):
 
 
 # ----------------------------------------------------------------------------
+# DWA figures
+# ----------------------------------------------------------------------------
+
+def full_scale_lsb(levels, codes):
+    """Code 0 to code 255 over 255 codes. Both ends hold every cell on one side, whatever the pointer."""
+    if 0 not in codes or 255 not in codes:
+        raise BenchError("the sequence needs codes 0 and 255 for its LSB")
+    low = np.mean([value for code, value in zip(codes, levels) if code == 0])
+    high = np.mean([value for code, value in zip(codes, levels) if code == 255])
+    lsb = (high - low) / 255
+    if not abs(lsb / LSB_NOMINAL_V - 1) <= SLOPE_TOLERANCE:
+        raise BenchError(f"codes 0 to 255 rise {lsb * 1e3:.4f} mV a code, not 0.8 mV within 10 %")
+    return float(lsb)
+
+
+def checked(records, count):
+    arrays = [np.asarray(record, dtype=float) for record in records]
+    for array in arrays:
+        if array.shape != (count,):
+            raise BenchError(f"a record holds {array.size} values for {count} codes")
+        if not np.all(np.isfinite(array)):
+            raise BenchError("a record holds a value that is not a finite number")
+    return arrays
+
+
+def dwa_agreement(model_settled, model_average, dac_settled, dac_average, codes):
+    """Worst model-to-transistor difference of the settled and period-averaged levels, in the DAC's LSB."""
+    model_settled, model_average, dac_settled, dac_average = checked(
+        (model_settled, model_average, dac_settled, dac_average), len(codes))
+    lsb = full_scale_lsb(dac_settled, codes)
+    settled = np.abs(model_settled - dac_settled) / lsb
+    average = np.abs(model_average - dac_average) / lsb
+    worst = np.maximum(settled, average)
+    return lsb, {
+        "dwa_error_lsb": float(worst.max()),
+        "dwa_settled_error_lsb": float(settled.max()),
+        "dwa_average_error_lsb": float(average.max()),
+        "dwa_worst_cycle": int(np.argmax(worst)),
+        "dwa_lsb_mv": lsb * 1e3,
+    }
+
+
+def held_cycles(codes):
+    """Indices of the run of repeats that ends the sequence, its first code included."""
+    first = len(codes) - 1
+    while first > 0 and codes[first - 1] == codes[-1]:
+        first -= 1
+    return list(range(first, len(codes)))
+
+
+def idle_figures(time, vout, codes, model_levels, lsb, delay_s):
+    """Spread of the held code's settled levels, and the largest glitch area of a cycle that repeats its code.
+
+    The model's levels come from its own run of the held code over every
+    pointer position; both spreads are in the transistors' LSB.
+    """
+    held = held_cycles(codes)
+    if len(held) < 2:
+        raise BenchError("the sequence does not end on a held code")
+    count = codes[-1] >> 3
+    if not 0 < count < model.MSB_CELLS:
+        raise BenchError(f"held code {codes[-1]} turns on {count} MSB cells, so the pointer stands still")
+    (model_levels,) = checked((model_levels,), len(model_levels))
+    if len(model_levels) < model.MSB_CELLS:
+        raise BenchError(f"the model's held run has {len(model_levels)} cycles, fewer than the "
+                         f"{model.MSB_CELLS} pointer positions")
+    if not lsb > 0:
+        raise BenchError(f"the LSB is {lsb} V")
+    held_levels = [dacwave.level(time, vout, stimulus.sample_ns(index) * 1e-9) for index in held]
+    areas = [dacwave.glitch_area(time, vout, index, delay_s) for index in held[1:]]
+    return {
+        "idle_ripple_lsb": float(np.ptp(held_levels) / lsb),
+        "idle_ripple_model_lsb": float(np.ptp(model_levels) / lsb),
+        "idle_pvs": max(areas) * 1e12,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
 def bench_model(folder, env):
-    parameters = block_parameters(folder, env)
+    parameters, block = block_parameters(folder, env)
     codes = stimulus.boundary_codes()
     model_levels = model_record(parameters, codes, folder, "settled")
     simulate("whole_dac", "boundary.sp", folder, env)
@@ -189,23 +301,54 @@ def bench_model(folder, env):
     dac_levels = dacwave.levels(time, columns["vout"], codes)
     result = agreement(model_levels, dac_levels, codes)
     result.update({name: parameters[name] for name in TIMING})
+    result.update(block)
     return result
 
 
 def bench_sfdr(folder, env):
-    parameters = block_parameters(folder, env)
-    record = model_record(parameters, model.sfdr_codes(), folder, "average")
-    result = {"sfdr_dbc": sfdr.sfdr_dbc(record, sfdr.CYCLES)}
+    parameters, block = block_parameters(folder, env)
+    tone = model.sfdr_codes()
+    low_tone = model.sfdr_codes(cycles=sfdr.LOW_CYCLES)
+    result = {
+        "sfdr_dbc": sfdr.sfdr_dbc(model_record(parameters, tone, folder, "average"), sfdr.CYCLES),
+        "sfdr_dwa_dbc": sfdr.sfdr_dbc(
+            model_record(parameters, tone, folder, "average", "sfdr_dwa", dwa_en=1), sfdr.CYCLES),
+        "sfdr_low_dbc": sfdr.low_band_dbc(
+            model_record(parameters, low_tone, folder, "average", "sfdr_low")),
+        "sfdr_low_dwa_dbc": sfdr.low_band_dbc(
+            model_record(parameters, low_tone, folder, "average", "sfdr_low_dwa", dwa_en=1)),
+    }
     result.update({name: parameters[name] for name in TIMING})
+    result.update(block)
     return result
 
 
-BENCHES_BY_NAME = {"model": bench_model, "sfdr": bench_sfdr}
+def bench_dwa(folder, env):
+    parameters, block = block_parameters(folder, env)
+    codes = stimulus.dwa_codes()
+    model_settled, model_average = model_columns(parameters, codes, folder, "dwa", dwa_en=1)
+    idle_codes = [codes[-1]] * model.MSB_CELLS
+    model_idle, _ = model_columns(parameters, idle_codes, folder, "dwa_idle", dwa_en=1)
+
+    simulate("whole_dac", "dwa.sp", folder, env)
+    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout"])
+    vout = columns["vout"]
+    dac_settled = dacwave.levels(time, vout, codes)
+    dac_average = dacwave.period_averages(time, vout, codes)
+
+    lsb, result = dwa_agreement(model_settled, model_average, dac_settled, dac_average, codes)
+    result.update(idle_figures(time, vout, codes, model_idle, lsb, block["msb_gate_delay_ns"] * 1e-9))
+    result.update({name: parameters[name] for name in TIMING})
+    result.update(block)
+    return result
+
+
+BENCHES_BY_NAME = {"model": bench_model, "sfdr": bench_sfdr, "dwa": bench_dwa}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES_BY_NAME:
-        print("usage: model_bench.py model|sfdr", file=sys.stderr)
+        print("usage: model_bench.py model|sfdr|dwa", file=sys.stderr)
         return 2
     try:
         env = environment()

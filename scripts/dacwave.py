@@ -82,6 +82,21 @@ def levels(time, value, codes):
     return [level(time, value, stimulus.sample_ns(index) * 1e-9) for index in range(len(codes))]
 
 
+def period_average(time, value, index):
+    """Mean of value over the clock period that starts at the latch edge of code index."""
+    start = stimulus.latch_edge_ns(index) * 1e-9
+    stop = start + stimulus.PERIOD_NS * 1e-9
+    _within(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def period_averages(time, value, codes):
+    return [period_average(time, value, index) for index in range(len(codes))]
+
+
 # Boundary sequence
 
 def boundary(time, vout):
@@ -120,6 +135,26 @@ def glitch_area(time, vout, index, delay_s):
     return float(np.sum(np.abs(sampled - ideal)) * GRID_S)
 
 
+def falling_edge_move(time, vout, codes, window_s=1e-9):
+    """Largest move from the settled level within window_s after the falling CLK edge of a held cycle.
+
+    Nothing switches at the latch edge of a cycle that repeats its code, so
+    what moves there comes from the falling edge, when the latches' set and
+    reset gates return and the decoder lines change.
+    """
+    moves = []
+    for index in range(1, len(codes)):
+        if codes[index] != codes[index - 1]:
+            continue
+        fall = (stimulus.latch_edge_ns(index) + stimulus.PERIOD_NS / 2) * 1e-9
+        settled = level(time, vout, stimulus.sample_ns(index) * 1e-9)
+        _, sampled = resample(time, vout, fall, fall + window_s)
+        moves.append(float(np.max(np.abs(sampled - settled))))
+    if not moves:
+        raise BadRecord("the sequence holds no repeated code, so no falling-edge move is read")
+    return max(moves)
+
+
 def glitch(time, vout):
     codes = stimulus.glitch_codes()
     step = codes.index(255)
@@ -135,6 +170,7 @@ def glitch(time, vout):
         "delay_ns": delay * 1e9,
         "boundary_pvs": glitch_area(time, vout, boundary_index, delay) * 1e12,
         "midscale_pvs": glitch_area(time, vout, midscale_index, delay) * 1e12,
+        "falling_edge_mv": falling_edge_move(time, vout, codes) * 1e3,
     }, ""
 
 

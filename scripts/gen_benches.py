@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # gen_benches.py    writes the shared bench fixtures
 # ----------------------------------------------------------------------------
-"""Writes benches/static_core.inc and benches/dac_fixture.inc. Run from the project root."""
+"""Writes benches/static_core.inc, slice_core.inc, timing_core.inc and dac_fixture.inc. Run from the project root."""
 
 import pathlib
 
@@ -131,13 +131,38 @@ SLICE_MSB = 16
 SLICE_STATIC_ON = range(1, 16)
 
 
-def slice_core():
+# Data of the slice: both cells toggle together, on at every other CLK edge
+SLICE_DATA = ["* Data toggles 0.8 ns after each falling edge, as the decoder's registered",
+              "* lines do, through the decoder's output cell.",
+              "vdata  DSRC    0     pulse(0 {vdd} 5.285n 80p 80p 4.92n 10n)",
+              "rdata  DSRC    DIN   100",
+              "xdata  DTOGGLE DIN   VDEC VSS sg13g2_buf_2"]
+
+# Data of the model's timing run: no cell changes at the CLK edge of 7 ns,
+# then the 7 LSB cells alone turn on at 12 ns and off at 17 ns, and the 31
+# MSB cells alone on at 22 ns and off at 27 ns, so that each kind's output
+# step is read by itself, the MSB cells' at full size
+TIMING_DATA = ["* Each line changes 0.8 ns after a falling edge, as the decoder's registered",
+               "* lines do, through the decoder's output cell.",
+               "vdatal DSRCL   0     pulse(0 {vdd} 10.285n 80p 80p 4.92n 40n)",
+               "rdatal DSRCL   DINL  100",
+               "xdatal DLSB    DINL  VDEC VSS sg13g2_buf_2",
+               "vdatam DSRCM   0     pulse(0 {vdd} 20.285n 80p 80p 4.92n 40n)",
+               "rdatam DSRCM   DINM  100",
+               "xdatam DMSB    DINM  VDEC VSS sg13g2_buf_2"]
+
+
+SLICE_TOGGLED = {("l", SLICE_LSB): "DTOGGLE", ("m", SLICE_MSB): "DTOGGLE"}
+TIMING_TOGGLED = {(kind, k): "DLSB" if kind == "l" else "DMSB" for kind, k in cells()}
+
+
+def slice_core(name="slice_core.inc", title="one LSB and one MSB cell switching",
+               toggled=SLICE_TOGGLED, sources=SLICE_DATA):
     """Bias, array, tree, every latch and driver; LSB cell 1 and MSB cell 16 toggle, the rest hold a mid-scale code."""
-    lines = banner("slice_core.inc", "one LSB and one MSB cell switching")
+    lines = banner(name, title)
     lines += bias_and_array()
     clocks = " ".join(f"CK{n}" for n in range(1, len(cells()) + 1))
     lines += [f"xtree CLK {clocks}", "+ DVDD VSS clock_tree", ""]
-    toggled = {("l", SLICE_LSB): "DTOGGLE", ("m", SLICE_MSB): "DTOGGLE"}
     for n, (kind, k) in enumerate(cells(), start=1):
         data = toggled.get((kind, k)) or ("DVDD" if kind == "m" and k in SLICE_STATIC_ON else "VSS")
         lines.append(f"xlatch{kind}{k:<3} {data:<7} CK{n:<3} Q{kind.upper()}{k:<3} QB{kind.upper()}{k:<3} DVDD VSS latch")
@@ -158,17 +183,19 @@ def slice_core():
     lines += ["* The latches are bistable at the operating point. Each starts with its cell off."]
     lines += nodesets("")
     lines += ["", RULE, "* Supplies, clock, data, reference and loads", RULE]
-    lines += supplies(decoder=True) + ["vhalf  HALF    0     {0.5*dvdd}"] + clock() + [
-              "* Data toggles 0.8 ns after each falling edge, as the decoder's registered",
-              "* lines do, through the decoder's output cell.",
-              "vdata  DSRC    0     pulse(0 {vdd} 5.285n 80p 80p 4.92n 10n)",
-              "rdata  DSRC    DIN   100",
-              "xdata  DTOGGLE DIN   VDEC VSS sg13g2_buf_2",
-              ] + reference() + loads() + [""]
+    lines += supplies(decoder=True) + ["vhalf  HALF    0     {0.5*dvdd}"] + clock() + sources
+    lines += reference() + loads() + [""]
     return "\n".join(lines)
+
+
+def timing_core():
+    """The slice with one line for the LSB cells and one for the MSB cells."""
+    return slice_core("timing_core.inc", "the LSB cells and the MSB cells switching in turn", TIMING_TOGGLED,
+                      TIMING_DATA)
 
 
 if __name__ == "__main__":
     pathlib.Path("benches/slice_core.inc").write_text(slice_core())
+    pathlib.Path("benches/timing_core.inc").write_text(timing_core())
     pathlib.Path("benches/static_core.inc").write_text(static_core())
     pathlib.Path("benches/dac_fixture.inc").write_text(dac_fixture())

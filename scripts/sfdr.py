@@ -13,6 +13,10 @@ against the others. The figure is printed as "sfdr_dbc = X". A file that is
 missing, has the wrong length or holds a value that is not a finite number
 exits with status 2 and prints no figure, as does a record whose largest
 bin is not the fundamental.
+
+The low tone of the DWA comparison is read only from DC up to LOW_BAND_HZ,
+where first-order shaping lowers the cells' mismatch error; everything above
+that band is left out of its figure.
 """
 
 import argparse
@@ -23,6 +27,9 @@ import numpy as np
 
 LENGTH = 20000
 CYCLES = 981
+RATE_HZ = 200e6
+LOW_CYCLES = 101
+LOW_BAND_HZ = 10e6
 
 
 class BadRecord(Exception):
@@ -40,20 +47,33 @@ def amplitudes(record):
     return spectrum
 
 
-def sfdr_dbc(record, cycles):
-    """Fundamental over the largest other bin from 1 up to Nyquist, in dB."""
+def sfdr_dbc(record, cycles, last_bin=None):
+    """Fundamental over the largest other bin from 1 up to Nyquist or last_bin, in dB."""
     record = np.asarray(record, dtype=float)
     if record.ndim != 1 or not np.all(np.isfinite(record)):
         raise BadRecord("the record must be one row of finite numbers")
     if not 0 < cycles < len(record) / 2:
         raise BadRecord(f"{cycles} cycles don't fit below Nyquist of a {len(record)}-sample record")
     spectrum = amplitudes(record)
+    top = len(spectrum) - 1 if last_bin is None else last_bin
+    if not cycles < top < len(spectrum):
+        raise BadRecord(f"bin {top} does not lie between the tone at bin {cycles} and Nyquist")
     fundamental = spectrum[cycles]
-    others = np.delete(spectrum[1:], cycles - 1)
+    others = np.delete(spectrum[1:top + 1], cycles - 1)
     spur = others.max()
     if not fundamental > spur:
         raise BadRecord(f"no tone at bin {cycles}: it holds {fundamental:.3e}, the largest other bin {spur:.3e}")
     return 20 * math.log10(fundamental / spur)
+
+
+def band_bin(length, band_hz=LOW_BAND_HZ, rate_hz=RATE_HZ):
+    """The last bin at or below band_hz in a record of length samples."""
+    return int(math.floor(band_hz / rate_hz * length + 1e-9))
+
+
+def low_band_dbc(record, cycles=LOW_CYCLES):
+    """SFDR of the low tone, with spurs read from bin 1 up to LOW_BAND_HZ only."""
+    return sfdr_dbc(record, cycles, band_bin(len(record)))
 
 
 def read_record(path, length):

@@ -34,10 +34,24 @@ def fullscale_codes():
     return [0, 255] * 6
 
 
-SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes}
+# Segment counts 16, 15, 30, 1, 31, 0, 15, 30, then 16 held. From reset the
+# pointer runs 16, 0, 30, 0, 0, 0, 15, 14, so four sums reach 31 and wrap,
+# every edge up to the hold moves 15 to 31 MSB lines, and the low bits change
+# at each of them. Codes 0 and 255 set the LSB, with every cell off and on
+# whatever the pointer.
+DWA_HELD_CODE = 132
+DWA_HELD_CYCLES = 8
+
+
+def dwa_codes():
+    return [131, 124, 243, 12, 255, 0, 127, 240] + [DWA_HELD_CODE] * DWA_HELD_CYCLES
+
+
+SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes,
+             "dwa": dwa_codes}
 
 # Sequences that run with DWA_EN set; every other one holds it low
-DWA_SEQUENCES = set()
+DWA_SEQUENCES = {"dwa"}
 
 
 def dwa_mode(name):

@@ -120,6 +120,36 @@ def test_glitch_late_step_counts_against_the_ideal():
     assert figures["boundary_pvs"] == pytest.approx(LSB * 100e-12 * 1e12, rel=0.05)
 
 
+def held_fall(codes, index):
+    return (stimulus.latch_edge_ns(index) + stimulus.PERIOD_NS / 2) * 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(0.15e-3, -0.05e-3), (-0.05e-3, 0.15e-3)])
+def test_falling_edge_move_of_held_cycles(first, second):
+    codes = stimulus.glitch_codes()
+    held = [index for index in range(1, len(codes)) if codes[index] == codes[index - 1]]
+    bumps = [(held_fall(codes, held[0]) + 0.3e-9, 0.2e-9, first),
+             (held_fall(codes, held[-1]) + 0.3e-9, 0.2e-9, second)]
+    time, vout = synthetic(codes, glitches=bumps)
+    figures, _ = dacwave.glitch(time, vout)
+    assert figures["falling_edge_mv"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_falling_edge_move_ignores_cycles_that_step():
+    codes = stimulus.glitch_codes()
+    step = codes.index(8)
+    time, vout = synthetic(codes, glitches=[(held_fall(codes, step) + 0.3e-9, 0.2e-9, 1e-3)])
+    figures, _ = dacwave.glitch(time, vout)
+    assert figures["falling_edge_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_falling_edge_move_needs_a_held_code():
+    codes = [0, 255, 0, 255]
+    time, vout = synthetic(codes)
+    with pytest.raises(dacwave.BadRecord):
+        dacwave.falling_edge_move(time, vout, codes)
+
+
 def test_glitch_inverted_step_has_no_value():
     time, vout = synthetic(stimulus.glitch_codes(), level=lambda code: -ideal_level(code))
     figures, reason = dacwave.glitch(time, vout)

@@ -40,11 +40,6 @@ def cell_currents(params):
     return lsb, msb
 
 
-def steered(code, lsb, msb):
-    """Current into IOUTP of the LSB and of the MSB cells, from the thermometer code."""
-    return lsb[: code % 8].sum(), msb[: code // 8].sum()
-
-
 def reference(codes, params, phases):
     """RK4 with a 1 ps step on the node equations, sampled like the model driver."""
     lsb, msb = cell_currents(params)
@@ -53,16 +48,24 @@ def reference(codes, params, phases):
     tau = r_load * params["c_load_f"] * 1e9
     full_scale = lsb.sum() + msb.sum()
 
-    # Piecewise-linear currents into IOUTP, one ramp a group at each latch edge
-    knots = {"lsb": ([0.0], [0.0]), "msb": ([0.0], [0.0])}
+    # Piecewise-linear currents into IOUTP, one ramp a group and direction at
+    # each latch edge: the cells turning on add theirs, those turning off take
+    # theirs away
+    knots = {(group, way): ([0.0], [0.0]) for group in ("lsb", "msb") for way in ("on", "off")}
+    before = {"lsb": np.zeros(7, bool), "msb": np.zeros(31, bool)}
     for row, (reset_n, _, code) in enumerate(rows):
         latch = stimulus.edge_ns(row + stimulus.LATENCY_EDGES)
-        lsb_on, msb_on = steered(code if reset_n else 0, lsb, msb)
-        for group, current in (("lsb", lsb_on), ("msb", msb_on)):
-            delay, ramp = params[f"{group}_delay_ns"], params[f"{group}_ramp_ns"]
-            times, values = knots[group]
-            times += [latch + delay - ramp / 2, latch + delay + ramp / 2]
-            values += [values[-1], current]
+        code = code if reset_n else 0
+        lines = {"lsb": np.arange(7) < code % 8, "msb": np.arange(31) < code // 8}
+        for group, currents in (("lsb", lsb), ("msb", msb)):
+            moved = {"on": currents[lines[group] & ~before[group]].sum(),
+                     "off": -currents[before[group] & ~lines[group]].sum()}
+            for way in ("on", "off"):
+                delay, ramp = params[f"{group}_{way}_delay_ns"], params[f"{group}_ramp_ns"]
+                times, values = knots[(group, way)]
+                times += [latch + delay - ramp / 2, latch + delay + ramp / 2]
+                values += [values[-1], values[-1] + moved[way]]
+            before[group] = lines[group]
     stop = stimulus.edge_ns(len(rows) + 1)
     steps = int(round(stop / STEP_NS))
     grid = np.arange(2 * steps + 1) * (STEP_NS / 2)
@@ -102,7 +105,7 @@ def test_against_time_stepped_reference(work):
     generator = np.random.default_rng(20240607)
     codes = [int(code) for code in generator.integers(0, 256, 200)]
     codes[10:14] = [0, 255, 0, 255]
-    params = model.ideal_params(lsb_delay_ns=0.38, lsb_ramp_ns=0.14, msb_delay_ns=0.52, msb_ramp_ns=0.30)
+    params = model.ideal_params(**model.timing(0.38, 0.14, 0.52, 0.30, lsb_off_delay_ns=0.44, msb_off_delay_ns=0.47))
     lsb, msb = cell_currents(params)
     for k, current in enumerate(lsb * (1 + 0.03 * generator.standard_normal(7)), start=1):
         params[f"i_l{k}"] = float(current)
@@ -183,7 +186,7 @@ PHASES = tuple(round(0.2 + 0.005 * k, 3) for k in range(181)) + (4.9,)
 
 @pytest.mark.parametrize("ramp", [0.0, 0.2])
 def test_full_scale_step_timing(work, ramp):
-    params = model.ideal_params(lsb_delay_ns=0.45, lsb_ramp_ns=ramp, msb_delay_ns=0.45, msb_ramp_ns=ramp)
+    params = model.ideal_params(**model.timing(0.45, ramp, 0.45, ramp))
     codes = [0, 0, 255, 255, 0, 0]
     result = model.simulate(codes, params, work, phases=PHASES, name=f"step{ramp}")
     expected = ramp_crossing(0.45, ramp)
@@ -204,7 +207,7 @@ def test_rising_code_raises_the_output(work):
 
 
 def test_groups_follow_their_own_delays(work):
-    params = model.ideal_params(lsb_delay_ns=0.3, lsb_ramp_ns=0.0, msb_delay_ns=0.8, msb_ramp_ns=0.0)
+    params = model.ideal_params(**model.timing(0.3, 0.0, 0.8, 0.0))
     result = model.simulate([0, 7, 0, 248, 0], params, work, phases=PHASES, name="groups")
     assert crossing(result, 1, PHASES, +1) == pytest.approx(0.3 + TAU_NS * math.log(2), abs=1e-3)
     assert crossing(result, 2, PHASES, -1) == pytest.approx(0.3 + TAU_NS * math.log(2), abs=1e-3)
@@ -216,7 +219,7 @@ def test_groups_follow_their_own_delays(work):
 @pytest.mark.parametrize("ramp", [0.0, 0.3])
 def test_period_average_of_a_step(work, ramp):
     delay = 0.45
-    params = model.ideal_params(lsb_delay_ns=delay, lsb_ramp_ns=ramp, msb_delay_ns=delay, msb_ramp_ns=ramp)
+    params = model.ideal_params(**model.timing(delay, ramp, delay, ramp))
     result = model.simulate([0, 255, 0], params, work, name=f"average{ramp}")
     # A symmetric ramp has the area of a step at its centre, and the load
     # lags that step by tau in area once settled.
@@ -259,7 +262,7 @@ def test_code_file_follows_the_schedule(tmp_path):
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["i_m17", "i_l1", "c_load_f", "msb_ramp_ns"])
+@pytest.mark.parametrize("name", ["i_m17", "i_l1", "c_load_f", "msb_ramp_ns", "lsb_off_delay_ns"])
 def test_missing_parameter_fails(work, name):
     params = model.ideal_params()
     del params[name]
@@ -267,7 +270,7 @@ def test_missing_parameter_fails(work, name):
         model.simulate([0, 255], params, work, name="missing")
 
 
-@pytest.mark.parametrize("line", ["i_m3 3.2e-5x", "i_m3", "i_m3 nan", "i_m40 3.2e-5", "i_m3 -1e-6", "lsb_delay_ns 0.01"])
+@pytest.mark.parametrize("line", ["i_m3 3.2e-5x", "i_m3", "i_m3 nan", "i_m40 3.2e-5", "i_m3 -1e-6", "lsb_off_delay_ns 0.01"])
 def test_bad_parameter_fails(work, tmp_path, line):
     params = model.ideal_params()
     del params["i_m3"]
@@ -327,3 +330,56 @@ def test_record_command(tmp_path):
     result = subprocess.run([sys.executable, str(script), "record", str(tmp_path / "out"), "v_0.5"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Data-weighted averaging
+# ----------------------------------------------------------------------------
+
+def msb_level(params, on_cells, low=0):
+    lsb, msb = cell_currents(params)
+    on = lsb[:low].sum() + sum(msb[k - 1] for k in on_cells)
+    return 100 * (2 * on - lsb.sum() - msb.sum())
+
+
+def test_dwa_lines_from_reset(work):
+    # Each MSB cell carries its own current, so a level names the cells that are on
+    params = model.ideal_params(**{f"i_m{k}": 32e-6 * (1 + 0.01 * k) for k in range(1, 32)})
+    counts = [5, 10, 20, 31, 0, 7]
+    result = model.simulate([8 * n for n in counts], params, work, name="dwa_lines", dwa_en=1)
+    expected = [range(1, 6), range(6, 16), [*range(16, 32), *range(1, 5)], range(1, 32), [], range(5, 12)]
+    for index, cells in enumerate(expected):
+        assert result["v_4.9"][index] == pytest.approx(msb_level(params, cells), abs=1e-9), f"count {counts[index]}"
+
+
+def held_mean(work, count, strong, dwa_en=1, name="dwa_held"):
+    """Mean settled level over 31 cycles of a held code, with MSB cell strong at twice its current."""
+    params = model.ideal_params(**{f"i_m{strong}": 16 * model.UNIT_A})
+    code = 8 * count + 2
+    result = model.simulate([code] * model.MSB_CELLS, params, work, name=name, dwa_en=dwa_en)
+    lsb, msb = cell_currents(params)
+    # The extra 8 units spread over all 31 cells, each on for count cycles of 31
+    spread = dict(params, **{f"i_m{k}": 8 * model.UNIT_A * (1 + 1 / model.MSB_CELLS) for k in range(1, 32)})
+    expected = msb_level(spread, range(1, count + 1), low=2)
+    return float(np.mean(result["v_4.9"])), expected
+
+
+@pytest.mark.parametrize("count, strong", [(1, 31), (15, 1), (16, 7), (30, 20)])
+def test_dwa_spreads_a_strong_cell(work, count, strong):
+    mean, expected = held_mean(work, count, strong)
+    assert mean == pytest.approx(expected, abs=1e-9)
+    # Without rotation the strong cell is either always on or always off
+    plain, _ = held_mean(work, count, strong, dwa_en=0, name="plain_held")
+    assert abs(plain - expected) > 1e-4
+
+
+def test_dwa_pointer_wrapping_at_32_is_caught(tmp_path, monkeypatch):
+    decoder = model.ROOT / "rtl" / "decoder.sv"
+    text = decoder.read_text()
+    assert "6'd31" in text, "the pointer wrap of rtl/decoder.sv is not where this test plants its fault"
+    planted = tmp_path / "decoder.sv"
+    planted.write_text(text.replace("6'd31", "6'd32"))
+    monkeypatch.setattr(model, "SOURCES", [*model.SOURCES[:2], planted])
+    model.build(tmp_path)
+    mean, expected = held_mean(tmp_path, 16, 1)
+    assert abs(mean - expected) > 1e-3

@@ -6,6 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
+import model
 import model_bench
 import stimulus
 
@@ -81,14 +82,16 @@ def test_flatten_reads_includes_and_drops_supply_defaults(tmp_path):
 
 
 def test_timing_figures_must_all_be_there():
-    text = "lsb_delay_ns = 0.37\nlsb_ramp_ns = 0.035\nmsb_delay_ns = 0.36\nmsb_ramp_ns = 0.032\n"
-    assert model_bench.figures(text, model_bench.TIMING, "log")["msb_ramp_ns"] == pytest.approx(0.032)
-    with pytest.raises(model_bench.BenchError, match="msb_ramp_ns"):
-        model_bench.figures(text.replace("msb_ramp_ns", "msb_ramp"), model_bench.TIMING, "log")
+    text = ("lsb_gate_delay_ns = 0.37\nlsb_ramp_ns = 0.035\nmsb_gate_delay_ns = 0.36\nmsb_ramp_ns = 0.032\n"
+            "lsb_on_step_ns = 1.1\nlsb_off_step_ns = 1.0\nmsb_on_step_ns = 0.69\nmsb_off_step_ns = 0.67\n")
+    names = model_bench.BLOCK_TIMING
+    assert model_bench.figures(text, names, "log")["msb_ramp_ns"] == pytest.approx(0.032)
+    with pytest.raises(model_bench.BenchError, match="msb_off_step_ns"):
+        model_bench.figures(text.replace("msb_off_step_ns", "msb_off_step"), names, "log")
     with pytest.raises(model_bench.BenchError):
-        model_bench.figures(text.replace("0.035", "nan"), model_bench.TIMING, "log")
+        model_bench.figures(text.replace("0.035", "nan"), names, "log")
     with pytest.raises(model_bench.BenchError):
-        model_bench.figures(text.replace("0.37", "-0.37"), model_bench.TIMING, "log")
+        model_bench.figures(text.replace("0.37", "-0.37"), names, "log")
 
 
 def test_bench_fails_outside_signoff(monkeypatch, capsys):
@@ -96,3 +99,33 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main(["model_bench.py", "model"]) == 2
     assert "sfdr_dbc" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Model timing from the slice run
+# ----------------------------------------------------------------------------
+
+SLICE = {"lsb_gate_delay_ns": 0.37, "lsb_ramp_ns": 0.035, "msb_gate_delay_ns": 0.36, "msb_ramp_ns": 0.033,
+         "lsb_on_step_ns": 1.10, "lsb_off_step_ns": 1.02, "msb_on_step_ns": 0.69, "msb_off_step_ns": 0.67}
+
+
+def test_model_timing_takes_each_step_less_the_load():
+    timing = model_bench.model_timing(SLICE, tau_ns=0.125)
+    assert timing["lsb_on_delay_ns"] == pytest.approx(0.975, abs=1e-12)
+    assert timing["lsb_off_delay_ns"] == pytest.approx(0.895, abs=1e-12)
+    assert timing["msb_on_delay_ns"] == pytest.approx(0.565, abs=1e-12)
+    assert timing["msb_off_delay_ns"] == pytest.approx(0.545, abs=1e-12)
+    assert timing["lsb_ramp_ns"] == 0.035 and timing["msb_ramp_ns"] == 0.033
+    assert list(timing) == list(model.SETTINGS[3:])
+
+
+def test_model_timing_keeps_each_edge_in_both_orders():
+    swapped = dict(SLICE, msb_on_step_ns=0.67, msb_off_step_ns=0.69)
+    assert model_bench.model_timing(swapped, tau_ns=0.125)["msb_on_delay_ns"] == pytest.approx(0.545, abs=1e-12)
+    assert model_bench.model_timing(swapped, tau_ns=0.125)["msb_off_delay_ns"] == pytest.approx(0.565, abs=1e-12)
+
+
+@pytest.mark.parametrize("step", [0.0, 0.1, 0.14, float("nan")])
+def test_model_timing_rejects_a_step_ahead_of_its_load(step):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), tau_ns=0.125)

@@ -107,3 +107,53 @@ def test_no_tone_at_the_fundamental(tmp_path, record):
 def test_fundamental_beyond_nyquist():
     with pytest.raises(sfdr.BadRecord):
         sfdr.sfdr_dbc(tone(CYCLES, 0), LENGTH // 2)
+
+
+# Low band
+
+LOW = sfdr.LOW_CYCLES
+
+
+def test_low_band_ends_at_10_mhz():
+    assert sfdr.LOW_BAND_HZ == 10e6
+    assert sfdr.band_bin(LENGTH) == 1000
+    assert sfdr.band_bin(1000) == 50
+
+
+def test_spur_above_the_band_is_ignored():
+    record = tone(LOW, 0) + tone(3 * LOW, -60, phase=0.7) + tone(1001, -30) + tone(7000, -20)
+    assert sfdr.low_band_dbc(record) == pytest.approx(60, abs=0.05)
+    assert sfdr.sfdr_dbc(record, LOW) == pytest.approx(20, abs=0.05)
+
+
+@pytest.mark.parametrize("spur_bin", [1, 500, 1000])
+def test_spur_inside_the_band_is_seen(spur_bin):
+    record = tone(LOW, 0) + tone(3 * LOW, -60, phase=0.7) + tone(spur_bin, -45, phase=2.1) + tone(1001, -30)
+    assert sfdr.low_band_dbc(record) == pytest.approx(45, abs=0.05)
+
+
+def test_band_reading_in_both_orders():
+    first = tone(LOW, 0) + tone(200, -52) + tone(900, -47)
+    second = tone(LOW, 0) + tone(200, -47) + tone(900, -52)
+    assert sfdr.low_band_dbc(first) == pytest.approx(47, abs=0.05)
+    assert sfdr.low_band_dbc(second) == pytest.approx(47, abs=0.05)
+
+
+def test_band_must_hold_the_tone():
+    with pytest.raises(sfdr.BadRecord):
+        sfdr.sfdr_dbc(tone(LOW, 0), LOW, last_bin=LOW)
+    with pytest.raises(sfdr.BadRecord):
+        sfdr.sfdr_dbc(tone(LOW, 0), LOW, last_bin=LENGTH // 2 + 1)
+    with pytest.raises(sfdr.BadRecord):
+        sfdr.low_band_dbc(tone(2000, 0))
+
+
+@pytest.mark.parametrize("garble", ["nan", "two rows"])
+def test_garbled_low_record(garble):
+    record = tone(LOW, 0) + tone(3 * LOW, -60)
+    if garble == "nan":
+        record[17] = np.nan
+    else:
+        record = np.vstack([record, record])
+    with pytest.raises(sfdr.BadRecord):
+        sfdr.low_band_dbc(record)

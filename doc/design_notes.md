@@ -34,6 +34,18 @@ Each entry is a design failure met during the first cut or while closing the cor
 
 1. **Transient run time.** The whole DAC holds about 2,400 PSP devices and each time point costs about 30 ms. Without a maximum step, ngspice thrashed on rejected steps and ran 1.7 times slower than with one (50 ns of the fullscale deck at tt, run by hand). Fix: the boundary deck uses a 100 ps maximum step, the fullscale and glitch decks 20 ps and 10 ps. The boundary deck, which reads only settled levels, runs at reltol 3e-4. Its levels matched the reltol 1e-4 run to four digits at tt and ss_cold, and a run took 23 to 24 minutes instead of 28 to 32.
 2. **Co-simulation time behind the analog time.** At each rising CLK edge ngspice can reject a time step after the decoder has already taken the edge, and d_cosim then logs 'XSPICE time is behind vtime' with a difference under 1 ps. Verilator cannot step back, so the register takes the edge up to 1 ps early. The clock input is already high when the edge is solved again, so no second edge reaches the register. This is accepted, and the boundary levels at every corner confirm that each code arrives once.
+3. **Where a whole-DAC run spends its time.** The first 40 ns of the fullscale deck at tt (code 0 from reset until one 0 to 255 step at 37 ns) were run side by side through `signoff sim` with a scratch configuration, each run on one thread, on 2026-12-24 with the decoder line delays of the rotation decoder at placement-estimated parasitics. CPU time was read inside ngspice at the end of the run, and the accepted points were sorted by their phase after the rising CLK edge. The results are listed below.
+
+    | Variant | CPU s | Accepted / rejected points | Newton iterations |
+    |---|---|---|---|
+    | Default solver, 20 ps maximum step | 253 | 3,060 / 401 | 9,655 |
+    | KLU, 20 ps | 218 | 3,106 / 436 | 9,900 |
+    | KLU, 20 ps, all 38 lines at one common delay (no per-line edges) | 221 | 3,016 / 432 | 9,650 |
+    | KLU, 20 ps, line delays rounded to a 10 ps grid | 231 | 3,039 / 433 | 9,728 |
+    | KLU, 50 ps | 180 | 2,159 / 444 | 8,039 |
+    | KLU, 100 ps | 181 | 1,836 / 464 | 7,462 |
+
+    With KLU and a 20 ps step, 733 of the 3,106 points fall within 0.5 ns after a rising CLK edge and 507 within 0.3 ns after a falling one, where the clock tree, the 38 latches and the drivers switch, and 463 in the 0.9 ns in which the decoder lines change. The per-line edges add only 92 points (3 %) and no measurable time, so the 33.7-minute boundary run of item 6.2 was not caused by them. Above 50 ps the points in the quiet parts of the period fall from 1,402 to 349, but each point takes more iterations, so a 100 ps step gains nothing over 50 ps. KLU took 14 % off the CPU time, with settled levels within 1.1 uV of the default solver's. Fix: every transient deck solves with KLU. On the whole decks at tt, the glitch deck at a 20 ps step instead of 10 ps took 679 CPU-s instead of 956, with glitch areas 0.5727 and 0.2557 against 0.5717 and 0.2554 pV*s and the same 0.579 ns delay; the fullscale deck at 50 ps instead of 20 ps took 559 instead of 679, with settling 2.109 against 2.113 ns, kick 94.061 against 94.039 mV and the same power; and the boundary deck at 200 ps instead of 100 ps took 1,598 instead of 1,680, with every level within 0.05 uV. Each deck now runs at the wider step.
 
 ## 5. Array layout
 
@@ -44,3 +56,17 @@ Each entry is a design failure met during the first cut or while closing the cor
 
 1. **Decoder output cell counted twice.** The first per-line delays that scripts/flow.sh wrote ran from the falling CLK edge to the decoder's output port, so they held the flow's own sg13g2_buf_2 port cell (0.05 to 0.20 ns over the libraries), and every whole-DAC deck then added a transistor-level sg13g2_buf_2 after each delay. Each line reached its latch up to 0.2 ns late, which overstates the hold margin at the fast corner. Fix: each delay ends at the input of the port cell, which the timing script checks to be sg13g2_buf_2. The line delays went from 0.833 to 1.554 ns to 0.666 to 1.378 ns at the slow library and from 0.317 to 0.528 ns to 0.256 to 0.478 ns at the fast one (summaries printed by scripts/flow.sh).
 2. **Boundary run over its time limit.** With each decoder line at its own delay from the flow, the boundary run took 33.7 minutes at tt and 29.5 at ff_hot, against 23 to 29 minutes with one fixed 0.8 ns delay, and the run at ss_cold passed the bench's 40-minute limit and was stopped (the clean-clone CI run of e5e4cc4, which was then abandoned). The 38 lines now change at up to 38 instants a cycle, each with its own 80 ps bridge edge, which is the likely cause, but the split was not measured. Fix: the boundary and model benches have 90 minutes a run.
+
+## 7. DWA mode
+
+Figures of this section were simulated or run on 2026-12-24. The decoder figures come from `make flow` (flow/flow.sh) and the decoder benches of signoff's decoder group, the dwa figures from `signoff sim signoff/lodrivesegdac.toml dwa --corner tt` on the extracted array, each run named in its entry.
+
+1. **Placer refused the rotation logic on the old die.** With the pointer adder, the 31 offset subtractors and the 31 comparators, the synthesised decoder holds 11.7k um2 of cells, and global placement stopped at 377 % utilisation of the 100 by 100 um die. Fix: a 200 by 200 um die, whose core is then 44 % full after repair (flow/config.mk).
+2. **Setup slack negative with the decoder flattened.** ABC treats every input as arriving at once, so with the rotation flattened it merged the offset subtractors into the comparators and left the late code up to 9 levels deep. The slow library gave a setup slack of -0.093 ns. Fix: the next pointer and the 31 offsets are a module of their own that synthesis keeps whole (SYNTH_KEEP_MODULES), so they are formed from registers a whole period ahead and the code passes one comparison and the mode gate, about 5 levels. Setup slack is 0.387 ns at the slow library and hold slack 0.362 ns at the fast one, with 0 violations, and the 38 line delays are 0.758 to 0.788 ns (slow), 0.460 to 0.480 ns (typical) and 0.294 to 0.308 ns (fast), against 0.666 to 1.378, 0.400 to 0.833 and 0.256 to 0.478 ns before (summaries printed by flow/flow.sh).
+3. **Flow time.** The larger die and the rotation logic took detailed routing from under a minute to about 9 minutes on two threads, with 795 violations left after the first pass. Fix: the flow runs on every core of the machine (NUM_CORES), which gave the same line delays as the two-thread run and 7.7 minutes for `make build` on a machine shared with four simulations.
+4. **Model's period-averaged output off by 2.9 LSB in DWA mode, attempts 1 to 3.** The dwa bench compares the model with the transistors over 16 codes with large steps (up to 255 codes) at 200 MS/s, where 0.15 LSB of a period average is 0.6 pV*s, so the model's effective step time must match within about 3 ps on a 255-code step. Every figure below is from `signoff sim signoff/lodrivesegdac.toml dwa --corner tt` (2 seeds, extracted array) on 2026-12-24, and the worst figure is over both seeds. The settled levels agreed within 0.033 LSB throughout.
+    - First cut. The model took each kind's delay at its gates' crossing in the slice circuit, 0.364 to 0.371 ns. The transistors' output reached the same period-averaged level as an ideal step only 0.68 to 0.72 ns after the edge, because the gates' charge through each switch's gate-drain capacitance and the cell nets' charge come after the crossing, so dwa_error_lsb was 9.79 LSB (cycle 5, the 255 to 0 step).
+    - Attempt 1. The slice run also read its output step by its area, and both kinds' delays moved by one offset so that the model's step of the slice's two cells enclosed the same area. The slice's one LSB and one MSB cell gave an area delay of 0.732 to 0.738 ns, 0.05 ns later than the whole DAC's large steps, and dwa_error_lsb was 2.94 LSB (cycle 5).
+    - Attempt 2. A timing run of its own (benches/model_timing.sp on benches/timing_core.inc) stepped LSB cell 1 alone and MSB cell 16 alone, and the model took a delay for each kind and each direction from those areas. One MSB cell still gave 0.72 to 0.74 ns, and the seeds differed by up to 23 ps, since a step of 8 units is too small to read its area to a few ps. dwa_error_lsb was 2.99 LSB (cycle 5), and the held cycles' worst rose from 0.31 to 0.51 LSB.
+    - Attempt 3. The timing run steps all 7 LSB cells and then all 31 MSB cells, each on and off, after a period with no cell switching whose area (within 0.0024 pV*s of none) is taken off each step's. The MSB cells then gave 0.680 to 0.684 ns on both seeds, the 0 to 255 steps agreed within 0.15 LSB and the held cycles within 0.23 LSB, and dwa_error_lsb was 0.88 LSB (0.75 on the other seed), in cycles 2 and 7. Both steps turn 16 MSB cells on while 14 stay on and one turns off, and there the transistors' area delay is 0.708 to 0.715 ns, against 0.680 to 0.687 ns for the steps of cycles 3 to 5 to and from code 255 and 0.691 to 0.695 ns for the steps up from code 0 in cycles 0 and 6 (read from the waveforms of both seeds). The effective time of a cell's step thus depends on how many cells stay on and move around it, which a model with one delay for each kind and direction cannot carry.
+    - Open. The row stays in signoff/pending with 0.88 LSB. The next step would be a model term for the cells that stay on while others switch beside them, read from a timing run with part of the segment held on.
