@@ -10,8 +10,9 @@ plan followed. The first cut was then run at the crossings of the
 specification's ranges, and the changed plan was read once more. Each finding
 below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR1 to DR7 are the first review's
-findings, R2-1 to R2-3 the second review's cases and R3-1 to R3-7 the cases of
-the review of the first cut.
+findings, R2-1 to R2-3 the second review's cases, R3-1 to R3-7 the cases of
+the review of the first cut, and R4-1 to R4-7 the cases of the review of the
+finished specification and of the DWA plan.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -175,3 +176,83 @@ the review of the first cut.
        bench prints the kick as kick_mv, and the datasheet states it
        (doc/datasheet.md, section 5).
      - Bench fullscale (figure kick_mv), tests/test_dacwave.py
+   * - R4-1
+     - CODE arrives up to 1.0 ns after the rising edge, and a barrel rotator
+       after the base decoder would need about 3.1 ns at the slow library
+       against the 2.75 ns left to the falling-edge register, so flow_setup
+       would fail by about 0.35 ns.
+     - High
+     - The register holds the pointer it started from and the count it
+       took, so the next pointer and every line's offset come from registers
+       with a whole period, and the late code passes one comparison and the
+       mode gate. Synthesis keeps that logic as one module. Setup slack
+       0.387 ns at the slow library, hold slack 0.362 ns at the fast one
+       (design notes, section 7).
+     - Rows flow_setup, flow_hold and flow_violations in CI, with DWA_EN
+       among the SDC's inputs
+   * - R4-2
+     - The first CI-time targets had no room for a dwa bench of 45 cycles
+       with up to 30 lines moving a cycle.
+     - Medium
+     - The dwa stimulus is 16 codes, 23 cycles from reset, at tt, with 2
+       seeds run side by side as in model_agreement. A run took 10.2 to
+       10.5 minutes in the clean-clone CI run of b2f95e8 (README, section 4).
+     - Bench dwa in CI (row dwa_error), with its time in the README
+   * - R4-3
+     - A held code with n = 16 swaps 15 cells on and 15 off each cycle. A
+       model with one delay a kind moves only the net current, and settled
+       levels never see a 10 ps offset between the two groups. A spur read
+       up to Nyquist cannot show first-order shaping.
+     - Medium
+     - The dwa bench compares the period-averaged level as well as the
+       settled one. The model now has an on and an off delay for each kind,
+       taken from the output areas of a timing run that steps every LSB and
+       then every MSB cell, so a held code's swap carries the cells' on-off
+       difference. The low tone's spurs are read from DC to 10 MHz. The
+       model's lack of per-cell delay is stated (datasheet, section 9).
+       dwa_error is 0.88 LSB against its 0.15 and stays open.
+     - Bench dwa (row dwa_error, open in signoff/pending), bench sfdr
+       (sfdr_dwa_dbc, sfdr_low_dbc, sfdr_low_dwa_dbc),
+       tests/test_dwa_figures.py, tests/test_sfdr.py, tests/test_model.py
+       (test_against_time_stepped_reference with unequal on and off delays)
+   * - R4-4
+     - Eight held cycles see 8 of the 31 cell sets, n = 0 or 31 shows none,
+       and idle_pvs borrowed a step that the dwa sequence does not have.
+     - Low
+     - The held code is 132 (n = 16). The model's spread over all 31
+       pointer positions is printed beside the 8 transistor cycles, and
+       idle_pvs is taken against a step between each held cycle's own
+       settled levels, placed at the timing run's MSB gate delay.
+     - Bench dwa (idle_ripple_lsb, idle_ripple_model_lsb, idle_pvs),
+       tests/test_dwa_figures.py
+   * - R4-5
+     - (DWA_EN, CODE) = (1, 40) then (0, 40) gave lines 6 to 10 at the
+       second edge in a rotator driven by the registered pointer, against
+       lines 1 to 5 in the function table.
+     - Low
+     - The incoming DWA_EN chooses between the rotated and the plain lines
+       in the last gate, and the pointer returns to 0 with it clear.
+     - tb/decoder_tb.sv (mode changes both ways with the code held, row
+       dwa_mismatches), fault dwa_wrap
+   * - R4-6
+     - CI took 87.9 and 80.6 minutes against a plan of 20, since a
+       whole-DAC time point costs 30 to 90 ms and the decks take 10,000 to
+       35,000 points.
+     - Medium
+     - KLU in every transient deck, and the glitch, fullscale and boundary
+       decks at 20, 50 and 200 ps maximum steps, each where its figures
+       stayed within 0.2 % or 0.004 ns. The per-line decoder edges were
+       measured at 3 % of the points (design notes, section 4).
+     - The clean-clone CI run, with each bench's minutes in the README,
+       section 4
+   * - R4-7
+     - The settled output moves 0.10 to 0.15 mV 0.1 to 0.5 ns after the
+       falling CLK edge, while the latches' set and reset gates return and
+       the decoder lines change.
+     - Low
+     - None needed for the rows: the datasheet states it (section 5), the
+       glitch bench prints it as falling_edge_mv from its held cycles, the
+       settling row watches it at every corner, and the dwa bench's
+       period-averaged comparison includes it.
+     - Bench glitch (figure falling_edge_mv) at every corner,
+       tests/test_dacwave.py

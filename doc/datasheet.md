@@ -4,17 +4,17 @@
 
 lodrivesegdac is an 8-bit segmented current-steering DAC core for the modulation current of a VCSEL driver in a 10 Gb/s optical-link transmitter, on IHP SG13G2 lv devices. It sinks up to 255 units of 4 uA (1.02 mA full scale) from two outputs and converts at 200 MS/s. The three LSBs drive 7 unary cells of one unit and the five MSBs drive 31 thermometer cells of 8 units. There is no trim, so every figure below is untrimmed.
 
-All decoding sits in a synthesised decoder outside the array, which registers the code on the falling CLK edge. Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of cascoded NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units and is simulated extracted in every bench that holds it.
+All decoding sits in a synthesised decoder outside the array, which registers its 38 lines on the falling CLK edge. With DWA_EN set, the decoder rotates the 31 MSB cells by data-weighted averaging (section 9). Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of cascoded NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units and is simulated extracted in every bench that holds it.
 
 A code presented at a rising CLK edge is registered at the next falling edge and reaches the output after the rising edge that follows, one clock period later.
 
 ## 2. Block diagram
 
 ```
-CODE[7:0], RST_N --> decoder (falling edge) --38 lines--> 38 x latch --Q, QB--> 38 x driver --76 gate lines--> 7 switch_lsb  --> IOUTP
-CLK --+-----------------^                                   ^  (DVDD)             (AVDD)                      31 switch_msb --> IOUTN
-      +--> clock_tree --38 clocks---------------------------+                                                        ^ 38 cell nets
-IREF --> bias --VBN, VBC--> unit_array (16 x 16 common centroid, drawn) ---------------------------------------------+
+CODE[7:0], DWA_EN, RST_N --> decoder (falling edge) --38 lines--> 38 x latch --Q, QB--> 38 x driver --76 gate lines--> 7 switch_lsb  --> IOUTP
+CLK --+-------------------------^                                   ^  (DVDD)             (AVDD)                      31 switch_msb --> IOUTN
+      +--> clock_tree --38 clocks-----------------------------------+                                                        ^ 38 cell nets
+IREF --> bias --VBN, VBC--> unit_array (16 x 16 common centroid, drawn) -----------------------------------------------------+
 ```
 
 ## 3. Ports
@@ -24,7 +24,8 @@ The ports of the IP are listed in the following table. The transistor-level core
 | Port | Direction | Description |
 |---|---|---|
 | CODE[7:0] | in | Binary code, registered on the falling CLK edge |
-| RST_N | in | Decoder reset, active low, asynchronous |
+| RST_N | in | Decoder reset, active low, asynchronous; clears every line and the DWA pointer |
+| DWA_EN | in | Static mode input, registered with CODE. At 1 the MSB cells are rotated by data-weighted averaging (section 9) |
 | CLK | in | 200 MHz conversion clock |
 | IREF | in | 4 uA reference current, sunk |
 | IOUTP, IOUTN | out | Current outputs, each loaded by 100 ohm to AVDD and 1 pF |
@@ -33,7 +34,7 @@ The ports of the IP are listed in the following table. The transistor-level core
 | VDD | supply | Decoder standard cells |
 | VSS | ground | One ground for the whole core |
 
-Cell k is on when its thermometer line is 1, and its current then flows in IOUTP. The output v(IOUTN) - v(IOUTP) runs from -102 mV at code 0 to +102 mV at code 255, so one LSB is 0.8 mV.
+Cell k is on when its line is 1, and its current then flows in IOUTP. The output v(IOUTN) - v(IOUTP) runs from -102 mV at code 0 to +102 mV at code 255, so one LSB is 0.8 mV.
 
 ## 4. Operating conditions
 
@@ -53,62 +54,68 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 ## 5. Characteristics
 
-Every figure below was simulated in ngspice through `signoff` on 2026-12-23. The runs are named as follows:
-- C2: `.ci/run` on a clean clone of commit 98c6dd9 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml.
+Every figure below was simulated in ngspice through `signoff`, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+- C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. The README compares each of its figures with C2.
+- C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
+- S1: `make sfdr`, 10 seeds at each corner, on the tree of commit b2f95e8 (a docstring of model/model_bench.py was edited while it ran, and nothing else differed).
 - M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
-- X1: `make crossings` at commit 4e3e1d1 (section 9).
+- X1: `make crossings` at commit 4e3e1d1 (section 10).
 
 The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array is the netlist extracted from its drawn layout (capacitance only) while every other block is its schematic. "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C2 | Extracted |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0078) | C2 | Extracted |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C2 | Extracted |
-| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C2 | Extracted |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C2 | Extracted |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold, ff_hot, 20 seeds | C2 | Extracted |
-| settling to 0.5 LSB | 3.0 ns at most | 2.117 ns | tt (ss_cold 1.928, ff_hot 2.092) | C2 | Extracted |
-| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.679 pV*s | ff_hot (tt 0.573, ss_cold 0.463) | C2 | Extracted |
-| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.278 pV*s | ff_hot (tt 0.257, ss_cold 0.229) | C2 | Extracted |
-| power, alternating full scale | 3.2 mW at most, tt | 2.208 mW | tt (ss_cold 1.880, ff_hot 2.583) | C2 | Extracted |
-| headroom_sink | 0 mV at least | 54.4 mV | tt | C2 | Extracted |
-| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C2 | Extracted |
-| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C2 | Extracted |
-| model_agreement | 0.15 LSB at most | 0.0196 LSB (span difference 0.027 LSB) | tt, 2 seeds | C2 | Model against extracted |
-| decoder_outputs | 0 outputs | 0 | every code, both orders | C2 | RTL in Icarus |
-| decoder_reset | 0 outputs | 0 | Icarus | C2 | RTL in Icarus |
-| flow_setup | 0 ns at least | 0.846 ns | slow library, 5 % derate | C2 | Routed decoder |
-| flow_hold | 0 ns at least | 2.312 ns | fast library, 5 % derate | C2 | Routed decoder |
-| flow_violations | 0 at most | 0 | routed database | C2 | Routed decoder |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C3 | Extracted |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0077) | C3 | Extracted |
+| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C3 | Extracted |
+| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C3 | Extracted |
+| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C3 | Extracted |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold, ff_hot, 20 seeds | C3 | Extracted |
+| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns | tt (ss_cold 1.915, ff_hot 2.089) | C3 | Extracted |
+| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.679 pV*s | ff_hot (tt 0.573, ss_cold 0.466) | C3 | Extracted |
+| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.279 pV*s | ff_hot (tt 0.256, ss_cold 0.229) | C3 | Extracted |
+| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | tt (ss_cold 1.880, ff_hot 2.583) | C3 | Extracted |
+| headroom_sink | 0 mV at least | 54.4 mV | tt | C3 | Extracted |
+| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
+| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C3 | Extracted |
+| model_agreement | 0.15 LSB at most | 0.0197 LSB | tt, 2 seeds | C3 | Model against extracted |
+| decoder_outputs | 0 outputs | 0 | every code, both orders | C3 | RTL in Icarus |
+| decoder_reset | 0 outputs | 0 | Icarus | C3 | RTL in Icarus |
+| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C3 | Routed decoder |
+| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C3 | Routed decoder |
+| flow_violations | 0 at most | 0 | routed database | C3 | Routed decoder |
 
 The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 64.7 dBc (best seed 69.0) | tt, 10 seeds | C2 | Model |
-| glitch_boundary_stretch | 1 pV*s at most | 0.679 pV*s | ff_hot | C2 | Extracted |
-| glitch_midscale_stretch | 1 pV*s at most | 0.278 pV*s | ff_hot | C2 | Extracted |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 64.8 dBc (best seed 69.0; ss_cold 62.9, ff_hot 66.4 in S1) | tt, 10 seeds | C3 | Model |
+| glitch_boundary_stretch | 1 pV*s at most | 0.679 pV*s | ff_hot | C3 | Extracted |
+| glitch_midscale_stretch | 1 pV*s at most | 0.279 pV*s | ff_hot | C3 | Extracted |
 
 The project's own rows hold the stack and the switching slice at every corner and at the crossings. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C2 | Extracted |
-| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C2 | Extracted |
-| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C2 | Extracted |
-| slice_skew | 20 ps at most | 9.65 ps (10.5 at 85 C, 1.08 V) | ss_cold | C2 | Extracted |
-| slice_pair_current | 50 % at least | 93.9 % | ff_hot | C2 | Extracted |
-| slice_cs_dip | 75 mV at most | 0.20 mV | ss_cold | C2 | Extracted |
-| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C2 | Extracted |
-| slice rows at both supply splits | as above | within the rows above | every corner | C2 | Extracted |
-| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C1, the clean-clone CI run of cd7059b, whose array equals this one | Extracted |
+| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C3 | Extracted |
+| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C3 | Extracted |
+| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C3 | Extracted |
+| slice_skew | 20 ps at most | 9.65 ps (10.5 at 85 C, 1.08 V) | ss_cold | C3 | Extracted |
+| slice_pair_current | 50 % at least | 93.9 % | ff_hot | C3 | Extracted |
+| slice_cs_dip | 75 mV at most | 0.20 mV | ss_cold | C3 | Extracted |
+| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C3 | Extracted |
+| slice rows at both supply splits | as above | within the rows above | every corner | C3 | Extracted |
+| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
+| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C3 | RTL in Icarus |
+| dwa_error (open) | 0.15 LSB at most | 0.883 LSB (0.755 on the other seed) | tt, 2 seeds | C3 | Model against extracted |
 
-A 0 to 255 step first moves the output the wrong way, by 94.0 mV at tt, 78.2 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, run C2), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
+A 0 to 255 step first moves the output the wrong way, by 94.0 mV at tt, 78.1 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, run C3), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
+
+The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.131 mV at tt, 0.113 mV at ss_cold and 0.150 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C3). It lands on the settling tail about 2.5 ns after the latch edge and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
 
 ## 6. Typical curves
 
-The curves below were drawn by scripts/plots.py (`make plots`) from the run folders of C2, and are generated files.
+The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C3's run folder and its array GDS) from the run folders of C3, and are generated files. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
 
 INL and DNL against code for every seed of every corner, against the endpoint line:
 
@@ -122,45 +129,116 @@ The two named transitions at the three corners, relative to the final level:
 
 ![Glitches](datasheet_glitch.png)
 
+The DWA sequence of section 9.3 at tt, the transistors' output of one seed with the model's settled levels, and the model's settled and period-averaged errors on both seeds against the 0.15 LSB of the dwa_error row:
+
+![DWA sequence](datasheet_dwa.png)
+
 The drawn unit array, 142.1 by 183.3 um:
 
 ![Unit array](datasheet_array.png)
 
 ## 7. Model
 
-The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL. On each rising CLK edge every cell whose line changed moves its current from one output to the other as a linear ramp, centred at the delay of its kind (LSB or MSB) after the edge and as long as its ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, and against known answers that catch a factor of 2, a swapped edge and a swapped sign.
+The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL, so it takes DWA_EN and rotates the MSB lines exactly as the decoder does. On each rising CLK edge, the cells of each kind (LSB or MSB) whose line changed move their current from one output to the other as a linear ramp, one ramp for the cells turning on and one for those turning off, each centred at that kind's delay for that direction after the edge and as long as the kind's ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, with different on and off delays, and against known answers that catch a factor of 2, a swapped edge and a swapped sign. DWA cases hold codes with n = 1, 15, 16 and 30 with one MSB cell at twice its current: over 31 cycles the mean settled level equals that of the extra current spread over all 31 cells, within 1 nV, where the plain mode misses it.
 
-The model and sfdr benches (scripts/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and the slice circuit, which gives the delay and ramp of each kind, at the corner and seed of the run. The delay is read at the crossing of the pair's gate lines and the ramp while their difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive, because gate feedthrough swamps the 4 uA of an LSB cell in the drain current during the edge. The model bench then runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
+The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. The model's period-averaged output then matches the transistors' for full-scale steps (design notes, section 7). The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
 The parameters that the block runs gave and the model's figures are listed below.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| LSB cell delay, CLK to steering midpoint | 0.366 to 0.371 ns | tt, 10 seeds | C2 (sfdr) |
-| MSB cell delay | 0.360 to 0.367 ns | tt, 10 seeds | C2 (sfdr) |
-| LSB and MSB ramp | 0.033 to 0.036 ns, 0.031 to 0.033 ns | tt, 10 seeds | C2 (sfdr) |
-| error_lsb, settled levels of the boundary sequence | 0.0157 and 0.0196 LSB | tt, 2 seeds | C2 (M1 gave the same) |
-| span_difference_lsb, codes 7 to 248 | 0.011 and 0.027 LSB | tt, 2 seeds | C2 (M1 gave the same) |
-| sfdr_dbc | 64.7 to 69.0 dBc | tt, 10 seeds | C2 |
+| LSB and MSB gate delay, CLK to the gate crossing | 0.366 to 0.371 ns, 0.359 to 0.367 ns | tt, 10 seeds | C3 (sfdr) |
+| LSB and MSB ramp | 0.033 to 0.036 ns, 0.031 to 0.034 ns | tt, 10 seeds | C3 (sfdr) |
+| LSB step by area, on and off (7 cells) | 0.714 to 0.781 ns, 0.763 to 0.825 ns | tt, 10 seeds | C3 (sfdr) |
+| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C3 (sfdr) |
+| Model delays, LSB on and off | 0.589 to 0.656 ns, 0.638 to 0.700 ns | tt, 10 seeds | C3 (sfdr) |
+| Model delays, MSB on and off | 0.556 to 0.563 ns, 0.551 to 0.556 ns | tt, 10 seeds | C3 (sfdr) |
+| Model delays, MSB on and off, at ss_cold and ff_hot | 0.773 to 0.784 and 0.769 to 0.773 ns; 0.447 to 0.453 and 0.443 to 0.448 ns | 10 seeds each | S1 |
+| error_lsb, settled levels of the boundary sequence | 0.0157 and 0.0197 LSB | tt, 2 seeds | C3 (C2 and M1: 0.0157 and 0.0196) |
+| span_difference_lsb, codes 7 to 248 | 0.011 and 0.027 LSB | tt, 2 seeds | C3 (C2 and M1 gave the same to three digits) |
+| sfdr_dbc | 64.8 to 69.0 dBc | tt, 10 seeds | C3 |
 
-With ideal cells the model gives 69.0 dBc, the quantisation limit of the coherent record, so the spread of the seeds comes from the cell currents. A 50 ps skew between LSB and MSB cells leaves its largest line at -80 dBc (model, run by hand).
+With ideal cells the model gives 69.0 dBc, the quantisation limit of the coherent record, so the spread of the seeds comes from the cell currents. A 50 ps skew between LSB and MSB cells leaves its largest line at -80 dBc (model, run by hand before the model took on and off delays). The LSB cells' steps are later, as a fixed charge an edge weighs more against the 4 uA of an LSB cell than against the 32 uA of an MSB cell; their weight in a step is small.
 
 ## 8. Decoder timing
 
-The decoder registers the code on the falling CLK edge, so its lines change half a period away from the latch edges. Each line must be stable from the latch's rising edge until its master closes, which flow/decoder.sdc states as output delays against the 5 ns clock. The tree delay is bounded by 0.05 to 0.30 ns (0.084 to 0.179 ns in the tree bench over the corners and crossings), and the latch setup and hold are each taken as 0.15 ns, a bound that no bench characterises. scripts/flow.sh runs the decoder through the stock OpenROAD flow on ihp-sg13g2 and writes each line's delay, from the falling CLK edge to the input of its sg13g2_buf_2 output cell, at the slow (1.08 V, 125 C, 5 % late derate), typical (1.2 V, 25 C) and fast (1.32 V, -40 C, 5 % early derate) libraries. The whole-DAC decks take these delays, so the boundary bench runs with the slowest lines at ss_cold and the fastest at ff_hot.
+The decoder decodes, and in DWA mode rotates, the code ahead of a register of its 38 lines on the falling CLK edge, so every line leaves a flip-flop and changes half a period away from the latch edges. Each line must be stable from the latch's rising edge until its master closes, which flow/decoder.sdc states as output delays against the 5 ns clock. The tree delay is bounded by 0.05 to 0.30 ns (0.084 to 0.179 ns in the tree bench over the corners and crossings), and the latch setup and hold are each taken as 0.15 ns, a bound that no bench characterises. flow/flow.sh runs the decoder through the stock OpenROAD flow on ihp-sg13g2 and writes each line's delay, from the falling CLK edge to the input of its sg13g2_buf_2 output cell, at the slow (1.08 V, 125 C, 5 % late derate), typical (1.2 V, 25 C) and fast (1.32 V, -40 C, 5 % early derate) libraries. The whole-DAC decks take these delays, so the boundary bench runs with the slowest lines at ss_cold and the fastest at ff_hot.
 
-The timing of the routed decoder is listed below. The flow's figures are the same at every run, because the flow is deterministic on this machine (four runs from scratch gave byte-identical delays).
+The timing of the routed decoder in C3 is listed below, with C2's beside it. The flow's figures are the same at every run on this machine: `make build` in the working tree and C3 gave byte-identical line delays and timing reports at the three libraries, each run on all 8 cores (before the rotation logic, four runs on two cores had given byte-identical delays).
 
 | Figure | Value | Library |
 |---|---|---|
-| Worst setup slack, 5 % derate | 0.846 ns | slow, 1.08 V, 125 C |
-| Worst hold slack, 5 % derate | 2.312 ns | fast, 1.32 V, -40 C |
+| Worst setup slack, 5 % derate | 0.387 ns (C2: 0.846), from CODE[3] to the register of MSB line 6 | slow, 1.08 V, 125 C |
+| Worst hold slack, 5 % derate | 0.362 ns (C2: 2.312) | fast, 1.32 V, -40 C |
 | Routing, antenna and unrouted-net violations | 0 | routed database |
-| Line delay to the output cell, 1.05 late derate | 0.666 to 1.378 ns | slow |
-| Line delay to the output cell, no derate | 0.400 to 0.833 ns | typical |
-| Line delay to the output cell, 0.95 early derate | 0.256 to 0.478 ns | fast |
+| Line delay to the output cell, 1.05 late derate | 0.758 to 0.788 ns (C2: 0.666 to 1.378) | slow |
+| Line delay to the output cell, no derate | 0.460 to 0.480 ns (C2: 0.400 to 0.833) | typical |
+| Line delay to the output cell, 0.95 early derate | 0.294 to 0.308 ns (C2: 0.256 to 0.478) | fast |
+| Die and core | 200 by 200 um die, cells 11.7k um2, 44 % of the core | |
 
-## 9. Crossings
+Setup slack fell because the code now passes a comparison and the mode gate after the base decoder, within the same half period. The worst hold path now runs between the decoder's own registers, from the registered mode bit to the pointer register (the flow's final report, build/flow/reports). The line delays are now nearly equal, since each is a flip-flop's clock to output and its wire to the output cell.
+
+## 9. DWA mode
+
+With DWA_EN at 1 the decoder rotates the 31 MSB cells by data-weighted averaging, as in "A Study on the Design of D/A Converter based on Data Weighted Average Technique for enhancement of reliability", section 2. A pointer p, held in the decoder's register, moves on by each code's segment count n = CODE[7:3], and the thermometer code of the MSB cells starts at the pointer, so that over a run of codes each MSB cell is used about equally often. The LSB segment stays a plain thermometer code. DWA_EN is a mode input, not a data input, but it may change at any edge, with the lines of section 9.1.
+
+### 9.1 Function
+
+The lines that a falling CLK edge registers from (DWA_EN, CODE) are given below. The line of MSB cell k is therm_msb[k-1].
+
+| DWA_EN | MSB line k, k = 1 to 31 | Pointer after the edge |
+|---|---|---|
+| 0 | 1 for k <= n (the plain decoder of section 2) | 0 |
+| 1 | 1 when (k - 1 - p) mod 31 < n | (p + n) mod 31 |
+
+- The pointer moves modulo 31, because the segment has 31 cells. With n = 31 every cell is on and the pointer stays, with n = 0 every cell is off and the pointer stays.
+- The DWA_EN taken at an edge decides that edge's lines, so from reset (DWA_EN, CODE) = (1, 40) then (0, 40) gives lines 1 to 5 at both edges, and the pointer returns to 0 with DWA_EN at 0.
+- RST_N clears every line and the pointer, in either mode.
+- From reset with DWA_EN at 1, n = 5, 10, 20, 31, 0 and 7 gives the MSB lines 1 to 5, then 6 to 15, then 16 to 31 with 1 to 4, then all 31, then none, then 5 to 11.
+- A code held in DWA mode still moves its n cells each cycle (section 9.4).
+
+tb/decoder_tb.sv checks every line at every edge against a reference written in the bench: every code in both orders in the plain mode, and in DWA mode the known answer above, runs of held codes, n = 0 and 31, mode changes both ways with the code held, a reset in DWA mode and a seeded sequence of 4,000 codes, 4,271 DWA edges in all, over which the pointer wraps 1,674 times. tb/decoder_reset_tb.sv runs the reset test on two decoders, with DWA_EN at 0 and at 1. The project row dwa_mismatches holds the DWA lines at 0, and the planted fault dwa_wrap, a pointer that wraps at 32, fails it (section 12).
+
+### 9.2 Timing
+
+DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives it the same input delay, up to 1.0 ns after the rising edge. The register holds the pointer it last started from and the count it took, so the next pointer (p + n) mod 31 and every line's offset (k - 1 - p_next) mod 31 are formed from registers, with a whole period to settle. The late CODE then passes one 5-bit comparison and the mode gate. Synthesis keeps that logic as a module of its own (flow/config.mk), so that it cannot merge the offsets into the comparisons. Setup and hold, both modes included, are in section 8. The 38 lines all leave flip-flops, so they change within 0.030 ns of each other at each library.
+
+### 9.3 Figures
+
+The dwa bench (model/model_bench.py dwa) runs at tt on the extracted array with 2 seeds. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles, 23 cycles from reset in all. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch.
+
+The figures are listed below, with the worst over the seeds first. Those of the dwa bench come from C3 (tt, 2 seeds, model against the extracted array), those of the sfdr bench from S1 (model, with cell currents and timing from the extracted array's mismatch and timing runs; C3's ten tt runs gave the same figures).
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines | Icarus | C3 |
+| dwa_error_lsb, worst of settled and period-averaged (row, 0.15 LSB at most) | 0.883 and 0.755 LSB, in cycles 7 and 2 | tt, 2 seeds | C3 |
+| dwa_settled_error_lsb | 0.033 and 0.019 LSB | tt, 2 seeds | C3 |
+| idle_ripple_lsb, held code 132 over 8 cycles | 0.390 and 0.205 LSB | tt, 2 seeds | C3 |
+| idle_ripple_model_lsb, held code 132 over 31 cycles in the model | 0.386 and 0.242 LSB | tt, 2 seeds | C3 |
+| idle_pvs, largest glitch area of a held cycle | 1.331 and 1.018 pV*s | tt, 2 seeds | C3 |
+| sfdr_dbc, 9.81 MHz, plain mode (the stretch row at tt) | 64.75 to 68.97 dBc; ss_cold 62.95 to 68.96; ff_hot 66.43 to 68.97 | 10 seeds each | S1 |
+| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 59.51 to 68.96 dBc; ss_cold 57.72 to 68.92; ff_hot 61.84 to 68.96 | 10 seeds each | S1 |
+| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.53 to 69.01 dBc; ss_cold 62.54 to 69.01; ff_hot 64.19 to 69.01 | 10 seeds each | S1 |
+| sfdr_low_dwa_dbc, 1.01 MHz, spurs from DC to 10 MHz, DWA mode | 59.94 to 69.00 dBc; ss_cold 57.86 to 69.00; ff_hot 62.88 to 69.00 | 10 seeds each | S1 |
+
+With ideal cells and equal on and off delays the model gives 69.0 dBc in either mode (model run by hand), the quantisation limit of the coherent record. In the plain mode the spread of the seeds comes from the cells' currents. In DWA mode it comes mostly from the MSB cells' on and off steps, which differ by a few ps (section 9.4): the rotation moves cells at every code, so that difference turns into spurs at both tones, and on the seeds where it is large the mode gives up to 11.2 dB less than the plain mode at 9.81 MHz and 11.2 dB less in the low tone's band (ss_cold seed 3). Where it is small the mode gains up to 5.9 dB at 9.81 MHz and 5.5 dB in the low band on seeds whose mismatch costs the plain mode (ss_cold seed 10; tt seed 2 at the low tone: 63.53 dBc plain, 68.99 dBc DWA).
+
+dwa_error_lsb misses its 0.15 LSB by a wide margin and stays open in signoff/pending. The model's settled levels agree within 0.033 LSB, and its period-averaged levels within 0.15 LSB on the steps to and from codes 0 and 255 and within 0.23 LSB at the held code. The worst cycles are the two where 16 MSB cells turn on while 14 stay on, where the transistors' output reaches the average of an ideal step about 0.03 ns later than on the full-scale steps from which the model takes its timing. The design notes, section 7, record the three attempts.
+
+### 9.4 Cost at a held code
+
+In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
+- The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb is 0.21 and 0.39 LSB over the 8 held cycles, and idle_ripple_model_lsb 0.24 and 0.39 LSB over all 31 pointer positions of the model, on the two seeds of C3.
+- Each held cycle carries a glitch at its latch edge, up to 1.02 and 1.33 pV*s (idle_pvs, C3), where the plain mode has none.
+- The MSB cells' on step and off step differ by 0 to 15 ps over the seeds and corners of run S1 (msb_on_step_ns less msb_off_step_ns). The rotation turns that into an error that follows the signal, and sfdr_dwa_dbc falls with it: from 68.9 dBc at 0.02 ps to 57.7 dBc at 15.3 ps. The same model record of the worst tt seed with the on and off delays set to their mean gave 68.98 dBc in DWA mode, and with ideal cell currents and the seed's own timing 59.54 dBc, so the cells' timing and not their mismatch sets it (model runs by hand with the parameters of run S1, tt seed 3).
+- The rotation logic in the decoder, and the latches, drivers and gate lines of the moved cells, switch at a held code, which the plain mode does not do. No bench has measured that power.
+
+### 9.5 Rows
+
+The specification sets no limit for the DWA mode, so every DWA figure above but two is printed only. dwa_mismatches (0 at most) and dwa_error (0.15 LSB at most, the limit of model_agreement) are project rows. sfdr_dwa_dbc, the low-tone pair, idle_ripple_lsb and idle_pvs would each need a limit that no row sets.
+
+## 10. Crossings
 
 Each block's shortest bench was run outside CI at the crossings of the ranges (`make crossings`, run X1 at commit 4e3e1d1, whose circuits and array layout are those of this release). No bench of the sweep holds the decoder, whose register then still took the rising edge, and the slice circuit's data edge then came 0.8 ns earlier in the latch's open half period. The worst figure over the crossing corners of each bench is given below. The full table is doc/crossings.md.
 
@@ -178,19 +256,20 @@ Each block's shortest bench was run outside CI at the crossings of the ranges (`
 | driver_block | 15 | rising gate below AVDD at the partner's fall | 36.2 mV | ff_hot, passives wcs | 75 mV at most |
 | tree_block | 15 | skew over 38 clocks | 0.01 ps | ss_cold, passives bcs | 10 ps at most |
 
-## 10. Design review
+## 11. Design review
 
-doc/design_review.rst holds every finding of the plan's reviews and of the review of the first cut. Each is closed by a fix and covered by a row, a fault or a test, as summarised below.
+doc/design_review.rst holds every finding of the plan's reviews, of the review of the first cut and of the review of the finished specification and the DWA plan. Each is closed by a fix, or stated, and covered by a row, a fault, a test or a run, as summarised below.
 
 | Findings | Status |
 |---|---|
 | DR1 to DR7 | Closed. DR5 (the model fault) is covered by the fault gp_gn_swap on model_agreement |
 | R2-1 to R2-3 | Closed. R2-1 (the decoder racing the latch tree) is closed by the falling-edge register, the flow's hold and setup windows and the boundary bench at the flow's line delays |
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
+| R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is open (section 9.3) |
 
-## 11. Planted faults
+## 12. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C2 by the check that it aims at.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C3 by the check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -199,10 +278,37 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 | gp_gn_swap | GP and GN of MSB cell 16 swapped in the top-level wiring | model_agreement |
 | do11 | do11 of the base decoder as the reference paper prints it | decoder_outputs |
 | drain_track | One unit's drain dropped onto a neighbour's track in the layout | lvs of the array's configuration |
+| dwa_wrap | The DWA pointer adder drops its carry, so the pointer wraps at 32 instead of 31 | dwa_mismatches |
 
-## 12. Open items
+## 13. CI time
 
-signoff/pending lists nothing of the specification. C2 ended in SIGNOFF PASS for both configurations, with 44 of 44 spec items and every planted fault caught. The items below are open as design facts rather than rows:
+C3 took 92.3 minutes of wall time on the 8 cores, over the 70-minute target of the plan's simulation-time table and the 30-minute aim. Each bench's minutes a run, read from the file times of C3's run folders, are listed below.
+
+| Part | Runs | Minutes a run | Minutes of the wall time |
+|---|---|---|---|
+| Build (co-simulation library, array layout, routed decoder on 8 cores) and 170 tests | 1 | 7.3 | 7.3 |
+| boundary | 3 | 22.8 to 26.5 | |
+| model (timing run, model, whole DAC over the boundary sequence) | 2 | 27.8 to 28.2 | |
+| glitch | 3 | 9.6 to 10.2 | |
+| fullscale | 3 | 7.4 to 8.4 | |
+| dwa | 2 | 10.2 to 10.5 | |
+| sfdr | 10 | 3.6 to 4.3 | |
+| slice | 12 | 2.6 to 3.3 | |
+| headroom, mismatch, decoder, flow | 74 | under 0.1 | |
+| All rows, side by side | | | 40.4 |
+| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 21.6 to 22.8 | 44.4 |
+| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 3.2 | |
+| Unit array configuration, with its layout fault | 1 | under 1 | under 1 |
+
+The rows take 40.4 minutes against 54.2 in C2, since KLU and the wider maximum steps took a third to a half off each whole-DAC run. The planted model fault then runs the model bench's 20-minute whole-DAC run twice in a row, because signoff runs a fault with one job, and that alone puts CI over 70 minutes.
+
+## 14. Open items
+
+signoff/pending lists no row of the specification, so every row of the specification is met in C3. It lists one project row, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C3), while signoff/unit_array.toml ends in SIGNOFF PASS:
+- dwa_error, 0.883 LSB against 0.15 after three recorded attempts. The model's period-averaged output misses the transistors' on the two steps where 16 MSB cells turn on beside 14 that stay on (section 9.3; design notes, section 7).
+
+The items below are open as design facts rather than rows:
+- In DWA mode, the MSB cells' on and off steps, up to 15 ps apart over the seeds, cost the model's SFDR up to 11 dB at 9.81 MHz and in the low tone's band (section 9.4). With equal on and off delays the model's DWA record returns to the quantisation limit (section 9.4), but no bench holds the difference to a limit and no circuit change has been made for it.
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
-- CI is over its 30-minute aim. C2 took 87.9 minutes of wall time. The boundary runs took 32 to 48 minutes each with the flow's per-line decoder delays, and the model bench's whole-DAC run repeats that work at tt, once more under the planted model fault.
+- CI is over its 70-minute target and its 30-minute aim. C3 took 92.3 minutes, of which the planted model fault took 44.4 after the rows (section 13).

@@ -1,6 +1,6 @@
 # lodrivesegdac design notes
 
-Each entry is a design failure met during the first cut or while closing the corners, with its cause and fix. Every figure here was simulated on 2026-12-23 in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration. Figures of section 1 to 4 come from the schematic with estimated wire loads on the array, unless an entry says the array was extracted.
+Each entry is a design failure met during the first cut or while closing the corners, with its cause and fix. Every figure here was simulated on 2026-12-23, or on 2026-12-24 where an entry or section says so, in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration. Figures of section 1 to 4 come from the schematic with estimated wire loads on the array, unless an entry says the array was extracted.
 
 ## 1. Bias and array
 
@@ -45,7 +45,8 @@ Each entry is a design failure met during the first cut or while closing the cor
     | KLU, 50 ps | 180 | 2,159 / 444 | 8,039 |
     | KLU, 100 ps | 181 | 1,836 / 464 | 7,462 |
 
-    With KLU and a 20 ps step, 733 of the 3,106 points fall within 0.5 ns after a rising CLK edge and 507 within 0.3 ns after a falling one, where the clock tree, the 38 latches and the drivers switch, and 463 in the 0.9 ns in which the decoder lines change. The per-line edges add only 92 points (3 %) and no measurable time, so the 33.7-minute boundary run of item 6.2 was not caused by them. Above 50 ps the points in the quiet parts of the period fall from 1,402 to 349, but each point takes more iterations, so a 100 ps step gains nothing over 50 ps. KLU took 14 % off the CPU time, with settled levels within 1.1 uV of the default solver's. Fix: every transient deck solves with KLU. On the whole decks at tt, the glitch deck at a 20 ps step instead of 10 ps took 679 CPU-s instead of 956, with glitch areas 0.5727 and 0.2557 against 0.5717 and 0.2554 pV*s and the same 0.579 ns delay; the fullscale deck at 50 ps instead of 20 ps took 559 instead of 679, with settling 2.109 against 2.113 ns, kick 94.061 against 94.039 mV and the same power; and the boundary deck at 200 ps instead of 100 ps took 1,598 instead of 1,680, with every level within 0.05 uV. Each deck now runs at the wider step.
+    With KLU and a 20 ps step, 733 of the 3,106 points fall within 0.5 ns after a rising CLK edge and 507 within 0.3 ns after a falling one, where the clock tree, the 38 latches and the drivers switch, and 463 in the 0.9 ns in which the decoder lines change. The per-line edges add only 92 points (3 %) and no measurable time, so the 33.7-minute boundary run of item 6.2 was not caused by them. Above 50 ps the points in the quiet parts of the period fall from 1,402 to 349, but each point takes more iterations, so a 100 ps step gains nothing over 50 ps. KLU took 14 % off the CPU time, with settled levels within 1.1 uV of the default solver's. Fix: every transient deck solves with KLU. On the whole decks at tt, the glitch deck at a 20 ps step instead of 10 ps took 679 CPU-s instead of 956, with glitch areas 0.5727 and 0.2557 against 0.5717 and 0.2554 pV*s and the same 0.579 ns delay; the fullscale deck at 50 ps instead of 20 ps took 559 instead of 679, with settling 2.109 against 2.113 ns, kick 94.061 against 94.039 mV and the same power; and the boundary deck at 200 ps instead of 100 ps took 1,598 instead of 1,680, with every level within 0.05 uV. Each deck now runs at the wider step. In the clean-clone CI run of commit b2f95e8 (2026-12-24) a boundary run took 22.8 to 26.5 minutes, a glitch run 9.6 to 10.2 and a fullscale run 7.4 to 8.4, against 32.2 to 47.8, 17.1 to 22.9 and 14.9 to 20.5 in that of 98c6dd9.
+4. **CI over its 70-minute target.** The clean-clone CI run of commit b2f95e8 (2026-12-24) took 92.3 minutes: 7.3 for the build and tests, 40.4 for the rows (54.2 before KLU and the wider steps) and 44.4 for the planted faults. signoff runs a fault with one job, so the model fault gp_gn_swap runs the model bench at its two seeds one after the other, 21.6 and 22.8 minutes, each with a whole-DAC boundary run of about 20 minutes. Not fixed: the fault and the row's two seeds are the specification's, and each run already uses the wider step; a shorter whole-DAC sequence for the model bench would be the next step. The README, section 4, and the datasheet, section 13, give each bench's minutes.
 
 ## 5. Array layout
 
@@ -70,3 +71,4 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 2. A timing run of its own (benches/model_timing.sp on benches/timing_core.inc) stepped LSB cell 1 alone and MSB cell 16 alone, and the model took a delay for each kind and each direction from those areas. One MSB cell still gave 0.72 to 0.74 ns, and the seeds differed by up to 23 ps, since a step of 8 units is too small to read its area to a few ps. dwa_error_lsb was 2.99 LSB (cycle 5), and the held cycles' worst rose from 0.31 to 0.51 LSB.
     - Attempt 3. The timing run steps all 7 LSB cells and then all 31 MSB cells, each on and off, after a period with no cell switching whose area (within 0.0024 pV*s of none) is taken off each step's. The MSB cells then gave 0.680 to 0.684 ns on both seeds, the 0 to 255 steps agreed within 0.15 LSB and the held cycles within 0.23 LSB, and dwa_error_lsb was 0.88 LSB (0.75 on the other seed), in cycles 2 and 7. Both steps turn 16 MSB cells on while 14 stay on and one turns off, and there the transistors' area delay is 0.708 to 0.715 ns, against 0.680 to 0.687 ns for the steps of cycles 3 to 5 to and from code 255 and 0.691 to 0.695 ns for the steps up from code 0 in cycles 0 and 6 (read from the waveforms of both seeds). The effective time of a cell's step thus depends on how many cells stay on and move around it, which a model with one delay for each kind and direction cannot carry.
     - Open. The row stays in signoff/pending with 0.88 LSB. The next step would be a model term for the cells that stay on while others switch beside them, read from a timing run with part of the segment held on.
+5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
