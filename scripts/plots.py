@@ -40,6 +40,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import dacwave  # noqa: E402
 import inl  # noqa: E402
 import model  # noqa: E402
+import model_bench  # noqa: E402
 import stimulus  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -332,9 +333,10 @@ def dwa_record(folder):
         raise Missing(f"{folder}: {error}")
     settled = np.asarray(dacwave.levels(time, vout, codes))
     average = np.asarray(dacwave.period_averages(time, vout, codes))
-    low = settled[[i for i, code in enumerate(codes) if code == 0]].mean()
-    high = settled[[i for i, code in enumerate(codes) if code == 255]].mean()
-    lsb = (high - low) / 255
+    try:
+        lsb = model_bench.full_scale_lsb(settled, codes)
+    except model_bench.BenchError as error:
+        raise Missing(f"{folder}: {error}")
     phase = model.phase_column(stimulus.PERIOD_NS - stimulus.SAMPLE_BEFORE_NS)
     return {"time": time, "vout": vout, "lsb": lsb,
             "settled": (np.asarray(table[phase]) - settled) / lsb,
