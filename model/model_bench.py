@@ -45,7 +45,10 @@ LSB_NOMINAL_V = 0.8e-3
 SLOPE_TOLERANCE = 0.10
 TIMING = tuple(model.SETTINGS[3:])
 BLOCK_TIMING = ("lsb_gate_delay_ns", "lsb_ramp_ns", "msb_gate_delay_ns", "msb_ramp_ns",
-                "lsb_on_step_ns", "lsb_off_step_ns", "msb_on_step_ns", "msb_off_step_ns")
+                "lsb_on_step_ns", "lsb_off_step_ns", "msb_on_step_ns", "msb_off_step_ns",
+                "half_on_step_ns", "half_on_held_step_ns", "half_off_held_step_ns", "half_off_step_ns")
+# On step less off step of the whole MSB segment, and of the two halves swapping
+BLOCK_SKEW = ("msb_skew_ps", "msb_swap_skew_ps")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 SUPPLY_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -118,7 +121,7 @@ def simulate(name, bench, folder, env):
     return text
 
 
-def figures(text, names, source):
+def figures(text, names, source, positive=True):
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -130,7 +133,9 @@ def figures(text, names, source):
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{source} printed no {', '.join(missing)}")
-    if not all(math.isfinite(value) and value > 0 for value in found.values()):
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"{source}: a figure is not a finite number: {found}")
+    if positive and not all(value > 0 for value in found.values()):
         raise BenchError(f"{source}: a timing figure is not a positive number: {found}")
     return found
 
@@ -143,7 +148,9 @@ def block_parameters(folder, env):
     lsb, msb = inl.read_currents(simulate("block_mismatch", "mismatch.sp", folder, env))
     if np.any(lsb <= 0) or np.any(msb <= 0):
         raise BenchError("a cell current from the mismatch circuit is not positive")
-    block = figures(simulate("block_timing", "model_timing.sp", folder, env), BLOCK_TIMING, "block_timing")
+    text = simulate("block_timing", "model_timing.sp", folder, env)
+    block = figures(text, BLOCK_TIMING, "block_timing")
+    block.update(figures(text, BLOCK_SKEW, "block_timing", positive=False))
     parameters = {"avdd_v": float(env["SIGNOFF_VDD"]), "r_load_ohm": LOAD_OHM, "c_load_f": LOAD_F}
     parameters.update({f"i_l{k}": float(value) for k, value in enumerate(lsb, start=1)})
     parameters.update({f"i_m{k}": float(value) for k, value in enumerate(msb, start=1)})

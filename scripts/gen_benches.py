@@ -138,22 +138,52 @@ SLICE_DATA = ["* Data toggles 0.8 ns after each falling edge, as the decoder's r
               "rdata  DSRC    DIN   100",
               "xdata  DTOGGLE DIN   VDEC VSS sg13g2_buf_2"]
 
-# Data of the model's timing run: no cell changes at the CLK edge of 7 ns,
-# then the 7 LSB cells alone turn on at 12 ns and off at 17 ns, and the 31
-# MSB cells alone on at 22 ns and off at 27 ns, so that each kind's output
-# step is read by itself, the MSB cells' at full size
-TIMING_DATA = ["* Each line changes 0.8 ns after a falling edge, as the decoder's registered",
-               "* lines do, through the decoder's output cell.",
-               "vdatal DSRCL   0     pulse(0 {vdd} 10.285n 80p 80p 4.92n 40n)",
-               "rdatal DSRCL   DINL  100",
-               "xdatal DLSB    DINL  VDEC VSS sg13g2_buf_2",
-               "vdatam DSRCM   0     pulse(0 {vdd} 20.285n 80p 80p 4.92n 40n)",
-               "rdatam DSRCM   DINM  100",
-               "xdatam DMSB    DINM  VDEC VSS sg13g2_buf_2"]
+# Data of the model's timing run. No cell changes at the CLK edge of 7 ns.
+# The 7 LSB cells alone turn on at 12 ns and off at 17 ns, and the 31 MSB
+# cells on at 22 ns and off at 27 ns, so that each kind's output step is
+# read by itself, the MSB cells' at full size. Then the MSB segment splits
+# into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone
+# at 32 ns, the halves swap at 37 and 42 ns as at a held DWA code, B turns on
+# and off beside A held on at 47 and 52 ns, and A turns off alone at 57 ns.
+TIMING_EDGES_NS = {
+    "DLSB": ((12, 1), (17, 0)),
+    "DMSBA": ((22, 1), (27, 0), (32, 1), (37, 0), (42, 1), (57, 0)),
+    "DMSBB": ((22, 1), (27, 0), (37, 1), (42, 0), (47, 1), (52, 0)),
+    "DMSBC": ((22, 1), (27, 0)),
+}
+HALF_A = range(1, 16)
+HALF_B = range(16, 31)
+
+
+def data_line(line, edges, ahead_ns=1.715, edge_ns=0.08):
+    """A PWL data source through 100 ohm and the decoder's output cell.
+
+    Each line changes 0.8 ns after the falling edge ahead of the CLK edge
+    that takes it, as the decoder's registered lines do.
+    """
+    points, level = ["0 0"], "0"
+    for clock_ns, value in edges:
+        start = clock_ns - ahead_ns
+        points.append(f"{start:.3f}n {level}")
+        level = "{vdd}" if value else "0"
+        points.append(f"{start + edge_ns:.3f}n {level}")
+    name = line[1:]
+    return [f"vdata{name.lower():<5} DSRC{name:<5} 0     pwl({' '.join(points)})",
+            f"rdata{name.lower():<5} DSRC{name:<5} DIN{name:<5} 100",
+            f"xdata{name.lower():<5} {line:<6} DIN{name:<5} VDEC VSS sg13g2_buf_2"]
+
+
+TIMING_DATA = [line for name, edges in TIMING_EDGES_NS.items() for line in data_line(name, edges)]
+
+
+def timing_line(kind, k):
+    if kind == "l":
+        return "DLSB"
+    return "DMSBA" if k in HALF_A else "DMSBB" if k in HALF_B else "DMSBC"
 
 
 SLICE_TOGGLED = {("l", SLICE_LSB): "DTOGGLE", ("m", SLICE_MSB): "DTOGGLE"}
-TIMING_TOGGLED = {(kind, k): "DLSB" if kind == "l" else "DMSB" for kind, k in cells()}
+TIMING_TOGGLED = {(kind, k): timing_line(kind, k) for kind, k in cells()}
 
 
 def slice_core(name="slice_core.inc", title="one LSB and one MSB cell switching",
@@ -189,7 +219,7 @@ def slice_core(name="slice_core.inc", title="one LSB and one MSB cell switching"
 
 
 def timing_core():
-    """The slice with one line for the LSB cells and one for the MSB cells."""
+    """The slice with one data line for the LSB cells and three for the halves of the MSB segment."""
     return slice_core("timing_core.inc", "the LSB cells and the MSB cells switching in turn", TIMING_TOGGLED,
                       TIMING_DATA)
 

@@ -83,7 +83,9 @@ def test_flatten_reads_includes_and_drops_supply_defaults(tmp_path):
 
 def test_timing_figures_must_all_be_there():
     text = ("lsb_gate_delay_ns = 0.37\nlsb_ramp_ns = 0.035\nmsb_gate_delay_ns = 0.36\nmsb_ramp_ns = 0.032\n"
-            "lsb_on_step_ns = 1.1\nlsb_off_step_ns = 1.0\nmsb_on_step_ns = 0.69\nmsb_off_step_ns = 0.67\n")
+            "lsb_on_step_ns = 1.1\nlsb_off_step_ns = 1.0\nmsb_on_step_ns = 0.69\nmsb_off_step_ns = 0.67\n"
+            "half_on_step_ns = 0.688\nhalf_on_held_step_ns = 0.715\nhalf_off_held_step_ns = 0.69\n"
+            "half_off_step_ns = 0.711\n")
     names = model_bench.BLOCK_TIMING
     assert model_bench.figures(text, names, "log")["msb_ramp_ns"] == pytest.approx(0.032)
     with pytest.raises(model_bench.BenchError, match="msb_off_step_ns"):
@@ -92,6 +94,21 @@ def test_timing_figures_must_all_be_there():
         model_bench.figures(text.replace("0.035", "nan"), names, "log")
     with pytest.raises(model_bench.BenchError):
         model_bench.figures(text.replace("0.37", "-0.37"), names, "log")
+
+
+def test_skew_figures_may_be_negative_but_must_be_numbers():
+    text = "msb_skew_ps = -2.5\nmsb_swap_skew_ps = 1.25\n"
+    names = model_bench.BLOCK_SKEW
+    found = model_bench.figures(text, names, "log", positive=False)
+    assert found == {"msb_skew_ps": -2.5, "msb_swap_skew_ps": 1.25}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(text, names, "log")
+    with pytest.raises(model_bench.BenchError, match="msb_swap_skew_ps"):
+        model_bench.figures(text.replace("msb_swap_skew_ps", "msb_swap"), names, "log", positive=False)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(text.replace("1.25", "nan"), names, "log", positive=False)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(text.replace("-2.5", "-2.5ps"), names, "log", positive=False)
 
 
 def test_bench_fails_outside_signoff(monkeypatch, capsys):
