@@ -30,9 +30,14 @@
 * units of the LSB step. So a period in which no cell switches is
 * read first, and its area is taken off each step's.
 
+* The maximum step sets three quarters of the time points, those between the
+* edges. At 15 ps instead of 10 ps the run takes a fifth fewer iterations,
+* and the LSB and MSB steps by area move by 0.11 ps at most, the two skews by
+* 0.07 ps and the half steps by 0.26 ps (tt, seed 1).
+
 .control
 save v(clk) v(half) v(gpl1) v(gnl1) v(gpm16) v(gnm16) v(ioutp) v(ioutn)
-tran 5p 62.1n 0 10p
+tran 5p 62.1n 0 15p
 
 let dl = v(gpl1) - v(gnl1)
 let dm = v(gpm16) - v(gnm16)
