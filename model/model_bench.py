@@ -11,8 +11,8 @@ SIGNOFF_NETLIST and SIGNOFF_VDD for one corner and seed. The cell currents
 come from the mismatch circuit and the switch timing from the timing run of
 the slice circuit, each simulated here at that corner and seed, and are
 handed to the model through a file in the run folder only. The model bench then runs the whole
-DAC on transistors over the boundary sequence and compares the settled
-levels. The dwa bench compares the settled and the period-averaged levels
+DAC on transistors over the boundary sequence, in four segments side by
+side, and compares the settled and the period-averaged levels. The dwa bench compares the settled and the period-averaged levels
 over the dwa sequence with the MSB lines rotated. The model gives every MSB
 cell one delay for each direction and one ramp, so its DWA record carries
 the cells' mismatch but not their skew. Figures are printed as "name = value"; anything that fails
@@ -49,6 +49,8 @@ BLOCK_TIMING = ("lsb_gate_delay_ns", "lsb_ramp_ns", "msb_gate_delay_ns", "msb_ra
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 SUPPLY_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(.*)$", re.I)
+BOUNDARY_VECTOR = "/tests/cases/boundary.vec"
 
 
 class BenchError(Exception):
@@ -91,9 +93,8 @@ def flatten(path):
     return lines
 
 
-def simulate(name, bench, folder, env):
-    """Runs one bench deck at the run's corner and seed and returns its log."""
-    body = flatten(BENCHES / bench)
+def deck_lines(name, bench, body, env):
+    """A flattened bench deck behind the header and netlist of the run's corner and seed."""
     if not body or not body[0].startswith("*"):
         raise BenchError(f"{bench} does not start with a title line")
     lines = [f"* {name}: {bench} at the corner and seed of this run",
@@ -103,19 +104,34 @@ def simulate(name, bench, folder, env):
         lines.append(line)
         if line.strip().lower() == ".control":
             lines.append("set num_threads=1")
+    return lines
+
+
+def start(name, lines, folder):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+    return process, deck, log
+
+
+def finish(process, deck, log):
+    """Waits for one ngspice run and returns its log, which must hold no error."""
+    status = process.wait()
     text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with status {result.returncode} on {deck}")
+    if status != 0:
+        raise BenchError(f"ngspice stopped with status {status} on {deck}")
     errors = [line for line in text.splitlines() if re.match(r"^\s*error", line, re.I)]
     if errors:
         raise BenchError(f"{deck}: {errors[0].strip()}")
     return text
+
+
+def simulate(name, bench, folder, env):
+    """Runs one bench deck at the run's corner and seed and returns its log."""
+    return finish(*start(name, deck_lines(name, bench, flatten(BENCHES / bench), env), folder))
 
 
 def figures(text, names, source):
@@ -210,6 +226,93 @@ def agreement(model_levels, dac_levels, codes):
             "worst_code": codes[worst], "lsb_mv": lsb * 1e3}
 
 
+def average_error(model_average, dac_average, codes, lsb):
+    """Worst period-averaged difference over the sequence, in the LSB that agreement() found."""
+    model_average, dac_average = checked((model_average, dac_average), len(codes))
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise BenchError(f"the LSB is {lsb} V")
+    difference = np.abs(model_average - dac_average) / lsb
+    worst = int(np.argmax(difference))
+    return {"average_error_lsb": float(difference[worst]), "average_worst_code": codes[worst]}
+
+
+# ----------------------------------------------------------------------------
+# Boundary segments
+# ----------------------------------------------------------------------------
+
+def segment_deck(number, body):
+    """The boundary deck with the vector file and stop time of one segment."""
+    codes = stimulus.boundary_segment_codes(number)
+    vector = f"/tests/cases/boundary_segment_{number + 1}.vec"
+    if not (ROOT / vector.lstrip("/")).is_file():
+        raise BenchError(f"missing segment vector {vector}; run scripts/stimulus.py tests/cases")
+    lines, vectors, stops = [], 0, 0
+    for line in body:
+        if BOUNDARY_VECTOR in line:
+            line = line.replace(BOUNDARY_VECTOR, vector)
+            vectors += 1
+        match = TRAN.match(line)
+        if match:
+            line = f"{match[1]}{stimulus.stop_ns(codes):.6g}n{match[3]}"
+            stops += 1
+        lines.append(line)
+    if vectors != 1 or stops != 1:
+        raise BenchError(f"the boundary deck holds {vectors} boundary vectors and {stops} tran lines, "
+                         f"not one of each")
+    return lines
+
+
+def run_segments(folder, env):
+    """Runs every segment of the boundary sequence side by side, each in a folder of its own."""
+    body = flatten(BENCHES / "boundary.sp")
+    runs = []
+    try:
+        for number in range(stimulus.BOUNDARY_SEGMENTS):
+            segment = folder / f"segment_{number + 1}"
+            segment.mkdir(exist_ok=True)
+            name = f"whole_dac_{number + 1}"
+            runs.append(start(name, deck_lines(name, "boundary.sp", segment_deck(number, body), env), segment))
+        for run in runs:
+            finish(*run)
+    finally:
+        for process, _, _ in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    return [folder / f"segment_{number + 1}" / "wave.txt" for number in range(stimulus.BOUNDARY_SEGMENTS)]
+
+
+def segment_record(path, number):
+    """Settled levels and period averages of one segment's own codes, its lead-in left out."""
+    lead, first, _ = stimulus.boundary_segments()[number]
+    codes = stimulus.boundary_segment_codes(number)
+    time, columns = dacwave.read_wave(path, ["vout"])
+    vout = columns["vout"]
+    own = range(first - lead, len(codes))
+    settled = [dacwave.level(time, vout, stimulus.sample_ns(index) * 1e-9) for index in own]
+    average = [dacwave.period_average(time, vout, index) for index in own]
+    return settled, average
+
+
+def joined(records, segments, count):
+    """One record over the whole sequence from the segments' records, in sequence order."""
+    if len(records) != len(segments):
+        raise BenchError(f"{len(records)} segment records for {len(segments)} segments")
+    parts, position = [], 0
+    for number, (record, (_, first, stop)) in enumerate(zip(records, segments), start=1):
+        if first != position:
+            raise BenchError(f"segment {number} starts at code index {first}, not {position}")
+        try:
+            (values,) = checked((record,), stop - first)
+        except (TypeError, ValueError):
+            raise BenchError(f"segment {number} holds a record that is not numbers")
+        parts.append(values)
+        position = stop
+    if position != count:
+        raise BenchError(f"the segments end at code index {position}, not {count}")
+    return np.concatenate(parts)
+
+
 # ----------------------------------------------------------------------------
 # DWA figures
 # ----------------------------------------------------------------------------
@@ -295,11 +398,16 @@ def idle_figures(time, vout, codes, model_levels, lsb, delay_s):
 def bench_model(folder, env):
     parameters, block = block_parameters(folder, env)
     codes = stimulus.boundary_codes()
-    model_levels = model_record(parameters, codes, folder, "settled")
-    simulate("whole_dac", "boundary.sp", folder, env)
-    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout"])
-    dac_levels = dacwave.levels(time, columns["vout"], codes)
-    result = agreement(model_levels, dac_levels, codes)
+    model_settled, model_average = model_columns(parameters, codes, folder)
+
+    waves = run_segments(folder, env)
+    records = [segment_record(path, number) for number, path in enumerate(waves)]
+    segments = stimulus.boundary_segments()
+    dac_settled = joined([settled for settled, _ in records], segments, len(codes))
+    dac_average = joined([average for _, average in records], segments, len(codes))
+
+    result = agreement(model_settled, dac_settled, codes)
+    result.update(average_error(model_average, dac_average, codes, result["lsb_mv"] * 1e-3))
     result.update({name: parameters[name] for name in TIMING})
     result.update(block)
     return result

@@ -23,6 +23,38 @@ def boundary_codes():
     return codes
 
 
+# The model bench runs the boundary sequence as four decks side by side. Each
+# one starts from reset and code 0 like the whole sequence, then steps from
+# the code ahead of its first one, whose level is not read. The plain-mode
+# DAC holds nothing but its latches, so the steps settle as in one run.
+BOUNDARY_SEGMENTS = 4
+
+
+def boundary_segments(count=BOUNDARY_SEGMENTS):
+    """(lead, start, stop) of each segment: codes[lead:stop] are run, codes[start:stop] are read.
+
+    Every segment but the first runs one lead-in code, so the split evens out
+    the run lengths, not the code counts.
+    """
+    total = len(boundary_codes())
+    if not 0 < count <= total:
+        raise ValueError(f"{count} segments for {total} codes")
+    cycles = total + count - 1
+    segments = []
+    start = 0
+    for number in range(count):
+        lead = max(start - 1, 0)
+        stop = round(cycles * (number + 1) / count) - number
+        segments.append((lead, start, stop))
+        start = stop
+    return segments
+
+
+def boundary_segment_codes(number):
+    lead, _, stop = boundary_segments()[number]
+    return boundary_codes()[lead:stop]
+
+
 def glitch_codes():
     codes = []
     for code in (0, 255, 7, 8, 127, 128):
@@ -49,6 +81,8 @@ def dwa_codes():
 
 SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes,
              "dwa": dwa_codes}
+SEQUENCES.update({f"boundary_segment_{number + 1}": (lambda number=number: boundary_segment_codes(number))
+                  for number in range(BOUNDARY_SEGMENTS)})
 
 # Sequences that run with DWA_EN set; every other one holds it low
 DWA_SEQUENCES = {"dwa"}

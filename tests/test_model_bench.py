@@ -129,3 +129,151 @@ def test_model_timing_keeps_each_edge_in_both_orders():
 def test_model_timing_rejects_a_step_ahead_of_its_load(step):
     with pytest.raises(model_bench.BenchError):
         model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), tau_ns=0.125)
+
+
+# ----------------------------------------------------------------------------
+# Boundary segments
+# ----------------------------------------------------------------------------
+
+SEGMENTS = stimulus.boundary_segments()
+
+
+def test_every_code_is_read_in_exactly_one_segment_in_order():
+    read = []
+    for lead, first, stop in SEGMENTS:
+        read += CODES[first:stop]
+    assert read == CODES
+    assert [first for _, first, _ in SEGMENTS] == [0, 18, 35, 52]
+    assert SEGMENTS[-1][2] == len(CODES) == 69
+
+
+def test_each_segment_steps_from_the_code_before_its_first():
+    assert SEGMENTS[0][:2] == (0, 0)
+    for number, (lead, first, stop) in enumerate(SEGMENTS):
+        codes = stimulus.boundary_segment_codes(number)
+        assert codes == CODES[lead:stop]
+        if number:
+            assert lead == first - 1
+            assert codes[0] == CODES[first - 1] and codes[1] == CODES[first]
+    assert stimulus.boundary_segment_codes(1)[:2] == [47, 48]
+    assert stimulus.boundary_segment_codes(3)[:2] == [183, 184]
+
+
+def test_segments_run_equal_lengths():
+    lengths = {len(stimulus.schedule(stimulus.boundary_segment_codes(number))) for number in range(len(SEGMENTS))}
+    assert lengths == {25}
+
+
+def test_segment_vectors_are_the_generated_ones():
+    for number in range(len(SEGMENTS)):
+        name = f"boundary_segment_{number + 1}"
+        path = model_bench.ROOT / "tests" / "cases" / f"{name}.vec"
+        assert path.read_text() == stimulus.vector_text(name)
+
+
+def records_of(levels):
+    return [list(levels[first:stop]) for _, first, stop in SEGMENTS]
+
+
+def test_segment_records_join_in_sequence_order():
+    levels = line(CODES)
+    joined = model_bench.joined(records_of(levels), SEGMENTS, len(CODES))
+    assert np.array_equal(joined, np.asarray(levels))
+    records = records_of(levels)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.joined(records[::-1], SEGMENTS, len(CODES))
+
+
+@pytest.mark.parametrize("damage", ["short", "long", "nan", "text", "missing", "none"])
+def test_garbled_or_short_segment_record_fails(damage):
+    records = records_of(line(CODES))
+    if damage == "short":
+        records[2] = records[2][:-1]
+    elif damage == "long":
+        records[1] = records[1] + [0.0]
+    elif damage == "nan":
+        records[3][4] = float("nan")
+    elif damage == "text":
+        records[0][2] = "level"
+    elif damage == "missing":
+        records = records[:-1]
+    else:
+        records[1] = None
+    with pytest.raises(model_bench.BenchError):
+        model_bench.joined(records, SEGMENTS, len(CODES))
+
+
+def test_segment_deck_takes_its_own_vector_and_stop():
+    body = model_bench.flatten(model_bench.BENCHES / "boundary.sp")
+    lines = model_bench.segment_deck(2, body)
+    text = "\n".join(lines)
+    assert "tests/cases/boundary_segment_3.vec" in text
+    assert "tests/cases/boundary.vec" not in text
+    assert any(entry.split()[:3] == ["tran", "5p", "127.525n"] for entry in lines)
+    assert len(lines) == len(body)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.segment_deck(0, [entry for entry in body if not entry.strip().startswith("tran")])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.segment_deck(0, [entry.replace("boundary.vec", "glitch.vec") for entry in body])
+
+
+def test_segment_record_reads_only_its_own_codes(tmp_path):
+    # A staircase whose every cycle sits at its code's level: the record must
+    # leave the lead-in out and read the rest at the right cycles.
+    number = 1
+    codes = stimulus.boundary_segment_codes(number)
+    rows = stimulus.schedule(codes)
+    step_ns = 0.01
+    times = np.arange(0, stimulus.stop_ns(codes), step_ns)
+    index = np.floor((times - stimulus.FIRST_EDGE_NS) / stimulus.PERIOD_NS).astype(int) - stimulus.LATENCY_EDGES
+    index = np.clip(index, 0, len(rows) - 1)
+    vout = np.array([-0.102 + LSB * rows[k][2] for k in index])
+    wave = tmp_path / "wave.txt"
+    wave.write_text("time vout\n" + "".join(f"{t * 1e-9:.12e} {v:.9e}\n" for t, v in zip(times, vout)))
+    settled, average = model_bench.segment_record(wave, number)
+    lead, first, stop = SEGMENTS[number]
+    assert len(settled) == len(average) == stop - first
+    assert settled == pytest.approx(line(CODES[first:stop]), abs=1e-9)
+    assert average == pytest.approx(line(CODES[first:stop]), abs=LSB * 0.01)
+    wave.write_text("time vout\n" + "".join(f"{t * 1e-9:.12e} {v:.9e}\n"
+                                             for t, v in zip(times[:len(times) // 2], vout)))
+    with pytest.raises(model_bench.dacwave.BadRecord):
+        model_bench.segment_record(wave, number)
+
+
+# Period-averaged error
+
+def test_average_error_is_the_worst_magnitude_in_lsb():
+    dac = np.asarray(line(CODES))
+    for sign in (1, -1):
+        for first, second in ((CODES.index(16), CODES.index(135)), (CODES.index(135), CODES.index(16))):
+            record = dac.copy()
+            record[first] += sign * 0.05 * LSB
+            record[second] += sign * 0.3 * LSB
+            result = model_bench.average_error(record, dac, CODES, LSB)
+            assert result["average_error_lsb"] == pytest.approx(0.3, abs=1e-9)
+            assert result["average_worst_code"] == CODES[second]
+    assert model_bench.average_error(dac, dac, CODES, LSB)["average_error_lsb"] == pytest.approx(0, abs=1e-12)
+
+
+def test_average_error_counts_in_the_given_lsb():
+    dac = np.asarray(line(CODES))
+    record = dac + 0.4e-3
+    assert model_bench.average_error(record, dac, CODES, 0.8e-3)["average_error_lsb"] == pytest.approx(0.5)
+    assert model_bench.average_error(record, dac, CODES, 0.4e-3)["average_error_lsb"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("damage", ["none", "short", "nan", "lsb"])
+def test_average_error_needs_both_records_and_an_lsb(damage):
+    dac = line(CODES)
+    record, lsb = list(dac), LSB
+    if damage == "none":
+        record = None
+    elif damage == "short":
+        record = record[:-1]
+    elif damage == "nan":
+        record[5] = float("nan")
+    else:
+        lsb = -LSB
+    with pytest.raises(model_bench.BenchError):
+        model_bench.average_error(record, dac, CODES, lsb)
