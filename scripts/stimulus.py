@@ -25,8 +25,10 @@ def boundary_codes():
 
 # The model bench runs the boundary sequence as four decks side by side. Each
 # one starts from reset and code 0 like the whole sequence, then steps from
-# the code ahead of its first one, whose level is not read. The plain-mode
-# DAC holds nothing but its latches, so the steps settle as in one run.
+# the code ahead of its first one, whose level is not read. Beyond its
+# latches the plain-mode DAC keeps a slow memory of its switching history,
+# so a segment's first levels differ from those of one uncut run, by up to
+# 6.2 uV (0.008 LSB) at tt, and the difference decays over the next MSB steps.
 BOUNDARY_SEGMENTS = 4
 
 
