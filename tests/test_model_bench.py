@@ -203,6 +203,25 @@ def test_garbled_or_short_segment_record_fails(damage):
         model_bench.joined(records, SEGMENTS, len(CODES))
 
 
+class Finished:
+    def __init__(self, status):
+        self.status = status
+
+    def wait(self):
+        return self.status
+
+
+def test_a_segment_run_with_an_error_or_a_bad_status_fails(tmp_path):
+    deck, log = tmp_path / "whole_dac_2.sp", tmp_path / "whole_dac_2.log"
+    log.write_text("Circuit: whole_dac_2\n")
+    assert model_bench.finish(Finished(0), deck, log) == "Circuit: whole_dac_2\n"
+    with pytest.raises(model_bench.BenchError, match="status 1"):
+        model_bench.finish(Finished(1), deck, log)
+    log.write_text("Circuit: whole_dac_2\nError: no such vector vout\n")
+    with pytest.raises(model_bench.BenchError, match="no such vector"):
+        model_bench.finish(Finished(0), deck, log)
+
+
 def test_segment_deck_takes_its_own_vector_and_stop():
     body = model_bench.flatten(model_bench.BENCHES / "boundary.sp")
     lines = model_bench.segment_deck(2, body)
