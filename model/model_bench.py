@@ -269,8 +269,12 @@ def segment_deck(number, body):
     return lines
 
 
-def run_segments(folder, env):
-    """Runs every segment of the boundary sequence side by side, each in a folder of its own."""
+def run_segments(folder, env, alongside):
+    """Runs every segment of the boundary sequence side by side, each in a folder of its own.
+
+    alongside() runs meanwhile, so the block runs overlap the segments, and
+    its result is returned with the segments' waveform files.
+    """
     body = flatten(BENCHES / "boundary.sp")
     runs = []
     try:
@@ -279,6 +283,7 @@ def run_segments(folder, env):
             segment.mkdir(exist_ok=True)
             name = f"whole_dac_{number + 1}"
             runs.append(start(name, deck_lines(name, "boundary.sp", segment_deck(number, body), env), segment))
+        result = alongside()
         for run in runs:
             finish(*run)
     finally:
@@ -286,7 +291,8 @@ def run_segments(folder, env):
             if process.poll() is None:
                 process.kill()
                 process.wait()
-    return [folder / f"segment_{number + 1}" / "wave.txt" for number in range(stimulus.BOUNDARY_SEGMENTS)]
+    waves = [folder / f"segment_{number + 1}" / "wave.txt" for number in range(stimulus.BOUNDARY_SEGMENTS)]
+    return waves, result
 
 
 def segment_record(path, number):
@@ -403,11 +409,13 @@ def idle_figures(time, vout, codes, model_levels, lsb, delay_s):
 # ----------------------------------------------------------------------------
 
 def bench_model(folder, env):
-    parameters, block = block_parameters(folder, env)
     codes = stimulus.boundary_codes()
-    model_settled, model_average = model_columns(parameters, codes, folder)
 
-    waves = run_segments(folder, env)
+    def blocks_and_model():
+        parameters, block = block_parameters(folder, env)
+        return parameters, block, model_columns(parameters, codes, folder)
+
+    waves, (parameters, block, (model_settled, model_average)) = run_segments(folder, env, blocks_and_model)
     records = [segment_record(path, number) for number, path in enumerate(waves)]
     segments = stimulus.boundary_segments()
     dac_settled = joined([settled for settled, _ in records], segments, len(codes))
