@@ -11,8 +11,10 @@ specification's ranges, and the changed plan was read once more. Each finding
 below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR1 to DR7 are the first review's
 findings, R2-1 to R2-3 the second review's cases, R3-1 to R3-7 the cases of
-the review of the first cut, and R4-1 to R4-7 the cases of the review of the
-finished specification and of the DWA plan.
+the review of the first cut, R4-1 to R4-7 the cases of the review of the
+finished specification and of the DWA plan, and R5-3 and R5-4 the cases of
+the review of the DWA mode's dynamic errors and of CI time. R5-1, R5-2 and
+R5-5 concern the drawn switch row, which is not built yet.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -256,3 +258,30 @@ finished specification and of the DWA plan.
        period-averaged comparison includes it.
      - Bench glitch (figure falling_edge_mv) at every corner,
        tests/test_dacwave.py
+   * - R5-3
+     - At a held DWA code 15 cells turn on while 15 turn off, and the 0.4 ns
+       tail seen there does not appear when all 31 MSB cells step one way,
+       so a skew read from the full-segment steps alone misses it.
+     - Medium
+     - The timing run gained six periods in which the halves of the MSB
+       segment (cells 1 to 15 and 16 to 30) step alone, swap twice and step
+       beside each other. msb_swap_skew_ps, the mean on-off difference of
+       the two swaps over 30 cells, is printed beside msb_skew_ps and held
+       by a row of its own at +-3 ps. The tail was traced to the cell net's
+       rise while both switches of a cell conduct (design notes, section 8).
+     - Rows msb_skew and msb_swap_skew on the sfdr bench (10 seeds at every
+       corner), tests/test_model_bench.py
+   * - R5-4
+     - The plan's CI targets summed to 67 minutes against 65, the four
+       segments of the model bench hold more cycles than the uncut run, and
+       the review's clean-clone run of 3961171 took 98.9 minutes.
+     - Medium
+     - The model bench runs the boundary sequence as four segments of 25
+       cycles side by side, with its block runs and model beside them, so
+       the planted model fault's two seeds no longer run two 24-minute
+       runs in a row. The cut levels differ from the uncut run's by up to
+       6.2 uV at tt (design notes, section 4), over the plan's 1 uV, which
+       is stated. The new timing-run edges are edges of the existing run,
+       at a 15 ps maximum step.
+     - The clean-clone CI run, with each bench's minutes in the README,
+       section 4; tests/test_model_bench.py (segment split and joining)
