@@ -1,6 +1,6 @@
 * dwa: whole DAC with the MSB lines rotated by data-weighted averaging
 * ----------------------------------------------------------------------------
-* dwa.sp    settled and period-averaged levels of the whole DAC in DWA mode
+* dwa.sp    levels and supply power of the whole DAC in DWA mode
 * ----------------------------------------------------------------------------
 * Run by model/model_bench.py inside the dwa bench, after the block runs at
 * the same corner and seed.
@@ -19,12 +19,13 @@
 * settled levels by 0.0001 LSB.
 
 .control
-save v(ioutp) v(ioutn)
-tran 5p 117.5n 0 100p
+save v(ioutp) v(ioutn) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+tran 5p 137.5n 0 100p
 let vout = v(ioutn) - v(ioutp)
+let psupply = -(v(avdd) * i(vavdd) + v(dvdd) * i(vdvdd))
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vout
+wrdata wave.txt vout psupply
 .endc
 
 .end

@@ -295,6 +295,38 @@ def idle_figures(time, vout, codes, model_levels, lsb, delay_s):
     }
 
 
+def mode_holds(codes, modes):
+    """Indices of the cycles that repeat both the code and the mode of the cycle before, by mode.
+
+    The first cycle of a hold moves cells, by a new code or by the swap back
+    to the plain lines when DWA_EN falls, so it is left out.
+    """
+    if len(modes) != len(codes):
+        raise BenchError(f"{len(modes)} DWA_EN values for {len(codes)} codes")
+    if any(mode not in (0, 1) for mode in modes):
+        raise BenchError(f"a DWA_EN value is not 0 or 1: {modes}")
+    holds = {0: [], 1: []}
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1] and modes[index] == modes[index - 1]:
+            holds[modes[index]].append(index)
+    return holds
+
+
+def held_power(time, psupply, codes, modes):
+    """AVDD and DVDD power over whole held cycles of one code, in each mode."""
+    holds = mode_holds(codes, modes)
+    if not holds[0] or not holds[1]:
+        raise BenchError("the sequence does not hold a code in both modes")
+    held = {codes[index] for cycles in holds.values() for index in cycles}
+    if len(held) != 1:
+        raise BenchError(f"the two modes hold different codes: {sorted(held)}")
+    power = {mode: float(np.mean([dacwave.period_average(time, psupply, index) for index in cycles]))
+             for mode, cycles in holds.items()}
+    if not all(math.isfinite(value) and value > 0 for value in power.values()):
+        raise BenchError(f"the held supply power is not a positive number: {power}")
+    return {"held_power_dwa_mw": power[1] * 1e3, "held_power_plain_mw": power[0] * 1e3}
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -338,13 +370,14 @@ def bench_dwa(folder, env):
     model_idle, _ = model_columns(parameters, idle_codes, folder, "dwa_idle", dwa_en=1)
 
     simulate("whole_dac", "dwa.sp", folder, env)
-    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout"])
+    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout", "psupply"])
     vout = columns["vout"]
     dac_settled = dacwave.levels(time, vout, codes)
     dac_average = dacwave.period_averages(time, vout, codes)
 
     lsb, result = dwa_agreement(model_settled, model_average, dac_settled, dac_average, codes)
     result.update(idle_figures(time, vout, codes, model_idle, lsb, block["msb_gate_delay_ns"] * 1e-9))
+    result.update(held_power(time, columns["psupply"], *stimulus.dwa_sequence()))
     result.update({name: parameters[name] for name in TIMING})
     result.update(block)
     return result

@@ -42,20 +42,36 @@ def fullscale_codes():
 DWA_HELD_CODE = 132
 DWA_HELD_CYCLES = 8
 
+# The held code then stays with DWA_EN low. The first plain edge swaps the
+# rotated cells back to lines 1 to 16 once, and the cycles after it hold
+# still, so the supply power of both modes is read at one code.
+DWA_PLAIN_CYCLES = 4
+
 
 def dwa_codes():
+    """The part of the dwa sequence that runs in DWA mode."""
     return [131, 124, 243, 12, 255, 0, 127, 240] + [DWA_HELD_CODE] * DWA_HELD_CYCLES
 
 
-SEQUENCES = {"boundary": boundary_codes, "glitch": glitch_codes, "fullscale": fullscale_codes,
-             "dwa": dwa_codes}
+def dwa_sequence():
+    """Codes and DWA_EN of the whole dwa run, the DWA part first."""
+    codes = dwa_codes()
+    return codes + [DWA_HELD_CODE] * DWA_PLAIN_CYCLES, [1] * len(codes) + [0] * DWA_PLAIN_CYCLES
 
-# Sequences that run with DWA_EN set; every other one holds it low
-DWA_SEQUENCES = {"dwa"}
+
+def plain_sequence(codes):
+    return lambda: (codes(), [0] * len(codes()))
 
 
-def dwa_mode(name):
-    return 1 if name in DWA_SEQUENCES else 0
+SEQUENCES = {"boundary": plain_sequence(boundary_codes), "glitch": plain_sequence(glitch_codes),
+             "fullscale": plain_sequence(fullscale_codes), "dwa": dwa_sequence}
+
+
+def modes_of(codes, dwa_en):
+    modes = [dwa_en] * len(codes) if isinstance(dwa_en, int) else [int(mode) for mode in dwa_en]
+    if len(modes) != len(codes):
+        raise ValueError(f"{len(modes)} DWA_EN values for {len(codes)} codes")
+    return modes
 
 
 def edge_ns(n):
@@ -65,11 +81,13 @@ def edge_ns(n):
 def schedule(codes, dwa_en=0):
     """(rst_n, dwa_en, code) presented to the decoder at each rising edge, reset and zeros first.
 
-    The mode input holds one value over the whole sequence, reset included.
+    dwa_en is one value for the whole sequence or one a code. Reset and the
+    zeros take the first code's mode, the tail the last code's.
     """
-    rows = [(0, dwa_en, 0)] * RESET_CYCLES + [(1, dwa_en, 0)] * ZERO_CYCLES
-    rows += [(1, dwa_en, code) for code in codes]
-    rows += [(1, dwa_en, codes[-1])] * TAIL_CYCLES
+    modes = modes_of(codes, dwa_en)
+    rows = [(0, modes[0], 0)] * RESET_CYCLES + [(1, modes[0], 0)] * ZERO_CYCLES
+    rows += [(1, mode, code) for code, mode in zip(codes, modes)]
+    rows += [(1, modes[-1], codes[-1])] * TAIL_CYCLES
     return rows
 
 
@@ -93,9 +111,9 @@ def stop_ns(codes):
 
 def vector_text(name):
     """An XSPICE d_source file: a time, then rst_n, dwa_en and code[7:0] from the MSB down."""
-    codes = SEQUENCES[name]()
+    codes, modes = SEQUENCES[name]()
     lines = [f"* {name} sequence, written by scripts/stimulus.py: time rst_n dwa_en code[7] .. code[0]"]
-    for n, (reset_n, dwa_en, code) in enumerate(schedule(codes, dwa_mode(name))):
+    for n, (reset_n, dwa_en, code) in enumerate(schedule(codes, modes)):
         # Data changes with the rising edge, half a period ahead of the falling
         # edge that the decoder registers it on.
         at = edge_ns(n) if n else 0.0
@@ -109,6 +127,7 @@ if __name__ == "__main__":
     import sys
 
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
-    for name in SEQUENCES:
+    for name, sequence in SEQUENCES.items():
         (folder / f"{name}.vec").write_text(vector_text(name))
-        print(f"{name}: {len(schedule(SEQUENCES[name]()))} cycles, stop at {stop_ns(SEQUENCES[name]()):.3f} ns")
+        codes, _ = sequence()
+        print(f"{name}: {len(schedule(codes))} cycles, stop at {stop_ns(codes):.3f} ns")

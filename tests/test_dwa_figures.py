@@ -44,12 +44,33 @@ def rippled(ripple):
 # Sequence
 
 def test_sequence():
-    assert stimulus.dwa_mode("dwa") == 1 and stimulus.dwa_mode("boundary") == 0
     counts = [code >> 3 for code in CODES]
     assert {0, 1, 15, 16, 30, 31} <= set(counts)
     assert 0 in CODES and 255 in CODES
     assert HELD == list(range(8, 16))
-    assert len(stimulus.schedule(CODES)) == 23
+    codes, modes = stimulus.dwa_sequence()
+    assert codes[:16] == CODES and modes[:16] == [1] * 16
+    assert codes[16:] == [132] * 4 and modes[16:] == [0] * 4
+    assert len(stimulus.schedule(codes, modes)) == 27
+    assert stimulus.SEQUENCES["boundary"]()[1] == [0] * len(stimulus.boundary_codes())
+
+
+def test_schedule_takes_a_mode_a_code():
+    rows = stimulus.schedule([40, 40, 8], [1, 0, 0])
+    assert rows[:5] == [(0, 1, 0)] * 2 + [(1, 1, 0)] * 3
+    assert rows[5:] == [(1, 1, 40), (1, 0, 40), (1, 0, 8), (1, 0, 8), (1, 0, 8)]
+    assert stimulus.schedule([40, 8], 1) == stimulus.schedule([40, 8], [1, 1])
+    with pytest.raises(ValueError):
+        stimulus.schedule([40, 8], [1])
+
+
+def test_vector_file_drops_the_mode_for_the_plain_hold():
+    lines = stimulus.vector_text("dwa").splitlines()[1:]
+    modes = [line.split()[2] for line in lines]
+    codes = [int("".join(bit[0] for bit in line.split()[3:]), 2) for line in lines]
+    assert len(lines) == 27
+    assert modes == ["1s"] * 21 + ["0s"] * 6
+    assert codes[21:] == [132] * 6
 
 
 # Period average
@@ -223,3 +244,72 @@ def test_sequence_without_a_moving_hold_fails():
     time, value = synthetic([ideal_level(code) for code in codes])
     with pytest.raises(model_bench.BenchError):
         model_bench.idle_figures(time, value, codes, np.zeros(31), LSB, DELAY)
+
+
+# Held power
+
+FULL_CODES, FULL_MODES = stimulus.dwa_sequence()
+
+
+def supply(powers, stop=None):
+    """A supply power record that holds powers[k] watts over cycle k, with a spike in every cycle."""
+    stop = stimulus.stop_ns(FULL_CODES) * 1e-9 if stop is None else stop
+    time = np.arange(0, round(stop / STEP)) * STEP
+    value = np.full_like(time, 9e-3)
+    for index, power in enumerate(powers):
+        start = stimulus.latch_edge_ns(index) * 1e-9
+        inside = (time >= start) & (time < start + PERIOD)
+        value[inside] = power
+        # 20 mW for 0.5 ns at 1 ns after the edge adds 2 mW to that cycle's mean
+        value[inside & (time >= start + 1e-9) & (time < start + 1.5e-9)] += 20e-3
+    return time, value
+
+
+def test_held_cycles_by_mode():
+    holds = model_bench.mode_holds(FULL_CODES, FULL_MODES)
+    # The step to 132 and the swap back when DWA_EN falls are left out
+    assert holds == {1: list(range(9, 16)), 0: [17, 18, 19]}
+    assert model_bench.mode_holds([5, 5, 5, 5], [1, 1, 0, 0]) == {1: [1], 0: [3]}
+
+
+def test_held_power_of_each_mode():
+    powers = [5e-3] * 9 + [1.5e-3] * 7 + [7e-3] + [1.2e-3] * 3
+    time, value = supply(powers)
+    figures = model_bench.held_power(time, value, FULL_CODES, FULL_MODES)
+    assert figures["held_power_dwa_mw"] == pytest.approx(3.5, abs=0.01)
+    assert figures["held_power_plain_mw"] == pytest.approx(3.2, abs=0.01)
+
+
+def test_held_power_in_the_other_order():
+    powers = [5e-3] * 9 + [1.2e-3] * 7 + [7e-3] + [1.5e-3] * 3
+    figures = model_bench.held_power(*supply(powers), FULL_CODES, FULL_MODES)
+    assert figures["held_power_dwa_mw"] == pytest.approx(3.2, abs=0.01)
+    assert figures["held_power_plain_mw"] == pytest.approx(3.5, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["one mode", "two codes", "short modes", "bad mode"])
+def test_held_power_needs_one_code_in_both_modes(garble):
+    codes, modes = list(FULL_CODES), list(FULL_MODES)
+    if garble == "one mode":
+        modes = [1] * len(codes)
+    elif garble == "two codes":
+        codes[17:] = [140] * 3
+    elif garble == "short modes":
+        modes = modes[:-1]
+    else:
+        modes[18] = 2
+    time, value = supply([1e-3] * 20)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.held_power(time, value, codes, modes)
+
+
+def test_held_power_that_is_not_positive_fails():
+    powers = [1e-3] * 17 + [-3e-3] * 3
+    with pytest.raises(model_bench.BenchError):
+        model_bench.held_power(*supply(powers), FULL_CODES, FULL_MODES)
+
+
+def test_held_power_past_the_record_fails():
+    time, value = supply([1e-3] * 20, stop=stimulus.latch_edge_ns(19) * 1e-9 + 4e-9)
+    with pytest.raises(dacwave.BadRecord):
+        model_bench.held_power(time, value, FULL_CODES, FULL_MODES)
