@@ -14,7 +14,7 @@ module lodrivesegdac_model (
     localparam int  LsbCells      = 7;
     localparam int  MsbCells      = 31;
     localparam int  Cells         = LsbCells + MsbCells;
-    localparam int  Settings      = 9;
+    localparam int  Settings      = 10;
     localparam int  Parameters    = Settings + Cells;
     localparam int  HistoryLength = 1024;
     localparam real Never         = 1.0e30;
@@ -33,6 +33,9 @@ module lodrivesegdac_model (
     // that turns off, and one ramp time
     real lsb_on_delay, lsb_off_delay, lsb_ramp;
     real msb_on_delay, msb_off_delay, msb_ramp;
+    // Charge that each MSB cell's common source takes a volt of change on
+    // the output it is steered to, in F
+    real msb_follow;
     real cell_current [1:Cells];
     real full_scale;
 
@@ -48,6 +51,7 @@ module lodrivesegdac_model (
             6: return "msb_on_delay_ns";
             7: return "msb_off_delay_ns";
             8: return "msb_ramp_ns";
+            9: return "msb_source_follow_f";
             default:
                 if (index - Settings < LsbCells)
                     return $sformatf("i_l%0d", index - Settings + 1);
@@ -105,6 +109,7 @@ module lodrivesegdac_model (
         msb_on_delay  = values[6];
         msb_off_delay = values[7];
         msb_ramp      = values[8];
+        msb_follow    = values[9];
         for (int c = 1; c <= Cells; c++)
             cell_current[c] = values[Settings + c - 1];
 
@@ -117,6 +122,8 @@ module lodrivesegdac_model (
         if (lsb_on_delay < lsb_ramp / 2.0 || lsb_off_delay < lsb_ramp / 2.0
                 || msb_on_delay < msb_ramp / 2.0 || msb_off_delay < msb_ramp / 2.0)
             $fatal(1, "a delay must be at least half its ramp");
+        if (msb_follow != 0.0 && msb_ramp <= 0.0)
+            $fatal(1, "the common-source charge is delivered over the MSB ramp, which must be positive");
         for (int c = 1; c <= Cells; c++)
             if (cell_current[c] < 0.0)
                 $fatal(1, "%s must not be negative", parameter_name(Settings + c - 1));
@@ -151,19 +158,25 @@ module lodrivesegdac_model (
     // as long over the SFDR record with automatic ones. None of them waits,
     // so two calls can't interleave.
 
-    // Every latch edge adds one ramp a segment group and direction, carrying
-    // the current that the cells of that group turning on move into IOUTP,
-    // or that those turning off move back to IOUTN (negative). A finished ramp is folded into settled_p. Ramps add, so a ramp
-    // may overlap the next edge.
+    // Every latch edge adds one steering ramp a segment group and direction,
+    // carrying the current that the cells of that group turning on move into
+    // IOUTP, or that those turning off move back to IOUTN (negative). The
+    // common-source charge of the MSB cells adds ramps that draw current from
+    // one output only. A finished ramp is folded into its settled current.
+    // Ramps add, so a ramp may overlap the next edge.
     localparam int RampSlots = 64;
+    localparam int Steer     = 0;
+    localparam int IntoP     = 1;
+    localparam int IntoN     = 2;
 
     real ramp_begin   [0:RampSlots-1];
     real ramp_end     [0:RampSlots-1];
     real ramp_current [0:RampSlots-1];
+    int  ramp_kind    [0:RampSlots-1];
     int  ramps;
-    real settled_p;
+    real settled [Steer:IntoN];
 
-    function void add_ramp(input real begin_ns, input real end_ns, input real current);
+    function void add_ramp(input real begin_ns, input real end_ns, input real current, input int kind = Steer);
         if (current == 0.0)
             return;
         if (ramps == RampSlots)
@@ -171,7 +184,18 @@ module lodrivesegdac_model (
         ramp_begin[ramps]   = begin_ns;
         ramp_end[ramps]     = end_ns;
         ramp_current[ramps] = current;
+        ramp_kind[ramps]    = kind;
         ramps++;
+    endfunction
+
+    // A triangle of current that draws charge (in C) from one output
+    function void add_pulse(input real centre_ns, input real width_ns, input real charge, input int kind);
+        real peak;
+        if (charge == 0.0)
+            return;
+        peak = 2.0 * charge / (width_ns * 1.0e-9);
+        add_ramp(centre_ns - width_ns / 2.0, centre_ns, peak, kind);
+        add_ramp(centre_ns, centre_ns + width_ns / 2.0, -peak, kind);
     endfunction
 
     function void retire_ramps(input real t);
@@ -179,33 +203,36 @@ module lodrivesegdac_model (
         kept = 0;
         for (int r = 0; r < ramps; r++)
             if (ramp_end[r] <= t)
-                settled_p += ramp_current[r];
+                settled[ramp_kind[r]] += ramp_current[r];
             else begin
                 ramp_begin[kept]   = ramp_begin[r];
                 ramp_end[kept]     = ramp_end[r];
                 ramp_current[kept] = ramp_current[r];
+                ramp_kind[kept]    = ramp_kind[r];
                 kept++;
             end
         ramps = kept;
     endfunction
 
-    // Current into IOUTP at t, and its slope just after t
-    function real current_p(input real t);
+    // Current of each kind at t, and its slope just after t
+    function real ramp_sum(input int kind, input real t);
         real i;
-        i = settled_p;
+        i = settled[kind];
         for (int r = 0; r < ramps; r++)
-            if (t >= ramp_end[r])
+            if (ramp_kind[r] != kind)
+                continue;
+            else if (t >= ramp_end[r])
                 i += ramp_current[r];
             else if (t > ramp_begin[r])
                 i += ramp_current[r] * (t - ramp_begin[r]) / (ramp_end[r] - ramp_begin[r]);
         return i;
     endfunction
 
-    function real slope_p(input real t);
+    function real ramp_slope(input int kind, input real t);
         real s;
         s = 0.0;
         for (int r = 0; r < ramps; r++)
-            if (t >= ramp_begin[r] && t < ramp_end[r])
+            if (ramp_kind[r] == kind && t >= ramp_begin[r] && t < ramp_end[r])
                 s += ramp_current[r] / (ramp_end[r] - ramp_begin[r]);
         return s;
     endfunction
@@ -268,12 +295,13 @@ module lodrivesegdac_model (
             u_n = drop(segment_drop_n[newest], segment_i_n[newest], segment_slope_n[newest], dt);
         end
 
-        // Every cell current flows in one output or the other
+        // Every cell current flows in one output or the other, and the
+        // common-source charge adds to the output it is drawn from
         retire_ramps(t);
-        i_p = current_p(t);
-        i_n = full_scale - i_p;
-        s_p = slope_p(t);
-        s_n = -s_p;
+        i_p = ramp_sum(Steer, t) + ramp_sum(IntoP, t);
+        i_n = full_scale - ramp_sum(Steer, t) + ramp_sum(IntoN, t);
+        s_p = ramp_slope(Steer, t) + ramp_slope(IntoP, t);
+        s_n = -ramp_slope(Steer, t) + ramp_slope(IntoN, t);
 
         next = segments == 0 ? 0 : (newest + 1) % HistoryLength;
         segment_start[next]   = t;
@@ -357,7 +385,7 @@ module lodrivesegdac_model (
     initial begin
         read_parameters();
         ramps     = 0;
-        settled_p = 0.0;
+        settled   = '{0.0, 0.0, 0.0};
         segments  = 0;
         newest    = 0;
         start_segment(0.0);
@@ -372,18 +400,32 @@ module lodrivesegdac_model (
     bit [Cells:1] latched = '0;
     bit [Cells:1] lines;
 
+    // Each MSB cell's common source sits at msb_follow / C_cs times the
+    // voltage of the output it is steered to, through the switch's output
+    // conductance. At an edge the cell moves that charge by msb_follow
+    // times its output's settled voltage after the edge less the voltage of
+    // its output before it, and the switch that is on after the edge
+    // carries it. Cells that stay on or off move with their own output.
+    // The charge is drawn as a triangle over the MSB ramp, centred between
+    // the MSB on and off delays.
     always @(posedge clk) begin
         real now, lsb_on, lsb_off, msb_on, msb_off;
+        real v_p, v_n, v_p_after, v_n_after, i_p_after, charge_p, charge_n, moved;
 
         now = $realtime;
         lines = {therm_msb, therm_lsb};
         if (lines != latched) begin
             advance(now);
-            lsb_on  = 0.0;
-            lsb_off = 0.0;
-            msb_on  = 0.0;
-            msb_off = 0.0;
-            for (int c = 1; c <= Cells; c++)
+            v_p = ioutp_voltage();
+            v_n = ioutn_voltage();
+            lsb_on    = 0.0;
+            lsb_off   = 0.0;
+            msb_on    = 0.0;
+            msb_off   = 0.0;
+            i_p_after = 0.0;
+            for (int c = 1; c <= Cells; c++) begin
+                if (lines[c])
+                    i_p_after += cell_current[c];
                 if (lines[c] != latched[c]) begin
                     if (c <= LsbCells && lines[c])
                         lsb_on += cell_current[c];
@@ -394,12 +436,27 @@ module lodrivesegdac_model (
                     else
                         msb_off -= cell_current[c];
                 end
+            end
+
+            v_p_after = avdd - r_load * i_p_after;
+            v_n_after = avdd - r_load * (full_scale - i_p_after);
+            charge_p  = 0.0;
+            charge_n  = 0.0;
+            for (int c = LsbCells + 1; c <= Cells; c++) begin
+                moved = msb_follow * ((lines[c] ? v_p_after : v_n_after) - (latched[c] ? v_p : v_n));
+                if (lines[c])
+                    charge_p += moved;
+                else
+                    charge_n += moved;
+            end
             latched = lines;
 
             add_ramp(now + lsb_on_delay - lsb_ramp / 2.0, now + lsb_on_delay + lsb_ramp / 2.0, lsb_on);
             add_ramp(now + lsb_off_delay - lsb_ramp / 2.0, now + lsb_off_delay + lsb_ramp / 2.0, lsb_off);
             add_ramp(now + msb_on_delay - msb_ramp / 2.0, now + msb_on_delay + msb_ramp / 2.0, msb_on);
             add_ramp(now + msb_off_delay - msb_ramp / 2.0, now + msb_off_delay + msb_ramp / 2.0, msb_off);
+            add_pulse(now + (msb_on_delay + msb_off_delay) / 2.0, msb_ramp, charge_p, IntoP);
+            add_pulse(now + (msb_on_delay + msb_off_delay) / 2.0, msb_ramp, charge_n, IntoN);
             // A new ramp may begin at this very edge, so the segment restarts here
             start_segment(now);
         end

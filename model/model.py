@@ -35,7 +35,7 @@ LSB_CELLS = 7
 MSB_CELLS = 31
 UNIT_A = 4e-6
 SETTINGS = ["avdd_v", "r_load_ohm", "c_load_f", "lsb_on_delay_ns", "lsb_off_delay_ns", "lsb_ramp_ns",
-            "msb_on_delay_ns", "msb_off_delay_ns", "msb_ramp_ns"]
+            "msb_on_delay_ns", "msb_off_delay_ns", "msb_ramp_ns", "msb_source_follow_f"]
 CURRENTS = [f"i_l{k}" for k in range(1, LSB_CELLS + 1)] + [f"i_m{k}" for k in range(1, MSB_CELLS + 1)]
 PARAMETERS = SETTINGS + CURRENTS
 
@@ -65,13 +65,14 @@ def timing(lsb_delay_ns, lsb_ramp_ns, msb_delay_ns, msb_ramp_ns, lsb_off_delay_n
 
 
 def ideal_params(**changes):
-    """Ideal 4 uA units, the nominal load and a typical switching time."""
+    """Ideal 4 uA units, the nominal load, a typical switching time and no common-source charge."""
     params = {
         "avdd_v": 1.2,
         "r_load_ohm": 100.0,
         "c_load_f": 1e-12,
     }
     params.update(timing(0.45, 0.1, 0.45, 0.1))
+    params["msb_source_follow_f"] = 0.0
     params.update({name: UNIT_A for name in CURRENTS[:LSB_CELLS]})
     params.update({name: 8 * UNIT_A for name in CURRENTS[LSB_CELLS:]})
     params.update(changes)

@@ -154,19 +154,90 @@ def block_parameters(folder, env):
     parameters = {"avdd_v": float(env["SIGNOFF_VDD"]), "r_load_ohm": LOAD_OHM, "c_load_f": LOAD_F}
     parameters.update({f"i_l{k}": float(value) for k, value in enumerate(lsb, start=1)})
     parameters.update({f"i_m{k}": float(value) for k, value in enumerate(msb, start=1)})
-    parameters.update(model_timing(block))
+    parameters.update(model_timing(block, parameters))
     return parameters, block
 
 
-def model_timing(block, tau_ns=LOAD_OHM * LOAD_F * 1e9):
-    """Delays and ramps of the model from the timing run.
+# Cells in IOUTP before and after each stepped edge of the timing run, as
+# the number of LSB cells on and the MSB cells on. Half A of the MSB segment
+# is cells 1 to 15, half B cells 16 to 30.
+HALF_A = tuple(range(1, 16))
+HALF_B = tuple(range(16, 31))
+ALL_MSB = tuple(range(1, model.MSB_CELLS + 1))
+TIMING_EDGES = {
+    "lsb_on_step_ns":        ((0, ()), (model.LSB_CELLS, ())),
+    "lsb_off_step_ns":       ((model.LSB_CELLS, ()), (0, ())),
+    "msb_on_step_ns":        ((0, ()), (0, ALL_MSB)),
+    "msb_off_step_ns":       ((0, ALL_MSB), (0, ())),
+    "half_on_step_ns":       ((0, ()), (0, HALF_A)),
+    "half_on_held_step_ns":  ((0, HALF_A), (0, HALF_A + HALF_B)),
+    "half_off_held_step_ns": ((0, HALF_A + HALF_B), (0, HALF_A)),
+    "half_off_step_ns":      ((0, HALF_A), (0, ())),
+}
+MAX_FOLLOW_F = 1e-12
+
+
+def follow_shift_ns(parameters, before, after):
+    """How far the model's step at a timing-run edge moves, in ns, for each farad of msb_source_follow_f.
+
+    The model draws from each output the change of its MSB cells' common
+    source charge, msb_source_follow_f times the cell's output voltage after
+    the edge less that before it. Charges q_p from IOUTP and q_n from IOUTN
+    add R*(q_p - q_n) to the area of v(IOUTN) - v(IOUTP), against a step of
+    2*R times the current moved into IOUTP.
+    """
+    lsb = [parameters[f"i_l{k}"] for k in range(1, model.LSB_CELLS + 1)]
+    msb = [parameters[f"i_m{k}"] for k in range(1, model.MSB_CELLS + 1)]
+    full_scale = sum(lsb) + sum(msb)
+
+    def into_p(state):
+        count, cells = state
+        return sum(lsb[:count]) + sum(msb[k - 1] for k in cells)
+
+    def outputs(current_p):
+        avdd, r_load = parameters["avdd_v"], parameters["r_load_ohm"]
+        return {True: avdd - r_load * current_p, False: avdd - r_load * (full_scale - current_p)}
+
+    was, now = outputs(into_p(before)), outputs(into_p(after))
+    charge = {True: 0.0, False: 0.0}
+    for cell in ALL_MSB:
+        on_before, on_after = cell in before[1], cell in after[1]
+        charge[on_after] += now[on_after] - was[on_before]
+    step = into_p(after) - into_p(before)
+    if step == 0:
+        raise BenchError(f"the timing-run edge from {before} to {after} moves no current")
+    return -(charge[True] - charge[False]) / (2 * step) * 1e9
+
+
+def source_follow(block, parameters):
+    """msb_source_follow_f from the half steps, and each step's shift by it in ns.
+
+    Each half steps once from a bare or a full segment and once beside the
+    other half held on, in each direction. Both differences leave out the
+    step's own delay and keep only what the common-source charge adds.
+    """
+    shift = {name: follow_shift_ns(parameters, *states) for name, states in TIMING_EDGES.items()}
+    measured = ((block["half_on_held_step_ns"] - block["half_on_step_ns"])
+                + (block["half_off_step_ns"] - block["half_off_held_step_ns"]))
+    per_farad = ((shift["half_on_held_step_ns"] - shift["half_on_step_ns"])
+                 + (shift["half_off_step_ns"] - shift["half_off_held_step_ns"]))
+    follow = measured / per_farad
+    if not (math.isfinite(follow) and abs(follow) < MAX_FOLLOW_F):
+        raise BenchError(f"the half steps give a common-source charge of {follow:g} F a volt: {block}")
+    return follow, {name: follow * value for name, value in shift.items()}
+
+
+def model_timing(block, parameters, tau_ns=LOAD_OHM * LOAD_F * 1e9):
+    """Delays, ramps and common-source charge of the model from the timing run.
 
     A ramp centred at d, seen through the load's time constant tau, encloses
     the area of an ideal step at d + tau. So each kind's delay for each edge
-    is the output step of that kind and edge, read by its area, less tau,
-    and the ramp is the gates' own.
+    is the output step of that kind and edge, read by its area, less tau and
+    less the shift that the common-source charge gives that edge in the
+    model, and the ramp is the gates' own.
     """
-    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns
+    follow, shift = source_follow(block, parameters)
+    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns - shift[f"{kind}_{way}_step_ns"]
               for kind in ("lsb", "msb") for way in ("on", "off")}
     timing.update({name: block[name] for name in ("lsb_ramp_ns", "msb_ramp_ns")})
     for kind in ("lsb", "msb"):
@@ -176,6 +247,7 @@ def model_timing(block, tau_ns=LOAD_OHM * LOAD_F * 1e9):
                                  f"{timing[f'{kind}_{way}_delay_ns']:.4f} ns, under half its ramp: {block}")
     if not all(math.isfinite(value) and value > 0 for value in timing.values()):
         raise BenchError(f"the timing run gives no usable model timing: {block}")
+    timing["msb_source_follow_f"] = follow
     return {name: timing[name] for name in TIMING}
 
 

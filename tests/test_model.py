@@ -262,7 +262,7 @@ def test_code_file_follows_the_schedule(tmp_path):
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["i_m17", "i_l1", "c_load_f", "msb_ramp_ns", "lsb_off_delay_ns"])
+@pytest.mark.parametrize("name", ["i_m17", "i_l1", "c_load_f", "msb_ramp_ns", "lsb_off_delay_ns", "msb_source_follow_f"])
 def test_missing_parameter_fails(work, name):
     params = model.ideal_params()
     del params[name]
@@ -282,6 +282,12 @@ def test_bad_parameter_fails(work, tmp_path, line):
     model.write_codes(tmp_path / "codes", [0, 255])
     with pytest.raises(model.ModelError):
         model.run(tmp_path / "params", tmp_path / "codes", tmp_path / "out", work=work)
+
+
+def test_common_source_charge_needs_a_ramp(work):
+    params = model.ideal_params(msb_source_follow_f=20e-15, **model.timing(0.45, 0.0, 0.45, 0.0))
+    with pytest.raises(model.ModelError):
+        model.simulate([0, 255], params, work, name="follow_no_ramp")
 
 
 def test_bad_code_file_fails(work, tmp_path):
@@ -383,3 +389,46 @@ def test_dwa_pointer_wrapping_at_32_is_caught(tmp_path, monkeypatch):
     model.build(tmp_path)
     mean, expected = held_mean(tmp_path, 16, 1)
     assert abs(mean - expected) > 1e-3
+
+
+# ----------------------------------------------------------------------------
+# Common-source charge
+# ----------------------------------------------------------------------------
+
+FOLLOW_F = 20e-15
+
+
+def follow_difference(work, codes, name, dwa_en=0):
+    """Settled and period-averaged levels with the common-source charge less those without it."""
+    plain = model.simulate(codes, model.ideal_params(), work, name=f"{name}_bare", dwa_en=dwa_en)
+    charged = model.simulate(codes, model.ideal_params(msb_source_follow_f=FOLLOW_F), work, name=name,
+                             dwa_en=dwa_en)
+    return charged["v_4.9"] - plain["v_4.9"], charged["v_avg"] - plain["v_avg"]
+
+
+def test_common_source_charge_of_the_half_steps(work):
+    # Code 120 turns on MSB cells 1 to 15 and code 240 cells 1 to 30. With
+    # ideal cells IOUTP and IOUTN sit at 1.2 and 1.098 V with none on, 1.152
+    # and 1.146 V with 15 on and 1.104 and 1.194 V with 30 on. At 0 to 120
+    # the 15 cells moving over take 15 * (1.152 - 1.098) V and the 16 left
+    # in IOUTN 16 * (1.146 - 1.098) V, so q_p - q_n is 0.042 V times the
+    # charge a volt. At 120 to 240 cells 1 to 15 take 15 * -0.048, cells 16
+    # to 30 15 * -0.042 and cell 31 +0.048 from IOUTN, -1.398 V in all; at
+    # 240 to 120 it is 0.72 - 0.582 and at 120 to 0 it is 0 + 1.578.
+    codes = [120, 240, 240, 120, 0]
+    settled, average = follow_difference(work, codes, "follow_halves")
+    charge = np.array([0.042, -1.398, 0.0, 0.138, 1.578]) * FOLLOW_F
+    assert average == pytest.approx(100 * charge / (PERIOD_NS * 1e-9), abs=1e-9)
+    assert np.abs(settled).max() < 1e-12
+
+
+def test_common_source_charge_at_a_held_dwa_code(work):
+    # Code 132 in DWA mode moves 15 MSB cells on and 15 off each cycle, with
+    # one on throughout. IOUTP sits at 1.2 - 100 * 528 uA, 3.6 mV below
+    # IOUTN, so each cell moving on takes -3.6 mV and each moving off +3.6 mV.
+    settled, average = follow_difference(work, [132] * 4, "follow_dwa", dwa_en=1)
+    assert average[1:] == pytest.approx([100 * -0.108 * FOLLOW_F / (PERIOD_NS * 1e-9)] * 3, abs=1e-9)
+    assert np.abs(settled).max() < 1e-12
+    # In plain mode a held code moves nothing
+    _, average = follow_difference(work, [132] * 4, "follow_plain")
+    assert np.abs(average[1:]).max() < 1e-12

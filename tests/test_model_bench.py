@@ -123,26 +123,70 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 
 SLICE = {"lsb_gate_delay_ns": 0.37, "lsb_ramp_ns": 0.035, "msb_gate_delay_ns": 0.36, "msb_ramp_ns": 0.033,
-         "lsb_on_step_ns": 1.10, "lsb_off_step_ns": 1.02, "msb_on_step_ns": 0.69, "msb_off_step_ns": 0.67}
+         "lsb_on_step_ns": 1.10, "lsb_off_step_ns": 1.02, "msb_on_step_ns": 0.69, "msb_off_step_ns": 0.67,
+         "half_on_step_ns": 0.69, "half_on_held_step_ns": 0.69, "half_off_held_step_ns": 0.67,
+         "half_off_step_ns": 0.67}
+CELLS = model.ideal_params()
 
 
 def test_model_timing_takes_each_step_less_the_load():
-    timing = model_bench.model_timing(SLICE, tau_ns=0.125)
+    timing = model_bench.model_timing(SLICE, CELLS, tau_ns=0.125)
     assert timing["lsb_on_delay_ns"] == pytest.approx(0.975, abs=1e-12)
     assert timing["lsb_off_delay_ns"] == pytest.approx(0.895, abs=1e-12)
     assert timing["msb_on_delay_ns"] == pytest.approx(0.565, abs=1e-12)
     assert timing["msb_off_delay_ns"] == pytest.approx(0.545, abs=1e-12)
     assert timing["lsb_ramp_ns"] == 0.035 and timing["msb_ramp_ns"] == 0.033
+    assert timing["msb_source_follow_f"] == pytest.approx(0, abs=1e-30)
     assert list(timing) == list(model.SETTINGS[3:])
 
 
 def test_model_timing_keeps_each_edge_in_both_orders():
     swapped = dict(SLICE, msb_on_step_ns=0.67, msb_off_step_ns=0.69)
-    assert model_bench.model_timing(swapped, tau_ns=0.125)["msb_on_delay_ns"] == pytest.approx(0.545, abs=1e-12)
-    assert model_bench.model_timing(swapped, tau_ns=0.125)["msb_off_delay_ns"] == pytest.approx(0.565, abs=1e-12)
+    assert model_bench.model_timing(swapped, CELLS, tau_ns=0.125)["msb_on_delay_ns"] == pytest.approx(0.545, abs=1e-12)
+    assert model_bench.model_timing(swapped, CELLS, tau_ns=0.125)["msb_off_delay_ns"] == pytest.approx(0.565, abs=1e-12)
 
 
 @pytest.mark.parametrize("step", [0.0, 0.1, 0.14, float("nan")])
 def test_model_timing_rejects_a_step_ahead_of_its_load(step):
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), tau_ns=0.125)
+        model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), CELLS, tau_ns=0.125)
+
+
+# ----------------------------------------------------------------------------
+# Common-source charge from the half steps
+# ----------------------------------------------------------------------------
+
+def test_follow_shift_of_each_edge_by_hand():
+    # Ideal cells, 1.2 V and 100 ohm (the model's known answers): per farad,
+    # q_p - q_n over twice the current moved into IOUTP
+    expected = {"half_on_step_ns": -0.042 / 960e-6, "half_on_held_step_ns": 1.398 / 960e-6,
+                "half_off_held_step_ns": 0.138 / 960e-6, "half_off_step_ns": 1.578 / 960e-6,
+                "msb_on_step_ns": -31 * 0.0028 / 1984e-6, "msb_off_step_ns": 31 * 0.0028 / 1984e-6,
+                "lsb_on_step_ns": 31 * 0.0028 / 56e-6, "lsb_off_step_ns": 31 * 0.0028 / 56e-6}
+    for name, states in model_bench.TIMING_EDGES.items():
+        assert model_bench.follow_shift_ns(CELLS, *states) == pytest.approx(expected[name] * 1e9, rel=1e-9), name
+
+
+def test_follow_from_the_half_steps():
+    # The held steps 27 and 33 ps apart from the others, 60 ps against the
+    # model's 3000 s a farad over both differences, give 20 fF
+    block = dict(SLICE, half_on_step_ns=0.690, half_on_held_step_ns=0.717,
+                 half_off_held_step_ns=0.680, half_off_step_ns=0.713)
+    timing = model_bench.model_timing(block, CELLS, tau_ns=0.125)
+    assert timing["msb_source_follow_f"] == pytest.approx(20e-15, rel=1e-9)
+    # Each delay is its step less the load and less the shift that 20 fF gives it
+    assert timing["msb_on_delay_ns"] == pytest.approx(0.69 - 0.125 + 20e-15 * 43.75e9, abs=1e-12)
+    assert timing["msb_off_delay_ns"] == pytest.approx(0.67 - 0.125 - 20e-15 * 43.75e9, abs=1e-12)
+    assert timing["lsb_on_delay_ns"] == pytest.approx(1.10 - 0.125 - 20e-15 * 1550e9, abs=1e-12)
+    # Held steps ahead of the others give a negative charge of the same size
+    reverse = dict(block, half_on_step_ns=0.717, half_on_held_step_ns=0.690,
+                   half_off_held_step_ns=0.713, half_off_step_ns=0.680)
+    assert model_bench.model_timing(reverse, CELLS, tau_ns=0.125)["msb_source_follow_f"] == pytest.approx(
+        -20e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("step", [float("nan"), 30.0])
+def test_follow_out_of_reason_fails(step):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_timing(dict(SLICE, half_on_held_step_ns=step), CELLS, tau_ns=0.125)
+
