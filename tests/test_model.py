@@ -40,6 +40,36 @@ def cell_currents(params):
     return lsb, msb
 
 
+def source_pulses(rows, params, grid):
+    """The MSB cells' common-source charge as a triangle on each output at every edge that moves a cell."""
+    lsb, msb = cell_currents(params)
+    follow, width = params["msb_source_follow_f"], params["msb_ramp_ns"]
+    centre = (params["msb_on_delay_ns"] + params["msb_off_delay_ns"]) / 2
+    full_scale = lsb.sum() + msb.sum()
+    pulses = [np.zeros_like(grid), np.zeros_like(grid)]
+    before = np.zeros(38, bool)
+    for row, (reset_n, _, code) in enumerate(rows):
+        code = code if reset_n else 0
+        lines = np.concatenate((np.arange(7) < code % 8, np.arange(31) < code // 8))
+        if np.array_equal(lines, before):
+            continue
+        currents = np.concatenate((lsb, msb))
+        sides = {}
+        for name, state in (("before", before), ("after", lines)):
+            into_p = currents[state].sum()
+            sides[name] = {True: params["avdd_v"] - params["r_load_ohm"] * into_p,
+                           False: params["avdd_v"] - params["r_load_ohm"] * (full_scale - into_p)}
+        charge = {True: 0.0, False: 0.0}
+        for cell in range(7, 38):
+            charge[bool(lines[cell])] += follow * (sides["after"][bool(lines[cell])] - sides["before"][bool(before[cell])])
+        middle = stimulus.edge_ns(row + stimulus.LATENCY_EDGES) + centre
+        for index, side in enumerate((True, False)):
+            peak = 2 * charge[side] / (width * 1e-9)
+            pulses[index] += np.interp(grid, [middle - width / 2, middle, middle + width / 2], [0, peak, 0])
+        before = lines
+    return pulses
+
+
 def reference(codes, params, phases):
     """RK4 with a 1 ps step on the node equations, sampled like the model driver."""
     lsb, msb = cell_currents(params)
@@ -71,6 +101,8 @@ def reference(codes, params, phases):
     grid = np.arange(2 * steps + 1) * (STEP_NS / 2)
     current_p = sum(np.interp(grid, *knots[group]) for group in knots)
     current_n = full_scale - current_p
+    pulse_p, pulse_n = source_pulses(rows, params, grid)
+    current_p, current_n = current_p + pulse_p, current_n + pulse_n
 
     def slope(u, i):
         return (r_load * i - u) / tau
@@ -101,11 +133,13 @@ def reference(codes, params, phases):
     return {name: np.array(column) for name, column in table.items()}
 
 
-def test_against_time_stepped_reference(work):
+@pytest.mark.parametrize("follow", [0.0, 20e-15])
+def test_against_time_stepped_reference(work, follow):
     generator = np.random.default_rng(20240607)
     codes = [int(code) for code in generator.integers(0, 256, 200)]
     codes[10:14] = [0, 255, 0, 255]
     params = model.ideal_params(**model.timing(0.38, 0.14, 0.52, 0.30, lsb_off_delay_ns=0.44, msb_off_delay_ns=0.47))
+    params["msb_source_follow_f"] = follow
     lsb, msb = cell_currents(params)
     for k, current in enumerate(lsb * (1 + 0.03 * generator.standard_normal(7)), start=1):
         params[f"i_l{k}"] = float(current)
