@@ -14,8 +14,9 @@ handed to the model through a file in the run folder only. The model bench then 
 DAC on transistors over the boundary sequence and compares the settled
 levels. The dwa bench compares the settled and the period-averaged levels
 over the dwa sequence with the MSB lines rotated. The model gives every MSB
-cell one delay for each direction and one ramp, so its DWA record carries
-the cells' mismatch but not their skew. Figures are printed as "name = value"; anything that fails
+cell one delay for each direction and one ramp, and draws each MSB cell's
+common-source charge from its output, so its DWA record carries the cells'
+mismatch but not their skew. Figures are printed as "name = value"; anything that fails
 prints no figure and exits with status 2.
 """
 
