@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_dwa_figures.py    figures of the dwa bench on synthetic records
 # ----------------------------------------------------------------------------
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -71,6 +73,8 @@ def test_vector_file_drops_the_mode_for_the_plain_hold():
     assert len(lines) == 27
     assert modes == ["1s"] * 21 + ["0s"] * 6
     assert codes[21:] == [132] * 6
+    committed = pathlib.Path(__file__).parent / "cases" / "dwa.vec"
+    assert committed.read_text() == stimulus.vector_text("dwa")
 
 
 # Period average
