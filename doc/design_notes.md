@@ -71,7 +71,7 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 2. A timing run of its own (benches/model_timing.sp on benches/timing_core.inc) stepped LSB cell 1 alone and MSB cell 16 alone, and the model took a delay for each kind and each direction from those areas. One MSB cell still gave 0.72 to 0.74 ns, and the seeds differed by up to 23 ps, since a step of 8 units is too small to read its area to a few ps. dwa_error_lsb was 2.99 LSB (cycle 5), and the held cycles' worst rose from 0.31 to 0.51 LSB.
     - Attempt 3. The timing run steps all 7 LSB cells and then all 31 MSB cells, each on and off, after a period with no cell switching whose area (within 0.0024 pV*s of none) is taken off each step's. The MSB cells then gave 0.680 to 0.684 ns on both seeds, the 0 to 255 steps agreed within 0.15 LSB and the held cycles within 0.23 LSB, and dwa_error_lsb was 0.88 LSB (0.75 on the other seed), in cycles 2 and 7. Both steps turn 16 MSB cells on while 14 stay on and one turns off, and there the transistors' area delay is 0.708 to 0.715 ns, against 0.680 to 0.687 ns for the steps of cycles 3 to 5 to and from code 255 and 0.691 to 0.695 ns for the steps up from code 0 in cycles 0 and 6 (read from the waveforms of both seeds). The effective time of a cell's step thus depends on how many cells stay on and move around it, which a model with one delay for each kind and direction cannot carry.
     - Cause of the held-on dependence. A short deck of the timing circuit that saved every MSB common source (tt, seed 1, extracted array, run by hand) showed each common source following the output its cell is steered to, by k = 0.071 to 0.073 for cells held on in IOUTP and off in IOUTN alike, and an operating-point deck of the static pairs gave 0.075 to 0.077. Each cell that moves from one output to the other, and each cell that stays while its output moves, therefore draws C_cs·k times the change from its own output, with C_cs the cell net (129 to 270 fF extracted, shields included). A half that turns on beside 15 held cells lowers IOUTP by 48 mV under the held cells, whose common sources return charge to IOUTP, and the step reads late.
-    - Attempt 4. The model draws from each output the change of its MSB cells' common-source charge at every edge, c_f times the cell's output voltage after the edge less that before it, as a triangle over the MSB ramp, and c_f is read from the timing run's four half steps (two differences of a held and a bare step, in which the step's own delay drops out). The timing run gave c_f = 15.8 and 14.2 fF, which is C_cs = 208 and 187 fF at k = 0.076, within the extracted range. The settled levels of the boundary sequence did not move (model runs with and without the term, 0.0 uV), and dwa_error_lsb fell to 0.296 LSB (cycle 0, 0 to 131) and 0.342 LSB (cycle 7, 127 to 240) on the two seeds. The term also lowered the model's SFDR at tt from 65.8 to 68.9 dBc to 63.3 to 64.0 dBc in plain mode and from 67.1 to 68.9 dBc to 55.2 to 55.9 dBc in DWA mode (the same block runs of `signoff sim signoff/lodrivesegdac.toml sfdr --corner tt`, model run with and without the term), because the charge follows the output level and, in DWA mode, the number of cells that move.
+    - Attempt 4. The model draws from each output the change of its MSB cells' common-source charge at every edge, c_f times the cell's output voltage after the edge less that before it, as a triangle over the MSB ramp, and c_f is read from the timing run's four half steps (two differences of a held and a bare step, in which the step's own delay drops out). The timing run gave c_f = 15.8 and 14.2 fF, which is C_cs = 220 and 197 fF at the probe's k of 0.072, against 224 fF for the mean extracted cell net. The settled levels of the boundary sequence did not move (model runs with and without the term, 0.0 uV), and dwa_error_lsb fell to 0.296 LSB (cycle 0, 0 to 131) and 0.342 LSB (cycle 7, 127 to 240) on the two seeds. The term also lowered the model's SFDR at tt from 65.8 to 68.9 dBc to 63.3 to 64.0 dBc in plain mode and from 67.1 to 68.9 dBc to 55.2 to 55.9 dBc in DWA mode (the same block runs of `signoff sim signoff/lodrivesegdac.toml sfdr --corner tt`, model run with and without the term), because the charge follows the output level and, in DWA mode, the number of cells that move.
     - Attempt 5. A deck of the timing circuit with the segment stepped from none in groups (8, 15, 23 and 31 cells, tt, seed 1, run by hand) gave on steps of 0.7019, 0.6904, 0.6864 and 0.6823 ns and off steps of 0.7188, 0.7111, 0.6977 and 0.6797 ns. The common-source term accounts for the off steps within 3 to 6 ps, but it gives no change in the on steps from none, which are 19.6, 8.1 and 4.1 ps later than the full step. A fixed charge for each edge and direction, read from the half steps against the full ones (13 to 17 fC), was tried in the model and gave 0.49 and 0.60 LSB (cycles 3 and 7, model rerun on the transistor records of attempt 4), because an edge that turns a single cell off then carries the whole charge. It was not kept.
     - Open. The row stays in signoff/pending with 0.34 LSB. The remaining errors are the on steps of 15 and 16 cells (0.15 to 0.34 LSB, both seeds) and, on seed 2, a held-cycle error that alternates by about 0.2 LSB as the rotation swaps the cells that move. The switches' own mismatch moves each common source between its two sides by 4.6 to 6.0 mV rms at equal drain voltage, and the whole DAC draws the same switches as the timing circuit, but these offsets did not fit the alternation with one sign on both seeds.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
