@@ -14,8 +14,9 @@ handed to the model through a file in the run folder only. The model bench then 
 DAC on transistors over the boundary sequence, in four segments side by
 side, and compares the settled and the period-averaged levels. The dwa bench compares the settled and the period-averaged levels
 over the dwa sequence with the MSB lines rotated. The model gives every MSB
-cell one delay for each direction and one ramp, so its DWA record carries
-the cells' mismatch but not their skew. Figures are printed as "name = value"; anything that fails
+cell one delay for each direction and one ramp, and draws each MSB cell's
+common-source charge from its output, so its DWA record carries the cells'
+mismatch but not their skew. Figures are printed as "name = value"; anything that fails
 prints no figure and exits with status 2.
 """
 
@@ -170,19 +171,90 @@ def block_parameters(folder, env):
     parameters = {"avdd_v": float(env["SIGNOFF_VDD"]), "r_load_ohm": LOAD_OHM, "c_load_f": LOAD_F}
     parameters.update({f"i_l{k}": float(value) for k, value in enumerate(lsb, start=1)})
     parameters.update({f"i_m{k}": float(value) for k, value in enumerate(msb, start=1)})
-    parameters.update(model_timing(block))
+    parameters.update(model_timing(block, parameters))
     return parameters, block
 
 
-def model_timing(block, tau_ns=LOAD_OHM * LOAD_F * 1e9):
-    """Delays and ramps of the model from the timing run.
+# Cells in IOUTP before and after each stepped edge of the timing run, as
+# the number of LSB cells on and the MSB cells on. Half A of the MSB segment
+# is cells 1 to 15, half B cells 16 to 30.
+HALF_A = tuple(range(1, 16))
+HALF_B = tuple(range(16, 31))
+ALL_MSB = tuple(range(1, model.MSB_CELLS + 1))
+TIMING_EDGES = {
+    "lsb_on_step_ns":        ((0, ()), (model.LSB_CELLS, ())),
+    "lsb_off_step_ns":       ((model.LSB_CELLS, ()), (0, ())),
+    "msb_on_step_ns":        ((0, ()), (0, ALL_MSB)),
+    "msb_off_step_ns":       ((0, ALL_MSB), (0, ())),
+    "half_on_step_ns":       ((0, ()), (0, HALF_A)),
+    "half_on_held_step_ns":  ((0, HALF_A), (0, HALF_A + HALF_B)),
+    "half_off_held_step_ns": ((0, HALF_A + HALF_B), (0, HALF_A)),
+    "half_off_step_ns":      ((0, HALF_A), (0, ())),
+}
+MAX_FOLLOW_F = 1e-12
+
+
+def follow_shift_ns(parameters, before, after):
+    """How far the model's step at a timing-run edge moves, in ns, for each farad of msb_source_follow_f.
+
+    The model draws from each output the change of its MSB cells' common
+    source charge, msb_source_follow_f times the cell's output voltage after
+    the edge less that before it. Charges q_p from IOUTP and q_n from IOUTN
+    add R*(q_p - q_n) to the area of v(IOUTN) - v(IOUTP), against a step of
+    2*R times the current moved into IOUTP.
+    """
+    lsb = [parameters[f"i_l{k}"] for k in range(1, model.LSB_CELLS + 1)]
+    msb = [parameters[f"i_m{k}"] for k in range(1, model.MSB_CELLS + 1)]
+    full_scale = sum(lsb) + sum(msb)
+
+    def into_p(state):
+        count, cells = state
+        return sum(lsb[:count]) + sum(msb[k - 1] for k in cells)
+
+    def outputs(current_p):
+        avdd, r_load = parameters["avdd_v"], parameters["r_load_ohm"]
+        return {True: avdd - r_load * current_p, False: avdd - r_load * (full_scale - current_p)}
+
+    was, now = outputs(into_p(before)), outputs(into_p(after))
+    charge = {True: 0.0, False: 0.0}
+    for cell in ALL_MSB:
+        on_before, on_after = cell in before[1], cell in after[1]
+        charge[on_after] += now[on_after] - was[on_before]
+    step = into_p(after) - into_p(before)
+    if step == 0:
+        raise BenchError(f"the timing-run edge from {before} to {after} moves no current")
+    return -(charge[True] - charge[False]) / (2 * step) * 1e9
+
+
+def source_follow(block, parameters):
+    """msb_source_follow_f from the half steps, and each step's shift by it in ns.
+
+    Each half steps once from a bare or a full segment and once beside the
+    other half held on, in each direction. Both differences leave out the
+    step's own delay and keep only what the common-source charge adds.
+    """
+    shift = {name: follow_shift_ns(parameters, *states) for name, states in TIMING_EDGES.items()}
+    measured = ((block["half_on_held_step_ns"] - block["half_on_step_ns"])
+                + (block["half_off_step_ns"] - block["half_off_held_step_ns"]))
+    per_farad = ((shift["half_on_held_step_ns"] - shift["half_on_step_ns"])
+                 + (shift["half_off_step_ns"] - shift["half_off_held_step_ns"]))
+    follow = measured / per_farad
+    if not (math.isfinite(follow) and abs(follow) < MAX_FOLLOW_F):
+        raise BenchError(f"the half steps give a common-source charge of {follow:g} F a volt: {block}")
+    return follow, {name: follow * value for name, value in shift.items()}
+
+
+def model_timing(block, parameters, tau_ns=LOAD_OHM * LOAD_F * 1e9):
+    """Delays, ramps and common-source charge of the model from the timing run.
 
     A ramp centred at d, seen through the load's time constant tau, encloses
     the area of an ideal step at d + tau. So each kind's delay for each edge
-    is the output step of that kind and edge, read by its area, less tau,
-    and the ramp is the gates' own.
+    is the output step of that kind and edge, read by its area, less tau and
+    less the shift that the common-source charge gives that edge in the
+    model, and the ramp is the gates' own.
     """
-    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns
+    follow, shift = source_follow(block, parameters)
+    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns - shift[f"{kind}_{way}_step_ns"]
               for kind in ("lsb", "msb") for way in ("on", "off")}
     timing.update({name: block[name] for name in ("lsb_ramp_ns", "msb_ramp_ns")})
     for kind in ("lsb", "msb"):
@@ -192,6 +264,7 @@ def model_timing(block, tau_ns=LOAD_OHM * LOAD_F * 1e9):
                                  f"{timing[f'{kind}_{way}_delay_ns']:.4f} ns, under half its ramp: {block}")
     if not all(math.isfinite(value) and value > 0 for value in timing.values()):
         raise BenchError(f"the timing run gives no usable model timing: {block}")
+    timing["msb_source_follow_f"] = follow
     return {name: timing[name] for name in TIMING}
 
 
@@ -404,6 +477,38 @@ def idle_figures(time, vout, codes, model_levels, lsb, delay_s):
     }
 
 
+def mode_holds(codes, modes):
+    """Indices of the cycles that repeat both the code and the mode of the cycle before, by mode.
+
+    The first cycle of a hold moves cells, by a new code or by the swap back
+    to the plain lines when DWA_EN falls, so it is left out.
+    """
+    if len(modes) != len(codes):
+        raise BenchError(f"{len(modes)} DWA_EN values for {len(codes)} codes")
+    if any(mode not in (0, 1) for mode in modes):
+        raise BenchError(f"a DWA_EN value is not 0 or 1: {modes}")
+    holds = {0: [], 1: []}
+    for index in range(1, len(codes)):
+        if codes[index] == codes[index - 1] and modes[index] == modes[index - 1]:
+            holds[modes[index]].append(index)
+    return holds
+
+
+def held_power(time, psupply, codes, modes):
+    """AVDD and DVDD power over whole held cycles of one code, in each mode."""
+    holds = mode_holds(codes, modes)
+    if not holds[0] or not holds[1]:
+        raise BenchError("the sequence does not hold a code in both modes")
+    held = {codes[index] for cycles in holds.values() for index in cycles}
+    if len(held) != 1:
+        raise BenchError(f"the two modes hold different codes: {sorted(held)}")
+    power = {mode: float(np.mean([dacwave.period_average(time, psupply, index) for index in cycles]))
+             for mode, cycles in holds.items()}
+    if not all(math.isfinite(value) and value > 0 for value in power.values()):
+        raise BenchError(f"the held supply power is not a positive number: {power}")
+    return {"held_power_dwa_mw": power[1] * 1e3, "held_power_plain_mw": power[0] * 1e3}
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -454,13 +559,14 @@ def bench_dwa(folder, env):
     model_idle, _ = model_columns(parameters, idle_codes, folder, "dwa_idle", dwa_en=1)
 
     simulate("whole_dac", "dwa.sp", folder, env)
-    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout"])
+    time, columns = dacwave.read_wave(folder / "wave.txt", ["vout", "psupply"])
     vout = columns["vout"]
     dac_settled = dacwave.levels(time, vout, codes)
     dac_average = dacwave.period_averages(time, vout, codes)
 
     lsb, result = dwa_agreement(model_settled, model_average, dac_settled, dac_average, codes)
     result.update(idle_figures(time, vout, codes, model_idle, lsb, block["msb_gate_delay_ns"] * 1e-9))
+    result.update(held_power(time, columns["psupply"], *stimulus.dwa_sequence()))
     result.update({name: parameters[name] for name in TIMING})
     result.update(block)
     return result
