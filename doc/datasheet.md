@@ -139,9 +139,9 @@ The drawn unit array, 142.1 by 183.3 um:
 
 ## 7. Model
 
-The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL, so it takes DWA_EN and rotates the MSB lines exactly as the decoder does. On each rising CLK edge, the cells of each kind (LSB or MSB) whose line changed move their current from one output to the other as a linear ramp, one ramp for the cells turning on and one for those turning off, each centred at that kind's delay for that direction after the edge and as long as the kind's ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, with different on and off delays, and against known answers that catch a factor of 2, a swapped edge and a swapped sign. DWA cases hold codes with n = 1, 15, 16 and 30 with one MSB cell at twice its current: over 31 cycles the mean settled level equals that of the extra current spread over all 31 cells, within 1 nV, where the plain mode misses it.
+The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL, so it takes DWA_EN and rotates the MSB lines exactly as the decoder does. On each rising CLK edge, the cells of each kind (LSB or MSB) whose line changed move their current from one output to the other as a linear ramp, one ramp for the cells turning on and one for those turning off, each centred at that kind's delay for that direction after the edge and as long as the kind's ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. The common source of each MSB cell follows the output that its cell is steered to, by about 7 % of that output's voltage (the switch's own output conductance), and its cell net holds about 200 fF, so at every edge each MSB cell draws c_f times its output's voltage after the edge less that before it from the output it is steered to after the edge, where c_f is the charge a volt (msb_source_follow_f). The charge is drawn as a triangle over the MSB ramp, by the cells that move and by those that stay. It makes the step of a cell depend on how many cells are on, and its output capacitance on the code. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, with different on and off delays, and against known answers that catch a factor of 2, a swapped edge and a swapped sign. DWA cases hold codes with n = 1, 15, 16 and 30 with one MSB cell at twice its current: over 31 cycles the mean settled level equals that of the extra current spread over all 31 cells, within 1 nV, where the plain mode misses it.
 
-The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. The model's period-averaged output then matches the transistors' for full-scale steps (design notes, section 7). The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
+The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. The half steps alone and beside the other half held on differ only by the common-source charge, so c_f is read from them, and each delay also leaves out the shift that c_f gives its own step in the model. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
 The parameters that the block runs gave and the model's figures are listed below.
 
