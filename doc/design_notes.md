@@ -73,3 +73,15 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 3. The timing run steps all 7 LSB cells and then all 31 MSB cells, each on and off, after a period with no cell switching whose area (within 0.0024 pV*s of none) is taken off each step's. The MSB cells then gave 0.680 to 0.684 ns on both seeds, the 0 to 255 steps agreed within 0.15 LSB and the held cycles within 0.23 LSB, and dwa_error_lsb was 0.88 LSB (0.75 on the other seed), in cycles 2 and 7. Both steps turn 16 MSB cells on while 14 stay on and one turns off, and there the transistors' area delay is 0.708 to 0.715 ns, against 0.680 to 0.687 ns for the steps of cycles 3 to 5 to and from code 255 and 0.691 to 0.695 ns for the steps up from code 0 in cycles 0 and 6 (read from the waveforms of both seeds). The effective time of a cell's step thus depends on how many cells stay on and move around it, which a model with one delay for each kind and direction cannot carry.
     - Open. The row stays in signoff/pending with 0.88 LSB. The next step would be a model term for the cells that stay on while others switch beside them, read from a timing run with part of the segment held on.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
+
+## 8. MSB on and off steps
+
+Figures of this section were simulated on 2026-12-24 on the extracted array, by hand with `ngspice -b`, in a copy of the timing run that the sfdr bench writes (block_timing at tt, sample 1). The copy runs at the named corner and seed, or without mismatch where an entry says nominal, and it gains two CLK edges that swap the halves of the MSB segment (cells 1 to 15 off and 16 to 30 on, then back), read by area as in the held DWA code. Its data lines come from three decoder output cells (cells 1 to 15, 16 to 30 and 31) instead of one. The on-off figure is the timing run's on step less its off step, and the swap figure is the mean on-off difference of the two swap edges. Role swaps exchange the two sides of a block in every MSB cell while every device keeps its mismatch draw, so the share of each block in one seed's figure is half the change.
+
+1. **Nominal circuit symmetric.** Without mismatch the on-off figure is -0.07 ps at ss_cold, -1.14 ps at tt and -0.99 ps at ff_hot. With the latch's roles swapped (data inverted, Q and QB exchanged, so the on step comes through RSTB and the inverter-driven MB) it is -0.38 ps at ss_cold. The difference between the M and MB sides of the master therefore adds 0.16 ps, and the +8 ps at ss_cold comes from mismatch.
+2. **Share of each block at ss_cold, seed 1.** The on-off figure is +7.46 ps. Swapping the latch's roles gives +4.61 ps, the driver's +5.83 ps, the switch pair's +1.82 ps, and all three at once -3.68 ps. The latch contributes 1.4 ps, the driver 0.8 ps and the switch pair 2.8 ps, and 1.9 ps stays under the full swap. Mismatch in the array and bias generator alone leaves the nominal -0.07 ps, so the sinks, cascodes and cell nets add nothing by themselves. Seed 2 gives +7.46 ps as well.
+3. **Switch pair, charge of the cell net.** The two switches of a cell differ in Vgs by delta, so the cell net sits delta higher in one state than in the other (MSB cell 16 at ss_cold, mismatch in the switches alone, seed 1: -4.1 mV at the on step and +4.1 mV at the off step). Each step moves C times delta of cell-net charge through the switch that has just turned on, and the difference between the two steps builds up while the cell net settles, 0.6 to 2 ns after the edge. With mismatch in the MSB switches alone the on-off figure is +11.26, -3.50 and -1.82 ps at seeds 1 to 3, and -11.40 ps at seed 1 with the pair's roles swapped, so the term is linear in the draws and has no mean. A DC deck of 31 pairs at 32 uA (10 seeds, ss_cold) gives delta a sigma of 4.7 mV per cell and 0.80 mV for the mean of 31 cells. Four times the gate area (16u/0.26u) halves delta to 2.3 mV and took seed 1 from +7.46 to +6.28 ps, but CLK to gate crossing rose by 52 ps with the present driver.
+4. **Latch slave, second output.** Without mismatch MSB cell 16 at ss_cold crosses 1.3 ps later at the on step than at the off step. With mismatch SETB and RSTB still fall within 0.1 ps (seed 1) and 1.6 ps (seed 2) of each other, but the slave's second output (QB falling at the on step, Q falling at the off step) comes 10.7 and 10.3 ps later at the on step, and the gates cross 8.9 and 9.9 ps later. Each make edge starts from the second output of the cross-coupled NAND pair, so every cell adds the mismatch of both NANDs, and the 31 cells' mean keeps a few ps.
+5. **Set gate on a soft node.** SETB is gated by M, which only the transmission gate and the keeper hold, and RSTB by MB, which an inverter drives. At the CK edge the set gate's kick reaches M, and through the transmission gate, which is still on for one stage, the data line. With one decoder output cell for all 31 MSB latches, as the timing run had before it gained the swap edges, the on-off figure at tt, seed 1, is +4.96 ps, against +2.65 ps with three cells and the same draws. Cell 16 crosses 2.0 ps later at the on step and 0.1 ps later at the off step. Without mismatch and with three cells the M and MB sides differ by only 0.16 ps (entry 1).
+6. **Driver.** The make and break edges of the two sides see equal loads without mismatch (GP and GN of cell 16 rise 470.3 and 468.9 ps after CLK at ss_cold). Its share of seed 1 is 0.8 ps (entry 2).
+7. **Tail after a swap edge.** During the overlap both switches of a switching cell are on, each at half current, and the cell net rises by 26 mV at ss_cold (24 mV at tt). It settles back with a time constant of about 0.4 ns after the break edge, and the charge it moves lies in the new side's current, which is most of the 0.3 ns between the gate crossing and the area step. In a full-scale step every cell carries this charge one way, so on and off steps see the same. In a swap, 15 cells carry it each way, and the two halves' cell nets (145 to 254 fF) differ, so without mismatch the first swap edge reads +4.87 ps and the second -8.63 ps at ss_cold (+1.05 and -7.38 ps at tt), with the tail between 1 and 2 ns after the edge. The mean of the two edges is -1.88 ps at ss_cold, -3.17 ps at tt and -3.99 ps at ff_hot, and the charge term of entry 3 adds to it with mismatch.
