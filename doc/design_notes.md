@@ -85,3 +85,4 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
 5. **Set gate on a soft node.** SETB is gated by M, which only the transmission gate and the keeper hold, and RSTB by MB, which an inverter drives. At the CK edge the set gate's kick reaches M, and through the transmission gate, which is still on for one stage, the data line. With one decoder output cell for all 31 MSB latches, as the timing run had before it gained the swap edges, the on-off figure at tt, seed 1, is +4.96 ps, against +2.65 ps with three cells and the same draws. Cell 16 crosses 2.0 ps later at the on step and 0.1 ps later at the off step. Without mismatch and with three cells the M and MB sides differ by only 0.16 ps (entry 1).
 6. **Driver.** The make and break edges of the two sides see equal loads without mismatch (GP and GN of cell 16 rise 470.3 and 468.9 ps after CLK at ss_cold). Its share of seed 1 is 0.8 ps (entry 2).
 7. **Tail after a swap edge.** During the overlap both switches of a switching cell are on, each at half current, and the cell net rises by 26 mV at ss_cold (24 mV at tt). It settles back with a time constant of about 0.4 ns after the break edge, and the charge it moves lies in the new side's current, which is most of the 0.3 ns between the gate crossing and the area step. In a full-scale step every cell carries this charge one way, so on and off steps see the same. In a swap, 15 cells carry it each way, and the two halves' cell nets (145 to 254 fF) differ, so without mismatch the first swap edge reads +4.87 ps and the second -8.63 ps at ss_cold (+1.05 and -7.38 ps at tt), with the tail between 1 and 2 ns after the edge. The mean of the two edges is -1.88 ps at ss_cold, -3.17 ps at tt and -3.99 ps at ff_hot, and the charge term of entry 3 adds to it with mismatch.
+8. **What sets the figure from seed to seed.** Reading every MSB cell of the same deck at tt shows that the on-off figure follows the mean over 31 cells of the cell-net level difference between the on and off states, with about -7.5 ps for each mV, on top of the cells' mean gate-crossing difference. Seed 3 gives +12.34 ps with a mean level difference of -1.27 mV and a crossing difference of +1.68 ps. With an inverter copy of M on the set gate (entry 9) the same seed draws other values and gives -10.96 ps from +1.68 mV and +3.22 ps, and seed 5 +9.27 ps from -1.20 mV and +2.00 ps. The extracted cell nets carry 224 fF of wiring on average (129 to 270 fF), against 2C/I of about 14 ps per mV, so about half of the cell net's charge difference reaches the output as a difference between the steps. With sigma(delta) of 4.7 mV per cell the mean of 31 cells has a sigma of 0.8 mV, and the switch pairs alone spread the figure by about 6 ps (one sigma) at every corner, whatever the latch and driver do. Holding every seed within +-3 ps would need that sigma under about 1.2 ps, which is about 25 times the switch area at the same Vov, or a cell net several times smaller.
