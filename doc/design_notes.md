@@ -77,3 +77,19 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 5. A deck of the timing circuit with the segment stepped from none in groups (8, 15, 23 and 31 cells, tt, seed 1, run by hand) gave on steps of 0.7019, 0.6904, 0.6864 and 0.6823 ns and off steps of 0.7188, 0.7111, 0.6977 and 0.6797 ns. The common-source term accounts for the off steps within 3 to 6 ps, but it gives no change in the on steps from none, which are 19.6, 8.1 and 4.1 ps later than the full step. A fixed charge for each edge and direction, read from the half steps against the full ones (13 to 17 fC), was tried in the model and gave 0.49 and 0.60 LSB (cycles 3 and 7, model rerun on the transistor records of attempt 4), because an edge that turns a single cell off then carries the whole charge. It was not kept.
     - Open. The row stays in signoff/pending with 0.34 LSB. The remaining errors are the on steps of 15 and 16 cells (0.15 to 0.34 LSB, both seeds) and, on seed 2, a held-cycle error that alternates by about 0.2 LSB as the rotation swaps the cells that move. The switches' own mismatch moves each common source between its two sides by 4.6 to 6.0 mV rms at equal drain voltage, and the whole DAC draws the same switches as the timing circuit, but these offsets did not fit the alternation with one sign on both seeds.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
+
+## 8. MSB on and off steps
+
+Figures of this section were simulated on 2026-12-24 on the extracted array, by hand with `ngspice -b`, in a copy of the timing run that the sfdr bench writes (block_timing at tt, sample 1). The copy runs at the named corner and seed, or without mismatch where an entry says nominal, and it gains two CLK edges that swap the halves of the MSB segment (cells 1 to 15 off and 16 to 30 on, then back), read by area as in the held DWA code. Its data lines come from three decoder output cells (cells 1 to 15, 16 to 30 and 31) instead of one. The on-off figure is the timing run's on step less its off step, and the swap figure is the mean on-off difference of the two swap edges. Role swaps exchange the two sides of a block in every MSB cell while every device keeps its mismatch draw, so the share of each block in one seed's figure is half the change.
+
+1. **Nominal circuit symmetric.** Without mismatch the on-off figure is -0.07 ps at ss_cold, -1.14 ps at tt and -0.99 ps at ff_hot. With the latch's roles swapped (data inverted, Q and QB exchanged, so the on step comes through RSTB and the inverter-driven MB) it is -0.38 ps at ss_cold. The difference between the M and MB sides of the master therefore adds 0.16 ps, and the +8 ps at ss_cold comes from mismatch.
+2. **Share of each block at ss_cold, seed 1.** The on-off figure is +7.46 ps. Swapping the latch's roles gives +4.61 ps, the driver's +5.83 ps, the switch pair's +1.82 ps, and all three at once -3.68 ps. The latch contributes 1.4 ps, the driver 0.8 ps and the switch pair 2.8 ps, and 1.9 ps stays under the full swap. Mismatch in the array and bias generator alone leaves the nominal -0.07 ps, so the sinks, cascodes and cell nets add nothing by themselves. Seed 2 gives +7.46 ps as well.
+3. **Switch pair, charge of the cell net.** The two switches of a cell differ in Vgs by delta, so the cell net sits delta higher in one state than in the other (MSB cell 16 at ss_cold, mismatch in the switches alone, seed 1: -4.1 mV at the on step and +4.1 mV at the off step). Each step moves C times delta of cell-net charge through the switch that has just turned on, and the difference between the two steps builds up while the cell net settles, 0.6 to 2 ns after the edge. With mismatch in the MSB switches alone the on-off figure is +11.26, -3.50 and -1.82 ps at seeds 1 to 3, and -11.40 ps at seed 1 with the pair's roles swapped, so the term is linear in the draws and has no mean. A DC deck of 31 pairs at 32 uA (10 seeds, ss_cold) gives delta a sigma of 4.7 mV per cell and 0.80 mV for the mean of 31 cells. Four times the gate area (16u/0.26u) halves delta to 2.3 mV and took seed 1 from +7.46 to +6.28 ps, but CLK to gate crossing rose by 52 ps with the present driver.
+4. **Latch slave, second output.** Without mismatch MSB cell 16 at ss_cold crosses 1.3 ps later at the on step than at the off step. With mismatch SETB and RSTB still fall within 0.1 ps (seed 1) and 1.6 ps (seed 2) of each other, but the slave's second output (QB falling at the on step, Q falling at the off step) comes 10.7 and 10.3 ps later at the on step, and the gates cross 8.9 and 9.9 ps later. Each make edge starts from the second output of the cross-coupled NAND pair, so every cell adds the mismatch of both NANDs, and the 31 cells' mean keeps a few ps.
+5. **Set gate on a soft node.** SETB is gated by M, which only the transmission gate and the keeper hold, and RSTB by MB, which an inverter drives. At the CK edge the set gate's kick reaches M, and through the transmission gate, which is still on for one stage, the data line. With one decoder output cell for all 31 MSB latches, as the timing run had before it gained the swap edges, the on-off figure at tt, seed 1, is +4.96 ps, against +2.65 ps with three cells and the same draws. Cell 16 crosses 2.0 ps later at the on step and 0.1 ps later at the off step. Without mismatch and with three cells the M and MB sides differ by only 0.16 ps (entry 1).
+6. **Driver.** The make and break edges of the two sides see equal loads without mismatch (GP and GN of cell 16 rise 470.3 and 468.9 ps after CLK at ss_cold). Its share of seed 1 is 0.8 ps (entry 2).
+7. **Tail after a swap edge.** During the overlap both switches of a switching cell are on, each at half current, and the cell net rises by 26 mV at ss_cold (24 mV at tt). It settles back with a time constant of about 0.4 ns after the break edge, and the charge it moves lies in the new side's current, which is most of the 0.3 ns between the gate crossing and the area step. In a full-scale step every cell carries this charge one way, so on and off steps see the same. In a swap, 15 cells carry it each way, and the two halves' cell nets (145 to 254 fF) differ, so without mismatch the first swap edge reads +4.87 ps and the second -8.63 ps at ss_cold (+1.05 and -7.38 ps at tt), with the tail between 1 and 2 ns after the edge. The mean of the two edges is -1.88 ps at ss_cold, -3.17 ps at tt and -3.99 ps at ff_hot, and the charge term of entry 3 adds to it with mismatch.
+8. **What sets the figure from seed to seed.** Reading every MSB cell of the same deck at tt shows that the on-off figure follows the mean over 31 cells of the cell-net level difference between the on and off states, with about -7.5 ps for each mV, on top of the cells' mean gate-crossing difference. Seed 3 gives +12.34 ps with a mean level difference of -1.27 mV and a crossing difference of +1.68 ps. With an inverter copy of M on the set gate (entry 9) the same seed draws other values and gives -10.96 ps from +1.68 mV and +3.22 ps, and seed 5 +9.27 ps from -1.20 mV and +2.00 ps. The extracted cell nets carry 224 fF of wiring on average (129 to 270 fF), against 2C/I of about 14 ps per mV, so about half of the cell net's charge difference reaches the output as a difference between the steps. With sigma(delta) of 4.7 mV per cell the mean of 31 cells has a sigma of 0.8 mV, and the switch pairs alone spread the figure by about 6 ps at one sigma at tt, whatever the latch and driver do. Holding every seed within +-3 ps would need that sigma under about 1.2 ps, which is about 25 times the switch area at the same Vov, or a cell net several times smaller.
+9. **Inverter copy of M on the set gate, tried and not kept.** SETB was gated by MD, first an inverter of MB and then the second of two inverters on M, so that both set and reset gates had an inverter behind them. Without mismatch the on-off figure rose to +5.83 and +6.05 ps at ss_cold against -0.07 ps, and to +1.16 ps at tt against -1.14 ps (second version). Both slave outputs that lead still rose together, but the second output fell 6.5 ps later at the on step than at the off step, against 2.0 ps before. The kick of the set gate on the soft M node had been offsetting most of that difference of the slave's second output. With mismatch the first version gave +2.48, -6.80, -10.95, -0.69, +9.24 and +4.16 ps over sfdr seeds 1 to 6 at tt (swap figure +0.13, -8.44, -15.14, -5.46, +4.71 and +1.85 ps), the spread of entry 8 (`signoff sim signoff/lodrivesegdac.toml sfdr --corner tt --samples 10 -j 3`, stopped after 6 samples).
+10. **Switch pairs at four times the area, measured and not kept.** With the MSB pair at 16u/0.26u, the LSB pair at 2u/0.26u with 14u/0.26u dummies, and the driver's make PMOS at 6u and break stack at 1.2u, delta falls to a sigma of 2.3 mV, and seed 3 at tt gives +4.53 ps and a swap figure of +2.94 ps against +12.34 and +9.17 ps (copy of the timing run). The slice bench then gave a CLK-to-crossing of 0.604 ns at ss_cold, over the 0.6 ns budget, because the slave's second output carries the doubled driver input, and an LSB-to-MSB skew of 20.2 to 31.5 ps over the three corners, the supply splits and 85 C at 1.08 V, over the 20 ps budget. The longer switch also has a lower threshold, so the cell net rose to 0.561 V at ss_cold and the switch margin fell to 324 mV at ss_cold and 108 mV at ff_hot with AVDD at 1.08 V and DVDD at 1.32 V (headroom bench), while the cascode margin grew to 230 mV and the slice's common-source dip fell to 0.26 mV. Wider slave NAND stacks (3u) to win the time back made the on-off figure +9.87 ps without mismatch at ss_cold, the effect of entry 9 (`signoff sim signoff/lodrivesegdac.toml slice headroom --corner tt,ss_cold,ff_hot -j 3`).
+11. **Open.** No change of the latch, driver or switch pair within the timing budget brings every seed within +-3 ps. The switch pairs' Vgs mismatch through the cell-net charge (entry 8) sets a spread of about 6 ps at one sigma, and a slave whose second output is timed alike for both data edges must come first, so that the latch and driver can then be sized for a larger switch. A smaller cell net, by a shorter track or a shield farther away, cuts the same term without touching the timing.
