@@ -62,8 +62,8 @@ inl:
 	$(PYTHON) scripts/inl_table.py build/signoff
 
 # The model against the whole DAC at typical, the model's SFDR records in
-# both modes (10 seeds at every corner, where CI runs the typical one only)
-# and the DWA mode against the whole DAC
+# both modes with the timing run's skews (10 seeds at every corner, as CI
+# runs them) and the DWA mode against the whole DAC (2 seeds at every corner)
 model: build
 	$(SIM) model --corner tt --samples 2
 
@@ -71,7 +71,7 @@ sfdr: build
 	$(SIM) sfdr --corner $(CORNERS) --samples 10
 
 dwa: build
-	$(SIM) dwa --corner tt
+	$(SIM) dwa --corner $(CORNERS) --samples 2
 
 # Datasheet plots from the runs of the last signoff run (needs matplotlib)
 PLOT_RUNS  ?= build/signoff/lodrivesegdac
