@@ -205,38 +205,22 @@ DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives i
 
 ### 9.3 Figures
 
-The dwa bench (model/model_bench.py dwa) runs at tt on the extracted array with 2 seeds. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles, 23 cycles from reset in all. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch.
+The dwa bench (model/model_bench.py dwa) runs at tt, ss_cold and ff_hot on the extracted array with 2 seeds at each. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. Code 132 is then held for 4 more cycles with DWA_EN low, which swaps the rotated cells back to lines 1 to 16 once and then holds still, 27 cycles from reset in all. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch. It also prints the timing run's msb_skew_ps and msb_swap_skew_ps (section 7).
 
-The figures are listed below, with the worst over the seeds first. Those of the dwa bench come from C3 (tt, 2 seeds, model against the extracted array), those of the sfdr bench from S1 (model, with cell currents and timing from the extracted array's mismatch and timing runs; C3's ten tt runs gave the same figures).
+The figures are listed below, each as the worst and best over the seeds. They come from C4 (model against the extracted array for the dwa bench, model with cell currents and timing from the extracted array's mismatch and timing runs for the sfdr bench).
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines | Icarus | C3 |
-| dwa_error_lsb, worst of settled and period-averaged (row, 0.15 LSB at most) | 0.883 and 0.755 LSB, in cycles 7 and 2 | tt, 2 seeds | C3 |
-| dwa_settled_error_lsb | 0.033 and 0.019 LSB | tt, 2 seeds | C3 |
-| idle_ripple_lsb, held code 132 over 8 cycles | 0.390 and 0.205 LSB | tt, 2 seeds | C3 |
-| idle_ripple_model_lsb, held code 132 over 31 cycles in the model | 0.386 and 0.242 LSB | tt, 2 seeds | C3 |
-| idle_pvs, largest glitch area of a held cycle | 1.331 and 1.018 pV*s | tt, 2 seeds | C3 |
-| sfdr_dbc, 9.81 MHz, plain mode (the stretch row at tt) | 64.75 to 68.97 dBc; ss_cold 62.95 to 68.96; ff_hot 66.43 to 68.97 | 10 seeds each | S1 |
-| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 59.51 to 68.96 dBc; ss_cold 57.72 to 68.92; ff_hot 61.84 to 68.96 | 10 seeds each | S1 |
-| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.53 to 69.01 dBc; ss_cold 62.54 to 69.01; ff_hot 64.19 to 69.01 | 10 seeds each | S1 |
-| sfdr_low_dwa_dbc, 1.01 MHz, spurs from DC to 10 MHz, DWA mode | 59.94 to 69.00 dBc; ss_cold 57.86 to 69.00; ff_hot 62.88 to 69.00 | 10 seeds each | S1 |
+@@DWA_TABLE@@
 
-With ideal cells and equal on and off delays the model gives 69.0 dBc in either mode (model run by hand), the quantisation limit of the coherent record. In the plain mode the spread of the seeds comes from the cells' currents. In DWA mode it comes mostly from the MSB cells' on and off steps, which differ by a few ps (section 9.4): the rotation moves cells at every code, so that difference turns into spurs at both tones, and on the seeds where it is large the mode gives up to 11.2 dB less than the plain mode at 9.81 MHz and 11.2 dB less in the low tone's band (ss_cold seed 3). Where it is small the mode gains up to 5.9 dB at 9.81 MHz and 5.5 dB in the low band on seeds whose mismatch costs the plain mode (ss_cold seed 10; tt seed 2 at the low tone: 63.53 dBc plain, 68.99 dBc DWA).
-
-dwa_error_lsb misses its 0.15 LSB by a wide margin and stays open in signoff/pending. The model's settled levels agree within 0.033 LSB, and its period-averaged levels within 0.15 LSB on the steps to and from codes 0 and 255 and within 0.23 LSB at the held code. The worst cycles are the two where 16 MSB cells turn on while 14 stay on, where the transistors' output reaches the average of an ideal step about 0.03 ns later than on the full-scale steps from which the model takes its timing. The design notes, section 7, record the three attempts.
+@@DWA_PROSE@@
 
 ### 9.4 Cost at a held code
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
-- The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb is 0.21 and 0.39 LSB over the 8 held cycles, and idle_ripple_model_lsb 0.24 and 0.39 LSB over all 31 pointer positions of the model, on the two seeds of C3.
-- Each held cycle carries a glitch at its latch edge, up to 1.02 and 1.33 pV*s (idle_pvs, C3), where the plain mode has none.
-- The MSB cells' on step and off step differ by 0 to 15 ps over the seeds and corners of run S1 (msb_on_step_ns less msb_off_step_ns). The rotation turns that into an error that follows the signal, and sfdr_dwa_dbc falls with it: from 68.9 dBc at 0.02 ps to 57.7 dBc at 15.3 ps. The same model record of the worst tt seed with the on and off delays set to their mean gave 68.98 dBc in DWA mode, and with ideal cell currents and the seed's own timing 59.54 dBc, so the cells' timing and not their mismatch sets it (model runs by hand with the parameters of run S1, tt seed 3).
-- The rotation logic in the decoder, and the latches, drivers and gate lines of the moved cells, switch at a held code, which the plain mode does not do. No bench has measured that power.
+@@COST@@
 
 ### 9.5 Rows
 
-The specification sets no limit for the DWA mode, so every DWA figure above but two is printed only. dwa_mismatches (0 at most) and dwa_error (0.15 LSB at most, the limit of model_agreement) are project rows. sfdr_dwa_dbc, the low-tone pair, idle_ripple_lsb and idle_pvs would each need a limit that no row sets.
+The specification sets no limit for the DWA mode, so the mode's rows are the project's own. dwa_mismatches (0 at most) holds the decoder, dwa_error (0.15 LSB at most at tt, the limit of model_agreement) the model against the transistors, dwa_idle_glitch (2 pV*s at most at every corner, the specification's glitch limit, which a mode must not exceed at a held code) the held code's glitch, with dwa_idle_glitch_stretch at 1 pV*s printed beside it, and msb_skew and msb_swap_skew (within +-3 ps on the sfdr bench's 10 seeds at every corner) the MSB segment's on and off steps. sfdr_dwa_dbc, the low-tone pair, idle_ripple_lsb and the held power are printed only.
 
 ## 10. Crossings
 
