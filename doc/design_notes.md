@@ -49,6 +49,7 @@ Each entry is a design failure met during the first cut or while closing the cor
 4. **CI over its 70-minute target.** The clean-clone CI run of commit b2f95e8 (2026-12-24) took 92.3 minutes: 7.3 for the build and tests, 40.4 for the rows (54.2 before KLU and the wider steps) and 44.4 for the planted faults. signoff runs a fault with one job, so the model fault gp_gn_swap runs the model bench at its two seeds one after the other, 21.6 and 22.8 minutes, each with a whole-DAC boundary run of about 20 minutes. Not fixed: the fault and the row's two seeds are the specification's, and each run already uses the wider step; a shorter whole-DAC sequence for the model bench would be the next step. The README, section 4, and the datasheet, section 13, give each bench's minutes.
 5. **Timing run twice as long with the swap edges.** The timing run gained six periods in which the halves of the MSB segment (cells 1 to 15 and 16 to 30) step alone, swap twice and step beside each other, so it runs 62 ns instead of 32 ns. The flattened deck of tt seed 1 was run by hand on 2026-12-24 in ngspice at three maximum steps, with `rusage` counting iterations, which the machine's load does not change. At 10 ps, 4,948 of its 6,670 accepted points fall outside the 0.7 ns after each rising CLK edge and the 0.5 ns after each falling one, so the maximum step sets three quarters of the points. At 15 ps the run took 14,460 transient iterations against 18,319 (21 % fewer), and at 20 ps 12,778 (30 % fewer). Against the 10 ps run, the LSB and MSB steps by area moved by at most 0.11 ps at 15 ps and 0.20 ps at 20 ps, msb_skew_ps and msb_swap_skew_ps by 0.07 ps and 0.10 ps, and the half steps by 0.26 ps and 0.34 ps. A reltol of 3e-4 at 20 ps moved msb_off_step_ns by 1.9 ps and was dropped. Fix: the timing run uses a 15 ps maximum step at reltol 1e-4. The half steps miss the 0.2 ps aim by 0.06 ps; they are read from a step of 15 cells, half the size of the full segment's, so the same error of the area is twice as large in time.
 6. **Cut boundary run not equal to the uncut one.** The model bench runs the boundary sequence as four segments side by side (18, 17, 17 and 17 codes, each after reset, three cycles of code 0 and the code before its first step, 25 cycles each), so that the planted model fault, which reruns both seeds one after the other, no longer runs two 24-minute whole-DAC runs. On 2026-12-24 at tt the cut levels were compared with those of an uncut run on the same seeds (`signoff sim signoff/lodrivesegdac.toml model --corner tt`, before and after the cut, extracted array). They differ by at most 0.0017 and 0.0040 uV in the first segment, and by up to 6.20 uV (0.008 LSB, seed 1) and 1.72 uV (seed 2) at the first codes of the later segments, against the plan's 1 uV. The difference fades over the following MSB steps. The plain-mode DAC therefore keeps a slow memory of its switching history beyond its latches, most likely the bias lines VBN and VBC, which every switching cell kicks through its sink and cascode and which recover through the decoupled reference branch. Running the MSB codes 8 to 176 ahead of the last segment's lead-in (22 more cycles) brought its difference to 1.05 to 1.11 uV, still over 1 uV, at almost twice the cycles. Not fixed: the cut stays, and error_lsb moved from 0.0157 to 0.0115 LSB (seed 1) and stayed at 0.0197 LSB (seed 2) against the 0.15 LSB limit. The 1 uV equality of the plan is not met. The node that holds the memory was not measured.
+7. **Rows with samples ran at typical only.** The first clean-clone CI run of this stage (commit db2197e, 2026-12-24) ran the dwa bench and the sfdr bench at tt alone, because signoff runs a row's samples at the typical corner unless the row names its corners, and the rows dwa_idle_glitch, msb_skew and msb_swap_skew named none. It was stopped after 50 minutes. Fix: dwa_idle_glitch and its stretch row name all three corners with two seeds, and msb_skew_corners and msb_swap_skew_corners hold the slow and fast corners with two seeds of the sfdr bench beside the ten tt seeds of msb_skew and msb_swap_skew. Ten seeds at all three corners would add about 200 run minutes, about 25 minutes of CI, so they stay in `make sfdr`.
 
 ## 5. Array layout
 
@@ -77,6 +78,9 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 5. A deck of the timing circuit with the segment stepped from none in groups (8, 15, 23 and 31 cells, tt, seed 1, run by hand) gave on steps of 0.7019, 0.6904, 0.6864 and 0.6823 ns and off steps of 0.7188, 0.7111, 0.6977 and 0.6797 ns. The common-source term accounts for the off steps within 3 to 6 ps, but it gives no change in the on steps from none, which are 19.6, 8.1 and 4.1 ps later than the full step. A fixed charge for each edge and direction, read from the half steps against the full ones (13 to 17 fC), was tried in the model and gave 0.49 and 0.60 LSB (cycles 3 and 7, model rerun on the transistor records of attempt 4), because an edge that turns a single cell off then carries the whole charge. It was not kept.
     - Open. The row stays in signoff/pending with 0.34 LSB. The remaining errors are the on steps of 15 and 16 cells (0.15 to 0.34 LSB, both seeds) and, on seed 2, a held-cycle error that alternates by about 0.2 LSB as the rotation swaps the cells that move. The switches' own mismatch moves each common source between its two sides by 4.6 to 6.0 mV rms at equal drain voltage, and the whole DAC draws the same switches as the timing circuit, but these offsets did not fit the alternation with one sign on both seeds.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
+
+6. **Common-source charge scatters from seed to seed.** In the clean-clone CI run C4 (commit 94fa4f5, README section 3) the timing run's half steps gave msb_source_follow_f of 10.9 to 29.1 fF over the ten tt seeds, against 14 to 16 fF expected from k = 0.072 and the extracted cell nets. The four half steps are read from two different halves of the segment, and each half carries its own switch-pair term (section 8, entry 8), which the fit takes for common-source charge. Not fixed. The model's plain-mode SFDR at tt fell from 64.8 to 69.0 dBc (C3) to 62.0 to 69.0 dBc with the term, and the DWA records to 49.9 to 58.7 dBc, lowest on the seed with the largest fit (seed 10, 29.1 fF). The term is physical, since the output capacitance of a current-steering DAC that follows its code distorts, but its size on each seed rests on that fit.
+7. **Held-code glitch over 2 pV*s at ss_cold.** The dwa bench's held code 132 gave idle_pvs of 2.27 pV*s on seed 2 at ss_cold, against 1.05 pV*s on seed 1 and 0.96 to 1.33 pV*s at tt and ff_hot (`signoff sim signoff/lodrivesegdac.toml dwa`, two seeds at each corner, before the clean-clone run). Every held cycle moves 15 MSB cells each way, and its glitch is the sum of their on-off differences, which the switch pairs' mismatch sets (section 8). Not fixed: the row dwa_idle_glitch is in signoff/pending.
 
 ## 8. MSB on and off steps
 
