@@ -78,7 +78,6 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 5. A deck of the timing circuit with the segment stepped from none in groups (8, 15, 23 and 31 cells, tt, seed 1, run by hand) gave on steps of 0.7019, 0.6904, 0.6864 and 0.6823 ns and off steps of 0.7188, 0.7111, 0.6977 and 0.6797 ns. The common-source term accounts for the off steps within 3 to 6 ps, but it gives no change in the on steps from none, which are 19.6, 8.1 and 4.1 ps later than the full step. A fixed charge for each edge and direction, read from the half steps against the full ones (13 to 17 fC), was tried in the model and gave 0.49 and 0.60 LSB (cycles 3 and 7, model rerun on the transistor records of attempt 4), because an edge that turns a single cell off then carries the whole charge. It was not kept.
     - Open. The row stays in signoff/pending with 0.34 LSB. The remaining errors are the on steps of 15 and 16 cells (0.15 to 0.34 LSB, both seeds) and, on seed 2, a held-cycle error that alternates by about 0.2 LSB as the rotation swaps the cells that move. The switches' own mismatch moves each common source between its two sides by 4.6 to 6.0 mV rms at equal drain voltage, and the whole DAC draws the same switches as the timing circuit, but these offsets did not fit the alternation with one sign on both seeds.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
-
 6. **Common-source charge scatters from seed to seed.** In the clean-clone CI run C4 (commit 94fa4f5, README section 3) the timing run's half steps gave msb_source_follow_f of 10.9 to 29.1 fF over the ten tt seeds, against 14 to 16 fF expected from k = 0.072 and the extracted cell nets. The four half steps are read from two different halves of the segment, and each half carries its own switch-pair term (section 8, entry 8), which the fit takes for common-source charge. Not fixed. The model's plain-mode SFDR at tt fell from 64.8 to 69.0 dBc (C3) to 62.0 to 69.0 dBc with the term, and the DWA records to 49.9 to 58.7 dBc, lowest on the seed with the largest fit (seed 10, 29.1 fF). The term is physical, since the output capacitance of a current-steering DAC that follows its code distorts, but its size on each seed rests on that fit.
 7. **Held-code glitch over 2 pV*s at ss_cold.** The dwa bench's held code 132 gave idle_pvs of 2.27 pV*s on seed 2 at ss_cold, against 1.05 pV*s on seed 1 and 0.96 to 1.33 pV*s at tt and ff_hot (`signoff sim signoff/lodrivesegdac.toml dwa`, two seeds at each corner, before the clean-clone run). Every held cycle moves 15 MSB cells each way, and its glitch is the sum of their on-off differences, which the switch pairs' mismatch sets (section 8). Not fixed: the row dwa_idle_glitch is in signoff/pending.
 
