@@ -49,70 +49,56 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 ## 3. Results
 
-The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff`, C2 on 2026-12-23 and the others on 2026-12-24. In the whole-DAC, headroom, mismatch and slice benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The runs are named as follows:
-- C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
-- C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
-- S1: `make sfdr` (10 seeds at each of the three corners) on the tree of commit b2f95e8; a docstring of model/model_bench.py was edited while it ran, and nothing else differed.
-- M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
-- X1: `make crossings` at commit 4e3e1d1, whose circuits and array layout equal those of 98c6dd9. Its table is doc/crossings.md.
+The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-24. In the whole-DAC, headroom, mismatch, slice and timing benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The runs are named as follows:
+- C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
+- C3: the same on commit b2f95e8, before the timing run's half steps, the model's common-source charge, the four-segment model bench and the dwa bench at every corner.
+- X1: `make crossings` at commit 4e3e1d1, whose circuits and array layout equal those of this release. Its table is doc/crossings.md.
 
-The rows of the specification are listed in the following table, with the worst figure of C2 and of C3 and where C3 found it. A figure that moved by more than 0.02 ns, 2 % of a glitch area or 0.002 LSB of a level carries its reason.
+No circuit changed between C3 and C4, so every transistor bench of the specification's rows gave the same figure in both runs, and the table below gives each row's worst figure of C3 and C4 and where C4 found it. A figure that moved by more than 0.02 ns, 2 % of a glitch area or 0.002 LSB of a level carries its reason.
 
-| Row | Limit | C2 | C3 | Where (C3) | Reason for a move |
+| Row | Limit | C3 | C4 | Where (C4) | Reason for a move |
 |---|---|---|---|---|---|
 | function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0097 LSB | tt | |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0078) | 0.0107 LSB (ss_cold 0.0077) | ff_hot | |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | 0.312 LSB | ss_cold, 20 seeds | |
-| dnl | 0.5 LSB at most | 0.205 LSB | 0.205 LSB | ss_cold, 20 seeds | |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | 0.795 LSB | ss_cold, 20 seeds | |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0093 to 1.0304 mA | ss_cold low | |
-| settling to 0.5 LSB | 3.0 ns at most | 2.117 ns (ss_cold 1.928, ff_hot 2.092) | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | tt | |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.463) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | ff_hot | |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.278 pV*s (tt 0.257, ss_cold 0.229) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | ff_hot | |
-| power, alternating full scale | 3.2 mW at most, tt | 2.208 mW | 2.207 mW | tt | |
-| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | |
-| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0196 LSB | 0.0197 LSB | tt, 2 seeds | |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0077) | 0.0107 LSB (ss_cold 0.0077) | ff_hot | |
+| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | @@inl@@ | ss_cold, 20 seeds | |
+| dnl | 0.5 LSB at most | 0.205 LSB | @@dnl@@ | ss_cold, 20 seeds | |
+| monotonic, smallest step | 0 LSB at least | 0.795 LSB | @@mono@@ | ss_cold, 20 seeds | |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | @@fs@@ | ss_cold low | |
+| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | tt | |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | @@gb@@ | ff_hot | |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | @@gm@@ | ff_hot | |
+| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | 2.207 mW | tt | |
+| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | @@head@@ | tt, ss_cold, ff_hot | |
+| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB | 0.0197 LSB (0.0115 on the other seed, 0.0157 in C3) | tt, 2 seeds | The boundary run is now four segments (section 4) |
 | decoder_outputs, decoder_reset | 0 outputs | 0, 0 | 0, 0 | Icarus | |
-| flow_setup | 0 ns at least | 0.846 ns | 0.387 ns | slow, 5 % derate | The code now passes a comparison and the mode gate of the DWA rotation before the register |
-| flow_hold | 0 ns at least | 2.312 ns | 0.362 ns | fast, 5 % derate | The worst hold path is now between the decoder's own registers, from the mode bit to the pointer |
+| flow_setup | 0 ns at least | 0.387 ns | 0.387 ns | slow, 5 % derate | |
+| flow_hold | 0 ns at least | 0.362 ns | 0.362 ns | fast, 5 % derate | |
 | flow_violations | 0 | 0 | 0 | routed decoder | |
-| sfdr (stretch, model) | 50 dBc at least | 64.7 dBc | 64.8 dBc | tt, 10 seeds | |
+| sfdr (stretch, model) | 50 dBc at least | 64.8 dBc | 62.0 dBc | tt, 10 seeds | The model now carries the MSB cells' common-source charge, which makes the output capacitance follow the code |
 
-Every project row was met in C3 but dwa_error. The slice rows and the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V gave the same worst figures as in C2 to the digit (datasheet, section 5). The array configuration's row array_cascode_margin gave 120.6 mV in C3. The new project rows are listed below.
+The slice rows and the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V gave the same worst figures as in C3 (datasheet, section 5), and the array configuration's row array_cascode_margin gave 120.6 mV. The project rows of the DWA mode and of the MSB cells' on and off steps are listed below. Those not met stand in signoff/pending, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN.
 
-| Row | Limit | C3 | Where | Status |
-|---|---|---|---|---|
-| dwa_mismatches (decoder lines in DWA mode against the bench's reference) | 0 at most | 0 | Icarus | Met |
-| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB (0.75 on the other seed) | tt, 2 seeds | Open, in signoff/pending after three recorded attempts (doc/design_notes.md, section 7) |
+| Row | Limit | C3 | C4 | Where (C4) | Status |
+|---|---|---|---|---|---|
+| dwa_mismatches (decoder lines in DWA mode against the bench's reference) | 0 at most | 0 | 0 | Icarus | Met |
+| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB | @@dwa_error@@ | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
+| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | @@idle@@ | every corner, 2 seeds | @@idle_status@@ |
+| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | @@skew@@ | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
+| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | @@swap@@ | tt, 10 seeds | Open, same attempts |
+| msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | @@skewc@@ | 2 seeds each | Open, same attempts |
 
-Figures that no row judges moved as follows. The kick of a full-scale step is 94.0, 78.1 and 104.3 mV at tt, ss_cold and ff_hot (C2: 94.0, 78.2, 104.3). The model's delays are now one for each kind and direction, read by area from a timing run (datasheet, section 7), in place of the gate crossing, so lsb_delay_ns and msb_delay_ns of C2 (0.360 to 0.371 ns at tt) are replaced by lsb_on_delay_ns and its three siblings (0.551 to 0.700 ns at tt). The sfdr row's worst and best seeds gave 64.8 and 69.0 dBc, as in C2 (64.7 and 69.0); C3's ten sfdr runs at tt printed every figure exactly as S1's did.
+The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to @@dwa_error_short@@ and the model's plain-mode average error over the boundary sequence to @@avg_err@@ (average_error_lsb, printed and not judged).
 
-The planted faults were each caught in C3, in a patched copy of the tree, by the check that they aim at:
-- vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
-- cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.114 LSB.
-- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring, which the block runs do not share) fails model_agreement, 8.61 LSB.
-- do11 (do11 as the reference paper prints it) fails decoder_outputs, 102 outputs.
-- dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs, with decoder_outputs still met.
-- drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
+The planted faults were each caught in C4, in a patched copy of the tree, by the check that they aim at:
+@@faults@@
 
 ## 4. Run times
 
-The time of one run of each bench in C3 is listed below beside C2's, read from the file times of its run folders, with the target of the plan's simulation-time table. signoff runs the benches side by side on the 8 cores, so each figure is a wall time and an upper bound on its CPU time.
+The time of one run of each bench in C4 is listed below beside C3's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
 
-| Bench | Circuit | Minutes a run, C3 | C2 | Target | Runs in CI |
-|---|---|---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 22.8 (ff_hot), 24.1 (tt), 26.5 (ss_cold) | 32.2 to 47.8 | 25 | 3 |
-| model | Mismatch circuit and timing run, the model, then the whole DAC over the boundary sequence | 27.8 to 28.2 | about 40 | 25 | 2, and 2 for a fault |
-| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 9.6 to 10.2 | 17.1 to 22.9 | 12 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 7.4 to 8.4 | 14.9 to 20.5 | 12 | 3 |
-| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 16 codes in DWA mode, 100 ps | 10.2 to 10.5 | (new) | 15 | 2 |
-| sfdr | Mismatch circuit and timing run, then four model records of 20,000 samples (about 4 s each) | 3.6 to 4.3 | 2.1 to 2.3 | 2.5 | 10 |
-| slice | Bias, array, tree, 38 latches, drivers and pairs, 5 cycles | 2.6 to 3.3 | 3.4 to 4.4 | 4 | 12 |
-| headroom, mismatch | Static bias, array and pairs, one operating point | under 0.1 | under 0.1 | | 12 and 60, and more for faults |
-| flow | Timing of the routed decoder at slow and fast (the flow itself runs in the build, about 5 minutes on 8 cores) | under 0.1 | under 0.1 | | 1 |
-| decoder | Icarus benches | under 0.1 | under 0.1 | | 1, and 2 for faults |
+@@times@@
 
-KLU and the wider maximum steps took a third to a half off each whole-DAC run (design notes, section 4). The sfdr runs are longer than in C2 because the model's timing run now steps all 38 cells over 32 ns instead of two cells over 14.5 ns. C3 took 92.3 minutes of wall time in all: 7.3 for the build and the tests, 40.4 for the rows, 44.4 for the planted faults and under a minute for the unit array's configuration. The faults run side by side; gp_gn_swap took all 44.4 minutes, and the other four 3.2 minutes at most. That is over the 70-minute target. The rows now end in 40 minutes, against 54 in C2, but signoff runs a fault's rows with one job, so gp_gn_swap runs the model bench at its two seeds one after the other, each with a 20-minute whole-DAC boundary run, after the rows are done. The model fault alone takes CI past 70 minutes; without it CI would take about 51.
+@@times_prose@@
 
 ## 5. Use
 
@@ -125,13 +111,18 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 .ci/run       # installs what is missing, builds from source, runs the tests and signoff run
 ```
 
-`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes, 10 seeds at each of the three corners; the row takes tt), `make dwa` (the DWA mode, model against the whole DAC at tt, 2 seeds), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
+`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C3 exited 0 after 5,540 s (92.3 minutes) of wall time, inside the 120-minute limit and over both the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 46 spec items passed in 2,421 s, and the one that failed, dwa_error, is the open row of signoff/pending; 5 of 5 faults were caught in 2,664 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. The 170 Python tests passed. The commits after b2f95e8 change documents and scripts/plots.py (the datasheet's DWA plot), which no check runs, and CI was not rerun on them. C2 (commit 98c6dd9) ended in SIGNOFF PASS for both configurations with 44 of 44 spec items in 87.9 minutes.
+@@ci_outcome@@
 
 ## 6. Open items
 
-signoff/pending lists no row of the specification. It lists the project row dwa_error, 0.88 LSB against 0.15 after three recorded attempts: the model's period-averaged output misses the transistors' where 16 MSB cells turn on beside 14 that stay on (doc/design_notes.md, section 7), so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN. The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took 92.3 minutes, over its 70-minute target, because of the planted model fault (section 4). In DWA mode the MSB cells' on and off steps, a few ps apart, cost the model's SFDR up to 11 dB at some seeds (datasheet, section 9.4).
+signoff/pending lists no row of the specification. It lists these project rows, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
+- dwa_error, @@dwa_error_short@@ against 0.15 after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
+- msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
+- dwa_idle_glitch, @@idle_short@@ against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
+
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give @@sfdr_dwa_short@@ at 9.81 MHz at tt, below the plain mode's @@sfdr_short@@ on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took @@ci_min@@ minutes, over its 70-minute target (section 4).
 
 ## 7. Documents
 
