@@ -143,20 +143,27 @@ The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model ru
 
 The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. The half steps alone and beside the other half held on differ only by the common-source charge, so c_f is read from them, and each delay also leaves out the shift that c_f gives its own step in the model. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
-The parameters that the block runs gave and the model's figures are listed below.
+The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C4 unless a line says otherwise.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| LSB and MSB gate delay, CLK to the gate crossing | 0.366 to 0.371 ns, 0.359 to 0.367 ns | tt, 10 seeds | C3 (sfdr) |
-| LSB and MSB ramp | 0.033 to 0.036 ns, 0.031 to 0.034 ns | tt, 10 seeds | C3 (sfdr) |
-| LSB step by area, on and off (7 cells) | 0.714 to 0.781 ns, 0.763 to 0.825 ns | tt, 10 seeds | C3 (sfdr) |
-| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C3 (sfdr) |
-| Model delays, LSB on and off | 0.589 to 0.656 ns, 0.638 to 0.700 ns | tt, 10 seeds | C3 (sfdr) |
-| Model delays, MSB on and off | 0.556 to 0.563 ns, 0.551 to 0.556 ns | tt, 10 seeds | C3 (sfdr) |
-| Model delays, MSB on and off, at ss_cold and ff_hot | 0.773 to 0.784 and 0.769 to 0.773 ns; 0.447 to 0.453 and 0.443 to 0.448 ns | 10 seeds each | S1 |
-| error_lsb, settled levels of the boundary sequence | 0.0157 and 0.0197 LSB | tt, 2 seeds | C3 (C2 and M1: 0.0157 and 0.0196) |
-| span_difference_lsb, codes 7 to 248 | 0.011 and 0.027 LSB | tt, 2 seeds | C3 (C2 and M1 gave the same to three digits) |
-| sfdr_dbc | 64.8 to 69.0 dBc | tt, 10 seeds | C3 |
+| LSB and MSB gate delay, CLK to the gate crossing | 0.366 to 0.371 ns, 0.359 to 0.366 ns | tt, 10 seeds | C4 (sfdr) |
+| LSB and MSB ramp | 0.033 to 0.036 ns, 0.031 to 0.034 ns | tt, 10 seeds | C4 (sfdr) |
+| LSB step by area, on and off (7 cells) | 0.714 to 0.780 ns, 0.764 to 0.825 ns | tt, 10 seeds | C4 (sfdr) |
+| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C4 (sfdr) |
+| Half step from none and beside the other half, on (15 cells) | 0.679 to 0.697 ns, 0.710 to 0.724 ns | tt, 10 seeds | C4 (sfdr) |
+| Half step beside the other half and to none, off (15 cells) | 0.680 to 0.693 ns, 0.707 to 0.724 ns | tt, 10 seeds | C4 (sfdr) |
+| msb_skew_ps, on step less off step of the 31 cells | 1.91 to 12.39 ps | tt, 10 seeds | C4 (sfdr) |
+| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.24 to 9.19 ps | tt, 10 seeds | C4 (sfdr) |
+| msb_source_follow_f, common-source charge a volt | 10.9 to 29.1 fF | tt, 10 seeds | C4 (sfdr) |
+| Model delays, LSB on and off | 0.557 to 0.635 ns, 0.618 to 0.675 ns | tt, 10 seeds | C4 (sfdr) |
+| Model delays, MSB on and off | 0.557 to 0.564 ns, 0.550 to 0.555 ns | tt, 10 seeds | C4 (sfdr) |
+| error_lsb, settled levels of the boundary sequence | 0.0115 and 0.0197 LSB | tt, 2 seeds | C4 (C3: 0.0157 and 0.0197) |
+| span_difference_lsb, codes 7 to 248 | 0.007 and 0.027 LSB | tt, 2 seeds | C4 (C3: 0.011 and 0.027) |
+| average_error_lsb, period averages of the boundary sequence | 0.170 and 0.197 LSB | tt, 2 seeds | C4 |
+| sfdr_dbc | 62.0 to 69.0 dBc | tt, 10 seeds | C4 (C3: 64.8 to 69.0) |
+
+The common-source charge read from the half steps scatters by a factor of almost three over the seeds, against 14 to 16 fF expected from the follow factor of 0.072 and the extracted cell nets, because the two halves that the four half steps come from carry different switch-pair mismatch (design notes, section 7). The model bench's settled levels do not move with the charge (model runs with and without it, 0.0 uV), but its period averages and its SFDR records do. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 6.2 uV at tt (design notes, section 4).
 
 With ideal cells the model gives 69.0 dBc, the quantisation limit of the coherent record, so the spread of the seeds comes from the cell currents. A 50 ps skew between LSB and MSB cells leaves its largest line at -80 dBc (model, run by hand before the model took on and off delays). The LSB cells' steps are later, as a fixed charge an edge weighs more against the 4 uA of an LSB cell than against the 32 uA of an MSB cell; their weight in a step is small.
 
