@@ -54,7 +54,8 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 ## 5. Characteristics
 
-Every figure below was simulated in ngspice through `signoff`, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+Every figure below was simulated in ngspice through `signoff`, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+- C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, the run of this release. No circuit changed since C3, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
 - C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. The README compares each of its figures with C2.
 - C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
 - S1: `make sfdr`, 10 seeds at each corner, on the tree of commit b2f95e8 (a docstring of model/model_bench.py was edited while it ran, and nothing else differed).
@@ -78,7 +79,7 @@ The rows of the specification are listed in the following table, with the worst 
 | headroom_sink | 0 mV at least | 54.4 mV | tt | C3 | Extracted |
 | headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
 | headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C3 | Extracted |
-| model_agreement | 0.15 LSB at most | 0.0197 LSB | tt, 2 seeds | C3 | Model against extracted |
+| model_agreement | 0.15 LSB at most | 0.0197 LSB | tt, 2 seeds | C4 | Model against extracted |
 | decoder_outputs | 0 outputs | 0 | every code, both orders | C3 | RTL in Icarus |
 | decoder_reset | 0 outputs | 0 | Icarus | C3 | RTL in Icarus |
 | flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C3 | Routed decoder |
@@ -89,7 +90,7 @@ The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 64.8 dBc (best seed 69.0; ss_cold 62.9, ff_hot 66.4 in S1) | tt, 10 seeds | C3 | Model |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold @@sfdr_ss@@, ff_hot @@sfdr_ff@@ on 2 seeds) | tt, 10 seeds | C4 | Model |
 | glitch_boundary_stretch | 1 pV*s at most | 0.679 pV*s | ff_hot | C3 | Extracted |
 | glitch_midscale_stretch | 1 pV*s at most | 0.279 pV*s | ff_hot | C3 | Extracted |
 
@@ -107,7 +108,11 @@ The project's own rows hold the stack and the switching slice at every corner an
 | slice rows at both supply splits | as above | within the rows above | every corner | C3 | Extracted |
 | array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
 | dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C3 | RTL in Icarus |
-| dwa_error (open) | 0.15 LSB at most | 0.883 LSB (0.755 on the other seed) | tt, 2 seeds | C3 | Model against extracted |
+| dwa_error (open) | 0.15 LSB at most | @@dwa_error@@ | tt, 2 seeds | C4 | Model against extracted |
+| dwa_idle_glitch | 2 pV*s at most | @@idle@@ | every corner, 2 seeds | C4 | Extracted |
+| msb_skew (open) | within +-3 ps | 1.91 to 12.39 ps | tt, 10 seeds | C4 | Extracted, timing run |
+| msb_swap_skew (open) | within +-3 ps | -3.24 to 9.19 ps | tt, 10 seeds | C4 | Extracted, timing run |
+| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | @@skewc@@ | ss_cold and ff_hot, 2 seeds | C4 | Extracted, timing run |
 
 A 0 to 255 step first moves the output the wrong way, by 94.0 mV at tt, 78.1 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, run C3), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
