@@ -262,10 +262,11 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 | R2-1 to R2-3 | Closed. R2-1 (the decoder racing the latch tree) is closed by the falling-edge register, the flow's hold and setup windows and the boundary bench at the flow's line delays |
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
 | R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is open (section 9.3) |
+| R5-3, R5-4 | R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners, which are open (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels miss the plan's 1 uV by 5.2 uV (section 7), and the run times of section 13. R5-1, R5-2 and R5-5 belong to the drawn switch row, which is not built yet |
 
 ## 12. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C3 by the check that it aims at.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C4 by the check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -278,33 +279,18 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## 13. CI time
 
-C3 took 92.3 minutes of wall time on the 8 cores, over the 70-minute target of the plan's simulation-time table and the 30-minute aim. Each bench's minutes a run, read from the file times of C3's run folders, are listed below.
-
-| Part | Runs | Minutes a run | Minutes of the wall time |
-|---|---|---|---|
-| Build (co-simulation library, array layout, routed decoder on 8 cores) and 170 tests | 1 | 7.3 | 7.3 |
-| boundary | 3 | 22.8 to 26.5 | |
-| model (timing run, model, whole DAC over the boundary sequence) | 2 | 27.8 to 28.2 | |
-| glitch | 3 | 9.6 to 10.2 | |
-| fullscale | 3 | 7.4 to 8.4 | |
-| dwa | 2 | 10.2 to 10.5 | |
-| sfdr | 10 | 3.6 to 4.3 | |
-| slice | 12 | 2.6 to 3.3 | |
-| headroom, mismatch, decoder, flow | 74 | under 0.1 | |
-| All rows, side by side | | | 40.4 |
-| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 21.6 to 22.8 | 44.4 |
-| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 3.2 | |
-| Unit array configuration, with its layout fault | 1 | under 1 | under 1 |
-
-The rows take 40.4 minutes against 54.2 in C2, since KLU and the wider maximum steps took a third to a half off each whole-DAC run. The planted model fault then runs the model bench's 20-minute whole-DAC run twice in a row, because signoff runs a fault with one job, and that alone puts CI over 70 minutes.
+@@ci13@@
 
 ## 14. Open items
 
-signoff/pending lists no row of the specification, so every row of the specification is met in C3. It lists one project row, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C3), while signoff/unit_array.toml ends in SIGNOFF PASS:
-- dwa_error, 0.883 LSB against 0.15 after three recorded attempts. The model's period-averaged output misses the transistors' on the two steps where 16 MSB cells turn on beside 14 that stay on (section 9.3; design notes, section 7).
+signoff/pending lists no row of the specification, so every row of the specification is met in C4. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C4), while signoff/unit_array.toml ends in SIGNOFF PASS:
+- dwa_error, @@dwa_error_short@@ against 0.15 after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
+- msb_skew, msb_swap_skew, msb_skew_corners and msb_swap_skew_corners, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets spreads the segment's on-off difference by about 6 ps at one sigma (section 9.3; design notes, section 8).
+- dwa_idle_glitch, @@idle_short@@ against 2 pV*s at ss_cold on one seed (section 9.4).
 
 The items below are open as design facts rather than rows:
-- In DWA mode, the MSB cells' on and off steps, up to 15 ps apart over the seeds, cost the model's SFDR up to 11 dB at 9.81 MHz and in the low tone's band (section 9.4). With equal on and off delays the model's DWA record returns to the quantisation limit (section 9.4), but no bench holds the difference to a limit and no circuit change has been made for it.
+- The model's DWA records give less SFDR than its plain ones on every seed (section 9.3), because the MSB cells' on and off steps differ and the common-source charge follows the number of cells that move.
+- The four-segment model bench's levels differ from those of one uncut run by up to 6.2 uV at tt, over the plan's 1 uV (section 7).
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
-- CI is over its 70-minute target and its 30-minute aim. C3 took 92.3 minutes, of which the planted model fault took 44.4 after the rows (section 13).
+- CI is over its 70-minute target and its 30-minute aim (section 13).
