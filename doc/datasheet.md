@@ -228,7 +228,10 @@ The figures are listed below, each as the worst and best over the seeds. They co
 ### 9.4 Cost at a held code
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
-@@COST@@
+- The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb over the 8 held cycles and idle_ripple_model_lsb over all 31 pointer positions of the model are given in section 9.3.
+- Each held cycle carries a glitch at its latch edge, up to @@idle_short@@ (idle_pvs, C4), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
+- The supply power at code 132 is @@power_tt@@ in DWA mode against @@power_plain_tt@@ in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C4), @@power_corners@@. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
+- The MSB cells' on step and off step differ by msb_skew_ps, and the rotation turns that difference into an error that follows the signal, so sfdr_dwa_dbc falls with it (section 9.3).
 
 ### 9.5 Rows
 
