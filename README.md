@@ -60,15 +60,15 @@ No circuit changed between C3 and C4, so every transistor bench of the specifica
 |---|---|---|---|---|---|
 | function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0097 LSB | tt | |
 | function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0077) | 0.0107 LSB (ss_cold 0.0077) | ff_hot | |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | @@inl@@ | ss_cold, 20 seeds | |
-| dnl | 0.5 LSB at most | 0.205 LSB | @@dnl@@ | ss_cold, 20 seeds | |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | @@mono@@ | ss_cold, 20 seeds | |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | @@fs@@ | ss_cold low | |
+| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | 0.312 LSB | ss_cold, 20 seeds | |
+| dnl | 0.5 LSB at most | 0.205 LSB | 0.205 LSB | ss_cold, 20 seeds | |
+| monotonic, smallest step | 0 LSB at least | 0.795 LSB | 0.795 LSB | ss_cold, 20 seeds | |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0093 to 1.0304 mA | ss_cold low | |
 | settling to 0.5 LSB | 3.0 ns at most | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | tt | |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | @@gb@@ | ff_hot | |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | @@gm@@ | ff_hot | |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | ff_hot | |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | ff_hot | |
 | power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | 2.207 mW | tt | |
-| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | @@head@@ | tt, ss_cold, ff_hot | |
+| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | |
 | model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB | 0.0197 LSB (0.0115 on the other seed, 0.0157 in C3) | tt, 2 seeds | The boundary run is now four segments (section 4) |
 | decoder_outputs, decoder_reset | 0 outputs | 0, 0 | 0, 0 | Icarus | |
 | flow_setup | 0 ns at least | 0.387 ns | 0.387 ns | slow, 5 % derate | |
@@ -83,11 +83,11 @@ The slice rows and the headroom and slice rows at both supply splits and at 85 C
 | dwa_mismatches (decoder lines in DWA mode against the bench's reference) | 0 at most | 0 | 0 | Icarus | Met |
 | dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB | @@dwa_error@@ | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
 | dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | @@idle@@ | every corner, 2 seeds | @@idle_status@@ |
-| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | @@skew@@ | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
-| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | @@swap@@ | tt, 10 seeds | Open, same attempts |
+| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | 1.91 to 12.39 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
+| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | -3.24 to 9.19 ps | tt, 10 seeds | Open, same attempts |
 | msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | @@skewc@@ | 2 seeds each | Open, same attempts |
 
-The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to @@dwa_error_short@@ and the model's plain-mode average error over the boundary sequence to @@avg_err@@ (average_error_lsb, printed and not judged).
+The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to @@dwa_error_short@@ and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
 
 The planted faults were each caught in C4, in a patched copy of the tree, by the check that they aim at:
 @@faults@@
@@ -122,7 +122,7 @@ signoff/pending lists no row of the specification. It lists these project rows, 
 - msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
 - dwa_idle_glitch, @@idle_short@@ against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
 
-The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give @@sfdr_dwa_short@@ at 9.81 MHz at tt, below the plain mode's @@sfdr_short@@ on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took @@ci_min@@ minutes, over its 70-minute target (section 4).
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.7 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took @@ci_min@@ minutes, over its 70-minute target (section 4).
 
 ## 7. Documents
 
