@@ -85,7 +85,7 @@ The slice rows and the headroom and slice rows at both supply splits and at 85 C
 | dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | @@idle@@ | every corner, 2 seeds | @@idle_status@@ |
 | msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | 1.91 to 12.39 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
 | msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | -3.24 to 9.19 ps | tt, 10 seeds | Open, same attempts |
-| msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | @@skewc@@ | 2 seeds each | Open, same attempts |
+| msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | 2 seeds each | Open, same attempts |
 
 The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to @@dwa_error_short@@ and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
 

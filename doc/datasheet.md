@@ -90,7 +90,7 @@ The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold @@sfdr_ss@@, ff_hot @@sfdr_ff@@ on 2 seeds) | tt, 10 seeds | C4 | Model |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold 65.0, ff_hot 62.1 on 2 seeds) | tt, 10 seeds | C4 | Model |
 | glitch_boundary_stretch | 1 pV*s at most | 0.679 pV*s | ff_hot | C3 | Extracted |
 | glitch_midscale_stretch | 1 pV*s at most | 0.279 pV*s | ff_hot | C3 | Extracted |
 
@@ -112,7 +112,7 @@ The project's own rows hold the stack and the switching slice at every corner an
 | dwa_idle_glitch | 2 pV*s at most | @@idle@@ | every corner, 2 seeds | C4 | Extracted |
 | msb_skew (open) | within +-3 ps | 1.91 to 12.39 ps | tt, 10 seeds | C4 | Extracted, timing run |
 | msb_swap_skew (open) | within +-3 ps | -3.24 to 9.19 ps | tt, 10 seeds | C4 | Extracted, timing run |
-| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | @@skewc@@ | ss_cold and ff_hot, 2 seeds | C4 | Extracted, timing run |
+| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C4 | Extracted, timing run |
 
 A 0 to 255 step first moves the output the wrong way, by 94.0 mV at tt, 78.1 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, run C3), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
