@@ -223,7 +223,9 @@ The figures are listed below, each as the worst and best over the seeds. They co
 
 @@DWA_TABLE@@
 
-@@DWA_PROSE@@
+At every corner and seed the model's DWA records give less SFDR than its plain ones, at tt 49.9 to 58.7 dBc against 62.0 to 69.0 dBc at 9.81 MHz and 50.0 to 58.2 dBc against 63.6 to 69.0 dBc in the low tone's band, so the worst DWA seed misses the plain mode's worst at each corner and at both tones. Two effects of the switch pairs set it. The MSB cells' on and off steps differ by msb_skew_ps, and the rotation, which moves cells at every code, turns that difference into an error that follows the signal. The common-source charge of section 7 depends on how many cells move and how far their outputs swing, which in DWA mode follows the signal's level too. The seed with the largest common-source charge gives the lowest DWA figure (tt seed 10, 29.1 fF, 49.9 dBc), and the charge read on each seed scatters with the halves' mismatch (section 7), so part of that spread is the fit's. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
+
+@@DWA_ERROR_PROSE@@
 
 ### 9.4 Cost at a held code
 
