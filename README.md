@@ -81,13 +81,13 @@ The slice rows and the headroom and slice rows at both supply splits and at 85 C
 | Row | Limit | C3 | C4 | Where (C4) | Status |
 |---|---|---|---|---|---|
 | dwa_mismatches (decoder lines in DWA mode against the bench's reference) | 0 at most | 0 | 0 | Icarus | Met |
-| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB | @@dwa_error@@ | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
-| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | @@idle@@ | every corner, 2 seeds | @@idle_status@@ |
+| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB | 0.342 LSB (0.299 on the other seed) | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
+| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | 2.269 pV*s at ss_cold seed 2 (1.051 on seed 1, tt 1.017 and 1.331, ff_hot 1.027 and 0.956) | every corner, 2 seeds | Open at ss_cold seed 2, in signoff/pending |
 | msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | 1.91 to 12.39 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
 | msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | -3.24 to 9.19 ps | tt, 10 seeds | Open, same attempts |
 | msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | 2 seeds each | Open, same attempts |
 
-The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to @@dwa_error_short@@ and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
+The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to 0.34 LSB and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
 
 The planted faults were each caught in C4, in a patched copy of the tree, by the check that they aim at:
 @@faults@@
@@ -118,9 +118,9 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 ## 6. Open items
 
 signoff/pending lists no row of the specification. It lists these project rows, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
-- dwa_error, @@dwa_error_short@@ against 0.15 after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
+- dwa_error, 0.34 LSB against 0.15 after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
 - msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
-- dwa_idle_glitch, @@idle_short@@ against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
+- dwa_idle_glitch, 2.27 pV*s against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
 
 The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.7 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took @@ci_min@@ minutes, over its 70-minute target (section 4).
 

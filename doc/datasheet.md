@@ -108,8 +108,8 @@ The project's own rows hold the stack and the switching slice at every corner an
 | slice rows at both supply splits | as above | within the rows above | every corner | C3 | Extracted |
 | array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
 | dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C3 | RTL in Icarus |
-| dwa_error (open) | 0.15 LSB at most | @@dwa_error@@ | tt, 2 seeds | C4 | Model against extracted |
-| dwa_idle_glitch | 2 pV*s at most | @@idle@@ | every corner, 2 seeds | C4 | Extracted |
+| dwa_error (open) | 0.15 LSB at most | 0.342 LSB (0.299 on the other seed) | tt, 2 seeds | C4 | Model against extracted |
+| dwa_idle_glitch | 2 pV*s at most | 2.269 pV*s at ss_cold seed 2 (1.051 on seed 1, tt 1.017 and 1.331, ff_hot 1.027 and 0.956) | every corner, 2 seeds | C4 | Extracted |
 | msb_skew (open) | within +-3 ps | 1.91 to 12.39 ps | tt, 10 seeds | C4 | Extracted, timing run |
 | msb_swap_skew (open) | within +-3 ps | -3.24 to 9.19 ps | tt, 10 seeds | C4 | Extracted, timing run |
 | msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C4 | Extracted, timing run |
@@ -219,20 +219,35 @@ DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives i
 
 The dwa bench (model/model_bench.py dwa) runs at tt, ss_cold and ff_hot on the extracted array with 2 seeds at each. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. Code 132 is then held for 4 more cycles with DWA_EN low, which swaps the rotated cells back to lines 1 to 16 once and then holds still, 27 cycles from reset in all. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch. It also prints the timing run's msb_skew_ps and msb_swap_skew_ps (section 7).
 
-The figures are listed below, each as the worst and best over the seeds. They come from C4 (model against the extracted array for the dwa bench, model with cell currents and timing from the extracted array's mismatch and timing runs for the sfdr bench).
+The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C4 (model against the extracted array for the dwa bench, model with cell currents and timing from the extracted array's mismatch and timing runs for the sfdr bench).
 
-@@DWA_TABLE@@
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines, Icarus | | |
+| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.299 and 0.342 LSB | 0.193 and 0.574 LSB | 0.202 and 0.322 LSB |
+| dwa_settled_error_lsb | 0.019 and 0.033 LSB | 0.059 and 0.049 LSB | 0.026 and 0.031 LSB |
+| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.390 LSB | 0.245 and 0.465 LSB | 0.178 and 0.340 LSB |
+| idle_ripple_model_lsb, the model over all 31 pointer positions | 0.242 and 0.386 LSB | 0.285 and 0.461 LSB | 0.212 and 0.337 LSB |
+| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 1.017 and 1.331 pV*s | 1.051 and 2.269 pV*s | 1.027 and 0.956 pV*s |
+| held_power_dwa_mw, code 132 held in DWA mode | 2.068 and 2.064 mW | 1.771 and 1.767 mW | 2.405 and 2.402 mW |
+| held_power_plain_mw, code 132 held in the plain mode | 1.588 and 1.584 mW | 1.392 and 1.388 mW | 1.800 and 1.797 mW |
+| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 62.0 to 69.0 dBc | 65.0 and 65.0 dBc | 62.1 and 62.9 dBc |
+| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 49.9 to 58.7 dBc | 58.8 and 59.1 dBc | 53.1 and 53.8 dBc |
+| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.6 to 69.0 dBc | 69.0 and 62.5 dBc | 69.0 and 64.2 dBc |
+| sfdr_low_dwa_dbc, the same in DWA mode | 50.0 to 58.2 dBc | 58.6 and 59.5 dBc | 53.1 and 54.0 dBc |
+| msb_skew_ps (rows, within +-3 ps) | 1.91 to 12.39 ps | 7.06 and 7.37 ps | 1.84 and 1.63 ps |
+| msb_swap_skew_ps (rows, within +-3 ps) | -3.24 to 9.19 ps | 3.11 and 1.56 ps | 0.13 and -1.17 ps |
 
 At every corner and seed the model's DWA records give less SFDR than its plain ones, at tt 49.9 to 58.7 dBc against 62.0 to 69.0 dBc at 9.81 MHz and 50.0 to 58.2 dBc against 63.6 to 69.0 dBc in the low tone's band, so the worst DWA seed misses the plain mode's worst at each corner and at both tones. Two effects of the switch pairs set it. The MSB cells' on and off steps differ by msb_skew_ps, and the rotation, which moves cells at every code, turns that difference into an error that follows the signal. The common-source charge of section 7 depends on how many cells move and how far their outputs swing, which in DWA mode follows the signal's level too. The seed with the largest common-source charge gives the lowest DWA figure (tt seed 10, 29.1 fF, 49.9 dBc), and the charge read on each seed scatters with the halves' mismatch (section 7), so part of that spread is the fit's. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
 
-@@DWA_ERROR_PROSE@@
+dwa_error_lsb is 0.299 and 0.342 LSB at tt against the row's 0.15 LSB, down from 0.88 LSB in C3, since the model now carries the common-source charge, and it stays open in signoff/pending after five recorded attempts (design notes, section 7). The settled levels agree within 0.059 LSB at every corner. What remains are the steps that turn 15 or 16 MSB cells on from none, which the transistors take later than the full segment's step by more than the charge explains, and on some seeds a held-cycle error whose sign alternates as the rotation moves different cells. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.193 and 0.574 LSB and at ff_hot 0.202 and 0.322 LSB.
 
 ### 9.4 Cost at a held code
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
 - The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb over the 8 held cycles and idle_ripple_model_lsb over all 31 pointer positions of the model are given in section 9.3.
-- Each held cycle carries a glitch at its latch edge, up to @@idle_short@@ (idle_pvs, C4), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
-- The supply power at code 132 is @@power_tt@@ in DWA mode against @@power_plain_tt@@ in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C4), @@power_corners@@. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
+- Each held cycle carries a glitch at its latch edge, up to 2.27 pV*s (idle_pvs, C4), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
+- The supply power at code 132 is 2.068 and 2.064 mW in DWA mode against 1.588 and 1.584 mW in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C4), 1.771 and 1.767 mW against 1.392 and 1.388 mW at ss_cold, and 2.405 and 2.402 mW against 1.800 and 1.797 mW at ff_hot, so the mode costs 0.38 to 0.61 mW at a held code. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
 - The MSB cells' on step and off step differ by msb_skew_ps, and the rotation turns that difference into an error that follows the signal, so sfdr_dwa_dbc falls with it (section 9.3).
 
 ### 9.5 Rows
@@ -289,9 +304,9 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 ## 14. Open items
 
 signoff/pending lists no row of the specification, so every row of the specification is met in C4. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C4), while signoff/unit_array.toml ends in SIGNOFF PASS:
-- dwa_error, @@dwa_error_short@@ against 0.15 after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
+- dwa_error, 0.34 LSB against 0.15 after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
 - msb_skew, msb_swap_skew, msb_skew_corners and msb_swap_skew_corners, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets spreads the segment's on-off difference by about 6 ps at one sigma (section 9.3; design notes, section 8).
-- dwa_idle_glitch, @@idle_short@@ against 2 pV*s at ss_cold on one seed (section 9.4).
+- dwa_idle_glitch, 2.27 pV*s against 2 pV*s at ss_cold on one seed (section 9.4).
 
 The items below are open as design facts rather than rows:
 - The model's DWA records give less SFDR than its plain ones on every seed (section 9.3), because the MSB cells' on and off steps differ and the common-source charge follows the number of cells that move.
