@@ -90,15 +90,30 @@ The slice rows and the headroom and slice rows at both supply splits and at 85 C
 The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to 0.34 LSB and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
 
 The planted faults were each caught in C4, in a patched copy of the tree, by the check that they aim at:
-@@faults@@
+- vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
+- cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.114 LSB.
+- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring, which the block runs do not share) fails model_agreement, 8.61 LSB, now on the four-segment boundary run.
+- do11 (do11 as the reference paper prints it) fails decoder_outputs, 102 outputs.
+- dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs, with decoder_outputs still met.
+- drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
 
 ## 4. Run times
 
 The time of one run of each bench in C4 is listed below beside C3's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
 
-@@times@@
+| Bench | Circuit | Minutes a run, C4 | C3 | Runs in C4 |
+|---|---|---|---|---|
+| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 28.9 to 31.6 | 22.8 to 26.5 | 3 |
+| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 14.1 to 14.6 | 27.8 to 28.2 | 2, and 2 for a fault |
+| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 11.1 to 16.6 | 9.6 to 10.2 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 7.6 to 9.1 | 7.4 to 8.4 | 3 |
+| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 12.9 to 14.3 | 10.2 to 10.5 | 6 |
+| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 5.8 to 11.2 | 3.6 to 4.3 | 14 |
+| slice | Bias, array, tree, 38 latches, drivers and pairs, 5 cycles | 2.4 to 2.7 | 2.6 to 3.3 | 12 |
+| headroom, mismatch | Static bias, array and pairs, one operating point | under 0.1 | under 0.1 | 12 and 60, and more for faults |
+| flow, decoder | Timing of the routed decoder; Icarus benches | under 0.1 | under 0.1 | 1 each, and 2 decoder runs for faults |
 
-@@times_prose@@
+The rows took 54.1 minutes side by side, against 40.4 in C3, because the dwa bench now runs at three corners (6 runs against 2, each 27 cycles against 23), the sfdr bench's timing run holds 62 ns against 32 ns and runs 14 times against 10, and the model bench's five processes a sample share the machine with the boundary and glitch runs. The planted model fault gp_gn_swap took 15.3 minutes for its two seeds, against 44.4 in C3, since its whole-DAC run is now four segments side by side beside the block runs. C4 took 77.5 minutes of wall time in all: about 7.6 for the build and the tests, 54.1 for the rows, 15.3 for the planted faults (the other four ran beside gp_gn_swap in 3.9 minutes at most) and under a minute for the unit array's configuration. That is 7.5 minutes over the 70-minute target. The sfdr bench (14 runs of 5.8 to 11.2 minutes against a target of 2.5) and the dwa bench (6 runs of 12.9 to 14.3 minutes against 11) carry most of the excess; the timing run's 15 ps step already takes a fifth off its iterations (design notes, section 4), and ten sfdr seeds at every corner stay in `make sfdr`.
 
 ## 5. Use
 
@@ -113,7 +128,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-@@ci_outcome@@
+C4 exited 0 after 4,652 s (77.5 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,246 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 921 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. The 211 Python tests passed. The commits after 94fa4f5 change documents, the reasons in signoff/pending and the `make dwa` target, none of which a check runs, and CI was not rerun on them.
 
 ## 6. Open items
 
@@ -122,7 +137,7 @@ signoff/pending lists no row of the specification. It lists these project rows, 
 - msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
 - dwa_idle_glitch, 2.27 pV*s against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
 
-The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.7 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took @@ci_min@@ minutes, over its 70-minute target (section 4).
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.7 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took 77.5 minutes, over its 70-minute target (section 4).
 
 ## 7. Documents
 

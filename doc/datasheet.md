@@ -299,7 +299,25 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## 13. CI time
 
-@@ci13@@
+C4 took 77.5 minutes of wall time on the 8 cores, 7.5 minutes over the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C4's run folders, are listed below beside the plan's targets.
+
+| Part | Runs | Minutes a run | Target | Minutes of the wall time |
+|---|---|---|---|---|
+| Build (co-simulation library, array layout, routed decoder on 8 cores) and 211 tests | 1 | about 7.6 | 7 | about 7.6 |
+| boundary | 3 | 28.9 to 31.6 | 25 | |
+| model (four segments side by side, with the block runs beside them) | 2 | 14.1 to 14.6 | 10 | |
+| glitch | 3 | 11.1 to 16.6 | 10 | |
+| fullscale | 3 | 7.6 to 9.1 | 8 | |
+| dwa, 2 seeds at each corner | 6 | 12.9 to 14.3 | 11 | |
+| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 5.8 to 11.2 | 2.5 | |
+| slice, with the crossing rows | 12 | 2.4 to 2.7 | 3 | |
+| headroom, mismatch, decoder, flow | 75 | under 0.1 | | |
+| All rows, side by side | | | 49 | 54.1 |
+| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 15.3 for both | 7 each | 15.3 |
+| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 3.9 | | |
+| Unit array configuration, with its layout fault | 1 | under 1 | | under 1 |
+
+Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The four-segment model bench took the planted model fault from 44.4 to 15.3 minutes. The rows grew from 40.4 to 54.1 minutes with the dwa bench at three corners and the longer timing run, whose half steps and swaps the skew rows and the model's common-source charge need. The sfdr bench's runs miss their 2.5-minute target by two to four times, because each holds the 62 ns timing run.
 
 ## 14. Open items
 
