@@ -134,7 +134,7 @@ The two named transitions at the three corners, relative to the final level:
 
 ![Glitches](datasheet_glitch.png)
 
-The DWA sequence of section 9.3 at tt, the transistors' output of one seed with the model's settled levels, and the model's settled and period-averaged errors on both seeds against the 0.15 LSB of the dwa_error row:
+The DWA sequence at tt as C3 ran it, before it gained its plain-mode hold and before the model carried the common-source charge, the transistors' output of one seed with the model's settled levels, and the model's settled and period-averaged errors on both seeds against the 0.15 LSB of the dwa_error row (not redrawn from C4):
 
 ![DWA sequence](datasheet_dwa.png)
 
