@@ -13,7 +13,7 @@
 * Device probes do not survive extraction, so Vdsat comes from kit devices
 * of unit size held at the same terminal voltages as LSB cell 1 and unit 1
 * of MSB cell 16. They sit after the design so that its mismatch draws are
-* unchanged. Sizes follow spice/unit_array.spice and spice/switch_lsb.spice.
+* unchanged. Sizes follow spice/unit_array.spice and spice/switch_row.spice.
 .param wsink=2.5u lsink=4u wcas=2u lcas=0.5u wswitch=1u lswitch=0.13u
 
 esinkl    RSINKL  0  xarray.sdl1     0  1

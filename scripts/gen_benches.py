@@ -68,10 +68,11 @@ def nodesets(prefix):
 def static_core():
     lines = banner("static_core.inc", "bias, array and switch pairs at rest")
     lines += bias_and_array()
-    lines += ["* Every pair on: GP at AVDD, the drivers' high level, and GN at VSS"]
-    for kind, k in cells():
-        block = "switch_lsb" if kind == "l" else "switch_msb"
-        lines.append(f"xswitch{kind}{k:<3} C{kind.upper()}{k:<3} AVDD VSS O{kind.upper()}{k:<3} AVDD VSS {block}")
+    lines += ["* Every pair on: GP at AVDD, the drivers' high level, and GN at VSS. The off"]
+    lines += ["* drains sit at AVDD."]
+    count = len(cells())
+    lines += gen_top.row_instance("xrow", [f"O{kind.upper()}{k}" for kind, k in cells()], ["AVDD"] * count,
+                                  ["AVDD"] * count, ["VSS"] * count)
     lines += ["", RULE, "* On-side drains", RULE,
               "* Each source stands for the output at full scale, 102 mV below AVDD, and",
               "* its current is the cell current."]
@@ -201,15 +202,9 @@ def slice_core(name="slice_core.inc", title="one LSB and one MSB cell switching"
         name = f"{kind.upper()}{k}"
         lines.append(f"xdriver{kind}{k:<3} Q{name:<4} QB{name:<4} GP{name:<4} GN{name:<4} AVDD VSS driver")
     lines.append("")
-    for kind, k in cells():
-        block = "switch_lsb" if kind == "l" else "switch_msb"
-        name = f"{kind.upper()}{k}"
-        lines.append(f"xswitch{kind}{k:<3} C{name:<4} GP{name:<4} GN{name:<4} IOUTP IOUTN VSS {block}")
-    lines.append("")
-    for kind, k in cells():
-        for side in ("GP", "GN"):
-            lines.append(f"xcw{side.lower()}{kind}{k:<3} {side}{kind.upper()}{k:<3} VSS cparasitic c=8f")
-    lines += ["xcwioutp IOUTP VSS cparasitic c=100f", "xcwioutn IOUTN VSS cparasitic c=100f", ""]
+    count = len(cells())
+    lines += gen_top.row_instance("xrow", ["IOUTP"] * count, ["IOUTN"] * count)
+    lines += ["xbus IOUTP IOUTN VSS output_bus", ""]
     lines += ["* The latches are bistable at the operating point. Each starts with its cell off."]
     lines += nodesets("")
     lines += ["", RULE, "* Supplies, clock, data, reference and loads", RULE]

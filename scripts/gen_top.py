@@ -9,12 +9,19 @@ import sys
 
 LSB_CELLS = 7
 MSB_CELLS = 31
-GATE_WIRE_FF = 8
-OUTPUT_WIRE_FF = 100
 
 
 def cells():
     return [("L", k) for k in range(1, LSB_CELLS + 1)] + [("M", k) for k in range(1, MSB_CELLS + 1)]
+
+
+def row_instance(name, drains_p, drains_n, gates_p=None, gates_n=None):
+    """A switch_row instance; gates default to each cell's own GP and GN lines."""
+    nets = [f"C{kind}{k}" for kind, k in cells()]
+    nets += gates_p or [f"GP{kind}{k}" for kind, k in cells()]
+    nets += gates_n or [f"GN{kind}{k}" for kind, k in cells()]
+    nets += list(drains_p) + list(drains_n) + ["VSS"]
+    return [name] + ["+ " + " ".join(nets[i:i + 8]) for i in range(0, len(nets), 8)] + ["+ switch_row"]
 
 
 def netlist():
@@ -50,19 +57,11 @@ def netlist():
         lines.append(f"xdriver{kind.lower()}{k:<3} Q{kind}{k:<3} QB{kind}{k:<3} GP{kind}{k:<3} GN{kind}{k:<3} AVDD VSS driver")
     lines.append("")
 
-    lines += [rule, "* Switch pairs", rule]
-    for kind, k in cells():
-        block = "switch_lsb" if kind == "L" else "switch_msb"
-        lines.append(f"xswitch{kind.lower()}{k:<3} C{kind}{k:<3} GP{kind}{k:<3} GN{kind}{k:<3} IOUTP IOUTN VSS {block}")
-    lines.append("")
-
-    lines += [rule, "* Estimated wiring", rule,
-              f"* Gate lines {GATE_WIRE_FF} fF each, output buses {OUTPUT_WIRE_FF} fF each"]
-    for kind, k in cells():
-        for side in ("GP", "GN"):
-            lines.append(f"xcw{side.lower()}{kind.lower()}{k:<3} {side}{kind}{k:<3} VSS cparasitic c={GATE_WIRE_FF}f")
-    for node in ("IOUTP", "IOUTN"):
-        lines.append(f"xcw{node.lower()} {node} VSS cparasitic c={OUTPUT_WIRE_FF}f")
+    lines += [rule, "* Switch row and output buses", rule,
+              "* The row keeps each pair's drains as ports, and the top level joins them",
+              "* to the buses."]
+    lines += row_instance("xrow", ["IOUTP"] * len(cells()), ["IOUTN"] * len(cells()))
+    lines.append("xbus IOUTP IOUTN VSS output_bus")
     lines += ["", ".ends lodrivesegdac", ""]
     return "\n".join(lines)
 

@@ -12,8 +12,7 @@ array_tb: bias, unit array and switch pairs at the operating point
 
 .include ../../spice/bias.spice
 .include ../../spice/unit_array.spice
-.include ../../spice/switch_lsb.spice
-.include ../../spice/switch_msb.spice
+.include ../../spice/switch_row.spice
 
 * ----------------------------------------------------------------------------
 * Design under test
@@ -28,44 +27,32 @@ xarray
 + CM17 CM18 CM19 CM20 CM21 CM22 CM23 CM24 CM25 CM26 CM27 CM28 CM29 CM30 CM31
 + VBN VBC 0  unit_array
 
-xswl1   CL1   AVDD 0  OUTL1   AVDD 0  switch_lsb
-xswl2   CL2   AVDD 0  OUTL2   AVDD 0  switch_lsb
-xswl3   CL3   AVDD 0  OUTL3   AVDD 0  switch_lsb
-xswl4   CL4   AVDD 0  OUTL4   AVDD 0  switch_lsb
-xswl5   CL5   AVDD 0  OUTL5   AVDD 0  switch_lsb
-xswl6   CL6   AVDD 0  OUTL6   AVDD 0  switch_lsb
-xswl7   CL7   AVDD 0  OUTL7   AVDD 0  switch_lsb
-xswm1   CM1   AVDD 0  OUTM1   AVDD 0  switch_msb
-xswm2   CM2   AVDD 0  OUTM2   AVDD 0  switch_msb
-xswm3   CM3   AVDD 0  OUTM3   AVDD 0  switch_msb
-xswm4   CM4   AVDD 0  OUTM4   AVDD 0  switch_msb
-xswm5   CM5   AVDD 0  OUTM5   AVDD 0  switch_msb
-xswm6   CM6   AVDD 0  OUTM6   AVDD 0  switch_msb
-xswm7   CM7   AVDD 0  OUTM7   AVDD 0  switch_msb
-xswm8   CM8   AVDD 0  OUTM8   AVDD 0  switch_msb
-xswm9   CM9   AVDD 0  OUTM9   AVDD 0  switch_msb
-xswm10  CM10  AVDD 0  OUTM10  AVDD 0  switch_msb
-xswm11  CM11  AVDD 0  OUTM11  AVDD 0  switch_msb
-xswm12  CM12  AVDD 0  OUTM12  AVDD 0  switch_msb
-xswm13  CM13  AVDD 0  OUTM13  AVDD 0  switch_msb
-xswm14  CM14  AVDD 0  OUTM14  AVDD 0  switch_msb
-xswm15  CM15  AVDD 0  OUTM15  AVDD 0  switch_msb
-xswm16  CM16  AVDD 0  OUTM16  AVDD 0  switch_msb
-xswm17  CM17  AVDD 0  OUTM17  AVDD 0  switch_msb
-xswm18  CM18  AVDD 0  OUTM18  AVDD 0  switch_msb
-xswm19  CM19  AVDD 0  OUTM19  AVDD 0  switch_msb
-xswm20  CM20  AVDD 0  OUTM20  AVDD 0  switch_msb
-xswm21  CM21  AVDD 0  OUTM21  AVDD 0  switch_msb
-xswm22  CM22  AVDD 0  OUTM22  AVDD 0  switch_msb
-xswm23  CM23  AVDD 0  OUTM23  AVDD 0  switch_msb
-xswm24  CM24  AVDD 0  OUTM24  AVDD 0  switch_msb
-xswm25  CM25  AVDD 0  OUTM25  AVDD 0  switch_msb
-xswm26  CM26  AVDD 0  OUTM26  AVDD 0  switch_msb
-xswm27  CM27  AVDD 0  OUTM27  AVDD 0  switch_msb
-xswm28  CM28  AVDD 0  OUTM28  AVDD 0  switch_msb
-xswm29  CM29  AVDD 0  OUTM29  AVDD 0  switch_msb
-xswm30  CM30  AVDD 0  OUTM30  AVDD 0  switch_msb
-xswm31  CM31  AVDD 0  OUTM31  AVDD 0  switch_msb
+xrow
++ CL1 CL2 CL3 CL4 CL5 CL6 CL7 CM1
++ CM2 CM3 CM4 CM5 CM6 CM7 CM8 CM9
++ CM10 CM11 CM12 CM13 CM14 CM15 CM16 CM17
++ CM18 CM19 CM20 CM21 CM22 CM23 CM24 CM25
++ CM26 CM27 CM28 CM29 CM30 CM31 AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 OUTL1 OUTL2 OUTL3 OUTL4 OUTL5 OUTL6
++ OUTL7 OUTM1 OUTM2 OUTM3 OUTM4 OUTM5 OUTM6 OUTM7
++ OUTM8 OUTM9 OUTM10 OUTM11 OUTM12 OUTM13 OUTM14 OUTM15
++ OUTM16 OUTM17 OUTM18 OUTM19 OUTM20 OUTM21 OUTM22 OUTM23
++ OUTM24 OUTM25 OUTM26 OUTM27 OUTM28 OUTM29 OUTM30 OUTM31
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD 0
++ switch_row
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and output holds

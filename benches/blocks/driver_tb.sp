@@ -61,12 +61,38 @@ cvbn    VBN   VSS   2p
 cvbc    VBC   VSS   2p
 
 * ----------------------------------------------------------------------------
-* MSB pair, 32 uA
+* MSB pair 16 of the switch row, 32 uA
 * ----------------------------------------------------------------------------
-* Sink and cascode are eight units merged into one device each. vcell reads
+* Every other pair of the row is off. Sink and cascode are eight units
+* merged into one device each. vcell reads
 * the cell current at the cascode drain, since the drain currents carry the
 * gates' edges through the switches' overlap capacitance.
-xsw     CS    GP    GN    DP    DN    VSS  switch_msb
+xrow
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS CS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS GP VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS GN VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ DP AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD DN AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD VSS
++ switch_row
 vcell   CS    CD    0
 xcas    CD    VBC   SD    VSS   sg13_lv_nmos  w=16u  l=0.5u  ng=8
 xsink   SD    VBN   VSS   VSS   sg13_lv_nmos  w=20u  l=4u    ng=8

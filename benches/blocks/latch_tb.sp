@@ -368,9 +368,37 @@ cvbn    VBN   VSS   2p
 cvbc    VBC   VSS   2p
 
 * ----------------------------------------------------------------------------
-* LSB pair on cell 1, 4 uA
+* Switch row and the two loaded cells
 * ----------------------------------------------------------------------------
-xlsw    CSL   GP1   GN1   OLP   OLN   VSS  switch_lsb
+* LSB pair 1 and MSB pair 31 carry their cells, and every other pair is off.
+xrow
++ CSL VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS CSM GP1 VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS GP38 GN1 VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS GN38 OLP AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD OMP
++ OLN AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
++ AVDD AVDD AVDD AVDD AVDD OMN VSS
++ switch_row
+
+* LSB cell 1, 4 uA
 xlcas   CSL   VBC   SDL   VSS   sg13_lv_nmos  w=2u    l=0.5u  ng=1
 xlsnk   SDL   VBN   VSS   VSS   sg13_lv_nmos  w=2.5u  l=4u    ng=1
 xcwcl   CSL   VSS   cparasitic  c=5f
@@ -380,10 +408,9 @@ clp     OLP   VSS   1p
 cln     OLN   VSS   1p
 
 * ----------------------------------------------------------------------------
-* MSB pair on cell 38, 32 uA
+* MSB cell 31, 32 uA
 * ----------------------------------------------------------------------------
 * Sink and cascode are eight units merged into one device each.
-xmsw    CSM   GP38  GN38  OMP   OMN   VSS  switch_msb
 xmcas   CSM   VBC   SDM   VSS   sg13_lv_nmos  w=16u   l=0.5u  ng=8
 xmsnk   SDM   VBN   VSS   VSS   sg13_lv_nmos  w=20u   l=4u    ng=8
 xcwcm   CSM   VSS   cparasitic  c=20f
