@@ -120,11 +120,15 @@ clean:
 
 PYTHON_EXE ?= python3
 ARRAY_GDS  := build/gds/unit_array.gds
+ROW_CONFIG := signoff/switch_row.toml
 
 .PHONY: layout pex
 
 layout:
 	$(PYTHON_EXE) layout/unit_array.py $(ARRAY_GDS)
+	$(PYTHON_EXE) layout/switch_row.py
 
 pex: layout
 	signoff extract $(ARRAY_CONFIG) unit_array
+	signoff extract $(ROW_CONFIG) switch_row output_bus
+	$(PYTHON_EXE) layout/switch_row.py --report

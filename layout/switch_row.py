@@ -1,0 +1,439 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# switch_row.py    draws the switch row and the output buses
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path += [str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+import unit_array as array
+
+# ----------------------------------------------------------------------------
+# Geometry, um, tile centre at x = 0 and the row's bottom edge at y = 0
+# ----------------------------------------------------------------------------
+# Each pair is one tile 3.66 um wide: the P switch left of the centre and the
+# N switch right of it, both turned so that their fingers run across the tile
+# and stack upwards. 38 tiles then fit the array's width in one line, under
+# one pair of buses.
+
+PITCH        = 3.66
+ACTIVE       = 0.27    # inner edge of each side's active, 1 um wide
+GATE_BAR     = (1.40, 1.70)
+GATE_X       = 1.55    # gate contacts and strap
+GATE_LINE_X  = 0.45
+DRAIN_X      = 1.0
+SOURCE_X     = 0.45
+PLATE        = 0.6     # half width of the cell-net plate
+FINGER       = 0.51
+STRIPE       = 0.15    # first source or drain stripe above the active's edge
+POLY         = 0.405   # first finger's centre above the active's edge
+PORT_Y       = 0.3
+TAP_Y        = 0.9
+RAIL         = (0.92, 1.18)
+DEVICE_Y     = 1.8
+GATE_VIA_Y   = 7.0
+END          = 2.0     # bus overhang past the outer tiles, holding the VSS risers
+VIA          = 0.19
+PAD          = 0.38    # smallest square pad of Metal2 to Metal5 (0.144 um2)
+TOP_VIA      = 0.42
+TOP_PAD      = 1.64
+
+# Buses, lower shield first
+SHIELD       = 2.0
+BUS_WIDTH    = 4.0
+BUS_SPACE    = 1.64
+BUS_Y        = 6.0
+
+# TopMetal1 sheet resistance, RPSQ of TopMetal1 in the kit's
+# libs.tech/parasitics/itf/sg13g2_typ.itf
+TM1_OHM_SQ   = 0.018
+BUS_LIMIT    = 2.0
+
+LAYERS = {
+    "poly": (5, 0),    "cont": (6, 0),   "m1": (8, 0),     "via1": (19, 0),  "m2": (10, 0),
+    "via2": (29, 0),   "m3": (30, 0),    "via3": (49, 0),  "m4": (50, 0),    "via4": (66, 0),
+    "m5": (67, 0),     "topvia1": (125, 0), "tm1": (126, 0),
+    "m1_text": (8, 25), "m3_text": (30, 25), "m5_text": (67, 25), "tm1_text": (126, 25),
+}
+
+LSB_CELLS, MSB_CELLS = 7, 31
+
+
+def bands():
+    """Bottom and top of the lower shield, IOUTP, IOUTN and the upper shield."""
+    edges, y = [], BUS_Y
+    for width in (SHIELD, BUS_WIDTH, BUS_WIDTH, SHIELD):
+        edges.append((y, y + width))
+        y += width + BUS_SPACE
+    return edges
+
+
+LOW_SHIELD, IOUTP_BAND, IOUTN_BAND, HIGH_SHIELD = bands()
+TOP = HIGH_SHIELD[1] + 1.0
+
+
+def centre(band):
+    return (band[0] + band[1]) / 2
+
+
+class Canvas(array.Canvas):
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+# ----------------------------------------------------------------------------
+# Order along the row
+# ----------------------------------------------------------------------------
+
+def cell_nets():
+    return [f"CL{k}" for k in range(1, LSB_CELLS + 1)] + [f"CM{k}" for k in range(1, MSB_CELLS + 1)]
+
+
+def array_spans():
+    """x span of each cell net's Metal4 bus above the array."""
+    nets = [[array.net_of(label) for label in row] for row in array.placement()]
+    spans = {}
+    for column in range(16):
+        owners = []
+        for row in range(16):
+            if nets[row][column] and nets[row][column] not in owners:
+                owners.append(nets[row][column])
+        for track, net in enumerate(owners):
+            x = array.track_x(column, track)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    return {net: (low - 0.4, high + 0.4) for net, (low, high) in spans.items()}
+
+
+def jog(span, x):
+    """How far a port at x lies outside its bus, allowing for the port's width."""
+    return max(span[0] + 0.3 - x, x - span[1] + 0.3, 0.0)
+
+
+def row_order(places):
+    # Narrowest bus first, each to the free place nearest its bus, so the
+    # widest buses take the places past the array's outer tracks.
+    spans, free, order = array_spans(), list(range(len(places))), {}
+    for net in sorted(cell_nets(), key=lambda n: spans[n][1] - spans[n][0]):
+        middle = sum(spans[net]) / 2
+        slot = min(free, key=lambda k: (round(jog(spans[net], places[k]), 3), abs(places[k] - middle)))
+        order[slot] = net
+        free.remove(slot)
+
+    # swaps that shorten the longest jogs
+    def cost(net, slot):
+        return jog(spans[net], places[slot]) ** 2
+
+    swapped = True
+    while swapped:
+        swapped = False
+        for a in range(len(places)):
+            for b in range(a + 1, len(places)):
+                now = cost(order[a], a) + cost(order[b], b)
+                if cost(order[a], b) + cost(order[b], a) < now - 1e-6:
+                    order[a], order[b] = order[b], order[a]
+                    swapped = True
+    return [order[k] for k in range(len(places))], spans
+
+
+def names(net):
+    """Gate, drain and label names of one pair."""
+    kind, k = net[1], int(net[2:])
+    n = k if kind == "L" else LSB_CELLS + k
+    return {"cell": net, "gp": f"GP{kind}{k}", "gn": f"GN{kind}{k}", "outp": f"OUTP{n}", "outn": f"OUTN{n}"}
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def pad(canvas, layer, x, y, size=PAD):
+    canvas.square(layer, x, y, size)
+
+
+def stack(canvas, x, y, top):
+    """Vias from Metal2 at (x, y) up to Metal5 or TopMetal1."""
+    for via, metal in (("via2", "m3"), ("via3", "m4"), ("via4", "m5")):
+        canvas.square(via, x, y)
+        pad(canvas, metal, x, y, 0.62 if metal == "m5" and top == "tm1" else PAD)
+    if top == "tm1":
+        canvas.square("topvia1", x, y, TOP_VIA)
+        pad(canvas, "tm1", x, y, TOP_PAD)
+
+
+def pieces(kind):
+    """Devices of one side from the bottom up: name, fingers, y of the active."""
+    if kind == "M":
+        return [("switch_msb", 8, DEVICE_Y)]
+    return [("dummy_lsb", 7, DEVICE_Y), ("switch_lsb", 1, DEVICE_Y + 7 * FINGER + 0.3 + 0.21)]
+
+
+def pair(canvas, devices, x, net, drain_labels=True):
+    kind, pins = net[1], names(net)
+    canvas.place(devices["tap"], x - 1.5, TAP_Y)
+
+    # cell-net plate down to its port
+    top_source = 0.0
+    for name, fingers, y in pieces(kind):
+        if name.startswith("switch"):
+            top_source = max(top_source, y + STRIPE + FINGER * 2 * (fingers // 2) + 0.145)
+    canvas.box("m2", x - PLATE, 0.0, x + PLATE, top_source)
+    stack(canvas, x, PORT_Y, "m5")
+    canvas.box("m5", x - 0.3, 0.0, x + 0.3, 0.6)
+    canvas.text("m5_text", pins["cell"], x, PORT_Y)
+
+    for sign, gate, drain, band in ((-1, pins["gp"], pins["outp"], IOUTP_BAND), (1, pins["gn"], pins["outn"], IOUTN_BAND)):
+        side = (lambda offset: x + sign * offset)
+        gates, lowest_drain = [], None
+
+        # devices, fingers across the tile
+        for name, fingers, y in pieces(kind):
+            canvas.place(devices[name], x - ACTIVE if sign < 0 else x + ACTIVE + 1.0, y, 1)
+            gates += [y + POLY + FINGER * i for i in range(fingers)]
+            for i in range(fingers + 1):
+                stripe = y + STRIPE + FINGER * i
+                if name.startswith("dummy"):
+                    canvas.box("m1", side(0.30), stripe - 0.08, x, stripe + 0.08)
+                elif i % 2 == 0:
+                    pad(canvas, "m1", side(SOURCE_X), stripe, 0.29)
+                    canvas.square("via1", side(SOURCE_X), stripe)
+                else:
+                    pad(canvas, "m1", side(DRAIN_X), stripe, 0.29)
+                    canvas.square("via1", side(DRAIN_X), stripe)
+                    lowest_drain = stripe if lowest_drain is None else min(lowest_drain, stripe)
+
+        # The poly bar alone carries the gate up to one contact above the
+        # devices. A Metal1 strap beside it would couple about 1 fF into the
+        # next pair's gate, while the bar's 120 ohm cost under a picosecond.
+        canvas.box("poly", side(GATE_BAR[0]), gates[0] - 0.15, side(GATE_BAR[1]), GATE_VIA_Y + 0.15)
+        canvas.square("cont", side(GATE_X), GATE_VIA_Y, 0.16)
+        pad(canvas, "m1", side(GATE_X), GATE_VIA_Y, 0.31)
+        canvas.square("via1", side(GATE_X), GATE_VIA_Y)
+        canvas.box("m2", side(GATE_X) - 0.145, GATE_VIA_Y - 0.25, side(GATE_X) + 0.145, GATE_VIA_Y + 0.25)
+        canvas.square("via2", side(GATE_X), GATE_VIA_Y)
+        canvas.box("m3", side(GATE_X) - 0.145, GATE_VIA_Y - 0.25, side(GATE_X) + 0.145, GATE_VIA_Y + 0.25)
+
+        # Gate lines turn in to the middle of the tile. At its edge each would
+        # run 0.36 um from the next pair's line and couple 1.9 fF into it.
+        canvas.box("m3", side(GATE_X), GATE_VIA_Y - 0.1, side(GATE_LINE_X), GATE_VIA_Y + 0.1)
+        canvas.box("m3", side(GATE_LINE_X) - 0.1, GATE_VIA_Y - 0.1, side(GATE_LINE_X) + 0.1, TOP)
+        canvas.text("m3_text", gate, side(GATE_LINE_X), TOP - 0.3)
+
+        # Both drain lines run under both buses to the top of IOUTN, so the
+        # two sides carry the same wire whichever bus they join.
+        canvas.box("m2", side(DRAIN_X) - 0.13, lowest_drain - 0.145, side(DRAIN_X) + 0.13, IOUTN_BAND[1])
+        stack(canvas, side(DRAIN_X), centre(band), "tm1")
+        if drain_labels:
+            canvas.text("tm1_text", drain, side(DRAIN_X), centre(band))
+
+    # dummies' sources and drains to the rail
+    if kind == "L":
+        stripes = [DEVICE_Y + STRIPE + FINGER * i for i in range(8)]
+        canvas.box("m1", x - 0.08, RAIL[0], x + 0.08, stripes[-1] + 0.08)
+
+
+def riser(canvas, x, inward):
+    """VSS from the rail up to both shields."""
+    pad(canvas, "m1", x, sum(RAIL) / 2, 0.29)
+    canvas.square("via1", x, sum(RAIL) / 2)
+    canvas.box("m2", x - 0.13, sum(RAIL) / 2 - 0.145, x + 0.13, centre(HIGH_SHIELD) + 0.145)
+    for band in (LOW_SHIELD, HIGH_SHIELD):
+        stack(canvas, x, centre(band), "tm1")
+
+    # A grounded gate bar where the next pair's would be gives the outer
+    # pairs' gates the same neighbour as the others.
+    bar = x + inward * (END / 2 - PITCH / 2 + sum(GATE_BAR) / 2)
+    canvas.box("poly", bar - 0.15, DEVICE_Y + POLY - 0.15, bar + 0.15, GATE_VIA_Y + 0.15)
+    canvas.square("cont", bar, GATE_VIA_Y, 0.16)
+    pad(canvas, "m1", bar, GATE_VIA_Y, 0.31)
+    canvas.square("via1", bar, GATE_VIA_Y)
+    canvas.box("m2", bar - 0.145, GATE_VIA_Y - 0.25, bar + 0.145, GATE_VIA_Y + 0.25)
+    canvas.box("m2", x, GATE_VIA_Y - 0.1, bar, GATE_VIA_Y + 0.1)
+
+
+def row_extent():
+    left = array.xs(-1) + (array.xs(17) - array.xs(-1) - (LSB_CELLS + MSB_CELLS) * PITCH) / 2
+    left = round(left / 0.01) * 0.01
+    return left, left + (LSB_CELLS + MSB_CELLS) * PITCH
+
+
+def draw_row(canvas, devices, order, drain_labels=True):
+    left, right = row_extent()
+    for slot, net in enumerate(order):
+        pair(canvas, devices, left + PITCH * (slot + 0.5), net, drain_labels)
+    canvas.box("m1", left - END, RAIL[0], right + END, RAIL[1])
+    canvas.text("m1_text", "VSS", left - END + 0.3, sum(RAIL) / 2)
+    for x, inward in ((left - END / 2, 1), (right + END / 2, -1)):
+        riser(canvas, x, inward)
+
+
+def draw_bus(canvas):
+    left, right = row_extent()
+    start, end = left - END, right + END
+    for band in bands():
+        canvas.box("tm1", start, band[0], end, band[1])
+
+    # shields joined under both ends of the buses
+    for x in (left - END / 2, right + END / 2):
+        canvas.box("m5", x - 0.31, centre(LOW_SHIELD) - 0.31, x + 0.31, centre(HIGH_SHIELD) + 0.31)
+        for band in (LOW_SHIELD, HIGH_SHIELD):
+            canvas.square("topvia1", x, centre(band), TOP_VIA)
+    canvas.text("tm1_text", "IOUTP", start + 1.0, centre(IOUTP_BAND))
+    canvas.text("tm1_text", "IOUTN", start + 1.0, centre(IOUTN_BAND))
+    canvas.text("tm1_text", "VSS", start + 3.0, centre(LOW_SHIELD))
+    return end - start
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def bus_resistance(length):
+    worst = 0.0
+    for name in ("IOUTP", "IOUTN"):
+        ohms = TM1_OHM_SQ * length / BUS_WIDTH
+        worst = max(worst, ohms)
+        print(f"{name} bus  TopMetal1  {BUS_WIDTH:.2f} x {length:.2f} um  {ohms:.3f} ohm  "
+              f"{ohms * 1.02:.3f} mV at 1.02 mA")
+    return worst
+
+
+def value(text):
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.strip().lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def wiring(path):
+    """Total capacitance of every net, fF, from the C elements of a netlist."""
+    total, lines = {}, Path(path).read_text().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("c"):
+            continue
+        farads = value(fields[3].split("=")[-1])
+        for net in fields[1:3]:
+            total[net] = total.get(net, 0.0) + farads * 1e15
+    return total
+
+
+def spread(title, figures, nets):
+    print(title)
+    for first in range(0, len(nets), 8):
+        print("  " + "  ".join(f"{net:>5} {figures.get(net, 0.0):6.2f}" for net in nets[first:first + 8]))
+    msb = [figures.get(net, 0.0) for net in nets if "M" in net]
+    mean = sum(msb) / len(msb)
+    print(f"  MSB  mean {mean:.2f}  least {min(msb):.2f}  largest {max(msb):.2f}  "
+          f"spread {max(msb) - min(msb):.2f} fF ({(max(msb) - min(msb)) / mean * 100:.1f} %)")
+
+
+def report(path):
+    figures = wiring(path)
+    spread(f"cell-net wiring capacitance, fF, {path}", figures, cell_nets())
+    for side in ("GP", "GN"):
+        nets = [f"{side}L{k}" for k in range(1, LSB_CELLS + 1)] + [f"{side}M{k}" for k in range(1, MSB_CELLS + 1)]
+        spread(f"{side} line wiring capacitance, fF", figures, nets)
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def write(layout, top, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    box = top.dbbox()
+    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+
+
+def build(name, folder, order, row=False, bus=False, drain_labels=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    devices = {} if not row else {
+        "switch_msb": layout.create_cell("nmos", "SG13_dev", {"w": "8u", "l": "0.13u", "ng": 8}),
+        "switch_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "0.13u", "ng": 1}),
+        "dummy_lsb":  layout.create_cell("nmos", "SG13_dev", {"w": "7u", "l": "0.13u", "ng": 7}),
+        "tap":        layout.create_cell("ptap1", "SG13_dev", {"w": "3u", "l": "0.3u"}),
+    }
+    canvas = Canvas(layout, top)
+    length = None
+    if row:
+        draw_row(canvas, devices, order, drain_labels)
+    if bus:
+        length = draw_bus(canvas)
+    path = folder / f"{name}.gds"
+    write(layout, top, path)
+    return path, length
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    for layer in view.each_layer():
+        layer.visible = layer.source_layer not in (40, 51, 63) and layer.source_datatype != 2
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 480, 90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("picture", nargs="?")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--report", action="store_true")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted" / "switch_row.spice"))
+    options = parser.parse_args()
+
+    if options.report:
+        report(options.extracted)
+        return 0
+
+    folder = Path(options.gds)
+    left, right = row_extent()
+    places = [left + PITCH * (slot + 0.5) for slot in range(LSB_CELLS + MSB_CELLS)]
+    order, spans = row_order(places)
+
+    build("switch_row", folder, order, row=True)
+    _, length = build("output_bus", folder, order, bus=True)
+    joined, _ = build("switch_row_bus", folder, order, row=True, bus=True, drain_labels=False)
+
+    # place, net and distance of the port from its bus in the array
+    print("row order, pair centre x, um, and jog to the array's bus")
+    for first in range(0, len(order), 6):
+        print("  " + "  ".join(f"{net:>4} {places[k]:7.2f} {jog(spans[net], places[k]):4.1f}"
+                               for k, net in enumerate(order) if first <= k < first + 6))
+    print(f"{sum(jog(spans[net], places[k]) > 0 for k, net in enumerate(order))} ports need a jog")
+
+    worst = bus_resistance(length)
+    if options.picture:
+        picture(joined, options.picture)
+    if worst > BUS_LIMIT:
+        print(f"bus resistance {worst:.3f} ohm over {BUS_LIMIT} ohm")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
