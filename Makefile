@@ -4,6 +4,7 @@
 
 CONFIG       := signoff/lodrivesegdac.toml
 ARRAY_CONFIG := signoff/unit_array.toml
+ROW_CONFIG   := signoff/switch_row.toml
 PYTHON       ?= python3
 CORNERS      := tt,ss_cold,ff_hot
 SIM          := signoff sim $(CONFIG)
@@ -16,10 +17,11 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-# The array's GDS is built too, because every deck simulates it extracted,
-# and so is the routed decoder, whose per-line delays every whole-DAC deck
-# reads from build/flow/decoder_delays.inc.
-build: cosim layout flow
+# The array's and the switch row's GDS are built too, because every deck
+# simulates them extracted, the row from the finger-merged netlist that pex
+# writes, and so is the routed decoder, whose per-line delays every whole-DAC
+# deck reads from build/flow/decoder_delays.inc.
+build: cosim pex flow
 
 cosim:
 	bash scripts/build_cosim.sh
@@ -110,6 +112,7 @@ crossings: build
 check: test
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
+	signoff run $(ROW_CONFIG)
 
 clean:
 	rm -rf build
@@ -120,7 +123,6 @@ clean:
 
 PYTHON_EXE ?= python3
 ARRAY_GDS  := build/gds/unit_array.gds
-ROW_CONFIG := signoff/switch_row.toml
 
 .PHONY: layout pex
 
@@ -131,4 +133,5 @@ layout:
 pex: layout
 	signoff extract $(ARRAY_CONFIG) unit_array
 	signoff extract $(ROW_CONFIG) switch_row output_bus
+	$(PYTHON) scripts/merge_fingers.py spice/switch_row.spice build/extracted/switch_row.spice build/extracted/switch_row.merged.spice
 	$(PYTHON_EXE) layout/switch_row.py --report

@@ -10,14 +10,15 @@ All run inside signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDD for one corner and seed. The cell currents
 come from the mismatch circuit and the switch timing from the timing run of
 the slice circuit, each simulated here at that corner and seed, and are
-handed to the model through a file in the run folder only. The model bench then runs the whole
-DAC on transistors over the boundary sequence, in four segments side by
-side, and compares the settled and the period-averaged levels. The dwa bench compares the settled and the period-averaged levels
-over the dwa sequence with the MSB lines rotated. The model gives every MSB
-cell one delay for each direction and one ramp, and draws each MSB cell's
-common-source charge from its output, so its DWA record carries the cells'
-mismatch but not their skew. Figures are printed as "name = value"; anything that fails
-prints no figure and exits with status 2.
+handed to the model through a file in the run folder only. The model bench
+then runs the whole DAC on transistors over the boundary sequence, in four
+segments side by side, and compares the settled and the period-averaged
+levels. The dwa bench compares the same levels over the dwa sequence with
+the MSB lines rotated. The model gives every MSB cell one delay for each
+direction and one ramp, and draws each MSB cell's common-source charge from
+its output, so its DWA record carries the cells' mismatch but not their
+skew. Figures are printed as "name = value";
+anything that fails prints no figure and exits with status 2.
 """
 
 import math
@@ -33,6 +34,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import dacwave  # noqa: E402
+import gen_benches  # noqa: E402
 import inl  # noqa: E402
 import model  # noqa: E402
 import sfdr  # noqa: E402
@@ -176,10 +178,10 @@ def block_parameters(folder, env):
 
 
 # Cells in IOUTP before and after each stepped edge of the timing run, as
-# the number of LSB cells on and the MSB cells on. Half A of the MSB segment
-# is cells 1 to 15, half B cells 16 to 30.
-HALF_A = tuple(range(1, 16))
-HALF_B = tuple(range(16, 31))
+# the number of LSB cells on and the MSB cells on. The halves of the MSB
+# segment are the timing deck's own.
+HALF_A = tuple(gen_benches.HALF_A)
+HALF_B = tuple(gen_benches.HALF_B)
 ALL_MSB = tuple(range(1, model.MSB_CELLS + 1))
 TIMING_EDGES = {
     "lsb_on_step_ns":        ((0, ()), (model.LSB_CELLS, ())),

@@ -27,7 +27,7 @@ def run(tmp_path, case):
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n"
         f"osdi {MODELS}/osdi/psp103.osdi\nosdi {MODELS}/osdi/r3_cmc.osdi\n")
-    blocks = "".join(f".include {ROOT}/spice/{name}.spice\n" for name in ("bias", "unit_array", "switch_lsb", "switch_msb"))
+    blocks = "".join(f".include {ROOT}/spice/{name}.spice\n" for name in ("bias", "unit_array", "switch_row"))
     body = (CASES / f"{case}.sp").read_text().replace("../../benches/", f"{ROOT}/benches/")
     title, rest = body.split("\n", 1)
     deck = (f"{title}\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt_mismatch\n"

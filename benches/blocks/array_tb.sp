@@ -121,7 +121,7 @@ foreach k 1 2 3 4 5 6 7
   let sd   = v(xarray.sdl{$k})
   let sink = sd - @n.xarray.xsink_lsb{$k}.nsg13_lv_nmos[vdss]
   let casc = v(cl{$k}) - sd - @n.xarray.xcascode_lsb{$k}.nsg13_lv_nmos[vdss]
-  let swi  = v(outl{$k}) - v(cl{$k}) - @n.xswl{$k}.xswitch_p.nsg13_lv_nmos[vdss]
+  let swi  = v(outl{$k}) - v(cl{$k}) - @n.xrow.xswitch_pl{$k}.nsg13_lv_nmos[vdss]
   if sink < sink_min
     let sink_min = sink
   end
@@ -149,7 +149,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
       let cascode_min = casc
     end
   end
-  let swi  = v(outm{$k}) - v(cm{$k}) - @n.xswm{$k}.xswitch_p.nsg13_lv_nmos[vdss]
+  let swi  = v(outm{$k}) - v(cm{$k}) - @n.xrow.xswitch_pm{$k}.nsg13_lv_nmos[vdss]
   if swi < switch_min
     let switch_min = swi
   end
@@ -161,7 +161,7 @@ end
 * unit overdrive, LSB cell 1
 let sink_vov    = v(vbn) - @n.xarray.xsink_lsb1.nsg13_lv_nmos[vth]
 let cascode_vov = v(vbc) - v(xarray.sdl1) - @n.xarray.xcascode_lsb1.nsg13_lv_nmos[vth]
-let switch_vov  = v(avdd) - v(cl1) - @n.xswl1.xswitch_p.nsg13_lv_nmos[vth]
+let switch_vov  = v(avdd) - v(cl1) - @n.xrow.xswitch_pl1.nsg13_lv_nmos[vth]
 
 let sink_margin_mv    = sink_min * 1000
 let cascode_margin_mv = cascode_min * 1000
@@ -184,7 +184,7 @@ echo "vbc_mv = $&vbc_mv"
 
 * Junction areas, which the kit computes when as and ad are left at 0
 let sink_drain_area_um2   = @n.xarray.xsink_lsb1.nsg13_lv_nmos[ad] * 1e12
-let switch_drain_area_um2 = @n.xswm1.xswitch_p.nsg13_lv_nmos[ad] * 1e12
+let switch_drain_area_um2 = @n.xrow.xswitch_pm1.nsg13_lv_nmos[ad] * 1e12
 echo "sink_drain_area_um2 = $&sink_drain_area_um2"
 echo "switch_drain_area_um2 = $&switch_drain_area_um2"
 .endc
