@@ -28,9 +28,10 @@ import unit_array as array
 
 PITCH        = 3.66
 ACTIVE       = 0.27    # inner edge of each side's active, 1 um wide
-GATE_BAR     = (1.40, 1.70)
-GATE_X       = 1.55    # gate contacts and strap
+GATE_BAR     = (1.40, 1.585)
+GATE_X       = 1.40    # gate contact
 GATE_LINE_X  = 0.45
+EDGE_POLY    = 0.13    # grounded poly between neighbouring gate bars
 DRAIN_X      = 1.0
 SOURCE_X     = 0.45
 PLATE        = 0.6     # half width of the cell-net plate
@@ -42,6 +43,8 @@ TAP_Y        = 0.9
 RAIL         = (0.92, 1.18)
 DEVICE_Y     = 1.8
 GATE_VIA_Y   = 7.0
+DRAIN_VIA_Y  = 6.54    # drains step up to Metal4, above the top drain stripe
+STRAP        = (22.6, 23.0)    # Metal4 VSS strap tying the shield lines
 END          = 2.0     # bus overhang past the outer tiles, holding the VSS risers
 VIA          = 0.19
 PAD          = 0.38    # smallest square pad of Metal2 to Metal5 (0.144 um2)
@@ -193,6 +196,16 @@ def pair(canvas, devices, x, net, drain_labels=True):
     canvas.box("m5", x - 0.3, 0.0, x + 0.3, 0.6)
     canvas.text("m5_text", pins["cell"], x, PORT_Y)
 
+    # shield between the pair's gate lines, and grounded poly between its
+    # gate bars and the neighbours'
+    canvas.box("m2", x - 0.1, GATE_VIA_Y - 0.25, x + 0.1, STRAP[1])
+    for via, metal in (("via2", "m3"), ("via3", None)):
+        canvas.square(via, x, sum(STRAP) / 2)
+        if metal:
+            pad(canvas, metal, x, sum(STRAP) / 2)
+    for edge in (x - PITCH / 2, x + PITCH / 2):
+        edge_shield(canvas, edge)
+
     for sign, gate, drain, band in ((-1, pins["gp"], pins["outp"], IOUTP_BAND), (1, pins["gn"], pins["outn"], IOUTN_BAND)):
         side = (lambda offset: x + sign * offset)
         gates, lowest_drain = [], None
@@ -214,26 +227,35 @@ def pair(canvas, devices, x, net, drain_labels=True):
                     lowest_drain = stripe if lowest_drain is None else min(lowest_drain, stripe)
 
         # The poly bar alone carries the gate up to one contact above the
-        # devices. A Metal1 strap beside it would couple about 1 fF into the
-        # next pair's gate, while the bar's 120 ohm cost under a picosecond.
-        canvas.box("poly", side(GATE_BAR[0]), gates[0] - 0.15, side(GATE_BAR[1]), GATE_VIA_Y + 0.15)
-        canvas.square("cont", side(GATE_X), GATE_VIA_Y, 0.16)
-        pad(canvas, "m1", side(GATE_X), GATE_VIA_Y, 0.31)
-        canvas.square("via1", side(GATE_X), GATE_VIA_Y)
-        canvas.box("m2", side(GATE_X) - 0.145, GATE_VIA_Y - 0.25, side(GATE_X) + 0.145, GATE_VIA_Y + 0.25)
-        canvas.square("via2", side(GATE_X), GATE_VIA_Y)
-        canvas.box("m3", side(GATE_X) - 0.145, GATE_VIA_Y - 0.25, side(GATE_X) + 0.145, GATE_VIA_Y + 0.25)
+        # devices, and a Metal1 stub takes it under the drain riser to the
+        # gate line. The bar's 200 ohm cost about a picosecond.
+        gate_contact(canvas, side(GATE_X), side(GATE_BAR[0]), side(GATE_BAR[1]), gates[0] - 0.15)
+        canvas.box("m1", side(GATE_LINE_X), GATE_VIA_Y - 0.1, side(GATE_X), GATE_VIA_Y + 0.1)
+        pad(canvas, "m1", side(GATE_LINE_X), GATE_VIA_Y, 0.29)
+        canvas.square("via1", side(GATE_LINE_X), GATE_VIA_Y)
 
-        # Gate lines turn in to the middle of the tile. At its edge each would
-        # run 0.36 um from the next pair's line and couple 1.9 fF into it.
-        canvas.box("m3", side(GATE_X), GATE_VIA_Y - 0.1, side(GATE_LINE_X), GATE_VIA_Y + 0.1)
-        canvas.box("m3", side(GATE_LINE_X) - 0.1, GATE_VIA_Y - 0.1, side(GATE_LINE_X) + 0.1, TOP)
+        # The gate line runs in Metal2 beside a grounded line in the middle
+        # of the tile, which it shares with the partner gate, and the drain
+        # rises in Metal4, two levels above it. Side by side in Metal3 and
+        # Metal2 the lines coupled about 1 fF into the partner and 0.5 fF
+        # into the drain.
+        canvas.box("m2", side(GATE_LINE_X) - 0.1, GATE_VIA_Y - 0.25, side(GATE_LINE_X) + 0.1, TOP)
+        canvas.square("via2", side(GATE_LINE_X), TOP - 0.3)
+        pad(canvas, "m3", side(GATE_LINE_X), TOP - 0.3)
         canvas.text("m3_text", gate, side(GATE_LINE_X), TOP - 0.3)
 
         # Both drain lines run under both buses to the top of IOUTN, so the
         # two sides carry the same wire whichever bus they join.
-        canvas.box("m2", side(DRAIN_X) - 0.13, lowest_drain - 0.145, side(DRAIN_X) + 0.13, IOUTN_BAND[1])
-        stack(canvas, side(DRAIN_X), centre(band), "tm1")
+        canvas.box("m2", side(DRAIN_X) - 0.13, lowest_drain - 0.145, side(DRAIN_X) + 0.13, DRAIN_VIA_Y + 0.145)
+        pad(canvas, "m2", side(DRAIN_X), DRAIN_VIA_Y)
+        for via, metal in (("via2", "m3"), ("via3", "m4")):
+            canvas.square(via, side(DRAIN_X), DRAIN_VIA_Y)
+            pad(canvas, metal, side(DRAIN_X), DRAIN_VIA_Y)
+        canvas.box("m4", side(DRAIN_X) - 0.13, DRAIN_VIA_Y, side(DRAIN_X) + 0.13, IOUTN_BAND[1])
+        canvas.square("via4", side(DRAIN_X), centre(band))
+        pad(canvas, "m5", side(DRAIN_X), centre(band), 0.62)
+        canvas.square("topvia1", side(DRAIN_X), centre(band), TOP_VIA)
+        pad(canvas, "tm1", side(DRAIN_X), centre(band), TOP_PAD)
         if drain_labels:
             canvas.text("tm1_text", drain, side(DRAIN_X), centre(band))
 
@@ -243,23 +265,41 @@ def pair(canvas, devices, x, net, drain_labels=True):
         canvas.box("m1", x - 0.08, RAIL[0], x + 0.08, stripes[-1] + 0.08)
 
 
+def gate_contact(canvas, x, bar_low, bar_high, bottom):
+    """Gate bar from its lowest finger to one contact, which lies on its inner edge."""
+    canvas.box("poly", bar_low, bottom, bar_high, GATE_VIA_Y - 0.15)
+    canvas.square("poly", x, GATE_VIA_Y, 0.30)
+    canvas.square("cont", x, GATE_VIA_Y, 0.16)
+    pad(canvas, "m1", x, GATE_VIA_Y, 0.31)
+
+
+def edge_shield(canvas, x):
+    """Grounded poly on a tile's edge, contacted on the rail."""
+    canvas.box("poly", x - EDGE_POLY / 2, RAIL[0], x + EDGE_POLY / 2, GATE_VIA_Y + 0.3)
+    canvas.square("poly", x, sum(RAIL) / 2, 0.30)
+    canvas.square("cont", x, sum(RAIL) / 2, 0.16)
+
+
 def riser(canvas, x, inward):
-    """VSS from the rail up to both shields."""
+    """VSS from the rail up to both shields and the strap."""
     pad(canvas, "m1", x, sum(RAIL) / 2, 0.29)
     canvas.square("via1", x, sum(RAIL) / 2)
-    canvas.box("m2", x - 0.13, sum(RAIL) / 2 - 0.145, x + 0.13, centre(HIGH_SHIELD) + 0.145)
+    canvas.box("m2", x - 0.13, sum(RAIL) / 2 - 0.145, x + 0.13, sum(STRAP) / 2 + 0.145)
     for band in (LOW_SHIELD, HIGH_SHIELD):
         stack(canvas, x, centre(band), "tm1")
+    canvas.square("via2", x, sum(STRAP) / 2)
+    pad(canvas, "m3", x, sum(STRAP) / 2)
+    canvas.square("via3", x, sum(STRAP) / 2)
 
     # A grounded gate bar where the next pair's would be gives the outer
     # pairs' gates the same neighbour as the others.
-    bar = x + inward * (END / 2 - PITCH / 2 + sum(GATE_BAR) / 2)
-    canvas.box("poly", bar - 0.15, DEVICE_Y + POLY - 0.15, bar + 0.15, GATE_VIA_Y + 0.15)
-    canvas.square("cont", bar, GATE_VIA_Y, 0.16)
-    pad(canvas, "m1", bar, GATE_VIA_Y, 0.31)
-    canvas.square("via1", bar, GATE_VIA_Y)
-    canvas.box("m2", bar - 0.145, GATE_VIA_Y - 0.25, bar + 0.145, GATE_VIA_Y + 0.25)
-    canvas.box("m2", x, GATE_VIA_Y - 0.1, bar, GATE_VIA_Y + 0.1)
+    edge = x + inward * END / 2
+    contact = edge - inward * (PITCH / 2 - GATE_X)
+    bar = [edge - inward * (PITCH / 2 - end) for end in GATE_BAR]
+    gate_contact(canvas, contact, min(bar), max(bar), DEVICE_Y + POLY - 0.15)
+    canvas.box("m1", x, GATE_VIA_Y - 0.1, contact, GATE_VIA_Y + 0.1)
+    pad(canvas, "m1", x, GATE_VIA_Y, 0.29)
+    canvas.square("via1", x, GATE_VIA_Y)
 
 
 def row_extent():
@@ -274,6 +314,7 @@ def draw_row(canvas, devices, order, drain_labels=True):
         pair(canvas, devices, left + PITCH * (slot + 0.5), net, drain_labels)
     canvas.box("m1", left - END, RAIL[0], right + END, RAIL[1])
     canvas.text("m1_text", "VSS", left - END + 0.3, sum(RAIL) / 2)
+    canvas.box("m4", left - END / 2 - 0.19, STRAP[0], right + END / 2 + 0.19, STRAP[1])
     for x, inward in ((left - END / 2, 1), (right + END / 2, -1)):
         riser(canvas, x, inward)
 
@@ -315,23 +356,61 @@ def value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def wiring(path):
-    """Total capacitance of every net, fF, from the C elements of a netlist."""
-    total, lines = {}, Path(path).read_text().splitlines()
+def capacitors(path):
+    """Every C element of a netlist as (net, net, fF)."""
     joined = []
-    for line in lines:
+    for line in Path(path).read_text().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    found = []
     for line in joined:
         fields = line.split()
-        if not fields or not fields[0].lower().startswith("c"):
-            continue
-        farads = value(fields[3].split("=")[-1])
-        for net in fields[1:3]:
-            total[net] = total.get(net, 0.0) + farads * 1e15
+        if fields and fields[0].lower().startswith("c"):
+            found.append((fields[1], fields[2], value(fields[3].split("=")[-1]) * 1e15))
+    return found
+
+
+def wiring(elements):
+    """Total capacitance of every net, fF."""
+    total = {}
+    for first, second, femto in elements:
+        for net in (first, second):
+            total[net] = total.get(net, 0.0) + femto
     return total
+
+
+def net_class(net):
+    for prefix, name in (("GP", "GP"), ("GN", "GN"), ("OUTP", "OUTP"), ("OUTN", "OUTN"),
+                         ("CL", "cell"), ("CM", "cell"), ("VSS", "VSS")):
+        if net.startswith(prefix):
+            return name
+    return None
+
+
+COUPLING = [("GP", "GN"), ("GP", "OUTP"), ("GN", "OUTN"), ("GP", "OUTN"), ("GN", "OUTP"),
+            ("GP", "cell"), ("GN", "cell"), ("GP", "VSS"), ("GN", "VSS"),
+            ("cell", "OUTP"), ("cell", "OUTN"), ("OUTP", "OUTN"), ("OUTP", "VSS"), ("OUTN", "VSS")]
+
+
+def coupling(elements):
+    lines = LSB_CELLS + MSB_CELLS
+    total, each = {}, {}
+    for first, second, femto in elements:
+        classes = (net_class(first), net_class(second))
+        for key in COUPLING:
+            if classes == key or classes[::-1] == key:
+                total[key] = total.get(key, 0.0) + femto
+                net = first if classes[0] == key[0] else second
+                each[key, net] = each.get((key, net), 0.0) + femto
+    partner = [femto for first, second, femto in elements
+               if {net_class(first), net_class(second)} == {"GP", "GN"} and first[2:] == second[2:]]
+    print("coupling by class, fF, summed over the row, per line of the first class and its largest line")
+    print(f"  partner GP to GN  {sum(partner):7.2f}  {sum(partner) / lines:6.3f}  {max(partner, default=0.0):6.3f}")
+    for key in COUPLING:
+        largest = max((femto for (name, _), femto in each.items() if name == key), default=0.0)
+        print(f"  {key[0]:>4} to {key[1]:<4}  {total.get(key, 0.0):7.2f}  {total.get(key, 0.0) / lines:6.3f}  {largest:6.3f}")
 
 
 def spread(title, figures, nets):
@@ -345,11 +424,13 @@ def spread(title, figures, nets):
 
 
 def report(path):
-    figures = wiring(path)
+    elements = capacitors(path)
+    figures = wiring(elements)
     spread(f"cell-net wiring capacitance, fF, {path}", figures, cell_nets())
     for side in ("GP", "GN"):
         nets = [f"{side}L{k}" for k in range(1, LSB_CELLS + 1)] + [f"{side}M{k}" for k in range(1, MSB_CELLS + 1)]
         spread(f"{side} line wiring capacitance, fF", figures, nets)
+    coupling(elements)
 
 
 # ----------------------------------------------------------------------------
