@@ -12,9 +12,9 @@ below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR1 to DR7 are the first review's
 findings, R2-1 to R2-3 the second review's cases, R3-1 to R3-7 the cases of
 the review of the first cut, R4-1 to R4-7 the cases of the review of the
-finished specification and of the DWA plan, and R5-3 and R5-4 the cases of
-the review of the DWA mode's dynamic errors and of CI time. R5-1, R5-2 and
-R5-5 concern the drawn switch row, which is not built yet.
+finished specification and of the DWA plan, and R5-1 to R5-5 the cases of
+the review of the DWA mode's dynamic errors, of CI time and of the drawn
+switch row.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -258,6 +258,46 @@ R5-5 concern the drawn switch row, which is not built yet.
        period-averaged comparison includes it.
      - Bench glitch (figure falling_edge_mv) at every corner,
        tests/test_dacwave.py
+   * - R5-1
+     - With both output buses inside switch_row, the 38 on-side drains would
+       become one extracted net, so the mismatch bench could read only the
+       1.02 mA sum and the headroom bench could not hold each drain.
+     - High
+     - Each pair keeps its drains as ports of the row (OUTP1 to OUTP38,
+       OUTN1 to OUTN38), and the buses with their shields are the leaf
+       block output_bus, joined to the drains in the top level. The static
+       and slice fixtures hold or join every drain themselves.
+     - Rows inl, dnl, monotonic and full_scale (mismatch bench) and the
+       headroom rows, on the extracted row; lvs of switch_row and
+       switch_row_bus in the row's configuration
+   * - R5-2
+     - The cell nets leave the array in more than one place and 608 gate
+       fingers in one line are about 310 um against the array's 142 um, so
+       straps of 10 to 130 um would make each cell-net capacitance depend on
+       its position.
+     - Medium
+     - Each device is turned so that its fingers stack upward, so the 38
+       pairs fit the array's width in one line of identical 3.66 um tiles,
+       each cell-net port at the bottom of its tile with a strap of the
+       same length. The script prints each extracted cell-net capacitance:
+       4.53 fF on every MSB cell, 0.01 fF apart. The array's own Metal4
+       straps above its top edge are part of the drawn array and keep their
+       lengths, and the jogs of up to 6.7 um from them to the row's ports
+       are not drawn, because no layout joins the two blocks.
+     - `make pex` (the script's report), rows msb_skew and msb_swap_skew
+   * - R5-5
+     - With capacitance-only extraction and LVS matched, a switch margin row
+       could not move with the layout, so a pair drawn the other way round
+       or a thin bus would pass.
+     - Low
+     - The row's configuration holds row_tau_match, the difference between
+       the IOUTP and IOUTN time constants with MSB pair 16 toggled each way,
+       within 2 %, at the three corners. The script prints each bus's
+       resistance from its drawn width (0.644 ohm on 4 um of TopMetal1)
+       and stops above 2 ohm. The planted fault outn16_bus joins the OUTN
+       drain of MSB pair 16 to the IOUTP bus.
+     - Row row_tau_match and fault outn16_bus (lvs of switch_row_bus) in
+       signoff/switch_row.toml
    * - R5-3
      - At a held DWA code 15 cells turn on while 15 turn off, and the 0.4 ns
        tail seen there does not appear when all 31 MSB cells step one way,
@@ -269,8 +309,9 @@ R5-5 concern the drawn switch row, which is not built yet.
        the two swaps over 30 cells, is printed beside msb_skew_ps and held
        by a row of its own at +-3 ps. The tail was traced to the cell net's
        rise while both switches of a cell conduct (design notes, section 8).
-     - Rows msb_skew and msb_swap_skew on the sfdr bench (10 seeds at every
-       corner), tests/test_model_bench.py
+     - Rows msb_skew and msb_swap_skew on the sfdr bench (10 seeds at tt,
+       2 at ss_cold and ff_hot in CI, 10 at every corner in `make sfdr`),
+       tests/test_model_bench.py
    * - R5-4
      - The plan's CI targets summed to 67 minutes against 65, the four
        segments of the model bench hold more cycles than the uncut run, and

@@ -10,10 +10,16 @@ Magic gives every gate finger of the switch row its own device, 608 in all
 against the schematic's 90, and each PSP instance costs simulation time and
 a mismatch draw of its own. The fingers of one schematic device share its
 gate and its two diffusion nets, so they are summed into one instance with
-the schematic's name, w and ng, in the schematic's order, so that a seed
-draws the same switches as on the schematic. Diffusion areas and perimeters
-are summed on the net that each one touches. Every wiring capacitor of the
-extraction is kept as it is.
+the schematic's name, w and ng, in the schematic's order. Diffusion areas
+and perimeters are summed on the net that each one touches. Every wiring
+capacitor of the extraction is kept as it is.
+
+Where the summed areas and perimeters equal the kit's own formula for that
+w and ng within 1 %, they are left for the kit to compute, because the
+kit's device takes another branch when they are given and a seed then
+draws other mismatch than on the schematic. A device whose drain, source
+and bulk are one net (the gate-load dummies) has no junction under bias,
+so its areas are left to the kit too.
 """
 
 import re
@@ -29,6 +35,17 @@ def value(text):
     if not match:
         raise ValueError(f"unreadable size {text}")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def kit_areas(w, ng):
+    """ad, as, pd, ps that the kit's sg13_lv_nmos computes when none is given."""
+    z1, z2, finger = 0.34e-6, 0.38e-6, max(w / ng, 0.15e-6)
+    if ng % 2:
+        area = finger * (z1 + (ng - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((ng - 1) / 2 + 1) + z1 + (ng - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    return (finger * z2 / 2 * ng, finger * (2 * z1 + max(0, (ng - 2) / 2) * z2),
+            (finger + z2) * ng, 2 * (finger * (2 + max(ng - 2, 0) / 2) + 2 * z1 + max(ng - 2, 0) / 2 * z2))
 
 
 def logical_lines(text):
@@ -100,9 +117,12 @@ def merge(schematic, extracted):
         else:
             ad, as_ = entry["area"].get(drain, 0.0), entry["area"].get(source, 0.0)
             pd, ps = entry["perimeter"].get(drain, 0.0), entry["perimeter"].get(source, 0.0)
-        lines.append(f"{entry['name']} {drain} {gate} {source} {bulk} {entry['model']} "
-                     f"w={entry['params']['w']} l={entry['params']['l']} ng={ng} "
-                     f"ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g} pre_layout=0")
+        sizes = f"w={entry['params']['w']} l={entry['params']['l']} ng={ng}"
+        drawn = (ad, as_, pd, ps)
+        same = all(abs(x - y) <= 0.01 * y for x, y in zip(drawn, kit_areas(w, ng)))
+        if not (same or drain == source == bulk):
+            sizes += f" ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}"
+        lines.append(f"{entry['name']} {drain} {gate} {source} {bulk} {entry['model']} {sizes} pre_layout=0")
     return head, lines, [line for line in other if line is not None], tail
 
 

@@ -4,17 +4,17 @@
 
 lodrivesegdac is an 8-bit segmented current-steering DAC core for the modulation current of a VCSEL driver in a 10 Gb/s optical-link transmitter, on IHP SG13G2 lv devices. It sinks up to 255 units of 4 uA (1.02 mA full scale) from two outputs and converts at 200 MS/s. The three LSBs drive 7 unary cells of one unit and the five MSBs drive 31 thermometer cells of 8 units. There is no trim, so every figure below is untrimmed.
 
-All decoding sits in a synthesised decoder outside the array, which registers its 38 lines on the falling CLK edge. With DWA_EN set, the decoder rotates the 31 MSB cells by data-weighted averaging (section 9). Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of cascoded NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units and is simulated extracted in every bench that holds it.
+All decoding sits in a synthesised decoder outside the array, which registers its 38 lines on the falling CLK edge. With DWA_EN set, the decoder rotates the 31 MSB cells by data-weighted averaging (section 9). Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of cascoded NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units, the 38 switch pairs as one row along its top edge, and the two output buses with their shields above the row. All three are simulated extracted in every bench that holds them.
 
 A code presented at a rising CLK edge is registered at the next falling edge and reaches the output after the rising edge that follows, one clock period later.
 
 ## 2. Block diagram
 
 ```
-CODE[7:0], DWA_EN, RST_N --> decoder (falling edge) --38 lines--> 38 x latch --Q, QB--> 38 x driver --76 gate lines--> 7 switch_lsb  --> IOUTP
-CLK --+-------------------------^                                   ^  (DVDD)             (AVDD)                      31 switch_msb --> IOUTN
-      +--> clock_tree --38 clocks-----------------------------------+                                                        ^ 38 cell nets
-IREF --> bias --VBN, VBC--> unit_array (16 x 16 common centroid, drawn) -----------------------------------------------------+
+CODE[7:0], DWA_EN, RST_N --> decoder (falling edge) --38 lines--> 38 x latch --Q, QB--> 38 x driver --76 gate lines--> switch_row   --76 drains--> output_bus --> IOUTP
+CLK --+-------------------------^                                   ^  (DVDD)             (AVDD)                      (38 pairs,      (drawn)                 --> IOUTN
+      +--> clock_tree --38 clocks-----------------------------------+                                                   drawn)
+IREF --> bias --VBN, VBC--> unit_array (16 x 16 common centroid, drawn) --38 cell nets------------------------------------^
 ```
 
 ## 3. Ports
@@ -141,6 +141,10 @@ The DWA sequence at tt as C3 ran it, before it gained its plain-mode hold and be
 The drawn unit array, 142.1 by 183.3 um:
 
 ![Unit array](datasheet_array.png)
+
+The drawn switch row with the output buses over its drains, 143.1 by 23.9 um, drawn by layout/switch_row.py:
+
+![Switch row](switch_row.png)
 
 ## 7. Model
 

@@ -96,3 +96,10 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
 9. **Inverter copy of M on the set gate, tried and not kept.** SETB was gated by MD, first an inverter of MB and then the second of two inverters on M, so that both set and reset gates had an inverter behind them. Without mismatch the on-off figure rose to +5.83 and +6.05 ps at ss_cold against -0.07 ps, and to +1.16 ps at tt against -1.14 ps (second version). Both slave outputs that lead still rose together, but the second output fell 6.5 ps later at the on step than at the off step, against 2.0 ps before. The kick of the set gate on the soft M node had been offsetting most of that difference of the slave's second output. With mismatch the first version gave +2.48, -6.80, -10.95, -0.69, +9.24 and +4.16 ps over sfdr seeds 1 to 6 at tt (swap figure +0.13, -8.44, -15.14, -5.46, +4.71 and +1.85 ps), the spread of entry 8 (`signoff sim signoff/lodrivesegdac.toml sfdr --corner tt --samples 10 -j 3`, stopped after 6 samples).
 10. **Switch pairs at four times the area, measured and not kept.** With the MSB pair at 16u/0.26u, the LSB pair at 2u/0.26u with 14u/0.26u dummies, and the driver's make PMOS at 6u and break stack at 1.2u, delta falls to a sigma of 2.3 mV, and seed 3 at tt gives +4.53 ps and a swap figure of +2.94 ps against +12.34 and +9.17 ps (copy of the timing run). The slice bench then gave a CLK-to-crossing of 0.604 ns at ss_cold, over the 0.6 ns budget, because the slave's second output carries the doubled driver input, and an LSB-to-MSB skew of 20.2 to 31.5 ps over the three corners, the supply splits and 85 C at 1.08 V, over the 20 ps budget. The longer switch also has a lower threshold, so the cell net rose to 0.561 V at ss_cold and the switch margin fell to 324 mV at ss_cold and 108 mV at ff_hot with AVDD at 1.08 V and DVDD at 1.32 V (headroom bench), while the cascode margin grew to 230 mV and the slice's common-source dip fell to 0.26 mV. Wider slave NAND stacks (3u) to win the time back made the on-off figure +9.87 ps without mismatch at ss_cold, the effect of entry 9 (`signoff sim signoff/lodrivesegdac.toml slice headroom --corner tt,ss_cold,ff_hot -j 3`).
 11. **Open.** No change of the latch, driver or switch pair within the timing budget brings every seed within +-3 ps. The switch pairs' Vgs mismatch through the cell-net charge (entry 8) sets a spread of about 6 ps at one sigma, and a slave whose second output is timed alike for both data edges must come first, so that the latch and driver can then be sized for a larger switch. A smaller cell net, by a shorter track or a shield farther away, cuts the same term without touching the timing.
+
+## 9. Switch row and output buses
+
+Figures of this section were simulated on 2026-12-24 at tt with the fullscale deck of the whole DAC, by hand with `ngspice -b` in copies of a `signoff sim signoff/lodrivesegdac.toml fullscale --corner tt` run folder, each copy with one change to the extracted row's capacitors named in its entry. The reference is the same deck with the schematic pairs and the estimated wire loads (8 fF on each gate line, 100 fF on each output), as in the clean-clone CI run of 94fa4f5: kick_mv 94.0 and settle_ns 2.109.
+
+1. **One device a finger.** Magic extracts every gate finger of the row as a device of its own, 608 against the schematic's 90, and the fullscale deck then took 11.5 minutes at tt against 10.3 with the schematic pairs, with five runs side by side. Each finger would also draw its own mismatch. Fix: scripts/merge_fingers.py sums the fingers of each schematic device, which share its gate and diffusion nets, into one instance with the schematic's name, w and ng, in the schematic's order, and keeps every wiring capacitor. Its diffusion areas and perimeters equal the kit's formula for the schematic device (ad 1.52 and as 1.82 um2 on an MSB switch). signoff simulates that netlist through the cell's extracted key, which it checks against the schematic, and the fullscale deck took 10.2 minutes.
+2. **Gate lines of a pair coupled to each other.** With the extracted row the wrong-way kick rose to 137.8 mV and settling to 2.82 ns, and the glitch areas to 1.12 and 0.75 pV*s (bench glitch), over the 1 pV*s stretch limit. The extracted devices alone, with the estimated loads and no row capacitors, give 82.2 mV and 2.255 ns, because the extracted devices drop the kit's estimated gate fringe (pre_layout=0). Adding the row's capacitors class by class on top of that: the outputs' own 81.0 mV and 2.265 ns, the cell nets' 80.2 mV and 2.281 ns, and the 1.75 fF between the GP and GN lines of each pair, which run 0.9 um apart through the tile, 114.7 mV and 2.536 ns. The extracted gate load itself (3.4 fF a line in place of the estimated 8 fF) gives 88.4 mV and 2.332 ns, and the coupling of each gate line to its own drain (0.46 fF) adds about 8 to 10 mV of kick.
