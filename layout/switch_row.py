@@ -413,6 +413,28 @@ def coupling(elements):
         print(f"  {key[0]:>4} to {key[1]:<4}  {total.get(key, 0.0):7.2f}  {total.get(key, 0.0) / lines:6.3f}  {largest:6.3f}")
 
 
+def balance(elements):
+    """Each gate line's coupling to the two outputs and to its cell net."""
+    between = {}
+    for first, second, femto in elements:
+        for one, other in ((first, second), (second, first)):
+            key = (one, net_class(other) if net_class(other) in ("OUTP", "OUTN") else other)
+            between[key] = between.get(key, 0.0) + femto
+    print("gate-line balance, fF: a to its own output, b to the other, c to its cell net")
+    print(f"  {'pair':>5}  {'a GP':>6} {'b GP':>6} {'a-b GP':>7}  {'a GN':>6} {'b GN':>6} {'a-b GN':>7}"
+          f"  {'c_p':>6} {'c_n':>6} {'c_p-c_n':>7}")
+    worst = [0.0, 0.0]
+    for net in cell_nets():
+        pins = names(net)
+        a_p, b_p = between.get((pins["gp"], "OUTP"), 0.0), between.get((pins["gp"], "OUTN"), 0.0)
+        a_n, b_n = between.get((pins["gn"], "OUTN"), 0.0), between.get((pins["gn"], "OUTP"), 0.0)
+        c_p, c_n = between.get((pins["gp"], net), 0.0), between.get((pins["gn"], net), 0.0)
+        worst = [max(worst[0], abs(a_p - b_p), abs(a_n - b_n)), max(worst[1], abs(c_p - c_n))]
+        print(f"  {net:>5}  {a_p:6.3f} {b_p:6.3f} {a_p - b_p:7.3f}  {a_n:6.3f} {b_n:6.3f} {a_n - b_n:7.3f}"
+              f"  {c_p:6.3f} {c_n:6.3f} {c_p - c_n:7.3f}")
+    print(f"  largest |a-b| {worst[0]:.3f} fF, largest |c_p-c_n| {worst[1]:.3f} fF")
+
+
 def spread(title, figures, nets):
     print(title)
     for first in range(0, len(nets), 8):
@@ -431,6 +453,7 @@ def report(path):
         nets = [f"{side}L{k}" for k in range(1, LSB_CELLS + 1)] + [f"{side}M{k}" for k in range(1, MSB_CELLS + 1)]
         spread(f"{side} line wiring capacitance, fF", figures, nets)
     coupling(elements)
+    balance(elements)
 
 
 # ----------------------------------------------------------------------------
