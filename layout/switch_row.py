@@ -42,9 +42,13 @@ PORT_Y       = 0.3
 TAP_Y        = 0.9
 RAIL         = (0.92, 1.18)
 DEVICE_Y     = 1.8
-GATE_VIA_Y   = 7.0
+GATE_VIA_Y   = 7.2     # gives the LSB and MSB gate stubs the same coupling to their drains
 DRAIN_VIA_Y  = 6.54    # drains step up to Metal4, above the top drain stripe
 STRAP        = (22.6, 23.0)    # Metal4 VSS strap tying the shield lines
+TRIM_X       = 2.21    # gate trims beside the next tiles' drain risers
+TRIM_GP      = (13.0, 0.75)    # bottom and length of the trim
+TRIM_GN      = (15.6, 0.75)
+TIE_Y        = 14.46   # row ends' drain ties, between the buses
 END          = 2.0     # bus overhang past the outer tiles, holding the VSS risers
 VIA          = 0.19
 PAD          = 0.38    # smallest square pad of Metal2 to Metal5 (0.144 um2)
@@ -240,9 +244,16 @@ def pair(canvas, devices, x, net, drain_labels=True):
         # Metal2 the lines coupled about 1 fF into the partner and 0.5 fF
         # into the drain.
         canvas.box("m2", side(GATE_LINE_X) - 0.1, GATE_VIA_Y - 0.25, side(GATE_LINE_X) + 0.1, TOP)
+
         canvas.square("via2", side(GATE_LINE_X), TOP - 0.3)
         pad(canvas, "m3", side(GATE_LINE_X), TOP - 0.3)
         canvas.text("m3_text", gate, side(GATE_LINE_X), TOP - 0.3)
+
+        # Each gate line also runs a short way beside the next tile's riser
+        # of the other output. That coupling matches the one to its own
+        # drain at the devices, so a switching pair puts no net charge into
+        # either output.
+        trim(canvas, side(GATE_LINE_X), side(TRIM_X), TRIM_GP if sign < 0 else TRIM_GN)
 
         # Both drain lines run under both buses to the top of IOUTN, so the
         # two sides carry the same wire whichever bus they join.
@@ -263,6 +274,29 @@ def pair(canvas, devices, x, net, drain_labels=True):
     if kind == "L":
         stripes = [DEVICE_Y + STRIPE + FINGER * i for i in range(8)]
         canvas.box("m1", x - 0.08, RAIL[0], x + 0.08, stripes[-1] + 0.08)
+
+
+def trim(canvas, line, x, span):
+    """Metal4 run of a gate line beside the neighbouring tile's drain riser."""
+    y = span[0]
+    canvas.square("via2", line, y)
+    canvas.box("m3", min(line, x) - 0.145, y - 0.1, max(line, x) + 0.145, y + 0.1)
+    canvas.square("via3", x, y)
+    canvas.box("m4", x - 0.1, y - 0.145, x + 0.1, y + span[1])
+
+
+def tie(canvas, x, outward, span):
+    """Drain riser stub past an outer pair, for its outer gate line's trim."""
+    drain, stub = x - outward * DRAIN_X, x + outward * (PITCH - DRAIN_X)
+    canvas.box("m4", stub - 0.13, min(TIE_Y, span[0] - 1.0) - 0.13, stub + 0.13, max(TIE_Y, span[0] + span[1] + 1.0))
+
+    # The step in Metal4 keeps the via clear of the shields' Metal5 join
+    # in the bus cell.
+    step = x + outward * (PITCH / 2 + 0.3)
+    canvas.box("m4", min(stub, step) - 0.13, TIE_Y - 0.13, max(stub, step) + 0.13, TIE_Y + 0.13)
+    canvas.box("m5", min(drain, step) - 0.15, TIE_Y - 0.15, max(drain, step) + 0.15, TIE_Y + 0.15)
+    for point in (drain, step):
+        canvas.square("via4", point, TIE_Y)
 
 
 def gate_contact(canvas, x, bar_low, bar_high, bottom):
@@ -317,6 +351,8 @@ def draw_row(canvas, devices, order, drain_labels=True):
     canvas.box("m4", left - END / 2 - 0.19, STRAP[0], right + END / 2 + 0.19, STRAP[1])
     for x, inward in ((left - END / 2, 1), (right + END / 2, -1)):
         riser(canvas, x, inward)
+    tie(canvas, left + PITCH / 2, -1, TRIM_GP)
+    tie(canvas, right - PITCH / 2, 1, TRIM_GN)
 
 
 def draw_bus(canvas):
