@@ -295,6 +295,7 @@ def tie(canvas, x, outward, span):
     step = x + outward * (PITCH / 2 + 0.3)
     canvas.box("m4", min(stub, step) - 0.13, TIE_Y - 0.13, max(stub, step) + 0.13, TIE_Y + 0.13)
     canvas.box("m5", min(drain, step) - 0.15, TIE_Y - 0.15, max(drain, step) + 0.15, TIE_Y + 0.15)
+    pad(canvas, "m4", step, TIE_Y)
     for point in (drain, step):
         canvas.square("via4", point, TIE_Y)
 
