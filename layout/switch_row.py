@@ -202,7 +202,13 @@ def pair(canvas, devices, x, net, drain_labels=True):
 
     # shield between the pair's gate lines, and grounded poly between its
     # gate bars and the neighbours'
-    canvas.box("m2", x - 0.1, GATE_VIA_Y - 0.25, x + 0.1, STRAP[1])
+    canvas.box("m2", x - 0.1, top_source + 0.275, x + 0.1, STRAP[1])
+
+    # The shield reaches down past the gate stubs, with a grounded Metal1
+    # piece between them, because the open gap there coupled the two gates
+    # by about 0.02 fF.
+    canvas.box("m1", x - 0.105, GATE_VIA_Y - 0.45, x + 0.105, GATE_VIA_Y + 0.3)
+    canvas.square("via1", x, GATE_VIA_Y - 0.25)
     for via, metal in (("via2", "m3"), ("via3", None)):
         canvas.square(via, x, sum(STRAP) / 2)
         if metal:
