@@ -206,7 +206,7 @@ def pair(canvas, devices, x, net, drain_labels=True):
 
     # The shield reaches down past the gate stubs, with a grounded Metal1
     # piece between them, because the open gap there coupled the two gates
-    # by about 0.02 fF.
+    # by about 0.015 fF.
     canvas.box("m1", x - 0.105, GATE_VIA_Y - 0.45, x + 0.105, GATE_VIA_Y + 0.3)
     canvas.square("via1", x, GATE_VIA_Y - 0.25)
     for via, metal in (("via2", "m3"), ("via3", None)):
@@ -250,7 +250,6 @@ def pair(canvas, devices, x, net, drain_labels=True):
         # Metal2 the lines coupled about 1 fF into the partner and 0.5 fF
         # into the drain.
         canvas.box("m2", side(GATE_LINE_X) - 0.1, GATE_VIA_Y - 0.25, side(GATE_LINE_X) + 0.1, TOP)
-
         canvas.square("via2", side(GATE_LINE_X), TOP - 0.3)
         pad(canvas, "m3", side(GATE_LINE_X), TOP - 0.3)
         canvas.text("m3_text", gate, side(GATE_LINE_X), TOP - 0.3)
