@@ -42,9 +42,13 @@ PORT_Y       = 0.3
 TAP_Y        = 0.9
 RAIL         = (0.92, 1.18)
 DEVICE_Y     = 1.8
-GATE_VIA_Y   = 7.0
+GATE_VIA_Y   = 7.2     # gives the LSB and MSB gate stubs the same coupling to their drains
 DRAIN_VIA_Y  = 6.54    # drains step up to Metal4, above the top drain stripe
 STRAP        = (22.6, 23.0)    # Metal4 VSS strap tying the shield lines
+TRIM_X       = 2.21    # gate trims beside the next tiles' drain risers
+TRIM_GP      = (13.0, 0.75)    # bottom and length of the trim
+TRIM_GN      = (15.6, 0.75)
+TIE_Y        = 14.46   # row ends' drain ties, between the buses
 END          = 2.0     # bus overhang past the outer tiles, holding the VSS risers
 VIA          = 0.19
 PAD          = 0.38    # smallest square pad of Metal2 to Metal5 (0.144 um2)
@@ -198,7 +202,13 @@ def pair(canvas, devices, x, net, drain_labels=True):
 
     # shield between the pair's gate lines, and grounded poly between its
     # gate bars and the neighbours'
-    canvas.box("m2", x - 0.1, GATE_VIA_Y - 0.25, x + 0.1, STRAP[1])
+    canvas.box("m2", x - 0.1, top_source + 0.275, x + 0.1, STRAP[1])
+
+    # The shield reaches down past the gate stubs, with a grounded Metal1
+    # piece between them, because the open gap there coupled the two gates
+    # by about 0.015 fF.
+    canvas.box("m1", x - 0.105, GATE_VIA_Y - 0.45, x + 0.105, GATE_VIA_Y + 0.3)
+    canvas.square("via1", x, GATE_VIA_Y - 0.25)
     for via, metal in (("via2", "m3"), ("via3", None)):
         canvas.square(via, x, sum(STRAP) / 2)
         if metal:
@@ -244,6 +254,12 @@ def pair(canvas, devices, x, net, drain_labels=True):
         pad(canvas, "m3", side(GATE_LINE_X), TOP - 0.3)
         canvas.text("m3_text", gate, side(GATE_LINE_X), TOP - 0.3)
 
+        # Each gate line also runs a short way beside the next tile's riser
+        # of the other output. That coupling matches the one to its own
+        # drain at the devices, so a switching pair puts no net charge into
+        # either output.
+        trim(canvas, side(GATE_LINE_X), side(TRIM_X), TRIM_GP if sign < 0 else TRIM_GN)
+
         # Both drain lines run under both buses to the top of IOUTN, so the
         # two sides carry the same wire whichever bus they join.
         canvas.box("m2", side(DRAIN_X) - 0.13, lowest_drain - 0.145, side(DRAIN_X) + 0.13, DRAIN_VIA_Y + 0.145)
@@ -263,6 +279,30 @@ def pair(canvas, devices, x, net, drain_labels=True):
     if kind == "L":
         stripes = [DEVICE_Y + STRIPE + FINGER * i for i in range(8)]
         canvas.box("m1", x - 0.08, RAIL[0], x + 0.08, stripes[-1] + 0.08)
+
+
+def trim(canvas, line, x, span):
+    """Metal4 run of a gate line beside the neighbouring tile's drain riser."""
+    y = span[0]
+    canvas.square("via2", line, y)
+    canvas.box("m3", min(line, x) - 0.145, y - 0.1, max(line, x) + 0.145, y + 0.1)
+    canvas.square("via3", x, y)
+    canvas.box("m4", x - 0.1, y - 0.145, x + 0.1, y + span[1])
+
+
+def tie(canvas, x, outward, span):
+    """Drain riser stub past an outer pair, for its outer gate line's trim."""
+    drain, stub = x - outward * DRAIN_X, x + outward * (PITCH - DRAIN_X)
+    canvas.box("m4", stub - 0.13, min(TIE_Y, span[0] - 1.0) - 0.13, stub + 0.13, max(TIE_Y, span[0] + span[1] + 1.0))
+
+    # The step in Metal4 keeps the via clear of the shields' Metal5 join
+    # in the bus cell.
+    step = x + outward * (PITCH / 2 + 0.3)
+    canvas.box("m4", min(stub, step) - 0.13, TIE_Y - 0.13, max(stub, step) + 0.13, TIE_Y + 0.13)
+    canvas.box("m5", min(drain, step) - 0.15, TIE_Y - 0.15, max(drain, step) + 0.15, TIE_Y + 0.15)
+    pad(canvas, "m4", step, TIE_Y)
+    for point in (drain, step):
+        canvas.square("via4", point, TIE_Y)
 
 
 def gate_contact(canvas, x, bar_low, bar_high, bottom):
@@ -317,6 +357,8 @@ def draw_row(canvas, devices, order, drain_labels=True):
     canvas.box("m4", left - END / 2 - 0.19, STRAP[0], right + END / 2 + 0.19, STRAP[1])
     for x, inward in ((left - END / 2, 1), (right + END / 2, -1)):
         riser(canvas, x, inward)
+    tie(canvas, left + PITCH / 2, -1, TRIM_GP)
+    tie(canvas, right - PITCH / 2, 1, TRIM_GN)
 
 
 def draw_bus(canvas):
@@ -413,6 +455,28 @@ def coupling(elements):
         print(f"  {key[0]:>4} to {key[1]:<4}  {total.get(key, 0.0):7.2f}  {total.get(key, 0.0) / lines:6.3f}  {largest:6.3f}")
 
 
+def balance(elements):
+    """Each gate line's coupling to the two outputs and to its cell net."""
+    between = {}
+    for first, second, femto in elements:
+        for one, other in ((first, second), (second, first)):
+            key = (one, net_class(other) if net_class(other) in ("OUTP", "OUTN") else other)
+            between[key] = between.get(key, 0.0) + femto
+    print("gate-line balance, fF: a to its own output, b to the other, c to its cell net")
+    print(f"  {'pair':>5}  {'a GP':>6} {'b GP':>6} {'a-b GP':>7}  {'a GN':>6} {'b GN':>6} {'a-b GN':>7}"
+          f"  {'c_p':>6} {'c_n':>6} {'c_p-c_n':>7}")
+    worst = [0.0, 0.0]
+    for net in cell_nets():
+        pins = names(net)
+        a_p, b_p = between.get((pins["gp"], "OUTP"), 0.0), between.get((pins["gp"], "OUTN"), 0.0)
+        a_n, b_n = between.get((pins["gn"], "OUTN"), 0.0), between.get((pins["gn"], "OUTP"), 0.0)
+        c_p, c_n = between.get((pins["gp"], net), 0.0), between.get((pins["gn"], net), 0.0)
+        worst = [max(worst[0], abs(a_p - b_p), abs(a_n - b_n)), max(worst[1], abs(c_p - c_n))]
+        print(f"  {net:>5}  {a_p:6.3f} {b_p:6.3f} {a_p - b_p:7.3f}  {a_n:6.3f} {b_n:6.3f} {a_n - b_n:7.3f}"
+              f"  {c_p:6.3f} {c_n:6.3f} {c_p - c_n:7.3f}")
+    print(f"  largest |a-b| {worst[0]:.3f} fF, largest |c_p-c_n| {worst[1]:.3f} fF")
+
+
 def spread(title, figures, nets):
     print(title)
     for first in range(0, len(nets), 8):
@@ -431,6 +495,7 @@ def report(path):
         nets = [f"{side}L{k}" for k in range(1, LSB_CELLS + 1)] + [f"{side}M{k}" for k in range(1, MSB_CELLS + 1)]
         spread(f"{side} line wiring capacitance, fF", figures, nets)
     coupling(elements)
+    balance(elements)
 
 
 # ----------------------------------------------------------------------------
