@@ -286,7 +286,7 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 | R2-1 to R2-3 | Closed. R2-1 (the decoder racing the latch tree) is closed by the falling-edge register, the flow's hold and setup windows and the boundary bench at the flow's line delays |
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
 | R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is open (section 9.3) |
-| R5-3, R5-4 | R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners, which are open (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 6.2 uV against the plan's 1 uV (section 7), and the run times of section 13. R5-1, R5-2 and R5-5 belong to the drawn switch row, which is not built yet |
+| R5-1 to R5-5 | R5-1 (the row must not hide the cell currents) is closed by the drains kept as ports of the row and the separate output_bus. R5-2 (cell nets of unequal length) is closed inside the row by identical tiles with equal straps, 4.53 fF on every MSB cell net, 0.01 fF apart (section 15); the array's own Metal4 straps keep their lengths. R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners, which are open (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 6.2 uV against the plan's 1 uV (section 7), and the run times of section 13. R5-5 (a row that the layout can move) has row_tau_match in the row's configuration and the 2 ohm stop on the buses |
 
 ## 12. Planted faults
 
@@ -299,6 +299,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 | gp_gn_swap | GP and GN of MSB cell 16 swapped in the top-level wiring | model_agreement |
 | do11 | do11 of the base decoder as the reference paper prints it | decoder_outputs |
 | drain_track | One unit's drain dropped onto a neighbour's track in the layout | lvs of the array's configuration |
+| outn16_bus | The OUTN drain of MSB pair 16 joined to the IOUTP bus in the switch row's script | lvs of switch_row_bus in the row's configuration |
 | dwa_wrap | The DWA pointer adder drops its carry, so the pointer wraps at 32 instead of 31 | dwa_mismatches |
 
 ## 13. CI time
@@ -336,3 +337,20 @@ The items below are open as design facts rather than rows:
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
 - CI is over its 70-minute target and its 30-minute aim (section 13).
+
+## 15. Switch row and output buses
+
+The 38 steering pairs are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 23.9 um. Each device is turned so that its fingers stack upward, which fits the 608 gate fingers into the array's width without folding the row into sub-rows. Every pair is drawn the same way round, its cell-net port sits at the bottom of its tile on a strap of the same length, its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
+
+The figures below were printed by the script from the row's extraction (`make pex`, capacitance only, Magic through `signoff extract`) on the committed layout.
+
+| Figure | Value |
+|---|---|
+| Cell-net wiring, 31 MSB cells | 4.53 fF each, 0.01 fF apart |
+| Gate-line wiring, MSB lines | 5.81 fF mean, 5.80 to 5.86 fF |
+| Gate line to its own output less to the other output | 0.014 fF at most over the 76 lines |
+| Gate line to the partner gate line | 0.184 fF |
+| Bus resistance, end to end | 0.644 ohm each (0.66 mV at 1.02 mA); the script stops above 2 ohm |
+| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.08 % of each other (row_tau_match, limit 2 %, worst of the three corners, signoff/switch_row.toml on the committed layout) |
+
+The row's netlist is simulated with each pair's fingers summed back into the schematic's devices by scripts/merge_fingers.py, because Magic gives every finger a device of its own (design notes, section 9). The extracted row and buses are in every deck that holds the switches. The jogs of up to 6.7 um between the array's Metal4 cell-net straps and the row's ports are not drawn, because no layout joins the two blocks, and no deck carries them. signoff's lvs refuses output_bus alone, whose schematic holds no device, so the row with the buses drawn over its drains is compared as switch_row_bus, which matches (signoff/pending, reason starting 'tool:').
