@@ -50,71 +50,70 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 ## 3. Results
 
-The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-24. In the whole-DAC, headroom, mismatch, slice and timing benches the unit array is the netlist that signoff extracted from the drawn layout (capacitance only), and every other block is its schematic. The runs are named as follows:
-- C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml (section 5).
-- C3: the same on commit b2f95e8, before the timing run's half steps, the model's common-source charge, the four-segment model bench and the dwa bench at every corner.
-- X1: `make crossings` at commit 4e3e1d1, whose circuits and array layout equal those of this release. Its table is doc/crossings.md.
+The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff`, C5 on 2026-12-25 and C4 on 2026-12-24. In C5 the whole-DAC, headroom, mismatch, slice and timing benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. In C4 only the array was extracted, and the top level carried estimated wire loads of 8 fF on each gate line and 100 fF on each output. The runs are named as follows:
+- C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5).
+- C4: the same on commit 94fa4f5, with the schematic switch pairs.
+- X1: `make crossings` at commit 4e3e1d1, with the schematic switch pairs. Its table is doc/crossings.md. It was not rerun with the drawn row. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V, where row_tau_match gave 0.063 to 0.080 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`, 2026-12-25).
 
-No circuit changed between C3 and C4, so every transistor bench of the specification's rows gave the same figure in both runs, and the table below gives each row's worst figure of C3 and C4 and where C4 found it. A figure that moved by more than 0.02 ns, 2 % of a glitch area or 0.002 LSB of a level carries its reason.
+The table below gives each row's worst figure of C4 and C5, where C5 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew. The same seed draws the same switches in both runs (design notes, section 9), so the static rows are unchanged.
 
-| Row | Limit | C3 | C4 | Where (C4) | Reason for a move |
+| Row | Limit | C4 | C5 | Where (C5) | Reason for a move |
 |---|---|---|---|---|---|
 | function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0097 LSB | tt | |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0077) | 0.0107 LSB (ss_cold 0.0077) | ff_hot | |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | 0.312 LSB | ss_cold, 20 seeds | |
-| dnl | 0.5 LSB at most | 0.205 LSB | 0.205 LSB | ss_cold, 20 seeds | |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | 0.795 LSB | ss_cold, 20 seeds | |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0077) | 0.0108 LSB (ss_cold 0.0078) | ff_hot | |
+| inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.312, 0.205 and 0.795 LSB | 0.312, 0.205 and 0.795 LSB | ss_cold, 20 seeds | |
 | full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0093 to 1.0304 mA | ss_cold low | |
-| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | tt | |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | ff_hot | |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | ff_hot | |
-| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | 2.207 mW | tt | |
+| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | 2.501 ns (tt 2.432, ff_hot 2.358) | ss_cold | The extracted switches carry no estimated gate fringe, and the drawn gate lines keep 0.18 fF to their partner and 0.3 fF to the next pair's gate (design notes, section 9, entries 2 and 5) |
+| wrong-way kick, 0 to 255 (kick_mv, no row) | | 94.0 mV (ss_cold 78.1, ff_hot 104.3) | 88.3 mV (ss_cold 78.1, ff_hot 94.0) | tt | The gate lines' estimated 8 fF became 5.8 fF of drawn wiring, balanced between the two outputs |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | 0.716 pV*s (tt 0.624, ss_cold 0.541) | ff_hot | 5 to 16 % up: what remains of the gate lines' coupling to each other and to the cell nets after the balance of entry 3 (design notes, section 9) |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | 0.318 pV*s (tt 0.312, ss_cold 0.302) | ff_hot | 14 to 32 % up, same cause |
+| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | 2.159 mW | tt | Less gate-line capacitance to charge, 5.8 fF against 8 fF on each of the 76 lines |
 | headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | |
-| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB | 0.0197 LSB (0.0115 on the other seed, 0.0157 in C3) | tt, 2 seeds | The boundary run is now four segments (section 4) |
-| decoder_outputs, decoder_reset | 0 outputs | 0, 0 | 0, 0 | Icarus | |
-| flow_setup | 0 ns at least | 0.387 ns | 0.387 ns | slow, 5 % derate | |
-| flow_hold | 0 ns at least | 0.362 ns | 0.362 ns | fast, 5 % derate | |
-| flow_violations | 0 | 0 | 0 | routed decoder | |
-| sfdr (stretch, model) | 50 dBc at least | 64.8 dBc | 62.0 dBc | tt, 10 seeds | The model now carries the MSB cells' common-source charge, which makes the output capacitance follow the code |
+| slice_skew | 20 ps at most | 9.65 ps | 7.27 ps (7.77 at 85 C, 1.08 V) | ss_cold | The drawn gate lines carry 5.5 fF (LSB) and 5.8 fF (MSB) of wiring in place of the estimated 8 fF each; the split of the change was not measured |
+| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB (0.0115) | 0.0197 LSB (0.0117) | tt, 2 seeds | |
+| decoder_outputs, decoder_reset, flow_setup, flow_hold, flow_violations | | 0, 0, 0.387 ns, 0.362 ns, 0 | the same | | |
+| sfdr (stretch, model) | 50 dBc at least | 62.0 dBc | 62.0 dBc (61.97) | tt, 10 seeds | |
 
-The slice rows and the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V gave the same worst figures as in C3 (datasheet, section 5), and the array configuration's row array_cascode_margin gave 120.6 mV. The project rows of the DWA mode and of the MSB cells' on and off steps are listed below. Those not met stand in signoff/pending, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN.
+The other slice rows, the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V, and the array configuration's row array_cascode_margin (120.6 mV) gave the same worst figures within 0.5 % (datasheet, section 5). The row configuration's row_tau_match gave 0.078 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
 
-| Row | Limit | C3 | C4 | Where (C4) | Status |
+| Row | Limit | C4 | C5 | Where (C5) | Status |
 |---|---|---|---|---|---|
-| dwa_mismatches (decoder lines in DWA mode against the bench's reference) | 0 at most | 0 | 0 | Icarus | Met |
-| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.88 LSB | 0.342 LSB (0.299 on the other seed) | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
-| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | tt only, 1.33 pV*s | 2.269 pV*s at ss_cold seed 2 (1.051 on seed 1, tt 1.017 and 1.331, ff_hot 1.027 and 0.956) | every corner, 2 seeds | Open at ss_cold seed 2, in signoff/pending |
-| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | not built | 1.91 to 12.39 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
-| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | not built | -3.24 to 9.19 ps | tt, 10 seeds | Open, same attempts |
-| msb_skew_corners, msb_swap_skew_corners (the same at ss_cold and ff_hot) | within +-3 ps | not built | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | 2 seeds each | Open, same attempts |
+| dwa_mismatches | 0 at most | 0 | 0 | Icarus | Met |
+| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.342 and 0.299 LSB | 0.337 and 0.143 LSB | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
+| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | 2.269 pV*s at ss_cold seed 2 | 2.532 pV*s at ss_cold seed 2 (1.312 on seed 1, tt 1.115 and 1.539, ff_hot 0.998 and 1.128) | every corner, 2 seeds | Open, in signoff/pending |
+| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | 1.91 to 12.39 ps | 1.83 to 12.45 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
+| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | -3.24 to 9.19 ps | -3.38 to 9.43 ps | tt, 10 seeds | Open, same attempts |
+| msb_skew_corners, msb_swap_skew_corners | within +-3 ps | 7.06 and 7.37, 1.84 and 1.63 ps; 3.11 and 1.56, 0.13 and -1.17 ps | 5.16 and 7.03, 2.19 and 1.72 ps; 3.31 and 1.25, 0.33 and -1.40 ps | ss_cold and ff_hot, 2 seeds each | Open, same attempts |
 
-The MSB cells' on and off steps differ because each switch pair's two devices differ in Vgs by a few mV (4.7 mV sigma), so a cell's net sits at a different level in its two states and each step moves a different charge through the output. Without mismatch the circuit gives -1.1 to -0.1 ps, and the switch pairs' mismatch spreads the 31-cell mean by about 6 ps at one sigma. A latch with an inverter on both set and reset gates and switch pairs of four times the area were tried. The larger pairs halve the spread but miss the 0.6 ns clock-to-gate and 20 ps slice-skew budgets, so no circuit change was kept (design notes, section 8). The model now carries the common-source charge that each MSB cell draws as its output moves, which took dwa_error from 0.88 to 0.34 LSB and the model's plain-mode average error over the boundary sequence to 0.170 and 0.197 LSB (average_error_lsb, printed and not judged).
+msb_skew at ss_cold seed 1 moved from 7.06 to 5.16 ps, the ends of the tt range by under 0.1 ps, and the held DWA code's glitch at ss_cold seed 2 from 2.27 to 2.53 pV*s. The drawn row changed the gate lines' load and coupling and added 4.5 fF to each cell net, whose array wiring of about 224 fF stays. Which of these moved each figure was not measured. The spread of the MSB cells' on and off steps comes from the switch pairs' Vgs mismatch acting on the array's cell nets, about 6 ps at one sigma (design notes, section 8), and the drawn row leaves it in place.
 
-The planted faults were each caught in C4, in a patched copy of the tree, by the check that they aim at:
+The planted faults were each caught in C5, in a patched copy of the tree, by the check that they aim at:
 - vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
 - cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.114 LSB.
-- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring, which the block runs do not share) fails model_agreement, 8.61 LSB, now on the four-segment boundary run.
+- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring of the switch row, which the block runs do not share) fails model_agreement, 8.61 LSB.
 - do11 (do11 as the reference paper prints it) fails decoder_outputs, 102 outputs.
-- dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs, with decoder_outputs still met.
+- dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs.
 - drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
+- outn16_bus (the OUTN drain of MSB pair 16 joined to the IOUTP bus in the switch row's script) fails lvs of switch_row_bus in signoff/switch_row.toml.
 
 ## 4. Run times
 
-The time of one run of each bench in C4 is listed below beside C3's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
+The time of one run of each bench in C5 is listed below beside C4's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
 
-| Bench | Circuit | Minutes a run, C4 | C3 | Runs in C4 |
+| Bench | Circuit | Minutes a run, C5 | C4 | Runs in C5 |
 |---|---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 28.9 to 31.6 | 22.8 to 26.5 | 3 |
-| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 14.1 to 14.6 | 27.8 to 28.2 | 2, and 2 for a fault |
-| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 11.1 to 16.6 | 9.6 to 10.2 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 7.6 to 9.1 | 7.4 to 8.4 | 3 |
-| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 12.9 to 14.3 | 10.2 to 10.5 | 6 |
-| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 5.8 to 11.2 | 3.6 to 4.3 | 14 |
-| slice | Bias, array, tree, 38 latches, drivers and pairs, 5 cycles | 2.4 to 2.7 | 2.6 to 3.3 | 12 |
-| headroom, mismatch | Static bias, array and pairs, one operating point | under 0.1 | under 0.1 | 12 and 60, and more for faults |
+| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 30.1 to 32.9 | 28.9 to 31.6 | 3 |
+| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 14.1 to 14.4 | 14.1 to 14.6 | 2, and 2 for a fault |
+| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 13.1 to 17.2 | 11.1 to 16.6 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 9.1 to 10.6 | 7.6 to 9.1 | 3 |
+| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 13.8 to 15.0 | 12.9 to 14.3 | 6 |
+| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 5.2 to 11.5 | 5.8 to 11.2 | 14 |
+| slice | Bias, array, tree, 38 latches, drivers and the row, 5 cycles | 2.1 to 2.4 | 2.4 to 2.7 | 12 |
+| headroom, mismatch | Static bias, array and row, one operating point | under 0.1 | under 0.1 | 12 and 60, and more for faults |
 | flow, decoder | Timing of the routed decoder; Icarus benches | under 0.1 | under 0.1 | 1 each, and 2 decoder runs for faults |
+| row_tau (row configuration) | Extracted row and buses, ideal cells, MSB pair 16 toggled | under 0.5 | | 3 |
 
-The rows took 54.1 minutes side by side, against 40.4 in C3, because the dwa bench now runs at three corners (6 runs against 2, each 27 cycles against 23), the sfdr bench's timing run holds 62 ns against 32 ns and runs 14 times against 10, and the model bench's five processes a sample share the machine with the boundary and glitch runs. The planted model fault gp_gn_swap took 15.3 minutes for its two seeds, against 44.4 in C3, since its whole-DAC run is now four segments side by side beside the block runs. C4 took 77.5 minutes of wall time in all: about 7.6 for the build and the tests, 54.1 for the rows, 15.3 for the planted faults (the other four ran beside gp_gn_swap in 3.9 minutes at most) and under a minute for the unit array's configuration. That is 7.5 minutes over the 70-minute target. The sfdr bench (14 runs of 5.8 to 11.2 minutes against a target of 2.5) and the dwa bench (6 runs of 12.9 to 14.3 minutes against 11) carry most of the excess; the timing run's 15 ps step already takes a fifth off its iterations (design notes, section 4), and ten sfdr seeds at every corner stay in `make sfdr`.
+The rows took 55.6 minutes side by side, against 54.1 in C4. Before the row landed it was timed on the same machine load as the schematic pairs: the fullscale deck at tt took 10.2 minutes against 10.3, and the timing run of the sfdr bench 4.2 and 4.3 minutes against 4.5 and 4.6 for two seeds side by side, because the row is simulated with its fingers merged into the schematic's 90 devices (design notes, section 9). The longer whole-DAC runs of C5 lie within the spread that the machine's load gives between runs of one deck. The planted model fault gp_gn_swap took 15.1 minutes for its two seeds, one after the other, and the other faults ran beside it. The unit array and switch row configurations took about a minute each. CI stays over its 70-minute target: the boundary runs (30 to 33 minutes) and the sfdr and dwa benches' timing runs set the rows' wall time, and no sample, row or corner was dropped to meet it.
 
 ## 5. Use
 
@@ -127,18 +126,20 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 .ci/run       # installs what is missing, builds from source, runs the tests and signoff run
 ```
 
-`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the array's GDS (`make layout`) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make pex` (LVS and the extracted array in build/extracted), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
+`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C4 exited 0 after 4,652 s (77.5 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,246 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 921 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. The 211 Python tests passed. The commits after 94fa4f5 change documents, the reasons in signoff/pending and the `make dwa` target, none of which a check runs, and CI was not rerun on them.
+C5 exited 0 after 4,739 s (79.0 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,337 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 905 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 216 Python tests passed. The commits after 542b8fc change documents and the reasons in signoff/pending, none of which a check runs, and CI was not rerun on them.
 
 ## 6. Open items
 
 signoff/pending lists no row of the specification. It lists these project rows, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
-- dwa_error, 0.34 LSB against 0.15 after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
+- dwa_error, 0.337 LSB against 0.15 on one seed (0.143 on the other) after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
 - msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
-- dwa_idle_glitch, 2.27 pV*s against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
+- dwa_idle_glitch, 2.53 pV*s against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
 
-The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.7 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took 77.5 minutes, over its 70-minute target (section 4).
+signoff/pending also lists switch_row:lvs:output_bus, with a reason that starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so signoff/switch_row.toml ends in SIGNOFF OPEN. The row with the buses drawn over its drains, switch_row_bus, is compared by the same lvs in its place and matches. The jogs of up to 6.7 um between the array's Metal4 cell-net straps and the row's ports are not drawn, because no layout joins the two blocks, and no deck carries them.
+
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.8 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took 79.0 minutes, over its 70-minute target (section 4). Settling takes 2.36 to 2.50 ns with the drawn row, inside its 3.0 ns limit and over the timing budget's 1.6 ns (design notes, section 9).
 
 ## 7. Documents
 

@@ -54,73 +54,75 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 ## 5. Characteristics
 
-Every figure below was simulated in ngspice through `signoff`, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
-- C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, the run of this release. No circuit changed since C3, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
+Every figure below was simulated in ngspice through `signoff`, C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+- C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, the run of this release, with the switch row and output buses drawn and extracted in every deck that holds them. It also runs signoff/switch_row.toml. The README compares each of its figures with C4.
+- C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, with the schematic switch pairs and estimated wire loads on the gate lines and outputs. No circuit changed between C3 and C4, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
 - C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. The README compares each of its figures with C2.
 - C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
 - S1: `make sfdr`, 10 seeds at each corner, on the tree of commit b2f95e8 (a docstring of model/model_bench.py was edited while it ran, and nothing else differed).
 - M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
 - X1: `make crossings` at commit 4e3e1d1 (section 10).
 
-The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array is the netlist extracted from its drawn layout (capacitance only) while every other block is its schematic. "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
+The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only) in C5, and the unit array alone in C3 and C4, while every other block is its schematic. A static row (INL, DNL, full scale, headroom) gives the same figure with the row drawn or not, because the same seed draws the same switches (design notes, section 9) and capacitance does not move an operating point. "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C3 | Extracted |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0077) | C3 | Extracted |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C3 | Extracted |
-| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C3 | Extracted |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C3 | Extracted |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold, ff_hot, 20 seeds | C3 | Extracted |
-| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns | tt (ss_cold 1.915, ff_hot 2.089) | C3 | Extracted |
-| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.679 pV*s | ff_hot (tt 0.573, ss_cold 0.466) | C3 | Extracted |
-| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.279 pV*s | ff_hot (tt 0.256, ss_cold 0.229) | C3 | Extracted |
-| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | tt (ss_cold 1.880, ff_hot 2.583) | C3 | Extracted |
-| headroom_sink | 0 mV at least | 54.4 mV | tt | C3 | Extracted |
-| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
-| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C3 | Extracted |
-| model_agreement | 0.15 LSB at most | 0.0197 LSB | tt, 2 seeds | C4 | Model against extracted |
-| decoder_outputs | 0 outputs | 0 | every code, both orders | C3 | RTL in Icarus |
-| decoder_reset | 0 outputs | 0 | Icarus | C3 | RTL in Icarus |
-| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C3 | Routed decoder |
-| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C3 | Routed decoder |
-| flow_violations | 0 at most | 0 | routed database | C3 | Routed decoder |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C5 | Extracted |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0078) | C5 | Extracted |
+| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C5 | Extracted |
+| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C5 | Extracted |
+| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C5 | Extracted |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold, ff_hot, 20 seeds | C5 | Extracted |
+| settling to 0.5 LSB | 3.0 ns at most | 2.501 ns | ss_cold (tt 2.432, ff_hot 2.358) | C5 | Extracted |
+| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.716 pV*s | ff_hot (tt 0.624, ss_cold 0.541) | C5 | Extracted |
+| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.318 pV*s | ff_hot (tt 0.312, ss_cold 0.302) | C5 | Extracted |
+| power, alternating full scale | 3.2 mW at most, tt | 2.159 mW | tt (ss_cold 1.835, ff_hot 2.532) | C5 | Extracted |
+| headroom_sink | 0 mV at least | 54.4 mV | tt | C5 | Extracted |
+| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C5 | Extracted |
+| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C5 | Extracted |
+| model_agreement | 0.15 LSB at most | 0.0197 LSB (0.0117 on the other seed) | tt, 2 seeds | C5 | Model against extracted |
+| decoder_outputs | 0 outputs | 0 | every code, both orders | C5 | RTL in Icarus |
+| decoder_reset | 0 outputs | 0 | Icarus | C5 | RTL in Icarus |
+| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C5 | Routed decoder |
+| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C5 | Routed decoder |
+| flow_violations | 0 at most | 0 | routed database | C5 | Routed decoder |
 
 The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold 65.0, ff_hot 62.1 on 2 seeds) | tt, 10 seeds | C4 | Model |
-| glitch_boundary_stretch | 1 pV*s at most | 0.679 pV*s | ff_hot | C3 | Extracted |
-| glitch_midscale_stretch | 1 pV*s at most | 0.279 pV*s | ff_hot | C3 | Extracted |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold 64.8, ff_hot 62.0 on 2 seeds) | tt, 10 seeds | C5 | Model |
+| glitch_boundary_stretch | 1 pV*s at most | 0.716 pV*s | ff_hot | C5 | Extracted |
+| glitch_midscale_stretch | 1 pV*s at most | 0.318 pV*s | ff_hot | C5 | Extracted |
 
 The project's own rows hold the stack and the switching slice at every corner and at the crossings. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C3 | Extracted |
-| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C3 | Extracted |
-| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C3 | Extracted |
-| slice_skew | 20 ps at most | 9.65 ps (10.5 at 85 C, 1.08 V) | ss_cold | C3 | Extracted |
-| slice_pair_current | 50 % at least | 93.9 % | ff_hot | C3 | Extracted |
-| slice_cs_dip | 75 mV at most | 0.20 mV | ss_cold | C3 | Extracted |
-| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C3 | Extracted |
-| slice rows at both supply splits | as above | within the rows above | every corner | C3 | Extracted |
-| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C3 | Extracted |
-| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C3 | RTL in Icarus |
-| dwa_error (open) | 0.15 LSB at most | 0.342 LSB (0.299 on the other seed) | tt, 2 seeds | C4 | Model against extracted |
-| dwa_idle_glitch | 2 pV*s at most | 2.269 pV*s at ss_cold seed 2 (1.051 on seed 1, tt 1.017 and 1.331, ff_hot 1.027 and 0.956) | every corner, 2 seeds | C4 | Extracted |
-| msb_skew (open) | within +-3 ps | 1.91 to 12.39 ps | tt, 10 seeds | C4 | Extracted, timing run |
-| msb_swap_skew (open) | within +-3 ps | -3.24 to 9.19 ps | tt, 10 seeds | C4 | Extracted, timing run |
-| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | msb_skew_ps 7.06 and 7.37 ps at ss_cold, 1.84 and 1.63 ps at ff_hot; msb_swap_skew_ps 3.11 and 1.56 ps at ss_cold, 0.13 and -1.17 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C4 | Extracted, timing run |
+| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C5 | Extracted |
+| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C5 | Extracted |
+| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C5 | Extracted |
+| slice_skew | 20 ps at most | 7.27 ps (7.77 at 85 C, 1.08 V) | ss_cold | C5 | Extracted |
+| slice_pair_current | 50 % at least | 94.4 % | ff_hot | C5 | Extracted |
+| slice_cs_dip | 75 mV at most | 0.21 mV | ss_cold | C5 | Extracted |
+| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C5 | Extracted |
+| slice rows at both supply splits | as above | within the rows above | every corner | C5 | Extracted |
+| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C5 | Extracted |
+| row_tau_match (row configuration) | within +-2 % | 0.078 % | worst of the three corners | C5 | Extracted row and buses |
+| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C5 | RTL in Icarus |
+| dwa_error (open) | 0.15 LSB at most | 0.337 LSB (0.143 on the other seed) | tt, 2 seeds | C5 | Model against extracted |
+| dwa_idle_glitch (open) | 2 pV*s at most | 2.532 pV*s at ss_cold seed 2 (1.312 on seed 1, tt 1.115 and 1.539, ff_hot 0.998 and 1.128) | every corner, 2 seeds | C5 | Extracted |
+| msb_skew (open) | within +-3 ps | 1.83 to 12.45 ps | tt, 10 seeds | C5 | Extracted, timing run |
+| msb_swap_skew (open) | within +-3 ps | -3.38 to 9.43 ps | tt, 10 seeds | C5 | Extracted, timing run |
+| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | msb_skew_ps 5.16 and 7.03 ps at ss_cold, 2.19 and 1.72 ps at ff_hot; msb_swap_skew_ps 3.31 and 1.25 ps at ss_cold, 0.33 and -1.40 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C5 | Extracted, timing run |
 
-A 0 to 255 step first moves the output the wrong way, by 94.0 mV at tt, 78.1 mV at ss_cold and 104.3 mV at ff_hot (figure kick_mv of the fullscale bench, run C3), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
+A 0 to 255 step first moves the output the wrong way, by 88.3 mV at tt, 78.1 mV at ss_cold and 94.0 mV at ff_hot (figure kick_mv of the fullscale bench, run C5), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
-The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.131 mV at tt, 0.113 mV at ss_cold and 0.150 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C3). It lands on the settling tail about 2.5 ns after the latch edge and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
+The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.112 mV at tt, 0.101 mV at ss_cold and 0.127 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C5). It lands on the settling tail about 2.5 ns after the latch edge and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
 
 ## 6. Typical curves
 
-The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C3's run folder and its array GDS) from the run folders of C3, and are generated files. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
+The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C3's run folder and its array GDS) from the run folders of C3, and are generated files. They show the circuit with the schematic switch pairs and estimated wire loads, before the row was drawn, and were not redrawn from C5. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
 
 INL and DNL against code for every seed of every corner, against the endpoint line:
 
@@ -152,25 +154,25 @@ The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model ru
 
 The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. The half steps alone and beside the other half held on differ only by the common-source charge, so c_f is read from them, and each delay also leaves out the shift that c_f gives its own step in the model. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
-The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C4 unless a line says otherwise.
+The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C5 unless a line says otherwise.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| LSB and MSB gate delay, CLK to the gate crossing | 0.366 to 0.371 ns, 0.359 to 0.366 ns | tt, 10 seeds | C4 (sfdr) |
-| LSB and MSB ramp | 0.033 to 0.036 ns, 0.031 to 0.034 ns | tt, 10 seeds | C4 (sfdr) |
-| LSB step by area, on and off (7 cells) | 0.714 to 0.780 ns, 0.764 to 0.825 ns | tt, 10 seeds | C4 (sfdr) |
-| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C4 (sfdr) |
-| Half step from none and beside the other half, on (15 cells) | 0.679 to 0.697 ns, 0.710 to 0.724 ns | tt, 10 seeds | C4 (sfdr) |
-| Half step beside the other half and to none, off (15 cells) | 0.680 to 0.693 ns, 0.707 to 0.724 ns | tt, 10 seeds | C4 (sfdr) |
-| msb_skew_ps, on step less off step of the 31 cells | 1.91 to 12.39 ps | tt, 10 seeds | C4 (sfdr) |
-| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.24 to 9.19 ps | tt, 10 seeds | C4 (sfdr) |
-| msb_source_follow_f, common-source charge a volt | 10.9 to 29.1 fF | tt, 10 seeds | C4 (sfdr) |
-| Model delays, LSB on and off | 0.557 to 0.635 ns, 0.618 to 0.675 ns | tt, 10 seeds | C4 (sfdr) |
-| Model delays, MSB on and off | 0.557 to 0.564 ns, 0.550 to 0.555 ns | tt, 10 seeds | C4 (sfdr) |
-| error_lsb, settled levels of the boundary sequence | 0.0115 and 0.0197 LSB | tt, 2 seeds | C4 (C3: 0.0157 and 0.0197) |
-| span_difference_lsb, codes 7 to 248 | 0.007 and 0.027 LSB | tt, 2 seeds | C4 (C3: 0.011 and 0.027) |
-| average_error_lsb, period averages of the boundary sequence | 0.170 and 0.197 LSB | tt, 2 seeds | C4 |
-| sfdr_dbc | 62.0 to 69.0 dBc | tt, 10 seeds | C4 (C3: 64.8 to 69.0) |
+| LSB and MSB gate delay, CLK to the gate crossing | 0.355 to 0.361 ns, 0.352 to 0.359 ns | tt, 10 seeds | C5 (sfdr) |
+| LSB and MSB ramp | 0.030 to 0.032 ns, 0.028 to 0.030 ns | tt, 10 seeds | C5 (sfdr) |
+| LSB step by area, on and off (7 cells) | 0.704 to 0.774 ns, 0.757 to 0.821 ns | tt, 10 seeds | C5 (sfdr) |
+| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C5 (sfdr) |
+| Half step from none and beside the other half, on (15 cells) | 0.669 to 0.687 ns, 0.703 to 0.717 ns | tt, 10 seeds | C5 (sfdr) |
+| Half step beside the other half and to none, off (15 cells) | 0.673 to 0.686 ns, 0.697 to 0.715 ns | tt, 10 seeds | C5 (sfdr) |
+| msb_skew_ps, on step less off step of the 31 cells | 1.83 to 12.45 ps | tt, 10 seeds | C5 (sfdr) |
+| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.38 to 9.43 ps | tt, 10 seeds | C5 (sfdr) |
+| msb_source_follow_f, common-source charge a volt | 10.9 to 29.4 fF | tt, 10 seeds | C5 (sfdr) |
+| Model delays, LSB on and off | 0.547 to 0.628 ns, 0.611 to 0.670 ns | tt, 10 seeds | C5 (sfdr) |
+| Model delays, MSB on and off | 0.557 to 0.564 ns, 0.550 to 0.555 ns | tt, 10 seeds | C5 (sfdr) |
+| error_lsb, settled levels of the boundary sequence | 0.0117 and 0.0197 LSB | tt, 2 seeds | C5 (C4: 0.0115 and 0.0197) |
+| span_difference_lsb, codes 7 to 248 | 0.007 and 0.027 LSB | tt, 2 seeds | C5 (C4: 0.007 and 0.027) |
+| average_error_lsb, period averages of the boundary sequence | 0.145 and 0.179 LSB | tt, 2 seeds | C5 (C4: 0.170 and 0.197) |
+| sfdr_dbc | 62.0 to 69.0 dBc | tt, 10 seeds | C5 (C4: 62.0 to 69.0) |
 
 The common-source charge read from the half steps scatters by a factor of almost three over the seeds, against 14 to 16 fF expected from the follow factor of 0.072 and the extracted cell nets, because the two halves that the four half steps come from carry different switch-pair mismatch (design notes, section 7). The model bench's settled levels do not move with the charge (model runs with and without it, 0.0 uV), but its period averages and its SFDR records do. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 6.2 uV at tt (design notes, section 4).
 
@@ -223,35 +225,35 @@ DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives i
 
 The dwa bench (model/model_bench.py dwa) runs at tt, ss_cold and ff_hot on the extracted array with 2 seeds at each. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. Code 132 is then held for 4 more cycles with DWA_EN low, which swaps the rotated cells back to lines 1 to 16 once and then holds still, 27 cycles from reset in all. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch. It also prints the timing run's msb_skew_ps and msb_swap_skew_ps (section 7).
 
-The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C4 (model against the extracted array for the dwa bench, model with cell currents and timing from the extracted array's mismatch and timing runs for the sfdr bench).
+The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C5 (model against the extracted array, switch row and buses for the dwa bench, model with cell currents and timing from the extracted circuit's mismatch and timing runs for the sfdr bench).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines, Icarus | | |
-| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.299 and 0.342 LSB | 0.193 and 0.574 LSB | 0.202 and 0.322 LSB |
-| dwa_settled_error_lsb | 0.019 and 0.033 LSB | 0.059 and 0.049 LSB | 0.026 and 0.031 LSB |
-| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.390 LSB | 0.245 and 0.465 LSB | 0.178 and 0.340 LSB |
+| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.143 and 0.337 LSB | 0.173 and 0.613 LSB | 0.096 and 0.210 LSB |
+| dwa_settled_error_lsb | 0.021 and 0.035 LSB | 0.062 and 0.052 LSB | 0.028 and 0.033 LSB |
+| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.391 LSB | 0.245 and 0.466 LSB | 0.178 and 0.341 LSB |
 | idle_ripple_model_lsb, the model over all 31 pointer positions | 0.242 and 0.386 LSB | 0.285 and 0.461 LSB | 0.212 and 0.337 LSB |
-| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 1.017 and 1.331 pV*s | 1.051 and 2.269 pV*s | 1.027 and 0.956 pV*s |
-| held_power_dwa_mw, code 132 held in DWA mode | 2.068 and 2.064 mW | 1.771 and 1.767 mW | 2.405 and 2.402 mW |
+| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 1.115 and 1.539 pV*s | 1.312 and 2.532 pV*s | 0.998 and 1.128 pV*s |
+| held_power_dwa_mw, code 132 held in DWA mode | 2.030 and 2.026 mW | 1.735 and 1.732 mW | 2.365 and 2.362 mW |
 | held_power_plain_mw, code 132 held in the plain mode | 1.588 and 1.584 mW | 1.392 and 1.388 mW | 1.800 and 1.797 mW |
-| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 62.0 to 69.0 dBc | 65.0 and 65.0 dBc | 62.1 and 62.9 dBc |
-| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 49.9 to 58.7 dBc | 58.8 and 59.1 dBc | 53.1 and 53.8 dBc |
-| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.6 to 69.0 dBc | 69.0 and 62.5 dBc | 69.0 and 64.2 dBc |
-| sfdr_low_dwa_dbc, the same in DWA mode | 50.0 to 58.2 dBc | 58.6 and 59.5 dBc | 53.1 and 54.0 dBc |
-| msb_skew_ps (rows, within +-3 ps) | 1.91 to 12.39 ps | 7.06 and 7.37 ps | 1.84 and 1.63 ps |
-| msb_swap_skew_ps (rows, within +-3 ps) | -3.24 to 9.19 ps | 3.11 and 1.56 ps | 0.13 and -1.17 ps |
+| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 62.0 to 69.0 dBc | 64.8 and 64.9 dBc | 62.0 and 62.9 dBc |
+| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 49.9 to 58.8 dBc | 58.5 and 58.8 dBc | 53.0 and 53.7 dBc |
+| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.5 to 69.0 dBc | 69.0 and 62.5 dBc | 69.0 and 64.2 dBc |
+| sfdr_low_dwa_dbc, the same in DWA mode | 50.0 to 58.2 dBc | 58.3 and 59.1 dBc | 53.0 and 53.9 dBc |
+| msb_skew_ps (rows, within +-3 ps) | 1.83 to 12.45 ps | 5.16 and 7.03 ps | 2.19 and 1.72 ps |
+| msb_swap_skew_ps (rows, within +-3 ps) | -3.38 to 9.43 ps | 3.31 and 1.25 ps | 0.33 and -1.40 ps |
 
-At every corner and seed the model's DWA records give less SFDR than its plain ones, at tt 49.9 to 58.7 dBc against 62.0 to 69.0 dBc at 9.81 MHz and 50.0 to 58.2 dBc against 63.6 to 69.0 dBc in the low tone's band, so the worst DWA seed misses the plain mode's worst at each corner and at both tones. Two effects of the switch pairs set it. The MSB cells' on and off steps differ by msb_skew_ps, and the rotation, which moves cells at every code, turns that difference into an error that follows the signal. The common-source charge of section 7 depends on how many cells move and how far their outputs swing, which in DWA mode follows the signal's level too. The seed with the largest common-source charge gives the lowest DWA figure (tt seed 10, 29.1 fF, 49.9 dBc), and the charge read on each seed scatters with the halves' mismatch (section 7), so part of that spread is the fit's. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
+At every corner and seed the model's DWA records give less SFDR than its plain ones, at tt 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at 9.81 MHz and 50.0 to 58.2 dBc against 63.5 to 69.0 dBc in the low tone's band, so the worst DWA seed misses the plain mode's worst at each corner and at both tones. Two effects of the switch pairs set it. The MSB cells' on and off steps differ by msb_skew_ps, and the rotation, which moves cells at every code, turns that difference into an error that follows the signal. The common-source charge of section 7 depends on how many cells move and how far their outputs swing, which in DWA mode follows the signal's level too. The seed with the largest common-source charge gives the lowest DWA figure (tt seed 10, 29.1 fF, 49.9 dBc), and the charge read on each seed scatters with the halves' mismatch (section 7), so part of that spread is the fit's. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
 
-dwa_error_lsb is 0.299 and 0.342 LSB at tt against the row's 0.15 LSB, down from 0.88 LSB in C3, since the model now carries the common-source charge, and it stays open in signoff/pending after five recorded attempts (design notes, section 7). The settled levels agree within 0.059 LSB at every corner. What remains are the steps that turn 15 or 16 MSB cells on from none, which the transistors take later than the full segment's step by more than the charge explains, and on some seeds a held-cycle error whose sign alternates as the rotation moves different cells. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.193 and 0.574 LSB and at ff_hot 0.202 and 0.322 LSB.
+dwa_error_lsb is 0.143 and 0.337 LSB at tt against the row's 0.15 LSB (0.299 and 0.342 LSB in C4, before the row was drawn), down from 0.88 LSB in C3, since the model now carries the common-source charge, and it stays open in signoff/pending after five recorded attempts (design notes, section 7). The settled levels agree within 0.062 LSB at every corner. What remains are the steps that turn 15 or 16 MSB cells on from none, which the transistors take later than the full segment's step by more than the charge explains, and on some seeds a held-cycle error whose sign alternates as the rotation moves different cells. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.193 and 0.574 LSB and at ff_hot 0.202 and 0.322 LSB.
 
 ### 9.4 Cost at a held code
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
 - The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb over the 8 held cycles and idle_ripple_model_lsb over all 31 pointer positions of the model are given in section 9.3.
-- Each held cycle carries a glitch at its latch edge, up to 2.27 pV*s (idle_pvs, C4), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
-- The supply power at code 132 is 2.068 and 2.064 mW in DWA mode against 1.588 and 1.584 mW in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C4), 1.771 and 1.767 mW against 1.392 and 1.388 mW at ss_cold, and 2.405 and 2.402 mW against 1.800 and 1.797 mW at ff_hot, so the mode costs 0.38 to 0.61 mW at a held code. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
+- Each held cycle carries a glitch at its latch edge, up to 2.53 pV*s (idle_pvs, C5), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
+- The supply power at code 132 is 2.030 and 2.026 mW in DWA mode against 1.588 and 1.584 mW in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C5), 1.735 and 1.732 mW against 1.392 and 1.388 mW at ss_cold, and 2.365 and 2.362 mW against 1.800 and 1.797 mW at ff_hot, so the mode costs 0.34 to 0.57 mW at a held code. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
 - The MSB cells' on step and off step differ by msb_skew_ps, and the rotation turns that difference into an error that follows the signal, so sfdr_dwa_dbc falls with it (section 9.3).
 
 ### 9.5 Rows
@@ -290,7 +292,7 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 
 ## 12. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C4 by the check that it aims at.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C5 by the check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -304,38 +306,41 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## 13. CI time
 
-C4 took 77.5 minutes of wall time on the 8 cores, 7.5 minutes over the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C4's run folders, are listed below beside the plan's targets.
+C5 took 79.0 minutes of wall time on the 8 cores, 9.0 minutes over the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C5's run folders, are listed below beside C4's and the plan's targets.
 
-| Part | Runs | Minutes a run | Target | Minutes of the wall time |
-|---|---|---|---|---|
-| Build (co-simulation library, array layout, routed decoder on 8 cores) and 211 tests | 1 | about 7.6 | 7 | about 7.6 |
-| boundary | 3 | 28.9 to 31.6 | 25 | |
-| model (four segments side by side, with the block runs beside them) | 2 | 14.1 to 14.6 | 10 | |
-| glitch | 3 | 11.1 to 16.6 | 10 | |
-| fullscale | 3 | 7.6 to 9.1 | 8 | |
-| dwa, 2 seeds at each corner | 6 | 12.9 to 14.3 | 11 | |
-| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 5.8 to 11.2 | 2.5 | |
-| slice, with the crossing rows | 12 | 2.4 to 2.7 | 3 | |
-| headroom, mismatch, decoder, flow | 75 | under 0.1 | | |
-| All rows, side by side | | | 49 | 54.1 |
-| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 15.3 for both | 7 each | 15.3 |
-| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 3.9 | | |
-| Unit array configuration, with its layout fault | 1 | under 1 | | under 1 |
+| Part | Runs | Minutes a run, C5 | C4 | Target | Minutes of the wall time, C5 |
+|---|---|---|---|---|---|
+| Build (co-simulation library, layouts and their extraction, routed decoder on 8 cores) and 216 tests | 1 | about 7 | about 7.6 | 7 | about 7 |
+| boundary | 3 | 30.1 to 32.9 | 28.9 to 31.6 | 25 | |
+| model (four segments side by side, with the block runs beside them) | 2 | 14.1 to 14.4 | 14.1 to 14.6 | 10 | |
+| glitch | 3 | 13.1 to 17.2 | 11.1 to 16.6 | 10 | |
+| fullscale | 3 | 9.1 to 10.6 | 7.6 to 9.1 | 8 | |
+| dwa, 2 seeds at each corner | 6 | 13.8 to 15.0 | 12.9 to 14.3 | 11 | |
+| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 5.2 to 11.5 | 5.8 to 11.2 | 2.5 | |
+| slice, with the crossing rows | 12 | 2.1 to 2.4 | 2.4 to 2.7 | 3 | |
+| headroom, mismatch, decoder, flow | 75 | under 0.1 | under 0.1 | | |
+| All rows, side by side | | | | 49 | 55.6 (C4 54.1) |
+| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 15.1 for both | 15.3 for both | 7 each | 15.1 |
+| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 4.2 | up to 3.9 | | |
+| Unit array and switch row configurations, with their layout faults | 2 | about 1 each | under 1 (array) | | about 2 |
 
-Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The four-segment model bench took the planted model fault from 44.4 to 15.3 minutes. The rows grew from 40.4 to 54.1 minutes with the dwa bench at three corners and the longer timing run, whose half steps and swaps the skew rows and the model's common-source charge need. The sfdr bench's runs miss their 2.5-minute target by two to four times, because each holds the 62 ns timing run.
+Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The extracted row was timed outside CI before it landed, on the same machine load as the schematic pairs: the fullscale deck at tt took 10.2 minutes against 10.3 with the schematic pairs and estimated loads, and the timing run of the sfdr bench at tt 4.2 and 4.3 minutes against 4.5 and 4.6 for two seeds side by side (`signoff sim ... fullscale --corner tt` and `signoff sim ... sfdr --corner tt --samples 2` in a checkout of each). That holds because the row is simulated with its fingers merged into the schematic's 90 devices, whose 1,045 wiring capacitors add little to the 2,600 of the array (design notes, section 9). The whole-DAC decks of C5 took 1 to 1.5 minutes longer a run than C4's, within the spread that the load of the machine gives between runs of the same deck. The sfdr bench's runs miss their 2.5-minute target by two to four times, because each holds the 62 ns timing run, and the boundary and glitch runs set the rows' wall time.
 
 ## 14. Open items
 
-signoff/pending lists no row of the specification, so every row of the specification is met in C4. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C4), while signoff/unit_array.toml ends in SIGNOFF PASS:
-- dwa_error, 0.34 LSB against 0.15 after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
-- msb_skew, msb_swap_skew, msb_skew_corners and msb_swap_skew_corners, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets spreads the segment's on-off difference by about 6 ps at one sigma (section 9.3; design notes, section 8).
-- dwa_idle_glitch, 2.27 pV*s against 2 pV*s at ss_cold on one seed (section 9.4).
+signoff/pending lists no row of the specification, so every row of the specification is met in C5. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C5), while signoff/unit_array.toml ends in SIGNOFF PASS:
+- dwa_error, 0.337 LSB against 0.15 on one seed (0.143 on the other) after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
+- msb_skew, msb_swap_skew, msb_skew_corners and msb_swap_skew_corners, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets spreads the segment's on-off difference by about 6 ps at one sigma (section 9.3; design notes, section 8). The drawn row did not change this, because the cell nets' capacitance lies in the array (about 224 fF) and the row adds 4.5 fF.
+- dwa_idle_glitch, 2.53 pV*s against 2 pV*s at ss_cold on one seed (section 9.4).
+
+signoff/switch_row.toml ends in SIGNOFF OPEN with one item, switch_row:lvs:output_bus, whose reason starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so the row with the buses drawn over its drains, switch_row_bus, is compared by the same lvs in its place and matches (section 15).
 
 The items below are open as design facts rather than rows:
 - The model's DWA records give less SFDR than its plain ones on every seed (section 9.3), because the MSB cells' on and off steps differ and the common-source charge follows the number of cells that move.
 - The four-segment model bench's levels differ from those of one uncut run by up to 6.2 uV at tt, over the plan's 1 uV (section 7).
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
-- The timing budget's total of 1.6 ns is exceeded by 0.5 ns, because the shielded array's cell nets slow the settling to 1.9 to 2.1 ns. Settling still keeps 0.9 ns inside its 3.0 ns limit.
+- The timing budget's total of 1.6 ns is exceeded by 0.9 ns, because the shielded array's cell nets and the drawn row's gate lines slow the settling to 2.36 to 2.50 ns (design notes, sections 5 and 9). Settling still keeps 0.5 ns inside its 3.0 ns limit.
+- The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15).
 - CI is over its 70-minute target and its 30-minute aim (section 13).
 
 ## 15. Switch row and output buses

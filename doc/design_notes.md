@@ -1,6 +1,6 @@
 # lodrivesegdac design notes
 
-Each entry is a design failure met during the first cut or while closing the corners, with its cause and fix. Every figure here was simulated on 2026-12-23, or on 2026-12-24 where an entry or section says so, in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration. Figures of section 1 to 4 come from the schematic with estimated wire loads on the array, unless an entry says the array was extracted.
+Each entry is a design failure met during the first cut or while closing the corners, with its cause and fix. Every figure here was simulated on 2026-12-23, or on 2026-12-24 or 2026-12-25 where an entry or section says so, in the bench named in its entry, either through `signoff sim` or as a block bench of benches/blocks run by hand before it was added to the configuration. Figures of section 1 to 4 come from the schematic with estimated wire loads on the array, unless an entry says the array was extracted.
 
 ## 1. Bias and array
 
@@ -99,7 +99,10 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
 
 ## 9. Switch row and output buses
 
-Figures of this section were simulated on 2026-12-24 at tt with the fullscale deck of the whole DAC, by hand with `ngspice -b` in copies of a `signoff sim signoff/lodrivesegdac.toml fullscale --corner tt` run folder, each copy with one change to the extracted row's capacitors named in its entry. The reference is the same deck with the schematic pairs and the estimated wire loads (8 fF on each gate line, 100 fF on each output), as in the clean-clone CI run of 94fa4f5: kick_mv 94.0 and settle_ns 2.109.
+Figures of this section were simulated on 2026-12-24 and 2026-12-25 at tt, unless an entry names another corner, with the fullscale and glitch decks of the whole DAC, by hand with `ngspice -b` in copies of a `signoff sim signoff/lodrivesegdac.toml fullscale` (or glitch) run folder, each copy with one change to the extracted row's capacitors named in its entry. The reference is the same deck with the schematic pairs and the estimated wire loads (8 fF on each gate line, 100 fF on each output), as in the clean-clone CI run of 94fa4f5: kick_mv 94.0 and settle_ns 2.109 at tt.
 
-1. **One device a finger.** Magic extracts every gate finger of the row as a device of its own, 608 against the schematic's 90, and the fullscale deck then took 11.5 minutes at tt against 10.3 with the schematic pairs, with five runs side by side. Each finger would also draw its own mismatch. Fix: scripts/merge_fingers.py sums the fingers of each schematic device, which share its gate and diffusion nets, into one instance with the schematic's name, w and ng, in the schematic's order, and keeps every wiring capacitor. Its diffusion areas and perimeters equal the kit's formula for the schematic device (ad 1.52 and as 1.82 um2 on an MSB switch). signoff simulates that netlist through the cell's extracted key, which it checks against the schematic, and the fullscale deck took 10.2 minutes.
-2. **Gate lines of a pair coupled to each other.** With the extracted row the wrong-way kick rose to 137.8 mV and settling to 2.82 ns, and the glitch areas to 1.12 and 0.75 pV*s (bench glitch), over the 1 pV*s stretch limit. The extracted devices alone, with the estimated loads and no row capacitors, give 82.2 mV and 2.255 ns, because the extracted devices drop the kit's estimated gate fringe (pre_layout=0). Adding the row's capacitors class by class on top of that: the outputs' own 81.0 mV and 2.265 ns, the cell nets' 80.2 mV and 2.281 ns, and the 1.75 fF between the GP and GN lines of each pair, which run 0.9 um apart through the tile, 114.7 mV and 2.536 ns. The extracted gate load itself (3.4 fF a line in place of the estimated 8 fF) gives 88.4 mV and 2.332 ns, and the coupling of each gate line to its own drain (0.46 fF) adds about 8 to 10 mV of kick.
+1. **One device a finger.** Magic extracts every gate finger of the row as a device of its own, 608 against the schematic's 90, and the fullscale deck then took 11.5 minutes at tt against 10.3 with the schematic pairs, with five runs side by side. Each finger would also draw its own mismatch. Fix: scripts/merge_fingers.py sums the fingers of each schematic device, which share its gate and diffusion nets, into one instance with the schematic's name, w and ng, in the schematic's order, and keeps every wiring capacitor. The summed diffusion areas and perimeters equal the kit's formula for the schematic device (ad 1.52 and as 1.82 um2 on an MSB switch). signoff simulates that netlist through the cell's extracted key, which it checks against the schematic, and the fullscale deck took 10.2 minutes.
+2. **Gate lines of a pair coupled to each other.** With the first extracted row the wrong-way kick rose to 137.8 mV and settling to 2.82 ns, and the glitch areas to 1.12 and 0.75 pV*s, over the 1 pV*s stretch limit. The extracted devices alone, with the estimated loads and no row capacitors, give 82.2 mV and 2.255 ns, because an extracted device leaves out the kit's estimated gate fringe (pre_layout=0). Adding the row's capacitors class by class on top of that: the outputs' own 81.0 mV and 2.265 ns, the cell nets' 80.2 mV and 2.281 ns, and the 1.75 fF between the GP and GN lines of each pair, which ran 0.9 um apart through the tile, 114.7 mV and 2.536 ns. The extracted gate load by itself (3.4 fF a line in place of the estimated 8 fF) gives 88.4 mV and 2.332 ns. Fix: a grounded Metal2 line between the two gate lines of each pair, with the drains rising two metal levels above them. The partner coupling fell to 0.197 fF and the kick to 91.7 mV, and settling to 2.433 ns.
+3. **Gate lines coupled to their own drains.** After the shield the boundary glitch area was still 1.044 pV*s at ff_hot, over the 1 pV*s stretch limit, against 0.679 in C4. Moving each class of the row's gate-line capacitors to VSS in turn (glitch deck at ff_hot): all gate couplings 0.686 pV*s, the gate-to-drain couplings alone 0.713, the gate-to-gate ones alone 1.009, the gate-to-cell ones alone 1.053, an extra 2.65 fF on each gate line 1.041, and the kit's estimated fringe put back (pre_layout=1) 1.037. A switching pair puts (a - b) times the gate swing into each output through its wiring, where a is a gate line's coupling to its own drain (0.186 fF) and b to the other drain of its pair (0.051 fF). Fix: each gate line gets a short Metal4 run beside the neighbouring tile's riser of the other output, so that a and b are equal within 0.014 fF on every line (the row ends get a drain stub in place of the missing neighbour). The glitch areas became 0.624, 0.716 and 0.541 pV*s (boundary) and 0.312, 0.318 and 0.302 pV*s (midscale) at tt, ff_hot and ss_cold, settling 2.432, 2.358 and 2.501 ns, and the kick 88.3, 94.0 and 78.1 mV (`signoff sim signoff/lodrivesegdac.toml glitch fullscale --corner tt,ff_hot,ss_cold` on the committed layout). Each gate line now carries 5.81 fF of wiring.
+4. **Extracted areas change the mismatch draws.** The timing run at tt, seed 1, gave msb_skew_ps -18.7 ps with the first merged row against +2.58 ps with the schematic pairs. The same deck with the row's capacitors removed and the estimated loads back gave -18.4 ps, and with the diffusion areas also left off the instances +2.585 ps. The kit's device takes another branch when ad and as are given, and ngspice then draws other mismatch values for the same seed. The distribution is the same, but a before-and-after comparison at a fixed seed is lost. Fix: scripts/merge_fingers.py leaves the areas for the kit to compute wherever they equal its formula within 1 %, which every switch does, and on the gate-load dummies, whose drain, source and bulk are one net. msb_skew_ps then read 4.94 and 3.45 ps at seeds 1 and 2 with the shielded row, against 2.58 and 3.87 ps (sfdr bench, `signoff sim ... sfdr --corner tt --samples 2`).
+5. **Settling slower with the drawn row.** Settling rose from 2.109 to 2.432 ns at tt and from 1.915 to 2.501 ns at ss_cold. Of the 0.32 ns at tt, the extracted devices without the kit's fringe estimate give 0.15 ns (entry 2), and the rest comes from the gate lines' remaining couplings (0.184 fF to the partner and 0.3 fF to the neighbouring pair's gate). It is accepted, because settling keeps 0.5 ns inside the 3.0 ns limit at every corner.
