@@ -238,7 +238,9 @@ def pair(canvas, devices, x, net, drain_labels=True):
 
         # The poly bar alone carries the gate up to one contact above the
         # devices, and a Metal1 stub takes it under the drain riser to the
-        # gate line. The bar's 200 ohm cost about a picosecond.
+        # gate line. The bar's resistance, about 200 ohm by its drawn size,
+        # is not extracted (capacitance only); into the gate's 10 fF it would
+        # add about 2 ps.
         gate_contact(canvas, side(GATE_X), side(GATE_BAR[0]), side(GATE_BAR[1]), gates[0] - 0.15)
         canvas.box("m1", side(GATE_LINE_X), GATE_VIA_Y - 0.1, side(GATE_X), GATE_VIA_Y + 0.1)
         pad(canvas, "m1", side(GATE_LINE_X), GATE_VIA_Y, 0.29)
