@@ -107,7 +107,7 @@ The project's own rows hold the stack and the switching slice at every corner an
 | slice_cs_dip | 75 mV at most | 0.21 mV | ss_cold | C5 | Extracted |
 | slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C5 | Extracted |
 | slice rows at both supply splits | as above | within the rows above | every corner | C5 | Extracted |
-| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C5 | Extracted |
+| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C5, and the configuration alone on a clean clone of 59e448d with the extracted row | Extracted |
 | row_tau_match (row configuration) | within +-2 % | 0.078 % | worst of the three corners | C5 | Extracted row and buses |
 | dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C5 | RTL in Icarus |
 | dwa_error (open) | 0.15 LSB at most | 0.337 LSB (0.143 on the other seed) | tt, 2 seeds | C5 | Model against extracted |
