@@ -37,6 +37,7 @@ build/flow/decoder_delays.inc: $(FLOW_SOURCES)
 generated:
 	$(PYTHON) scripts/gen_unit_array.py
 	$(PYTHON) scripts/gen_top.py
+	$(PYTHON) scripts/gen_switch_row.py
 	$(PYTHON) scripts/gen_benches.py
 	$(PYTHON) scripts/stimulus.py tests/cases
 

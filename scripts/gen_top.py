@@ -15,13 +15,23 @@ def cells():
     return [("L", k) for k in range(1, LSB_CELLS + 1)] + [("M", k) for k in range(1, MSB_CELLS + 1)]
 
 
-def row_instance(name, drains_p, drains_n, gates_p=None, gates_n=None):
-    """A switch_row instance; gates default to each cell's own GP and GN lines."""
+def row_nets(drains_p, drains_n, gates_p=None, gates_n=None):
+    """switch_row's port order: cell nets, GP lines, GN lines, OUTP drains, OUTN drains, VSS.
+
+    Gates default to each cell's own GP and GN lines.
+    """
     nets = [f"C{kind}{k}" for kind, k in cells()]
     nets += gates_p or [f"GP{kind}{k}" for kind, k in cells()]
     nets += gates_n or [f"GN{kind}{k}" for kind, k in cells()]
-    nets += list(drains_p) + list(drains_n) + ["VSS"]
-    return [name] + ["+ " + " ".join(nets[i:i + 8]) for i in range(0, len(nets), 8)] + ["+ switch_row"]
+    return nets + list(drains_p) + list(drains_n) + ["VSS"]
+
+
+def wrap(names, width=8):
+    return ["+ " + " ".join(names[i:i + width]) for i in range(0, len(names), width)]
+
+
+def row_instance(name, drains_p, drains_n, gates_p=None, gates_n=None):
+    return [name] + wrap(row_nets(drains_p, drains_n, gates_p, gates_n)) + ["+ switch_row"]
 
 
 def netlist():
