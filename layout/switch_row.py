@@ -504,15 +504,6 @@ def report(path):
 # Output
 # ----------------------------------------------------------------------------
 
-def write(layout, top, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    box = top.dbbox()
-    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
-
-
 def build(name, folder, order, row=False, bus=False, drain_labels=True):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -530,20 +521,8 @@ def build(name, folder, order, row=False, bus=False, drain_labels=True):
     if bus:
         length = draw_bus(canvas)
     path = folder / f"{name}.gds"
-    write(layout, top, path)
+    array.write_gds(layout, top, path)
     return path, length
-
-
-def picture(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
-    for layer in view.each_layer():
-        layer.visible = layer.source_layer not in (40, 51, 63) and layer.source_datatype != 2
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 480, 90)
 
 
 def main():
@@ -576,7 +555,7 @@ def main():
 
     worst = bus_resistance(length)
     if options.picture:
-        picture(joined, options.picture)
+        array.draw_picture(joined, options.picture, 480, 90)
     if worst > BUS_LIMIT:
         print(f"bus resistance {worst:.3f} ohm over {BUS_LIMIT} ohm")
         return 1

@@ -256,6 +256,28 @@ def report(table):
     gradient.report(gradient.blocked())
 
 
+def write_gds(layout, top, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    box = top.dbbox()
+    print(f"wrote {path}, {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+
+
+def draw_picture(gds, png, width, height):
+    """A PNG of the drawn layout, without PCell texts and pins."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    for layer in view.each_layer():
+        layer.visible = layer.source_layer not in (40, 51, 63) and layer.source_datatype != 2
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
+
+
 def main(argv):
     output = Path(argv[1] if len(argv) > 1 else "build/gds/unit_array.gds")
     picture = argv[2] if len(argv) > 2 else None
@@ -270,24 +292,10 @@ def main(argv):
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.5u", "l": "0.5u"})
     draw(table, nets, (sink, cascode, tap), Canvas(layout, top))
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(output), options)
-    box = top.dbbox()
-    print(f"wrote {output}, {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+    write_gds(layout, top, output)
 
-    # picture, without PCell texts and pins
     if picture:
-        import klayout.lay as lay
-        view = lay.LayoutView()
-        view.load_layout(str(output))
-        view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
-        for layer in view.each_layer():
-            layer.visible = layer.source_layer not in (40, 51, 63) and layer.source_datatype != 2
-        view.max_hier()
-        view.zoom_fit()
-        view.save_image(picture, 480, 860)
+        draw_picture(output, picture, 480, 860)
 
     report(table)
 
