@@ -128,7 +128,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C5 exited 0 after 4,739 s (79.0 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,337 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 905 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 216 Python tests passed. The commits after 542b8fc change documents, the reasons in signoff/pending and a comment of layout/switch_row.py, which moves no shape, and signoff/unit_array.toml, whose headroom deck now holds the extracted row in place of its schematic, as every other deck that holds the switches does. CI was not rerun on them. signoff/unit_array.toml alone was run on a clean clone of 59e448d after `make pex`, with an empty HOME: SIGNOFF PASS, array_cascode_margin 120.6 mV as in C5, and its layout fault caught.
+C5 exited 0 after 4,739 s (79.0 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,337 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 905 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 216 Python tests passed. The commits after 542b8fc change documents, the reasons in signoff/pending and a comment of layout/switch_row.py, and three things that checks run. signoff/unit_array.toml's headroom deck now holds the extracted row in place of its schematic, as every other deck that holds the switches does. The row's port order is written once, in scripts/gen_top.py, which `make generated` shows leaves every generated netlist and fixture byte for byte as it was. The two layout scripts share their GDS writer and picture code, which leaves the layouts' extraction and both pictures as they were. CI was not rerun on them. On a clean clone of cab4bc8 with an empty HOME, after `make pex`, signoff/unit_array.toml gave SIGNOFF PASS (array_cascode_margin 120.6 mV, as in C5) and signoff/switch_row.toml SIGNOFF OPEN with only its 'tool:' item, each with its layout fault caught. The Python tests there passed but for one that needs the routed decoder's delays, which that clone did not build; all 216 passed in the built checkout.
 
 ## 6. Open items
 
