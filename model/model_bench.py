@@ -17,8 +17,8 @@ levels. The dwa bench compares the same levels over the dwa sequence with
 the MSB lines rotated. The model gives every MSB cell one delay for each
 direction and one ramp, and draws each MSB cell's common-source charge from
 its output, so its DWA record carries the cells' mismatch but not their
-skew. Figures are printed as "name = value";
-anything that fails prints no figure and exits with status 2.
+skew. Figures are printed as "name = value"; anything that fails prints no
+figure and exits with status 2.
 """
 
 import math
