@@ -16,14 +16,14 @@ def cells():
 
 
 def row_nets(drains_p, drains_n, gates_p=None, gates_n=None):
-    """switch_row's port order: cell nets, GP lines, GN lines, OUTP drains, OUTN drains, VSS.
+    """switch_row's port order: cell nets, GP lines, GN lines, OUTP drains, OUTN drains, VBC, VSS.
 
     Gates default to each cell's own GP and GN lines.
     """
     nets = [f"C{kind}{k}" for kind, k in cells()]
     nets += gates_p or [f"GP{kind}{k}" for kind, k in cells()]
     nets += gates_n or [f"GN{kind}{k}" for kind, k in cells()]
-    return nets + list(drains_p) + list(drains_n) + ["VSS"]
+    return nets + list(drains_p) + list(drains_n) + ["VBC", "VSS"]
 
 
 def wrap(names, width=8):
@@ -49,7 +49,7 @@ def netlist():
               "* mirror's diode connection.",
               "xbias  IREF IREF VBC AVDD VSS bias"]
     cell_nets = " ".join(f"C{kind}{k}" for kind, k in cells())
-    lines += [f"xarray {cell_nets}", "+ IREF VBC VSS unit_array", ""]
+    lines += [f"xarray {cell_nets}", "+ IREF VSS unit_array", ""]
 
     lines += [rule, "* Clock tree", rule]
     clocks = " ".join(f"CK{n}" for n in range(1, len(cells()) + 1))
@@ -69,7 +69,7 @@ def netlist():
 
     lines += [rule, "* Switch row and output buses", rule,
               "* The row keeps each pair's drains as ports, and the top level joins them",
-              "* to the buses."]
+              "* to the buses. Each cell's cascode sits in the row under its pair."]
     lines += row_instance("xrow", ["IOUTP"] * len(cells()), ["IOUTN"] * len(cells()))
     lines.append("xbus IOUTP IOUTN VSS output_bus")
     lines += ["", ".ends lodrivesegdac", ""]

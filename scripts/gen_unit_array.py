@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gen_unit_array.py    writes the 256-unit current array netlist
+# gen_unit_array.py    writes the 256-unit current sink array netlist
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -10,21 +10,15 @@ MSB_CELLS = 31
 MSB_UNITS = 8
 
 SINK = "w=2.5u   l=4u     ng=1"
-CASCODE = "w=2u     l=0.5u   ng=1"
 SINK_REASON = "10 um2 for matching, Vov 0.17 V at ss_cold"
-CASCODE_REASON = "W/L 4 for Vov near 55 mV, short L for a light cell net"
 
 OUTPUT = Path(__file__).resolve().parent.parent / "spice" / "unit_array.spice"
 RULE = "* " + "-" * 76
 
 
-def unit(name, cell_net, sink_drain, reasons=False):
+def unit(name, cell_net, reasons=False):
     sink = f"  $ {SINK_REASON}" if reasons else ""
-    cascode = f"  $ {CASCODE_REASON}" if reasons else ""
-    return [
-        f"xsink_{name:<10} {sink_drain:<8} VBN  VSS         VSS  sg13_lv_nmos  {SINK}{sink}",
-        f"xcascode_{name:<7} {cell_net:<8} VBC  {sink_drain:<10}  VSS  sg13_lv_nmos  {CASCODE}{cascode}",
-    ]
+    return [f"xsink_{name:<10} {cell_net:<8} VBN  VSS  VSS  sg13_lv_nmos  {SINK}{sink}"]
 
 
 def main():
@@ -40,21 +34,24 @@ def main():
         "+ " + " ".join(lsb_nets),
         "+ " + " ".join(msb_nets[:16]),
         "+ " + " ".join(msb_nets[16:]),
-        "+ VBN VBC VSS",
+        "+ VBN VSS",
         "",
         RULE,
         "* LSB cells, one unit each",
         RULE,
         "",
     ]
-    lines += ["* The first unit carries the reasons for the sizes that every unit shares.", ""]
+    lines += ["* The first unit carries the reasons for the sizes that every unit shares.",
+              "* The units are sinks only. Each cell's cascode sits in the switch row under",
+              "* its pair, so the long cell net between the array and the row is a sink",
+              "* drain, which stays still when the pair switches.", ""]
     for k in range(1, LSB_CELLS + 1):
-        lines += unit(f"lsb{k}", f"CL{k}", f"SDL{k}", reasons=(k == 1))
+        lines += unit(f"lsb{k}", f"CL{k}", reasons=(k == 1))
 
     for k in range(1, MSB_CELLS + 1):
         lines += ["", RULE, f"* MSB cell {k}, eight units", RULE, ""]
         for j in range(1, MSB_UNITS + 1):
-            lines += unit(f"msb{k}_{j}", f"CM{k}", f"SDM{k}_{j}")
+            lines += unit(f"msb{k}_{j}", f"CM{k}")
 
     lines += [
         "",
@@ -62,8 +59,7 @@ def main():
         "* Dummy unit",
         RULE,
         "",
-        f"xsink_dummy      VSS      VSS  VSS         VSS  sg13_lv_nmos  {SINK}  $ fills the 256th grid place",
-        f"xcascode_dummy   VSS      VSS  VSS         VSS  sg13_lv_nmos  {CASCODE}  $ fills the 256th grid place",
+        f"xsink_dummy      VSS      VSS  VSS  VSS  sg13_lv_nmos  {SINK}  $ fills the 256th grid place",
     ]
     lines += ["", ".ends unit_array", ""]
 
