@@ -11,24 +11,24 @@
 * ----------------------------------------------------------------------------
 * Cascode replica
 * ----------------------------------------------------------------------------
-* A unit-size cascode held at the terminal voltages of unit 1 of MSB cell 16
-* gives Vdsat and the unit's current during the edge. The current at the
-* cell net itself carries the pair's gate charge, which reverses it for a
-* few ps, so the cell current is read from the replica. It sits after the
-* design, so the design's mismatch draws are unchanged. Size follows
-* spice/unit_array.spice.
+* A unit-size cascode held at the terminal voltages of MSB cell 16's cascode
+* gives Vdsat and an eighth of the cell current during the edge. The current
+* at the common source itself carries the pair's gate charge, which reverses
+* it for a few ps, so the cell current is read from the replica. It sits
+* after the design, so the design's mismatch draws are unchanged. Size
+* follows spice/switch_row.spice, whose MSB cascode is eight unit cascodes.
 .param wcas=2u lcas=0.5u
-esource  RSOURCE  0  xarray.sdm16_1  0  1
-edrain   RDRAIN   0  CM16            0  1
+esource  RSOURCE  0  CM16        0  1
+edrain   RDRAIN   0  xrow.csm16  0  1
 xcasrep  RDRAIN   VBC  RSOURCE  0  sg13_lv_nmos  w={wcas}  l={lcas}
 
 .control
-save v(clk) v(half) v(gpl1) v(gnl1) v(gpm16) v(gnm16) v(cm16) v(xarray.sdm16_1)
+save v(clk) v(half) v(gpl1) v(gnl1) v(gpm16) v(gnm16) v(xrow.csm16) v(cm16)
 + i(edrain) @n.xcasrep.nsg13_lv_nmos[vdss]
 tran 5p 27.5n 0 10p
 
 let icell  = -i(edrain)
-let margin = v(cm16) - v(xarray.sdm16_1) - @n.xcasrep.nsg13_lv_nmos[vdss]
+let margin = v(xrow.csm16) - v(cm16) - @n.xcasrep.nsg13_lv_nmos[vdss]
 
 * Rising edge of GPM16 at 17 ns, falling at 22 ns
 meas tran edge_rise  when v(clk)=v(half) rise=4
@@ -40,9 +40,9 @@ meas tran msb_fall   when v(gpm16)=v(gnm16) cross=1 from=22n to=26n
 meas tran icell_rest avg icell from=15.5n to=16.9n
 meas tran icell_rise min icell from=17n to=19n
 meas tran icell_fall min icell from=22n to=24n
-meas tran cs_rest    avg v(cm16) from=15.5n to=16.9n
-meas tran cs_rise    min v(cm16) from=17n to=19n
-meas tran cs_fall    min v(cm16) from=22n to=24n
+meas tran cs_rest    avg v(xrow.csm16) from=15.5n to=16.9n
+meas tran cs_rise    min v(xrow.csm16) from=17n to=19n
+meas tran cs_fall    min v(xrow.csm16) from=22n to=24n
 meas tran margin_rise min margin from=17n to=19n
 meas tran margin_fall min margin from=22n to=24n
 

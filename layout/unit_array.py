@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# unit_array.py    draws the 16 x 16 unit current array
+# unit_array.py    draws the 16 x 16 unit current sink array
 # ----------------------------------------------------------------------------
 
 import os
@@ -50,15 +50,14 @@ CENTRE = {
 # ----------------------------------------------------------------------------
 
 PITCH_X        = 7.74    # nine tracks with their shields
-PITCH_Y        = 8.0
-DEVICE_X       = 1.0     # left edge of both actives
+PITCH_Y        = 7.0
+DEVICE_X       = 1.0     # left edge of the sink's active
 TAP_Y          = 0.2
 RAIL           = (0.2, 0.7)
 SINK_Y         = 1.2
 SINK_GATE_Y    = 3.54
-CASCODE_Y      = 6.1
-CASCODE_GATE_Y = 6.69
-DRAIN_Y        = 7.52
+SINK_DRAIN_Y   = 5.65    # drain stripe of the turned sink
+DRAIN_Y        = 6.3
 TRACK_X        = 0.3     # first shield's centre
 TRACK_PITCH    = 0.86    # a track and the shield beside it
 TRACK_WIDTH    = 0.22
@@ -116,32 +115,26 @@ class Canvas:
 
 
 def unit(canvas, devices, x, y, dummy):
-    sink, cascode, tap = devices
+    sink, tap = devices
     left = x + DEVICE_X
 
-    # devices
+    # device and gate contact
     canvas.place(tap, left, y + TAP_Y)
     canvas.place(sink, left + 2.5, y + SINK_Y, 1)
-    canvas.place(cascode, left + 2.0, y + CASCODE_Y, 1)
+    canvas.box("poly", left - 0.55, y + SINK_GATE_Y - 0.15, left - 0.10, y + SINK_GATE_Y + 0.15)
+    canvas.square("cont", left - 0.4, y + SINK_GATE_Y, 0.16)
+    canvas.box("m1", left - 0.58, y + SINK_GATE_Y - 0.30, left - 0.22, y + SINK_GATE_Y + 0.30)
 
-    # gate contacts
-    for gate_y in (SINK_GATE_Y, CASCODE_GATE_Y):
-        canvas.box("poly", left - 0.55, y + gate_y - 0.15, left - 0.10, y + gate_y + 0.15)
-        canvas.square("cont", left - 0.4, y + gate_y, 0.16)
-        canvas.box("m1", left - 0.58, y + gate_y - 0.30, left - 0.22, y + gate_y + 0.30)
-
-    # source to rail, sink drain to cascode source, drain tab
+    # source to rail, drain tab
     canvas.box("m1", left, y + RAIL[0], left + 2.5, y + SINK_Y + 0.23)
-    canvas.box("m1", left, y + SINK_Y + 4.45, left + 2.0, y + CASCODE_Y + 0.23)
-    canvas.box("m1", left + 0.8, y + CASCODE_Y + 0.95, left + 1.2, y + DRAIN_Y + 0.2)
+    canvas.box("m1", left + 0.8, y + SINK_DRAIN_Y, left + 1.2, y + DRAIN_Y + 0.2)
 
     # A dummy gets one Metal1 plate from its rail to the next one up. It ties
     # every terminal to VSS, and down the ring columns it joins the rails.
     if dummy:
         canvas.box("m1", left - 0.58, y + RAIL[0], left + 2.5, y + PITCH_Y + RAIL[0])
         return
-    for gate_y in (SINK_GATE_Y, CASCODE_GATE_Y):
-        canvas.square("via1", left - 0.4, y + gate_y)
+    canvas.square("via1", left - 0.4, y + SINK_GATE_Y)
     canvas.square("via1", left + 1.0, y + DRAIN_Y)
 
 
@@ -179,17 +172,14 @@ def draw(table, nets, devices, canvas):
         canvas.box("m1", xs(-1), ys(row) + RAIL[0], xs(17), ys(row) + RAIL[1])
     canvas.text("m1_text", "VSS", xs(-1) + 0.5, ys(16) + sum(RAIL) / 2)
 
-    # gate rows and spines
-    spine_left, spine_right = xs(-1) - 1.4, xs(17) + 0.6
+    # gate rows and spine
+    spine = xs(-1) - 1.4
     for row in range(16):
-        vbn, vbc = ys(row) + SINK_GATE_Y, ys(row) + CASCODE_GATE_Y
-        canvas.box("m2", spine_left, vbn - M2_WIDTH / 2, xs(15) + DEVICE_X, vbn + M2_WIDTH / 2)
-        canvas.box("m2", xs(0), vbc - M2_WIDTH / 2, spine_right + 0.8, vbc + M2_WIDTH / 2)
-        canvas.square("via2", spine_left + 0.4, vbn)
-        canvas.square("via2", spine_right + 0.4, vbc)
-    for x, name in ((spine_left, "VBN"), (spine_right, "VBC")):
-        canvas.box("m3", x, ys(15), x + 0.8, ys(0) + PITCH_Y)
-        canvas.text("m3_text", name, x + 0.4, ys(0) + PITCH_Y - 0.5)
+        vbn = ys(row) + SINK_GATE_Y
+        canvas.box("m2", spine, vbn - M2_WIDTH / 2, xs(15) + DEVICE_X, vbn + M2_WIDTH / 2)
+        canvas.square("via2", spine + 0.4, vbn)
+    canvas.box("m3", spine, ys(15), spine + 0.8, ys(0) + PITCH_Y)
+    canvas.text("m3_text", "VBN", spine + 0.4, ys(0) + PITCH_Y - 0.5)
 
     # drains onto their column tracks
     lowest = {}
@@ -232,10 +222,6 @@ def draw(table, nets, devices, canvas):
                 canvas.square("via1", x, y)
                 canvas.square("via2", x, y)
 
-    # probed sink drains
-    for name, label in (("SDL1", "L1"), ("SDM16_1", "M16")):
-        row, column = next((r, c) for r in range(16) for c in range(16) if table[r][c] == label)
-        canvas.text("m1_text", name, xs(column) + DEVICE_X + 1.0, ys(row) + SINK_Y + 4.8)
 
 
 # ----------------------------------------------------------------------------
@@ -288,9 +274,8 @@ def main(argv):
     layout.dbu = 0.001
     top = layout.create_cell("unit_array")
     sink = layout.create_cell("nmos", "SG13_dev", {"w": "2.5u", "l": "4u", "ng": 1})
-    cascode = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.5u", "ng": 1})
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.5u", "l": "0.5u"})
-    draw(table, nets, (sink, cascode, tap), Canvas(layout, top))
+    draw(table, nets, (sink, tap), Canvas(layout, top))
 
     write_gds(layout, top, output)
 

@@ -28,7 +28,7 @@ def bias_and_array():
             "* the same reference and units as the whole DAC. IREF is also the sink",
             "* gate line, the mirror's diode connection.",
             "xbias  IREF IREF VBC AVDD VSS bias",
-            f"xarray {nets}", "+ IREF VBC VSS unit_array", ""]
+            f"xarray {nets}", "+ IREF VSS unit_array", ""]
 
 
 def supplies(decoder=False):

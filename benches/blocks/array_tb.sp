@@ -25,7 +25,7 @@ xarray
 + CL1 CL2 CL3 CL4 CL5 CL6 CL7
 + CM1 CM2 CM3 CM4 CM5 CM6 CM7 CM8 CM9 CM10 CM11 CM12 CM13 CM14 CM15 CM16
 + CM17 CM18 CM19 CM20 CM21 CM22 CM23 CM24 CM25 CM26 CM27 CM28 CM29 CM30 CM31
-+ VBN VBC 0  unit_array
++ VBN 0  unit_array
 
 xrow
 + CL1 CL2 CL3 CL4 CL5 CL6 CL7 CM1
@@ -51,7 +51,7 @@ xrow
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
-+ AVDD AVDD AVDD AVDD AVDD AVDD 0
++ AVDD AVDD AVDD AVDD AVDD AVDD VBC 0
 + switch_row
 
 * ----------------------------------------------------------------------------
@@ -118,10 +118,9 @@ let full_scale  = 0
 
 * LSB cells
 foreach k 1 2 3 4 5 6 7
-  let sd   = v(xarray.sdl{$k})
-  let sink = sd - @n.xarray.xsink_lsb{$k}.nsg13_lv_nmos[vdss]
-  let casc = v(cl{$k}) - sd - @n.xarray.xcascode_lsb{$k}.nsg13_lv_nmos[vdss]
-  let swi  = v(outl{$k}) - v(cl{$k}) - @n.xrow.xswitch_pl{$k}.nsg13_lv_nmos[vdss]
+  let sink = v(cl{$k}) - @n.xarray.xsink_lsb{$k}.nsg13_lv_nmos[vdss]
+  let casc = v(xrow.csl{$k}) - v(cl{$k}) - @n.xrow.xcascode_l{$k}.nsg13_lv_nmos[vdss]
+  let swi  = v(outl{$k}) - v(xrow.csl{$k}) - @n.xrow.xswitch_pl{$k}.nsg13_lv_nmos[vdss]
   if sink < sink_min
     let sink_min = sink
   end
@@ -139,17 +138,16 @@ end
 * MSB cells
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   foreach j 1 2 3 4 5 6 7 8
-    let sd   = v(xarray.sdm{$k}_{$j})
-    let sink = sd - @n.xarray.xsink_msb{$k}_{$j}.nsg13_lv_nmos[vdss]
-    let casc = v(cm{$k}) - sd - @n.xarray.xcascode_msb{$k}_{$j}.nsg13_lv_nmos[vdss]
+    let sink = v(cm{$k}) - @n.xarray.xsink_msb{$k}_{$j}.nsg13_lv_nmos[vdss]
     if sink < sink_min
       let sink_min = sink
     end
-    if casc < cascode_min
-      let cascode_min = casc
-    end
   end
-  let swi  = v(outm{$k}) - v(cm{$k}) - @n.xrow.xswitch_pm{$k}.nsg13_lv_nmos[vdss]
+  let casc = v(xrow.csm{$k}) - v(cm{$k}) - @n.xrow.xcascode_m{$k}.nsg13_lv_nmos[vdss]
+  if casc < cascode_min
+    let cascode_min = casc
+  end
+  let swi  = v(outm{$k}) - v(xrow.csm{$k}) - @n.xrow.xswitch_pm{$k}.nsg13_lv_nmos[vdss]
   if swi < switch_min
     let switch_min = swi
   end
@@ -160,8 +158,8 @@ end
 
 * unit overdrive, LSB cell 1
 let sink_vov    = v(vbn) - @n.xarray.xsink_lsb1.nsg13_lv_nmos[vth]
-let cascode_vov = v(vbc) - v(xarray.sdl1) - @n.xarray.xcascode_lsb1.nsg13_lv_nmos[vth]
-let switch_vov  = v(avdd) - v(cl1) - @n.xrow.xswitch_pl1.nsg13_lv_nmos[vth]
+let cascode_vov = v(vbc) - v(cl1) - @n.xrow.xcascode_l1.nsg13_lv_nmos[vth]
+let switch_vov  = v(avdd) - v(xrow.csl1) - @n.xrow.xswitch_pl1.nsg13_lv_nmos[vth]
 
 let sink_margin_mv    = sink_min * 1000
 let cascode_margin_mv = cascode_min * 1000

@@ -14,15 +14,18 @@ bias_tb: bias generator start-up and reference step into the array load
 * ----------------------------------------------------------------------------
 * Design under test
 * ----------------------------------------------------------------------------
-* The array's gates load VBN and VBC. Its 38 cell nets share one node held
-* near the switches' common-source level.
+* The array's sinks load VBN, and the row's cascodes, lumped here into one
+* device of 255 unit fingers, load VBC. The cell nets share one node at the
+* sink drain's level through that device, whose drain is held near the
+* switches' common-source level.
 
 xbias   VBN  VBN VBC AVDD 0  bias
 xarray
 + CN CN CN CN CN CN CN
 + CN CN CN CN CN CN CN CN CN CN CN CN CN CN CN CN
 + CN CN CN CN CN CN CN CN CN CN CN CN CN CN CN
-+ VBN VBC 0  unit_array
++ VBN 0  unit_array
+xcascodes  CS  VBC  CN  0  sg13_lv_nmos  w=510u  l=0.5u  ng=255
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -38,7 +41,7 @@ vavdd   AVDD  0     pwl(0 0  {ramp} {vdd})
 iref    AVDD  VBN   pwl(0 0  {ramp} 4u  40u 4u  {40u + edge} {4u + step}  70u {4u + step}  {70u + edge} 4u)
 rref    AVDD  VBN   50meg
 cref    AVDD  VBN   0.5p
-ecn     CN    0     AVDD  0  0.42
+ecs     CS    0     AVDD  0  0.42
 
 .option method=gear reltol=1e-4 klu
 
