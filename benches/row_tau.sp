@@ -31,14 +31,14 @@ xrow
 + IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN
 + IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN
 + IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN IOUTN
-+ VSS switch_row
++ VBC VSS switch_row
 xbus IOUTP IOUTN VSS output_bus
 
 * ----------------------------------------------------------------------------
 * Cell currents
 * ----------------------------------------------------------------------------
-* Ideal sinks stand for the cascoded units, with 200 fF on each cell net for
-* the array's own wiring.
+* Ideal sinks stand for the array's units, with 200 fF on each cell net for
+* the array's own wiring. The cascodes are the row's own.
 il1  CL1 VSS 4u
 il2  CL2 VSS 4u
 il3  CL3 VSS 4u
@@ -87,6 +87,7 @@ ccm16 CM16 VSS {ccell}
 vgp   GP16  0  pwl(0 0 2n 0 2.06n {vdd} 7.06n {vdd} 7.12n 0)
 vgn   GN16  0  pwl(0 {vdd} 2.06n {vdd} 2.12n 0 7n 0 7.06n {vdd})
 vavdd AVDD  0  {vdd}
+vvbc  VBC   0  0.76
 vvss  VSS   0  0
 rloadp AVDD IOUTP 100
 rloadn AVDD IOUTN 100

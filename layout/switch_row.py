@@ -23,10 +23,18 @@ import unit_array as array
 # ----------------------------------------------------------------------------
 # Each pair is one tile 3.66 um wide: the P switch left of the centre and the
 # N switch right of it, both turned so that their fingers run across the tile
-# and stack upwards. 38 tiles then fit the array's width in one line, under
-# one pair of buses.
+# and stack upwards. The cell's cascode lies under the pair, turned the same
+# way, with its 2 um fingers across the whole tile. 38 tiles then fit the
+# array's width in one line, under one pair of buses.
 
 PITCH        = 3.66
+VBC_Y        = 0.35    # cascode gate line, Metal1, along the row's bottom edge
+VBC_WIDTH    = 0.3
+CASCODE_Y    = 0.8     # bottom of the MSB cascode's active
+CASCODE_BAR  = (1.10, 1.30)    # poly bar joining the cascode's fingers
+CASCODE_STEP = 0.88    # cascode finger pitch
+CELL_X       = -0.85   # cell-net strap over the cascode's sources
+BAND         = 7.6     # the pair's band starts above the cascodes
 ACTIVE       = 0.27    # inner edge of each side's active, 1 um wide
 GATE_BAR     = (1.40, 1.585)
 GATE_X       = 1.40    # gate contact
@@ -34,21 +42,22 @@ GATE_LINE_X  = 0.45
 EDGE_POLY    = 0.13    # grounded poly between neighbouring gate bars
 DRAIN_X      = 1.0
 SOURCE_X     = 0.45
-PLATE        = 0.6     # half width of the cell-net plate
+PLATE        = 0.6     # half width of the common-source plate
+STRAP_WIDTH  = 0.22    # common-source strap from the cascode's drains
 FINGER       = 0.51
 STRIPE       = 0.15    # first source or drain stripe above the active's edge
 POLY         = 0.405   # first finger's centre above the active's edge
 PORT_Y       = 0.3
-TAP_Y        = 0.9
-RAIL         = (0.92, 1.18)
-DEVICE_Y     = 1.8
-GATE_VIA_Y   = 7.2     # gives the LSB and MSB gate stubs the same coupling to their drains
-DRAIN_VIA_Y  = 6.54    # drains step up to Metal4, above the top drain stripe
-STRAP        = (22.6, 23.0)    # Metal4 VSS strap tying the shield lines
+TAP_Y        = BAND + 0.9
+RAIL         = (BAND + 0.92, BAND + 1.18)
+DEVICE_Y     = BAND + 1.8
+GATE_VIA_Y   = BAND + 7.2     # gives the LSB and MSB gate stubs the same coupling to their drains
+DRAIN_VIA_Y  = BAND + 6.54    # drains step up to Metal4, above the top drain stripe
+STRAP        = (BAND + 22.6, BAND + 23.0)    # Metal4 VSS strap tying the shield lines
 TRIM_X       = 2.21    # gate trims beside the next tiles' drain risers
-TRIM_GP      = (13.0, 0.75)    # bottom and length of the trim
-TRIM_GN      = (15.6, 0.75)
-TIE_Y        = 14.46   # row ends' drain ties, between the buses
+TRIM_GP      = (BAND + 13.0, 0.75)    # bottom and length of the trim
+TRIM_GN      = (BAND + 15.6, 0.75)
+TIE_Y        = BAND + 14.46   # row ends' drain ties, between the buses
 END          = 2.0     # bus overhang past the outer tiles, holding the VSS risers
 VIA          = 0.19
 PAD          = 0.38    # smallest square pad of Metal2 to Metal5 (0.144 um2)
@@ -59,7 +68,7 @@ TOP_PAD      = 1.64
 SHIELD       = 2.0
 BUS_WIDTH    = 4.0
 BUS_SPACE    = 1.64
-BUS_Y        = 6.0
+BUS_Y        = BAND + 6.0
 
 # TopMetal1 sheet resistance, RPSQ of TopMetal1 in the kit's
 # libs.tech/parasitics/itf/sg13g2_typ.itf
@@ -70,7 +79,7 @@ LAYERS = {
     "poly": (5, 0),    "cont": (6, 0),   "m1": (8, 0),     "via1": (19, 0),  "m2": (10, 0),
     "via2": (29, 0),   "m3": (30, 0),    "via3": (49, 0),  "m4": (50, 0),    "via4": (66, 0),
     "m5": (67, 0),     "topvia1": (125, 0), "tm1": (126, 0),
-    "m1_text": (8, 25), "m3_text": (30, 25), "m5_text": (67, 25), "tm1_text": (126, 25),
+    "m1_text": (8, 25), "m2_text": (10, 25), "m3_text": (30, 25), "m5_text": (67, 25), "tm1_text": (126, 25),
 }
 
 LSB_CELLS, MSB_CELLS = 7, 31
@@ -155,10 +164,10 @@ def row_order(places):
 
 
 def names(net):
-    """Gate, drain and label names of one pair."""
+    """Gate, source, drain and label names of one pair."""
     kind, k = net[1], int(net[2:])
     n = k if kind == "L" else LSB_CELLS + k
-    return {"cell": net, "gp": f"GP{kind}{k}", "gn": f"GN{kind}{k}", "outp": f"OUTP{n}", "outn": f"OUTN{n}"}
+    return {"cell": net, "cs": f"CS{kind}{k}", "gp": f"GP{kind}{k}", "gn": f"GN{kind}{k}", "outp": f"OUTP{n}", "outn": f"OUTN{n}"}
 
 
 # ----------------------------------------------------------------------------
@@ -186,19 +195,52 @@ def pieces(kind):
     return [("dummy_lsb", 7, DEVICE_Y), ("switch_lsb", 1, DEVICE_Y + 7 * FINGER + 0.3 + 0.21)]
 
 
-def pair(canvas, devices, x, net, drain_labels=True):
-    kind, pins = net[1], names(net)
-    canvas.place(devices["tap"], x - 1.5, TAP_Y)
+def cascode(canvas, devices, x, kind, pins):
+    """The cell's cascode under its pair, sources to the cell-net port; returns its lowest drain stripe."""
+    fingers = 8 if kind == "M" else 1
 
-    # cell-net plate down to its port
-    top_source = 0.0
-    for name, fingers, y in pieces(kind):
-        if name.startswith("switch"):
-            top_source = max(top_source, y + STRIPE + FINGER * 2 * (fingers // 2) + 0.145)
-    canvas.box("m2", x - PLATE, 0.0, x + PLATE, top_source)
+    # The LSB cascode sits at the top of the band, so its drain lies next to
+    # the pair and the common source stays short.
+    bottom = CASCODE_Y + (8 - fingers) * CASCODE_STEP
+    canvas.place(devices["cascode_msb" if kind == "M" else "cascode_lsb"], x + 1.0, bottom, 1)
+    stripes = [bottom + STRIPE + CASCODE_STEP * i for i in range(fingers + 1)]
+    for i, stripe in enumerate(stripes):
+        spot = x + CELL_X if i % 2 == 0 else x
+        pad(canvas, "m1", spot, stripe, 0.29)
+        canvas.square("via1", spot, stripe)
+
+    # gate bar down to the VBC line
+    top_gate = bottom + 0.84 + CASCODE_STEP * (fingers - 1)
+    canvas.box("poly", x + CASCODE_BAR[0], VBC_Y - 0.15, x + CASCODE_BAR[1], top_gate)
+    canvas.square("poly", x + sum(CASCODE_BAR) / 2, VBC_Y, 0.30)
+    canvas.square("cont", x + sum(CASCODE_BAR) / 2, VBC_Y, 0.16)
+
+    # cell net from its port to the sources
+    top_source = stripes[fingers - fingers % 2]
+    pad(canvas, "m2", x, PORT_Y)
     stack(canvas, x, PORT_Y, "m5")
     canvas.box("m5", x - 0.3, 0.0, x + 0.3, 0.6)
     canvas.text("m5_text", pins["cell"], x, PORT_Y)
+    canvas.box("m2", x + CELL_X - 0.11, PORT_Y - 0.11, x, PORT_Y + 0.11)
+    canvas.box("m2", x + CELL_X - 0.11, PORT_Y - 0.11, x + CELL_X + 0.11, top_source + 0.145)
+    return stripes[1]
+
+
+def pair(canvas, devices, x, net, drain_labels=True):
+    kind, pins = net[1], names(net)
+    canvas.place(devices["tap"], x - 1.5, TAP_Y)
+    cascode_drain = cascode(canvas, devices, x, kind, pins)
+
+    # Common-source plate over the switches' sources only, and one narrow
+    # strap down to the cascode's drains, to keep the node light.
+    low_source, top_source = None, 0.0
+    for name, fingers, y in pieces(kind):
+        if name.startswith("switch"):
+            low_source = y + STRIPE - 0.145
+            top_source = max(top_source, y + STRIPE + FINGER * 2 * (fingers // 2) + 0.145)
+    canvas.box("m2", x - PLATE, low_source, x + PLATE, top_source)
+    canvas.box("m2", x - STRAP_WIDTH / 2, cascode_drain - 0.145, x + STRAP_WIDTH / 2, low_source)
+    canvas.text("m2_text", pins["cs"], x, (cascode_drain + low_source) / 2)
 
     # shield between the pair's gate lines, and grounded poly between its
     # gate bars and the neighbours'
@@ -356,6 +398,9 @@ def draw_row(canvas, devices, order, drain_labels=True):
         pair(canvas, devices, left + PITCH * (slot + 0.5), net, drain_labels)
     canvas.box("m1", left - END, RAIL[0], right + END, RAIL[1])
     canvas.text("m1_text", "VSS", left - END + 0.3, sum(RAIL) / 2)
+    canvas.box("m1", left - END, VBC_Y - VBC_WIDTH / 2, right + END, VBC_Y + VBC_WIDTH / 2)
+    for x in (left - END + 0.3, right + END - 0.3):
+        canvas.text("m1_text", "VBC", x, VBC_Y)
     canvas.box("m4", left - END / 2 - 0.19, STRAP[0], right + END / 2 + 0.19, STRAP[1])
     for x, inward in ((left - END / 2, 1), (right + END / 2, -1)):
         riser(canvas, x, inward)
@@ -401,7 +446,7 @@ def value(text):
 
 
 def capacitors(path):
-    """Every C element of a netlist as (net, net, fF)."""
+    """Every C element of a netlist as (net, net, fF), nets in upper case."""
     joined = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("+") and joined:
@@ -412,7 +457,7 @@ def capacitors(path):
     for line in joined:
         fields = line.split()
         if fields and fields[0].lower().startswith("c"):
-            found.append((fields[1], fields[2], value(fields[3].split("=")[-1]) * 1e15))
+            found.append((fields[1].upper(), fields[2].upper(), value(fields[3].split("=")[-1]) * 1e15))
     return found
 
 
@@ -427,15 +472,17 @@ def wiring(elements):
 
 def net_class(net):
     for prefix, name in (("GP", "GP"), ("GN", "GN"), ("OUTP", "OUTP"), ("OUTN", "OUTN"),
-                         ("CL", "cell"), ("CM", "cell"), ("VSS", "VSS")):
+                         ("CL", "cell"), ("CM", "cell"), ("CS", "CS"), ("VBC", "VBC"), ("VSS", "VSS")):
         if net.startswith(prefix):
             return name
     return None
 
 
 COUPLING = [("GP", "GN"), ("GP", "OUTP"), ("GN", "OUTN"), ("GP", "OUTN"), ("GN", "OUTP"),
-            ("GP", "cell"), ("GN", "cell"), ("GP", "VSS"), ("GN", "VSS"),
-            ("cell", "OUTP"), ("cell", "OUTN"), ("OUTP", "OUTN"), ("OUTP", "VSS"), ("OUTN", "VSS")]
+            ("GP", "cell"), ("GN", "cell"), ("GP", "CS"), ("GN", "CS"), ("GP", "VBC"), ("GN", "VBC"),
+            ("GP", "VSS"), ("GN", "VSS"), ("cell", "OUTP"), ("cell", "OUTN"), ("CS", "OUTP"), ("CS", "OUTN"),
+            ("CS", "cell"), ("CS", "CS"), ("CS", "VBC"), ("CS", "VSS"), ("cell", "VBC"),
+            ("OUTP", "OUTN"), ("OUTP", "VSS"), ("OUTN", "VSS")]
 
 
 def coupling(elements):
@@ -458,25 +505,26 @@ def coupling(elements):
 
 
 def balance(elements):
-    """Each gate line's coupling to the two outputs and to its cell net."""
+    """Each gate line's coupling to the two outputs, its cell net and its common source."""
     between = {}
     for first, second, femto in elements:
         for one, other in ((first, second), (second, first)):
             key = (one, net_class(other) if net_class(other) in ("OUTP", "OUTN") else other)
             between[key] = between.get(key, 0.0) + femto
-    print("gate-line balance, fF: a to its own output, b to the other, c to its cell net")
+    print("gate-line balance, fF: a to its own output, b to the other, c to its cell net, d to its common source")
     print(f"  {'pair':>5}  {'a GP':>6} {'b GP':>6} {'a-b GP':>7}  {'a GN':>6} {'b GN':>6} {'a-b GN':>7}"
-          f"  {'c_p':>6} {'c_n':>6} {'c_p-c_n':>7}")
-    worst = [0.0, 0.0]
+          f"  {'c_p':>6} {'c_n':>6} {'c_p-c_n':>7}  {'d_p':>6} {'d_n':>6} {'d_p-d_n':>7}")
+    worst = [0.0, 0.0, 0.0]
     for net in cell_nets():
         pins = names(net)
         a_p, b_p = between.get((pins["gp"], "OUTP"), 0.0), between.get((pins["gp"], "OUTN"), 0.0)
         a_n, b_n = between.get((pins["gn"], "OUTN"), 0.0), between.get((pins["gn"], "OUTP"), 0.0)
         c_p, c_n = between.get((pins["gp"], net), 0.0), between.get((pins["gn"], net), 0.0)
-        worst = [max(worst[0], abs(a_p - b_p), abs(a_n - b_n)), max(worst[1], abs(c_p - c_n))]
+        d_p, d_n = between.get((pins["gp"], pins["cs"]), 0.0), between.get((pins["gn"], pins["cs"]), 0.0)
+        worst = [max(worst[0], abs(a_p - b_p), abs(a_n - b_n)), max(worst[1], abs(c_p - c_n)), max(worst[2], abs(d_p - d_n))]
         print(f"  {net:>5}  {a_p:6.3f} {b_p:6.3f} {a_p - b_p:7.3f}  {a_n:6.3f} {b_n:6.3f} {a_n - b_n:7.3f}"
-              f"  {c_p:6.3f} {c_n:6.3f} {c_p - c_n:7.3f}")
-    print(f"  largest |a-b| {worst[0]:.3f} fF, largest |c_p-c_n| {worst[1]:.3f} fF")
+              f"  {c_p:6.3f} {c_n:6.3f} {c_p - c_n:7.3f}  {d_p:6.3f} {d_n:6.3f} {d_p - d_n:7.3f}")
+    print(f"  largest |a-b| {worst[0]:.3f} fF, largest |c_p-c_n| {worst[1]:.3f} fF, largest |d_p-d_n| {worst[2]:.3f} fF")
 
 
 def spread(title, figures, nets):
@@ -493,6 +541,7 @@ def report(path):
     elements = capacitors(path)
     figures = wiring(elements)
     spread(f"cell-net wiring capacitance, fF, {path}", figures, cell_nets())
+    spread("common-source wiring capacitance, fF", figures, [names(net)["cs"] for net in cell_nets()])
     for side in ("GP", "GN"):
         nets = [f"{side}L{k}" for k in range(1, LSB_CELLS + 1)] + [f"{side}M{k}" for k in range(1, MSB_CELLS + 1)]
         spread(f"{side} line wiring capacitance, fF", figures, nets)
@@ -512,6 +561,8 @@ def build(name, folder, order, row=False, bus=False, drain_labels=True):
         "switch_msb": layout.create_cell("nmos", "SG13_dev", {"w": "8u", "l": "0.13u", "ng": 8}),
         "switch_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "0.13u", "ng": 1}),
         "dummy_lsb":  layout.create_cell("nmos", "SG13_dev", {"w": "7u", "l": "0.13u", "ng": 7}),
+        "cascode_msb": layout.create_cell("nmos", "SG13_dev", {"w": "16u", "l": "0.5u", "ng": 8}),
+        "cascode_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.5u", "ng": 1}),
         "tap":        layout.create_cell("ptap1", "SG13_dev", {"w": "3u", "l": "0.3u"}),
     }
     canvas = Canvas(layout, top)

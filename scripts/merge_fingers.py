@@ -74,10 +74,16 @@ def schematic_devices(path):
     return devices
 
 
+def device_key(nets, model, length):
+    """Magic writes a labelled inner net in lower case, so nets match in any case."""
+    drain, gate, source, bulk = (net.lower() for net in nets)
+    return gate, frozenset((drain, source)), bulk, model, length
+
+
 def merge(schematic, extracted):
     wanted = {}
     for name, (drain, gate, source, bulk), model, params in schematic:
-        key = (gate, frozenset((drain, source)), bulk, model, value(params["l"]))
+        key = device_key((drain, gate, source, bulk), model, value(params["l"]))
         if key in wanted:
             raise ValueError(f"{name} and {wanted[key]['name']} share their nets")
         wanted[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model, "params": params,
@@ -92,13 +98,13 @@ def merge(schematic, extracted):
             tail.append(line)
         elif low.startswith("x"):
             _, (drain, gate, source, bulk), model, params = device(line)
-            key = (gate, frozenset((drain, source)), bulk, model, value(params["l"]))
+            key = device_key((drain, gate, source, bulk), model, value(params["l"]))
             if key not in wanted:
                 raise ValueError(f"extracted device on {drain} {gate} {source} has no schematic device")
             entry = wanted[key]
             entry["w"] += value(params["w"])
             entry["ng"] += int(params.get("ng", "1"))
-            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            for net, area, perimeter in ((drain.lower(), "ad", "pd"), (source.lower(), "as", "ps")):
                 entry["area"][net] = entry["area"].get(net, 0.0) + value(params.get(area, "0"))
                 entry["perimeter"][net] = entry["perimeter"].get(net, 0.0) + value(params.get(perimeter, "0"))
             other.append(None)
@@ -111,12 +117,13 @@ def merge(schematic, extracted):
         w, ng = value(entry["params"]["w"]), int(entry["params"].get("ng", "1"))
         if entry["ng"] != ng or abs(entry["w"] - w) > 0.01 * w:
             raise ValueError(f"{entry['name']}: extracted w={entry['w']:.3g} ng={entry['ng']}, schematic w={w:.3g} ng={ng}")
-        if drain == source:
-            ad = as_ = entry["area"][drain] / 2
-            pd = ps = entry["perimeter"][drain] / 2
+        inner, outer = drain.lower(), source.lower()
+        if inner == outer:
+            ad = as_ = entry["area"][inner] / 2
+            pd = ps = entry["perimeter"][inner] / 2
         else:
-            ad, as_ = entry["area"].get(drain, 0.0), entry["area"].get(source, 0.0)
-            pd, ps = entry["perimeter"].get(drain, 0.0), entry["perimeter"].get(source, 0.0)
+            ad, as_ = entry["area"].get(inner, 0.0), entry["area"].get(outer, 0.0)
+            pd, ps = entry["perimeter"].get(inner, 0.0), entry["perimeter"].get(outer, 0.0)
         sizes = f"w={entry['params']['w']} l={entry['params']['l']} ng={ng}"
         drawn = (ad, as_, pd, ps)
         same = all(abs(x - y) <= 0.01 * y for x, y in zip(drawn, kit_areas(w, ng)))

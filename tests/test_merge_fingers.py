@@ -46,6 +46,17 @@ def test_fingers_summed_on_their_nets(tmp_path):
     assert "ad" not in merged["xdummy_p"][1]
 
 
+def test_lower_case_inner_net(tmp_path):
+    lower = tmp_path / "lower.spice"
+    text = (CASES / "merge_extracted.spice").read_text()
+    lower.write_text(text.replace(" CS ", " cs "))
+    done, output = merge(tmp_path, lower)
+    assert done.returncode == 0, done.stderr
+    nets, params = devices(output)["xswitch_p"]
+    assert nets == ["OUTP", "GP", "CS", "VSS"]
+    assert float(params["as"]) == pytest.approx(0.34e-12 + 0.3e-12)
+
+
 def test_kit_areas_left_to_the_kit(tmp_path):
     # as of 0.68 um2 and ps of 5.36 um are what the kit computes for w=2u, ng=2
     kit = tmp_path / "kit.spice"
