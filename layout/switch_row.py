@@ -42,7 +42,7 @@ GATE_LINE_X  = 0.45
 EDGE_POLY    = 0.13    # grounded poly between neighbouring gate bars
 DRAIN_X      = 1.0
 SOURCE_X     = 0.45
-PLATE        = 0.6     # half width of the common-source plate
+RUNG         = 0.595   # half length of a common-source rung
 STRAP_WIDTH  = 0.22    # common-source strap from the cascode's drains
 FINGER       = 0.51
 STRIPE       = 0.15    # first source or drain stripe above the active's edge
@@ -231,15 +231,18 @@ def pair(canvas, devices, x, net, drain_labels=True):
     canvas.place(devices["tap"], x - 1.5, TAP_Y)
     cascode_drain = cascode(canvas, devices, x, kind, pins)
 
-    # Common-source plate over the switches' sources only, and one narrow
-    # strap down to the cascode's drains, to keep the node light.
+    # The common source is a ladder: a rung on each source stripe of the
+    # switches and one narrow strap from the cascode's drains up the middle.
+    # A plate across the tile lay over the drain stripes and coupled 1.7 fF
+    # into each output.
     low_source, top_source = None, 0.0
     for name, fingers, y in pieces(kind):
         if name.startswith("switch"):
-            low_source = y + STRIPE - 0.145
+            low_source = y + STRIPE
+            for i in range(0, fingers + 1, 2):
+                canvas.box("m2", x - RUNG, y + STRIPE + FINGER * i - 0.145, x + RUNG, y + STRIPE + FINGER * i + 0.145)
             top_source = max(top_source, y + STRIPE + FINGER * 2 * (fingers // 2) + 0.145)
-    canvas.box("m2", x - PLATE, low_source, x + PLATE, top_source)
-    canvas.box("m2", x - STRAP_WIDTH / 2, cascode_drain - 0.145, x + STRAP_WIDTH / 2, low_source)
+    canvas.box("m2", x - STRAP_WIDTH / 2, cascode_drain - 0.145, x + STRAP_WIDTH / 2, top_source)
     canvas.text("m2_text", pins["cs"], x, (cascode_drain + low_source) / 2)
 
     # shield between the pair's gate lines, and grounded poly between its
