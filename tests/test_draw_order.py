@@ -30,9 +30,11 @@ def run(tmp_path, case):
     blocks = "".join(f".include {ROOT}/spice/{name}.spice\n" for name in ("bias", "unit_array", "switch_row"))
     body = (CASES / f"{case}.sp").read_text().replace("../../benches/", f"{ROOT}/benches/")
     title, rest = body.split("\n", 1)
+    # Tight tolerances, so that the operating point does not move by the
+    # solver's own 3e-5 when an idle node is added after the design.
     deck = (f"{title}\n.lib {MODELS}/models/cornerMOSlv.lib mos_tt_mismatch\n"
             f".lib {MODELS}/models/cornerCAP.lib cap_typ_mismatch\n"
-            f".option seed={SEED}\n{blocks}{rest}")
+            f".option seed={SEED} reltol=1e-9 abstol=1e-18 vntol=1e-12\n{blocks}{rest}")
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
