@@ -13,9 +13,10 @@
 * ----------------------------------------------------------------------------
 * A unit-size cascode held at the terminal voltages of MSB cell 16's cascode
 * gives Vdsat and an eighth of the cell current during the edge. The current
-* at the common source itself carries the pair's gate charge, which reverses
-* it for a few ps, so the cell current is read from the replica. It sits
-* after the design, so the design's mismatch draws are unchanged. Size
+* at the common source carries the pair's gate charge, and the replica's
+* terminal current the charge of its own capacitances as the short common
+* source moves, so the cell current is the replica's channel current. It
+* sits after the design, so the design's mismatch draws are unchanged. Size
 * follows spice/switch_row.spice, whose MSB cascode is eight unit cascodes.
 .param wcas=2u lcas=0.5u
 esource  RSOURCE  0  CM16        0  1
@@ -24,10 +25,10 @@ xcasrep  RDRAIN   VBC  RSOURCE  0  sg13_lv_nmos  w={wcas}  l={lcas}
 
 .control
 save v(clk) v(half) v(gpl1) v(gnl1) v(gpm16) v(gnm16) v(xrow.csm16) v(cm16)
-+ i(edrain) @n.xcasrep.nsg13_lv_nmos[vdss]
++ @n.xcasrep.nsg13_lv_nmos[ids] @n.xcasrep.nsg13_lv_nmos[vdss]
 tran 5p 27.5n 0 10p
 
-let icell  = -i(edrain)
+let icell  = @n.xcasrep.nsg13_lv_nmos[ids]
 let margin = v(xrow.csm16) - v(cm16) - @n.xcasrep.nsg13_lv_nmos[vdss]
 
 * Rising edge of GPM16 at 17 ns, falling at 22 ns

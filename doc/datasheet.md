@@ -4,7 +4,7 @@
 
 lodrivesegdac is an 8-bit segmented current-steering DAC core for the modulation current of a VCSEL driver in a 10 Gb/s optical-link transmitter, on IHP SG13G2 lv devices. It sinks up to 255 units of 4 uA (1.02 mA full scale) from two outputs and converts at 200 MS/s. The three LSBs drive 7 unary cells of one unit and the five MSBs drive 31 thermometer cells of 8 units. There is no trim, so every figure below is untrimmed.
 
-All decoding sits in a synthesised decoder outside the array, which registers its 38 lines on the falling CLK edge. With DWA_EN set, the decoder rotates the 31 MSB cells by data-weighted averaging (section 9). Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of cascoded NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units, the 38 switch pairs as one row along its top edge, and the two output buses with their shields above the row. All three are simulated extracted in every bench that holds them.
+All decoding sits in a synthesised decoder outside the array, which registers its 38 lines on the falling CLK edge. With DWA_EN set, the decoder rotates the 31 MSB cells by data-weighted averaging (section 9). Each of the 38 cells has its own master-slave latch on DVDD, clocked on the rising edge through one balanced tree, and a make-before-break driver on AVDD, so every switch line changes on the same edge and no switch pair is ever fully off. The unit array of NMOS sinks is drawn as a 16 by 16 common-centroid grid inside a ring of dummy units, the 38 switch pairs as one row along its top edge with each cell's cascode under its pair, and the two output buses with their shields above the row. The long cell net from the array to the row is thus a sink drain, which stays still while its pair switches, and the common source under each pair is a short net of a few fF. All three are simulated extracted in every bench that holds them.
 
 A code presented at a rising CLK edge is registered at the next falling edge and reaches the output after the rising edge that follows, one clock period later.
 
@@ -14,7 +14,8 @@ A code presented at a rising CLK edge is registered at the next falling edge and
 CODE[7:0], DWA_EN, RST_N --> decoder (falling edge) --38 lines--> 38 x latch --Q, QB--> 38 x driver --76 gate lines--> switch_row   --76 drains--> output_bus --> IOUTP
 CLK --+-------------------------^                                   ^  (DVDD)             (AVDD)                      (38 pairs,      (drawn)                 --> IOUTN
       +--> clock_tree --38 clocks-----------------------------------+                                                   drawn)
-IREF --> bias --VBN, VBC--> unit_array (16 x 16 common centroid, drawn) --38 cell nets------------------------------------^
+IREF --> bias --VBN--> unit_array (16 x 16 common centroid of sinks, drawn) --38 cell nets------------------------------^
+              --VBC---------------------------------------------------------------------------------------> (cascodes in the row)
 ```
 
 ## 3. Ports
@@ -345,17 +346,18 @@ The items below are open as design facts rather than rows:
 
 ## 15. Switch row and output buses
 
-The 38 steering pairs are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 23.9 um. Each device is turned so that its fingers stack upward, which fits the 608 gate fingers into the array's width without folding the row into sub-rows. Every pair is drawn the same way round, its cell-net port sits at the bottom of its tile on a strap of the same length, its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
+The 38 cells' steering pairs and cascodes are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 31.5 um. Each device is turned so that its fingers stack upward, which fits the 608 switch fingers and the cascodes into the array's width without folding the row into sub-rows. Every cell is drawn the same way round. Its cell-net port sits at the bottom of its tile on a strap of the same length and feeds the cascode's source, the cascode's drain joins the two switch sources through a short Metal2 ladder (the common source), its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. The VBC line runs along the row's bottom edge, below the VSS rail and tap, about 8 um from the gate lines. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
 
 The figures below were printed by the script from the row's extraction (`make pex`, capacitance only, Magic through `signoff extract`) on the committed layout.
 
 | Figure | Value |
 |---|---|
-| Cell-net wiring, 31 MSB cells | 4.53 fF each, 0.01 fF apart |
-| Gate-line wiring, MSB lines | 5.81 fF mean, 5.80 to 5.86 fF |
-| Gate line to its own output less to the other output | 0.014 fF at most over the 76 lines |
+| Common-source wiring, 31 MSB cells | 5.63 to 5.64 fF |
+| Common-source wiring, 7 LSB cells | 1.52 to 1.53 fF |
+| Cell-net wiring in the row, 31 MSB cells | 2.79 to 2.81 fF |
+| Gate-line wiring, MSB lines | GP 5.82 fF and GN 5.81 fF mean, each within 0.9 % |
+| Gate line to its own output less to the other output | 0.017 fF at most over the 76 lines |
+| Gate line to its own common source, GP less GN | 0.001 fF at most |
 | Gate line to the partner gate line | 0.184 fF |
 | Bus resistance, end to end | 0.644 ohm each (0.66 mV at 1.02 mA); the script stops above 2 ohm |
-| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.08 % of each other (row_tau_match, limit 2 %, worst of the three corners, signoff/switch_row.toml on the committed layout) |
-
-The row's netlist is simulated with each pair's fingers summed back into the schematic's devices by scripts/merge_fingers.py, because Magic gives every finger a device of its own (design notes, section 9). The extracted row and buses are in every deck that holds the switches. The jogs of up to 6.7 um between the array's Metal4 cell-net straps and the row's ports are not drawn, because no layout joins the two blocks, and no deck carries them. signoff's lvs refuses output_bus alone, whose schematic holds no device, so the row with the buses drawn over its drains is compared as switch_row_bus, which matches (signoff/pending, reason starting 'tool:').
+| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.087 % of each other at tt (row_tau_match, limit 2 %, `signoff sim signoff/switch_row.toml row_tau --corner tt`) |

@@ -96,6 +96,19 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
 9. **Inverter copy of M on the set gate, tried and not kept.** SETB was gated by MD, first an inverter of MB and then the second of two inverters on M, so that both set and reset gates had an inverter behind them. Without mismatch the on-off figure rose to +5.83 and +6.05 ps at ss_cold against -0.07 ps, and to +1.16 ps at tt against -1.14 ps (second version). Both slave outputs that lead still rose together, but the second output fell 6.5 ps later at the on step than at the off step, against 2.0 ps before. The kick of the set gate on the soft M node had been offsetting most of that difference of the slave's second output. With mismatch the first version gave +2.48, -6.80, -10.95, -0.69, +9.24 and +4.16 ps over sfdr seeds 1 to 6 at tt (swap figure +0.13, -8.44, -15.14, -5.46, +4.71 and +1.85 ps), the spread of entry 8 (`signoff sim signoff/lodrivesegdac.toml sfdr --corner tt --samples 10 -j 3`, stopped after 6 samples).
 10. **Switch pairs at four times the area, measured and not kept.** With the MSB pair at 16u/0.26u, the LSB pair at 2u/0.26u with 14u/0.26u dummies, and the driver's make PMOS at 6u and break stack at 1.2u, delta falls to a sigma of 2.3 mV, and seed 3 at tt gives +4.53 ps and a swap figure of +2.94 ps against +12.34 and +9.17 ps (copy of the timing run). The slice bench then gave a CLK-to-crossing of 0.604 ns at ss_cold, over the 0.6 ns budget, because the slave's second output carries the doubled driver input, and an LSB-to-MSB skew of 20.2 to 31.5 ps over the three corners, the supply splits and 85 C at 1.08 V, over the 20 ps budget. The longer switch also has a lower threshold, so the cell net rose to 0.561 V at ss_cold and the switch margin fell to 324 mV at ss_cold and 108 mV at ff_hot with AVDD at 1.08 V and DVDD at 1.32 V (headroom bench), while the cascode margin grew to 230 mV and the slice's common-source dip fell to 0.26 mV. Wider slave NAND stacks (3u) to win the time back made the on-off figure +9.87 ps without mismatch at ss_cold, the effect of entry 9 (`signoff sim signoff/lodrivesegdac.toml slice headroom --corner tt,ss_cold,ff_hot -j 3`).
 11. **Open.** No change of the latch, driver or switch pair within the timing budget brings every seed within +-3 ps. The switch pairs' Vgs mismatch through the cell-net charge (entry 8) sets a spread of about 6 ps at one sigma, and a slave whose second output is timed alike for both data edges must come first, so that the latch and driver can then be sized for a larger switch. A smaller cell net, by a shorter track or a shield farther away, cuts the same term without touching the timing.
+12. **Cascode moved under the pair (2026-12-25).** The cell-net charge of entry 8 needs the long net to move when its pair switches, and it moves because it is the switches' common source. Each cell's cascode now sits in the switch row under its pair, and the array holds the sinks alone, so the long net (202 fF on average for an MSB cell, 114 to 245 fF, extracted) is a sink drain. It moves by the switches' Vgs difference divided by the cascode's gain, and the common source is a 5.6 fF net in the row. The stack and every headroom margin are unchanged (headroom bench, `signoff sim signoff/lodrivesegdac.toml array_block bias_block headroom --corner tt,ss_cold,ff_hot --schematic`: 120.6 mV cascode margin at ss_cold and 202.9 mV switch margin at ff_hot with DVDD at 1.32 V, as before). Before the layout was changed, a copy of the timing run (sfdr bench, tt sample 1, extracted array and row, run by hand) was edited to match: the array's 255 cascodes removed with each sink drain joined to its cell net, and one cascode of the cell's unit fingers added under each pair. The removed devices change what each seed draws, so its seeds are not the CI run's seeds. The results are listed below.
+
+    | Case | msb_skew_ps | msb_swap_skew_ps | MSB on step |
+    |---|---|---|---|
+    | Cascodes in the array, tt, no mismatch | -1.29 | -3.27 | 0.682 ns |
+    | Cascodes in the row, tt, no mismatch | +0.10 | -0.21 | 0.551 ns |
+    | Cascodes in the row, tt, seeds 1 to 6 | +2.61, +3.82, +2.99, +0.64, +3.79, +0.22 | +0.15, +1.47, +0.84, -0.94, +0.75, -0.89 | 0.549 to 0.554 ns |
+    | Cascodes in the row, ss_cold, no mismatch and seeds 1, 2 | +1.22, +4.75, +7.09 | +0.52, +0.84, +2.19 | 0.741 ns |
+    | Cascodes in the row, ff_hot, no mismatch and seeds 1, 2 | +0.07, +0.62, +1.98 | -0.45, -0.21, +1.11 | 0.466 ns |
+
+    The swap edges' tail of entry 7 is gone, and the spread at tt fell from 1.8 to 12.5 ps over ten seeds to 0.2 to 3.8 ps over six. The MSB step became 0.13 ns faster because the cell current no longer waits for the long net to settle.
+13. **What is left after the cascode move.** With the cascode in the row every seed still gives a positive figure, which a term linear in the draws cannot give. Reading the gate crossing of all 31 MSB cells in the same copies shows a mean on-less-off crossing difference of +2.72 and +1.93 ps at tt seeds 2 and 5 (per-cell sigma 3.7 and 3.2 ps) and +4.53 and +5.52 ps at ss_cold seeds 1 and 2 (5.8 and 7.3 ps), so the remainder lies in the latch and driver ahead of the switches. Turning off the mismatch of one block in every cell (the kit's mm_ok=0 on each of its devices) gave msb_skew_ps of +0.67 (latch off) and +0.23 ps (driver off) at tt seed 2, +0.76 and +2.39 ps at tt seed 5, and -0.81 and +2.35 ps at ss_cold seed 2, against +3.82, +3.79 and +7.09 ps with both. Either block alone thus leaves little, and the rest comes from the two together. Whether mm_ok=0 leaves the later devices' draws as they were was not checked. Not fixed in this change: the latch's 0.30u/0.13u devices have a Vth sigma near 20 mV, and the next step is the make and break paths' sizes, which entries 9 and 10 show also move the nominal figure.
+14. **Cell current read through the replica's capacitances.** With the cascode in the row, the slice bench's least cell current during an edge read -14.8 % of its resting value at ff_hot and 1.9 % with AVDD at 1.32 V and DVDD at 1.08 V, against the row's 50 % (`signoff sim signoff/lodrivesegdac.toml fullscale glitch slice headroom --corner tt,ss_cold,ff_hot`). The replica cascode sits at the terminal voltages of MSB cell 16's cascode, and its drain is now the 5.6 fF common source, which moves by 24 mV within some 20 ps, so the replica's terminal current carried the charge of its own drain capacitances (-0.59 uA at ff_hot, in a copy of the slice deck run by hand). Its channel current (the PSP device's ids) stayed at 97.5 % of its resting 4.02 uA in the same deck. Fix: the slice bench reads the replica's channel current.
 
 ## 9. Switch row and output buses
 
