@@ -141,11 +141,11 @@ The DWA sequence at tt as C3 ran it, before it gained its plain-mode hold and be
 
 ![DWA sequence](datasheet_dwa.png)
 
-The drawn unit array, 142.1 by 183.3 um:
+The drawn unit array of sinks, 140.7 by 165.3 um:
 
 ![Unit array](datasheet_array.png)
 
-The drawn switch row with the output buses over its drains, 143.1 by 23.9 um, drawn by layout/switch_row.py:
+The drawn switch row with its cascodes and the output buses over its drains, 143.1 by 31.5 um, drawn by layout/switch_row.py:
 
 ![Switch row](switch_row.png)
 
