@@ -279,8 +279,11 @@ switch row.
      - Each device is turned so that its fingers stack upward, so the 38
        pairs fit the array's width in one line of identical 3.66 um tiles,
        each cell-net port at the bottom of its tile with a strap of the
-       same length. The script prints each extracted cell-net capacitance:
-       4.53 fF on every MSB cell, 0.01 fF apart. The array's own Metal4
+       same length. Each cell's cascode sits in its tile under the pair,
+       so the cell net is a sink drain and the common source a short net
+       of the tile. The script prints both extracted capacitances: 2.79 to
+       2.81 fF of cell net and 5.63 to 5.64 fF of common source on the MSB
+       cells. The array's own Metal4
        straps above its top edge are part of the drawn array and keep their
        lengths, and the jogs of up to 6.7 um from them to the row's ports
        are not drawn, because no layout joins the two blocks.
@@ -308,7 +311,9 @@ switch row.
        beside each other. msb_swap_skew_ps, the mean on-off difference of
        the two swaps over 30 cells, is printed beside msb_skew_ps and held
        by a row of its own at +-3 ps. The tail was traced to the cell net's
-       rise while both switches of a cell conduct (design notes, section 8).
+       rise while both switches of a cell conduct, and it went when each
+       cell's cascode moved under its pair, which leaves the long cell net
+       still (design notes, section 8).
      - Rows msb_skew and msb_swap_skew on the sfdr bench (10 seeds at tt,
        2 at ss_cold and ff_hot in CI, 10 at every corner in `make sfdr`),
        tests/test_model_bench.py
