@@ -77,9 +77,10 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
     - Attempt 4. The model draws from each output the change of its MSB cells' common-source charge at every edge, c_f times the cell's output voltage after the edge less that before it, as a triangle over the MSB ramp, and c_f is read from the timing run's four half steps (two differences of a held and a bare step, in which the step's own delay drops out). The timing run gave c_f = 15.8 and 14.2 fF, which is C_cs = 220 and 197 fF at the probe's k of 0.072, against 224 fF for the mean extracted cell net. The settled levels of the boundary sequence did not move (model runs with and without the term, 0.0 uV), and dwa_error_lsb fell to 0.296 LSB (cycle 0, 0 to 131) and 0.342 LSB (cycle 7, 127 to 240) on the two seeds. The term also lowered the model's SFDR at tt from 65.8 to 68.9 dBc to 63.3 to 64.0 dBc in plain mode and from 67.1 to 68.9 dBc to 55.2 to 55.9 dBc in DWA mode (the same block runs of `signoff sim signoff/lodrivesegdac.toml sfdr --corner tt`, model run with and without the term), because the charge follows the output level and, in DWA mode, the number of cells that move.
     - Attempt 5. A deck of the timing circuit with the segment stepped from none in groups (8, 15, 23 and 31 cells, tt, seed 1, run by hand) gave on steps of 0.7019, 0.6904, 0.6864 and 0.6823 ns and off steps of 0.7188, 0.7111, 0.6977 and 0.6797 ns. The common-source term accounts for the off steps within 3 to 6 ps, but it gives no change in the on steps from none, which are 19.6, 8.1 and 4.1 ps later than the full step. A fixed charge for each edge and direction, read from the half steps against the full ones (13 to 17 fC), was tried in the model and gave 0.49 and 0.60 LSB (cycles 3 and 7, model rerun on the transistor records of attempt 4), because an edge that turns a single cell off then carries the whole charge. It was not kept.
     - Open. The row stays in signoff/pending with 0.34 LSB. The remaining errors are the on steps of 15 and 16 cells (0.15 to 0.34 LSB, both seeds) and, on seed 2, a held-cycle error that alternates by about 0.2 LSB as the rotation swaps the cells that move. The switches' own mismatch moves each common source between its two sides by 4.6 to 6.0 mV rms at equal drain voltage, and the whole DAC draws the same switches as the timing circuit, but these offsets did not fit the alternation with one sign on both seeds.
+    - Closed on 2026-12-25 by the cascode under each pair (section 8, entry 12), which leaves the long cell net still, so the common-source charge that follows the output and the number of cells that move shrank with it. dwa_error_lsb gave 0.102 and 0.114 LSB at tt (`signoff sim signoff/lodrivesegdac.toml dwa --corner tt`), against the 0.15 LSB of the row; at ss_cold, where the row does not judge, it gave 0.220 and 0.266 LSB.
 5. **DWA mode lowers the model's SFDR.** With the on and off delays of attempt 3, the sfdr bench's DWA records (S1: `make sfdr` on the tree of commit b2f95e8, 10 seeds at each corner) gave 57.7 to 69.0 dBc at 9.81 MHz against 62.9 to 69.0 dBc in the plain mode, and the low tone read from DC to 10 MHz fared the same. The loss follows the MSB cells' on step less their off step, 0.02 to 15.3 ps over the 30 runs: the rotation moves cells at every code, so that difference becomes an error that follows the signal. The worst tt seed gave 59.5 dBc in DWA mode, 68.98 dBc with its on and off delays set to their mean, and 59.5 dBc with ideal cell currents and its own timing (model runs by hand with that seed's parameters). Open: no circuit change has been made; the datasheet states the cost (section 9.4).
 6. **Common-source charge scatters from seed to seed.** In the clean-clone CI run C4 (commit 94fa4f5, README section 3) the timing run's half steps gave msb_source_follow_f of 10.9 to 29.1 fF over the ten tt seeds, against 14 to 16 fF expected from k = 0.072 and the extracted cell nets. The four half steps are read from two different halves of the segment, and each half carries its own switch-pair term (section 8, entry 8), which the fit takes for common-source charge. Not fixed. The model's plain-mode SFDR at tt fell from 64.8 to 69.0 dBc (C3) to 62.0 to 69.0 dBc with the term, and the DWA records to 49.9 to 58.7 dBc, lowest on the seed with the largest fit (seed 10, 29.1 fF). The term is physical, since the output capacitance of a current-steering DAC that follows its code distorts, but its size on each seed rests on that fit.
-7. **Held-code glitch over 2 pV*s at ss_cold.** The dwa bench's held code 132 gave idle_pvs of 2.27 pV*s on seed 2 at ss_cold, against 1.05 pV*s on seed 1 and 0.96 to 1.33 pV*s at tt and ff_hot (`signoff sim signoff/lodrivesegdac.toml dwa`, two seeds at each corner, before the clean-clone run). Every held cycle moves 15 MSB cells each way, and its glitch is the sum of their on-off differences, which the switch pairs' mismatch sets (section 8). Not fixed: the row dwa_idle_glitch is in signoff/pending.
+7. **Held-code glitch over 2 pV*s at ss_cold.** The dwa bench's held code 132 gave idle_pvs of 2.27 pV*s on seed 2 at ss_cold, against 1.05 pV*s on seed 1 and 0.96 to 1.33 pV*s at tt and ff_hot (`signoff sim signoff/lodrivesegdac.toml dwa`, two seeds at each corner, before the clean-clone run). Every held cycle moves 15 MSB cells each way, and its glitch is the sum of their on-off differences, which the switch pairs' mismatch sets (section 8). The row dwa_idle_glitch stood in signoff/pending until the cascode moved under each pair (section 8, entry 12), after which idle_pvs gave 0.217 pV*s at tt, 0.198 and 0.281 pV*s at ss_cold and 0.201 and 0.250 pV*s at ff_hot, inside the 1 pV*s stretch limit (`signoff sim signoff/lodrivesegdac.toml dwa` at the three corners, 2026-12-25).
 
 ## 8. MSB on and off steps
 
@@ -107,6 +108,8 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
     | Cascodes in the row, ff_hot, no mismatch and seeds 1, 2 | +0.07, +0.62, +1.98 | -0.45, -0.21, +1.11 | 0.466 ns |
 
     The swap edges' tail of entry 7 is gone, and the spread at tt fell from 1.8 to 12.5 ps over ten seeds to 0.2 to 3.8 ps over six. The MSB step became 0.13 ns faster because the cell current no longer waits for the long net to settle.
+
+    Fix: the netlists and both layouts were changed to match (scripts/gen_unit_array.py, scripts/gen_switch_row.py, layout/unit_array.py and layout/switch_row.py), and the benches read the sink drains at the cell nets and the common sources at the row's labelled nets. On the drawn and extracted blocks, with the benches of the configuration (`signoff sim signoff/lodrivesegdac.toml` with fullscale, glitch, slice, sfdr and dwa at the three corners on 2026-12-25, before the clean-clone CI run), msb_skew_ps gave -1.92 to 4.41 ps over the ten tt seeds and msb_swap_skew_ps -3.20 to 2.04 ps, against 1.83 to 12.45 and -3.38 to 9.43 ps in C5. Settling fell from 2.43 to 1.46 ns at tt and from 2.50 to 1.60 ns at ss_cold, the wrong-way kick from 88.3 to 38.7 mV at tt, and the boundary glitch from 0.716 to 0.394 pV*s at its worst corner, because the common source that every cell moves at an edge is 5.6 fF instead of about 224 fF. The held DWA code's glitch fell from 2.53 to 0.28 pV*s at its worst corner and dwa_error_lsb at tt from 0.337 to 0.114 LSB, and the half steps' common-source charge fit (msb_source_follow_f) from 10.9 to 29.1 fF to 2.3 to 3.8 fF at tt. The cost is area in the row, which grew from 23.9 to 31.5 um in height, while the array shrank from 142.1 by 183.3 um to 140.7 by 165.3 um. Power at full scale did not move (2.158 mW at tt).
 13. **What is left after the cascode move.** With the cascode in the row every seed still gives a positive figure, which a term linear in the draws cannot give. Reading the gate crossing of all 31 MSB cells in the same copies shows a mean on-less-off crossing difference of +2.72 and +1.93 ps at tt seeds 2 and 5 (per-cell sigma 3.7 and 3.2 ps) and +4.53 and +5.52 ps at ss_cold seeds 1 and 2 (5.8 and 7.3 ps), so the remainder lies in the latch and driver ahead of the switches. Turning off the mismatch of one block in every cell (the kit's mm_ok=0 on each of its devices) gave msb_skew_ps of +0.67 (latch off) and +0.23 ps (driver off) at tt seed 2, +0.76 and +2.39 ps at tt seed 5, and -0.81 and +2.35 ps at ss_cold seed 2, against +3.82, +3.79 and +7.09 ps with both. Either block alone thus leaves little, and the rest comes from the two together. Within the latch, turning off the master and local clock gave +1.84 and +4.07 ps (tt seed 2, ss_cold seed 2), the set and reset gates +0.80 and +2.97 ps, and the slave +0.20 and +0.10 ps, so the slave's set-reset pair is the latch's share. Whether mm_ok=0 leaves the later devices' draws as they were was not checked. Not fixed in this change: the next step is the slave's sizes together with the driver's, which entries 9 and 10 show also move the nominal figure.
 14. **Cell current read through the replica's capacitances.** With the cascode in the row, the slice bench's least cell current during an edge read -14.8 % of its resting value at ff_hot and 1.9 % with AVDD at 1.32 V and DVDD at 1.08 V, against the row's 50 % (`signoff sim signoff/lodrivesegdac.toml fullscale glitch slice headroom --corner tt,ss_cold,ff_hot`). The replica cascode sits at the terminal voltages of MSB cell 16's cascode, and its drain is now the 5.6 fF common source, which moves by 24 mV within some 20 ps, so the replica's terminal current carried the charge of its own drain capacitances (-0.59 uA at ff_hot, in a copy of the slice deck run by hand). Its channel current (the PSP device's ids) stayed at 97.5 % of its resting 4.02 uA in the same deck. Fix: the slice bench reads the replica's channel current.
 
