@@ -55,8 +55,9 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 ## 5. Characteristics
 
-Every figure below was simulated in ngspice through `signoff`, C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
-- C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, the run of this release, with the switch row and output buses drawn and extracted in every deck that holds them. It also runs signoff/switch_row.toml. The README compares each of its figures with C4.
+Every figure below was simulated in ngspice through `signoff`, C6 and C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+- C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, the run of this release, with each cell's cascode moved from the array into the switch row under its pair (design notes, section 8, entries 12 to 14). The README compares each of its figures with C5.
+- C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, with the switch row and output buses drawn and extracted in every deck that holds them, and the cascodes still in the array. It also runs signoff/switch_row.toml. The README compares each of its figures with C4.
 - C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, with the schematic switch pairs and estimated wire loads on the gate lines and outputs. No circuit changed between C3 and C4, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
 - C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. The README compares each of its figures with C2.
 - C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
@@ -245,17 +246,18 @@ The figures are listed below, two seeds in seed order and ten seeds as their ran
 | msb_skew_ps (rows, within +-3 ps) | 1.83 to 12.45 ps | 5.16 and 7.03 ps | 2.19 and 1.72 ps |
 | msb_swap_skew_ps (rows, within +-3 ps) | -3.38 to 9.43 ps | 3.31 and 1.25 ps | 0.33 and -1.40 ps |
 
-At every corner and seed the model's DWA records give less SFDR than its plain ones, at tt 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at 9.81 MHz and 50.0 to 58.2 dBc against 63.5 to 69.0 dBc in the low tone's band, so the worst DWA seed misses the plain mode's worst at each corner and at both tones. Two effects of the switch pairs set it. The MSB cells' on and off steps differ by msb_skew_ps, and the rotation, which moves cells at every code, turns that difference into an error that follows the signal. The common-source charge of section 7 depends on how many cells move and how far their outputs swing, which in DWA mode follows the signal's level too. The seed with the largest common-source charge gives the lowest DWA figure (tt seed 10, 29.1 fF, 49.9 dBc), and the charge read on each seed scatters with the halves' mismatch (section 7), so part of that spread is the fit's. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
+With each cell's cascode under its pair (C6), the worst DWA seed comes within 0.7 dB of the plain mode's worst at tt (66.1 against 66.8 dBc at 9.81 MHz, 66.0 against 66.1 dBc in the low tone's band), and 1.7 and 4.0 dB below it at ss_cold and ff_hot on two seeds. In C5 the DWA records gave 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at tt. The rotation moves cells at every code, so the MSB cells' remaining on-off difference (msb_skew_ps) still becomes an error that follows the signal, and at ff_hot, where the skew is smallest, the common-source charge that follows the number of cells that move is largest (msb_source_follow_f 4.4 fF against 2.3 to 3.8 fF at tt). Which of the two sets the ff_hot figure was not measured. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
 
-dwa_error_lsb is 0.143 and 0.337 LSB at tt against the row's 0.15 LSB (0.299 and 0.342 LSB in C4, before the row was drawn), down from 0.88 LSB in C3, since the model now carries the common-source charge, and it stays open in signoff/pending after five recorded attempts (design notes, section 7). The settled levels agree within 0.062 LSB at every corner. What remains are the steps that turn 15 or 16 MSB cells on from none, which the transistors take later than the full segment's step by more than the charge explains, and on some seeds a held-cycle error whose sign alternates as the rotation moves different cells. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.193 and 0.574 LSB and at ff_hot 0.202 and 0.322 LSB.
+dwa_error_lsb is 0.102 and 0.114 LSB at tt against the row's 0.15 LSB, down from 0.143 and 0.337 LSB in C5, because the common-source charge that depended on how many cells stay on and move shrank with the common source itself (design notes, section 7, entry 4, and section 8, entry 12). The settled levels agree within 0.054 LSB at every corner. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.220 and 0.266 LSB and at ff_hot 0.074 and 0.109 LSB.
 
 ### 9.4 Cost at a held code
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
 - The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb over the 8 held cycles and idle_ripple_model_lsb over all 31 pointer positions of the model are given in section 9.3.
-- Each held cycle carries a glitch at its latch edge, up to 2.53 pV*s (idle_pvs, C5), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, which the switch pairs' mismatch sets, so it depends on the seed.
-- The supply power at code 132 is 2.030 and 2.026 mW in DWA mode against 1.588 and 1.584 mW in the plain mode at tt (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C5), 1.735 and 1.732 mW against 1.392 and 1.388 mW at ss_cold, and 2.365 and 2.362 mW against 1.800 and 1.797 mW at ff_hot, so the mode costs 0.34 to 0.57 mW at a held code. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
+- Each held cycle carries a glitch at its latch edge, up to 0.28 pV*s (idle_pvs, C6, ss_cold; 2.53 pV*s in C5), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, so it depends on the seed.
+- The supply power at code 132 is 2.024 to 2.027 mW in DWA mode against 1.584 to 1.587 mW in the plain mode at tt over both seeds (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C6), 1.730 to 1.733 mW against 1.388 to 1.391 mW at ss_cold, and 2.359 to 2.363 mW against 1.797 to 1.800 mW at ff_hot, so the mode costs 0.34 to 0.56 mW at a held code, as in C5. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
 - The MSB cells' on step and off step differ by msb_skew_ps, and the rotation turns that difference into an error that follows the signal, so sfdr_dwa_dbc falls with it (section 9.3).
+- The cascode under each pair, which made the mode worth using, costs 7.6 um of row height (4,510 against 3,420 um2) and no power, while the array lost 18 um of height with the cascodes (section 15).
 
 ### 9.5 Rows
 
@@ -329,19 +331,19 @@ Every run is a wall time on a machine that signoff keeps full, so each is an upp
 
 ## 14. Open items
 
-signoff/pending lists no row of the specification, so every row of the specification is met in C5. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C5), while signoff/unit_array.toml ends in SIGNOFF PASS:
-- dwa_error, 0.337 LSB against 0.15 on one seed (0.143 on the other) after five recorded attempts. The model's period average misses the transistors' on steps of 15 and 16 MSB cells (section 9.3; design notes, section 7).
-- msb_skew, msb_swap_skew, msb_skew_corners and msb_swap_skew_corners, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets spreads the segment's on-off difference by about 6 ps at one sigma (section 9.3; design notes, section 8). The drawn row did not change this, because the cell nets' capacitance lies in the array (about 224 fF) and the row adds 4.5 fF.
-- dwa_idle_glitch, 2.53 pV*s against 2 pV*s at ss_cold on one seed (section 9.4).
+signoff/pending lists no row of the specification, so every row of the specification is met in C6. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C6), while signoff/unit_array.toml ends in SIGNOFF PASS:
+- msb_skew, -1.92 to 4.41 ps over the ten tt seeds against +-3 ps, one seed outside, after four recorded attempts. Moving each cell's cascode under its pair removed the cell-net charge that set the spread in C5 (1.83 to 12.45 ps). What is left comes from the latch slave's and the driver's mismatch together (section 9.3; design notes, section 8, entries 12 and 13).
+- msb_swap_skew, -3.20 to 2.04 ps over the same seeds, seed 5 outside by 0.20 ps, from the same cause.
+- msb_skew_corners, 6.03 and 4.46 ps at ss_cold (0.76 and 1.18 ps at ff_hot), where the slower gates turn the same mismatch into more time.
 
-signoff/switch_row.toml ends in SIGNOFF OPEN with one item, switch_row:lvs:output_bus, whose reason starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so the row with the buses drawn over its drains, switch_row_bus, is compared by the same lvs in its place and matches (section 15).
+signoff/switch_row.toml ends in SIGNOFF OPEN with one item, switch_row:lvs:output_bus, whose reason starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so the row with the buses drawn over its drains, switch_row_bus, is compared in its place and matches.
 
 The items below are open as design facts rather than rows:
-- The model's DWA records give less SFDR than its plain ones on every seed (section 9.3), because the MSB cells' on and off steps differ and the common-source charge follows the number of cells that move.
-- The four-segment model bench's levels differ from those of one uncut run by up to 6.2 uV at tt, over the plan's 1 uV (section 7).
+- The model's DWA records give slightly less SFDR than its plain ones on the worst seed (section 9.3): 66.1 against 66.8 dBc at tt over ten seeds, 65.5 against 67.2 dBc at ss_cold and 64.9 against 68.9 dBc at ff_hot on two, because the MSB cells' on and off steps still differ by msb_skew_ps and the rotation moves cells at every code.
+- The four-segment model bench's levels differ from those of one uncut run by up to 6.2 uV at tt, over the plan's 1 uV (section 7). This was measured before the cascode move and was not remeasured.
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
-- The timing budget's total of 1.6 ns is exceeded by 0.9 ns, because the shielded array's cell nets and the drawn row's gate lines slow the settling to 2.36 to 2.50 ns (design notes, sections 5 and 9). Settling still keeps 0.5 ns inside its 3.0 ns limit.
-- The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15).
+- The timing budget's total of 1.6 ns is met at tt and ff_hot (settling 1.46 and 1.36 ns) and missed by 0.004 ns at ss_cold (1.604 ns), against the settling row's 3.0 ns.
+- The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15). They now join sink drains, which stay still when a pair switches.
 - CI is over its 70-minute target and its 30-minute aim (section 13).
 
 ## 15. Switch row and output buses
