@@ -134,13 +134,15 @@ C5 exited 0 after 4,739 s (79.0 minutes) of wall time, inside the 120-minute lim
 ## 6. Open items
 
 signoff/pending lists no row of the specification. It lists these project rows, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
-- dwa_error, 0.337 LSB against 0.15 on one seed (0.143 on the other) after five recorded attempts. The model's period average still misses the transistors' on steps of 15 and 16 MSB cells (design notes, section 7).
-- msb_skew, msb_swap_skew and their rows at ss_cold and ff_hot, against +-3 ps after three recorded attempts. The switch pairs' Vgs mismatch acting on the cell nets sets a spread of about 6 ps, which no latch, driver or switch change within the timing budget removed (design notes, section 8). A smaller cell net, by a shorter track or a shield farther away, would cut it without touching the timing.
-- dwa_idle_glitch, 2.53 pV*s against 2 pV*s at ss_cold on one seed, from the same on-off differences of the 15 cells that move each way at a held code.
+- msb_skew, -1.92 to 4.41 ps over the ten tt seeds against +-3 ps, one seed outside, after four recorded attempts. The fourth, each cell's cascode moved under its pair, removed the cell-net charge that set the spread of C5. What is left comes from the latch slave's and the driver's mismatch together (design notes, section 8, entries 12 and 13).
+- msb_swap_skew, -3.20 to 2.04 ps over the same seeds, seed 5 outside by 0.20 ps, from the same cause.
+- msb_skew_corners, 6.03 and 4.46 ps at ss_cold, where the slower gates turn the same mismatch into more time, and 0.76 and 1.18 ps at ff_hot.
+
+dwa_error, dwa_idle_glitch and msb_swap_skew_corners left the list with the cascode move (section 3).
 
 signoff/pending also lists switch_row:lvs:output_bus, with a reason that starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so signoff/switch_row.toml ends in SIGNOFF OPEN. The row with the buses drawn over its drains, switch_row_bus, is compared by the same lvs in its place and matches. The jogs of up to 6.7 um between the array's Metal4 cell-net straps and the row's ports are not drawn, because no layout joins the two blocks, and no deck carries them.
 
-The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differ by up to 6.2 uV (0.008 LSB) at tt, from a slow memory of the switching history, most likely in the bias lines (design notes, section 4). With the common-source charge the model's DWA records give 49.9 to 58.8 dBc at 9.81 MHz at tt, below the plain mode's 62.0 to 69.0 dBc on every seed (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI took 79.0 minutes, over its 70-minute target (section 4). Settling takes 2.36 to 2.50 ns with the drawn row, inside its 3.0 ns limit and over the timing budget's 1.6 ns (design notes, section 9).
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differed by up to 6.2 uV (0.008 LSB) at tt before the cascode move, from a slow memory of the switching history, most likely in the bias lines, and this was not remeasured (design notes, section 4). The model's worst DWA seed gives 66.1 dBc at 9.81 MHz at tt against the plain mode's 66.8 dBc, and 1.7 and 4.0 dB less than the plain mode at ss_cold and ff_hot (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI is over its 70-minute target (section 4). Settling takes 1.36 to 1.60 ns, inside its 3.0 ns limit and 0.004 ns over the timing budget's 1.6 ns at ss_cold only.
 
 ## 7. Documents
 
