@@ -362,4 +362,4 @@ The figures below were printed by the script from the row's extraction (`make pe
 | Gate line to its own common source, GP less GN | 0.001 fF at most |
 | Gate line to the partner gate line | 0.184 fF |
 | Bus resistance, end to end | 0.644 ohm each (0.66 mV at 1.02 mA); the script stops above 2 ohm |
-| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.087 % of each other at tt (row_tau_match, limit 2 %, `signoff sim signoff/switch_row.toml row_tau --corner tt`) |
+| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.093 % of each other at the worst of the three corners and 0.097 % at the worst of the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V (row_tau_match, limit 2 %, `signoff sim signoff/switch_row.toml row_tau` on the committed layout) |
