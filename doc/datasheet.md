@@ -65,62 +65,62 @@ Every figure below was simulated in ngspice through `signoff`, C6 and C5 on 2026
 - M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
 - X1: `make crossings` at commit 4e3e1d1 (section 10).
 
-The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only) in C5, and the unit array alone in C3 and C4, while every other block is its schematic. A static row (INL, DNL, full scale, headroom) gives the same figure with the row drawn or not, because the same seed draws the same switches (design notes, section 9) and capacitance does not move an operating point. "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
+The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only) in C6 and C5, and the unit array alone in C3 and C4, while every other block is its schematic. In C6 the array holds the sinks alone and the row each cell's cascode, so a seed draws other values than in C5 and the static rows moved by their draws (README, section 3). "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | tt | C5 | Extracted |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0078) | C5 | Extracted |
-| inl, endpoint fit | 0.75 LSB at most | 0.312 LSB | ss_cold, 20 seeds | C5 | Extracted |
-| dnl | 0.5 LSB at most | 0.205 LSB | ss_cold, 20 seeds | C5 | Extracted |
-| monotonic, smallest step | 0 LSB at least | 0.795 LSB | ss_cold, 20 seeds | C5 | Extracted |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | ss_cold, ff_hot, 20 seeds | C5 | Extracted |
-| settling to 0.5 LSB | 3.0 ns at most | 2.501 ns | ss_cold (tt 2.432, ff_hot 2.358) | C5 | Extracted |
-| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.716 pV*s | ff_hot (tt 0.624, ss_cold 0.541) | C5 | Extracted |
-| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.318 pV*s | ff_hot (tt 0.312, ss_cold 0.302) | C5 | Extracted |
-| power, alternating full scale | 3.2 mW at most, tt | 2.159 mW | tt (ss_cold 1.835, ff_hot 2.532) | C5 | Extracted |
-| headroom_sink | 0 mV at least | 54.4 mV | tt | C5 | Extracted |
-| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C5 | Extracted |
-| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C5 | Extracted |
-| model_agreement | 0.15 LSB at most | 0.0197 LSB (0.0117 on the other seed) | tt, 2 seeds | C5 | Model against extracted |
-| decoder_outputs | 0 outputs | 0 | every code, both orders | C5 | RTL in Icarus |
-| decoder_reset | 0 outputs | 0 | Icarus | C5 | RTL in Icarus |
-| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C5 | Routed decoder |
-| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C5 | Routed decoder |
-| flow_violations | 0 at most | 0 | routed database | C5 | Routed decoder |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0031 LSB | tt | C6 | Extracted |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0033 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0025) | C6 | Extracted |
+| inl, endpoint fit | 0.75 LSB at most | 0.283 LSB | ss_cold, 20 seeds | C6 | Extracted |
+| dnl | 0.5 LSB at most | 0.168 LSB | ss_cold, 20 seeds | C6 | Extracted |
+| monotonic, smallest step | 0 LSB at least | 0.878 LSB | ss_cold, 20 seeds | C6 | Extracted |
+| full_scale | 0.9792 to 1.0608 mA | 1.0094 to 1.0306 mA | ss_cold, ff_hot, 20 seeds | C6 | Extracted |
+| settling to 0.5 LSB | 3.0 ns at most | 1.604 ns | ss_cold (tt 1.461, ff_hot 1.360) | C6 | Extracted |
+| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.394 pV*s | ff_hot (tt 0.366, ss_cold 0.309) | C6 | Extracted |
+| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.317 pV*s | ff_hot (tt 0.307, ss_cold 0.275) | C6 | Extracted |
+| power, alternating full scale | 3.2 mW at most, tt | 2.158 mW | tt (ss_cold 1.834, ff_hot 2.530) | C6 | Extracted |
+| headroom_sink | 0 mV at least | 54.4 mV | tt | C6 | Extracted |
+| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C6 | Extracted |
+| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C6 | Extracted |
+| model_agreement | 0.15 LSB at most | 0.0292 LSB (0.0168 on the other seed) | tt, 2 seeds | C6 | Model against extracted |
+| decoder_outputs | 0 outputs | 0 | every code, both orders | C6 | RTL in Icarus |
+| decoder_reset | 0 outputs | 0 | Icarus | C6 | RTL in Icarus |
+| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C6 | Routed decoder |
+| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C6 | Routed decoder |
+| flow_violations | 0 at most | 0 | routed database | C6 | Routed decoder |
 
 The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 62.0 dBc (best seed 69.0; ss_cold 64.8, ff_hot 62.0 on 2 seeds) | tt, 10 seeds | C5 | Model |
-| glitch_boundary_stretch | 1 pV*s at most | 0.716 pV*s | ff_hot | C5 | Extracted |
-| glitch_midscale_stretch | 1 pV*s at most | 0.318 pV*s | ff_hot | C5 | Extracted |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 66.8 dBc (best seed 69.0; ss_cold 67.2, ff_hot 68.9 on 2 seeds) | tt, 10 seeds | C6 | Model |
+| glitch_boundary_stretch | 1 pV*s at most | 0.394 pV*s | ff_hot | C6 | Extracted |
+| glitch_midscale_stretch | 1 pV*s at most | 0.317 pV*s | ff_hot | C6 | Extracted |
 
 The project's own rows hold the stack and the switching slice at every corner and at the crossings. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C5 | Extracted |
-| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C5 | Extracted |
-| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C5 | Extracted |
-| slice_skew | 20 ps at most | 7.27 ps (7.77 at 85 C, 1.08 V) | ss_cold | C5 | Extracted |
-| slice_pair_current | 50 % at least | 94.4 % | ff_hot | C5 | Extracted |
-| slice_cs_dip | 75 mV at most | 0.21 mV | ss_cold | C5 | Extracted |
-| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | ss_cold | C5 | Extracted |
-| slice rows at both supply splits | as above | within the rows above | every corner | C5 | Extracted |
-| array_cascode_margin (array configuration) | 0 mV at least | 120.6 mV | ss_cold | C5, and the configuration alone on a clean clone of 59e448d with the extracted row | Extracted |
-| row_tau_match (row configuration) | within +-2 % | 0.078 % | worst of the three corners | C5 | Extracted row and buses |
-| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C5 | RTL in Icarus |
-| dwa_error (open) | 0.15 LSB at most | 0.337 LSB (0.143 on the other seed) | tt, 2 seeds | C5 | Model against extracted |
-| dwa_idle_glitch (open) | 2 pV*s at most | 2.532 pV*s at ss_cold seed 2 (1.312 on seed 1, tt 1.115 and 1.539, ff_hot 0.998 and 1.128) | every corner, 2 seeds | C5 | Extracted |
-| msb_skew (open) | within +-3 ps | 1.83 to 12.45 ps | tt, 10 seeds | C5 | Extracted, timing run |
-| msb_swap_skew (open) | within +-3 ps | -3.38 to 9.43 ps | tt, 10 seeds | C5 | Extracted, timing run |
-| msb_skew_corners, msb_swap_skew_corners (open) | within +-3 ps | msb_skew_ps 5.16 and 7.03 ps at ss_cold, 2.19 and 1.72 ps at ff_hot; msb_swap_skew_ps 3.31 and 1.25 ps at ss_cold, 0.33 and -1.40 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C5 | Extracted, timing run |
+| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C6 | Extracted |
+| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C6 | Extracted |
+| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C6 | Extracted |
+| slice_skew | 20 ps at most | 8.15 ps (8.32 at 85 C, 1.08 V) | ss_cold | C6 | Extracted |
+| slice_pair_current | 50 % at least | 96.6 % | ss_cold | C6 | Extracted |
+| slice_cs_dip | 75 mV at most | 24.0 mV | ff_hot | C6 | Extracted |
+| slice_cascode_edge | 0 mV at least | 110.2 mV (57.7 at 85 C, 1.08 V) | ss_cold | C6 | Extracted |
+| slice rows at both supply splits | as above | within the rows above | every corner | C6 | Extracted |
+| array_sink_margin, array_cascode_margin (array configuration) | 0 mV at least | 54.4 and 120.6 mV | tt and ss_cold | the configuration alone on the tree after C6 (`signoff run signoff/unit_array.toml`, SIGNOFF PASS); C6 ran array_cascode_margin alone, 120.6 mV | Extracted |
+| row_tau_match (row configuration) | within +-2 % | 0.093 % | ff_hot | C6 | Extracted row and buses |
+| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C6 | RTL in Icarus |
+| dwa_error | 0.15 LSB at most | 0.114 LSB (0.102 on the other seed) | tt, 2 seeds | C6 | Model against extracted |
+| dwa_idle_glitch | 2 pV*s at most (stretch 1) | 0.281 pV*s at ss_cold seed 1 (0.198 on seed 2, tt 0.217 and 0.217, ff_hot 0.201 and 0.250) | every corner, 2 seeds | C6 | Extracted |
+| msb_skew (open) | within +-3 ps | -1.92 to 4.41 ps | tt, 10 seeds | C6 | Extracted, timing run |
+| msb_swap_skew (open) | within +-3 ps | -3.20 to 2.04 ps | tt, 10 seeds | C6 | Extracted, timing run |
+| msb_skew_corners (open), msb_swap_skew_corners | within +-3 ps | msb_skew_ps 6.03 and 4.46 ps at ss_cold, 0.76 and 1.18 ps at ff_hot; msb_swap_skew_ps 1.56 and 0.55 ps at ss_cold, 0.04 and 0.33 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C6 | Extracted, timing run |
 
-A 0 to 255 step first moves the output the wrong way, by 88.3 mV at tt, 78.1 mV at ss_cold and 94.0 mV at ff_hot (figure kick_mv of the fullscale bench, run C5), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
+A 0 to 255 step first moves the output the wrong way, by 38.7 mV at tt, 27.3 mV at ss_cold and 46.6 mV at ff_hot (figure kick_mv of the fullscale bench, run C6; 88.3, 78.1 and 94.0 mV in C5), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
-The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.112 mV at tt, 0.101 mV at ss_cold and 0.127 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C5). It lands on the settling tail about 2.5 ns after the latch edge and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
+The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.079 mV at tt, 0.055 mV at ss_cold and 0.097 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C6). It lands about 2.5 ns after the latch edge, after the output has settled and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
 
 ## 6. Typical curves
 
