@@ -120,7 +120,7 @@ The project's own rows hold the stack and the switching slice at every corner an
 
 A 0 to 255 step first moves the output the wrong way, by 38.7 mV at tt, 27.3 mV at ss_cold and 46.6 mV at ff_hot (figure kick_mv of the fullscale bench, run C6; 88.3, 78.1 and 94.0 mV in C5), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
-The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.079 mV at tt, 0.055 mV at ss_cold and 0.097 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C6). It lands about 2.5 ns after the latch edge, after the output has settled and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
+The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.079 mV at tt, 0.055 mV at ss_cold and 0.097 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C6). It lands about 2.5 ns after the latch edge, once the output has settled, and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
 
 ## 6. Typical curves
 
@@ -156,27 +156,27 @@ The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model ru
 
 The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. The half steps alone and beside the other half held on differ only by the common-source charge, so c_f is read from them, and each delay also leaves out the shift that c_f gives its own step in the model. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
-The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C5 unless a line says otherwise.
+The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C6 unless a line says otherwise.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| LSB and MSB gate delay, CLK to the gate crossing | 0.355 to 0.361 ns, 0.352 to 0.359 ns | tt, 10 seeds | C5 (sfdr) |
-| LSB and MSB ramp | 0.030 to 0.032 ns, 0.028 to 0.030 ns | tt, 10 seeds | C5 (sfdr) |
-| LSB step by area, on and off (7 cells) | 0.704 to 0.774 ns, 0.757 to 0.821 ns | tt, 10 seeds | C5 (sfdr) |
-| MSB step by area, on and off (31 cells) | 0.681 to 0.688 ns, 0.676 to 0.681 ns | tt, 10 seeds | C5 (sfdr) |
-| Half step from none and beside the other half, on (15 cells) | 0.669 to 0.687 ns, 0.703 to 0.717 ns | tt, 10 seeds | C5 (sfdr) |
-| Half step beside the other half and to none, off (15 cells) | 0.673 to 0.686 ns, 0.697 to 0.715 ns | tt, 10 seeds | C5 (sfdr) |
-| msb_skew_ps, on step less off step of the 31 cells | 1.83 to 12.45 ps | tt, 10 seeds | C5 (sfdr) |
-| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.38 to 9.43 ps | tt, 10 seeds | C5 (sfdr) |
-| msb_source_follow_f, common-source charge a volt | 10.9 to 29.4 fF | tt, 10 seeds | C5 (sfdr) |
-| Model delays, LSB on and off | 0.547 to 0.628 ns, 0.611 to 0.670 ns | tt, 10 seeds | C5 (sfdr) |
-| Model delays, MSB on and off | 0.557 to 0.564 ns, 0.550 to 0.555 ns | tt, 10 seeds | C5 (sfdr) |
-| error_lsb, settled levels of the boundary sequence | 0.0117 and 0.0197 LSB | tt, 2 seeds | C5 (C4: 0.0115 and 0.0197) |
-| span_difference_lsb, codes 7 to 248 | 0.007 and 0.027 LSB | tt, 2 seeds | C5 (C4: 0.007 and 0.027) |
-| average_error_lsb, period averages of the boundary sequence | 0.145 and 0.179 LSB | tt, 2 seeds | C5 (C4: 0.170 and 0.197) |
-| sfdr_dbc | 62.0 to 69.0 dBc | tt, 10 seeds | C5 (C4: 62.0 to 69.0) |
+| LSB and MSB gate delay, CLK to the gate crossing | 0.356 to 0.365 ns, 0.353 to 0.359 ns | tt, 10 seeds | C6 (sfdr) |
+| LSB and MSB ramp | 0.030 to 0.032 ns, 0.027 to 0.028 ns | tt, 10 seeds | C6 (sfdr) |
+| LSB step by area, on and off (7 cells) | 0.599 to 0.605 ns, 0.601 to 0.618 ns | tt, 10 seeds | C6 (sfdr; C5: 0.704 to 0.774 and 0.757 to 0.821) |
+| MSB step by area, on and off (31 cells) | 0.545 to 0.549 ns, 0.543 to 0.547 ns | tt, 10 seeds | C6 (sfdr; C5: 0.681 to 0.688 and 0.676 to 0.681) |
+| Half step from none and beside the other half, on (15 cells) | 0.541 to 0.544 ns, 0.544 to 0.550 ns | tt, 10 seeds | C6 (sfdr) |
+| Half step beside the other half and to none, off (15 cells) | 0.540 to 0.545 ns, 0.545 to 0.550 ns | tt, 10 seeds | C6 (sfdr) |
+| msb_skew_ps, on step less off step of the 31 cells | -1.92 to 4.41 ps | tt, 10 seeds | C6 (sfdr; C5: 1.83 to 12.45) |
+| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.20 to 2.04 ps | tt, 10 seeds | C6 (sfdr; C5: -3.38 to 9.43) |
+| msb_source_follow_f, common-source charge a volt | 2.3 to 3.8 fF | tt, 10 seeds | C6 (sfdr; C5: 10.9 to 29.4) |
+| Model delays, LSB on and off | 0.468 to 0.474 ns, 0.471 to 0.488 ns | tt, 10 seeds | C6 (sfdr) |
+| Model delays, MSB on and off | 0.420 to 0.424 ns, 0.417 to 0.422 ns | tt, 10 seeds | C6 (sfdr) |
+| error_lsb, settled levels of the boundary sequence | 0.0292 and 0.0168 LSB | tt, 2 seeds | C6 (C5: 0.0117 and 0.0197) |
+| span_difference_lsb, codes 7 to 248 | -0.015 and 0.019 LSB | tt, 2 seeds | C6 (C5: 0.007 and 0.027) |
+| average_error_lsb, period averages of the boundary sequence | 0.034 and 0.033 LSB | tt, 2 seeds | C6 (C5: 0.145 and 0.179) |
+| sfdr_dbc | 66.8 to 69.0 dBc | tt, 10 seeds | C6 (C5: 62.0 to 69.0) |
 
-The common-source charge read from the half steps scatters by a factor of almost three over the seeds, against 14 to 16 fF expected from the follow factor of 0.072 and the extracted cell nets, because the two halves that the four half steps come from carry different switch-pair mismatch (design notes, section 7). The model bench's settled levels do not move with the charge (model runs with and without it, 0.0 uV), but its period averages and its SFDR records do. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 6.2 uV at tt (design notes, section 4).
+The common-source charge read from the half steps is 2.3 to 3.8 fF over the seeds, a sixth of C5's, because the net that follows the output is now the 5.6 fF common source under each pair and no longer the long cell net (design notes, section 8, entry 12). The average error of the boundary sequence fell with it from 0.145 and 0.179 LSB to 0.034 and 0.033 LSB. The settled levels' error_lsb rose from 0.0117 and 0.0197 LSB to 0.0292 and 0.0168 LSB, well inside the 0.15 LSB row; since the seeds now draw other values, which part of that comes from the draws was not measured. The model bench's settled levels do not move with the charge (model runs with and without it, 0.0 uV), but its period averages and its SFDR records do. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 6.2 uV at tt (design notes, section 4).
 
 With ideal cells the model gives 69.0 dBc, the quantisation limit of the coherent record, so the spread of the seeds comes from the cell currents. A 50 ps skew between LSB and MSB cells leaves its largest line at -80 dBc (model, run by hand before the model took on and off delays). The LSB cells' steps are later, as a fixed charge an edge weighs more against the 4 uA of an LSB cell than against the 32 uA of an MSB cell; their weight in a step is small.
 
