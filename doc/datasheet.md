@@ -227,24 +227,24 @@ DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives i
 
 The dwa bench (model/model_bench.py dwa) runs at tt, ss_cold and ff_hot on the extracted array with 2 seeds at each. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. Code 132 is then held for 4 more cycles with DWA_EN low, which swaps the rotated cells back to lines 1 to 16 once and then holds still, 27 cycles from reset in all. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch. It also prints the timing run's msb_skew_ps and msb_swap_skew_ps (section 7).
 
-The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C5 (model against the extracted array, switch row and buses for the dwa bench, model with cell currents and timing from the extracted circuit's mismatch and timing runs for the sfdr bench).
+The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C6 (model against the extracted array, switch row and buses for the dwa bench, model with cell currents and timing from the extracted circuit's mismatch and timing runs for the sfdr bench).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines, Icarus | | |
-| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.143 and 0.337 LSB | 0.173 and 0.613 LSB | 0.096 and 0.210 LSB |
-| dwa_settled_error_lsb | 0.021 and 0.035 LSB | 0.062 and 0.052 LSB | 0.028 and 0.033 LSB |
-| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.391 LSB | 0.245 and 0.466 LSB | 0.178 and 0.341 LSB |
-| idle_ripple_model_lsb, the model over all 31 pointer positions | 0.242 and 0.386 LSB | 0.285 and 0.461 LSB | 0.212 and 0.337 LSB |
-| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 1.115 and 1.539 pV*s | 1.312 and 2.532 pV*s | 0.998 and 1.128 pV*s |
-| held_power_dwa_mw, code 132 held in DWA mode | 2.030 and 2.026 mW | 1.735 and 1.732 mW | 2.365 and 2.362 mW |
-| held_power_plain_mw, code 132 held in the plain mode | 1.588 and 1.584 mW | 1.392 and 1.388 mW | 1.800 and 1.797 mW |
-| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 62.0 to 69.0 dBc | 64.8 and 64.9 dBc | 62.0 and 62.9 dBc |
-| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 49.9 to 58.8 dBc | 58.5 and 58.8 dBc | 53.0 and 53.7 dBc |
-| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 63.5 to 69.0 dBc | 69.0 and 62.5 dBc | 69.0 and 64.2 dBc |
-| sfdr_low_dwa_dbc, the same in DWA mode | 50.0 to 58.2 dBc | 58.3 and 59.1 dBc | 53.0 and 53.9 dBc |
-| msb_skew_ps (rows, within +-3 ps) | 1.83 to 12.45 ps | 5.16 and 7.03 ps | 2.19 and 1.72 ps |
-| msb_swap_skew_ps (rows, within +-3 ps) | -3.38 to 9.43 ps | 3.31 and 1.25 ps | 0.33 and -1.40 ps |
+| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.102 and 0.114 LSB | 0.266 and 0.220 LSB | 0.074 and 0.109 LSB |
+| dwa_settled_error_lsb | 0.022 and 0.020 LSB | 0.027 and 0.032 LSB | 0.019 and 0.054 LSB |
+| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.125 LSB | 0.256 and 0.157 LSB | 0.172 and 0.104 LSB |
+| idle_ripple_model_lsb, the model over all 31 pointer positions | 0.223 and 0.307 LSB | 0.277 and 0.377 LSB | 0.188 and 0.259 LSB |
+| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 0.217 and 0.217 pV*s | 0.281 and 0.198 pV*s | 0.201 and 0.250 pV*s |
+| held_power_dwa_mw, code 132 held in DWA mode | 2.027 and 2.024 mW | 1.733 and 1.730 mW | 2.363 and 2.359 mW |
+| held_power_plain_mw, code 132 held in the plain mode | 1.587 and 1.584 mW | 1.391 and 1.388 mW | 1.800 and 1.797 mW |
+| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 66.8 to 69.0 dBc | 67.2 and 67.2 dBc | 69.0 and 68.9 dBc |
+| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 66.1 to 69.0 dBc | 65.5 and 67.4 dBc | 65.5 and 64.9 dBc |
+| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 66.1 to 69.0 dBc | 65.4 and 68.3 dBc | 68.1 and 69.0 dBc |
+| sfdr_low_dwa_dbc, the same in DWA mode | 66.0 to 69.0 dBc | 65.6 and 67.9 dBc | 65.1 and 65.4 dBc |
+| msb_skew_ps (rows, within +-3 ps) | -1.92 to 4.41 ps | 6.03 and 4.46 ps | 0.76 and 1.18 ps |
+| msb_swap_skew_ps (rows, within +-3 ps) | -3.20 to 2.04 ps | 1.56 and 0.55 ps | 0.04 and 0.33 ps |
 
 With each cell's cascode under its pair (C6), the worst DWA seed comes within 0.7 dB of the plain mode's worst at tt (66.1 against 66.8 dBc at 9.81 MHz, 66.0 against 66.1 dBc in the low tone's band), and 1.7 and 4.0 dB below it at ss_cold and ff_hot on two seeds. In C5 the DWA records gave 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at tt. The rotation moves cells at every code, so the MSB cells' remaining on-off difference (msb_skew_ps) still becomes an error that follows the signal, and at ff_hot, where the skew is smallest, the common-source charge that follows the number of cells that move is largest (msb_source_follow_f 4.4 fF against 2.3 to 3.8 fF at tt). Which of the two sets the ff_hot figure was not measured. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
 
