@@ -51,42 +51,46 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 ## 3. Results
 
-The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff`, C5 on 2026-12-25 and C4 on 2026-12-24. In C5 the whole-DAC, headroom, mismatch, slice and timing benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. In C4 only the array was extracted, and the top level carried estimated wire loads of 8 fF on each gate line and 100 fF on each output. The runs are named as follows:
-- C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5).
-- C4: the same on commit 94fa4f5, with the schematic switch pairs.
-- X1: `make crossings` at commit 4e3e1d1, with the schematic switch pairs. Its table is doc/crossings.md. It was not rerun with the drawn row. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V, where row_tau_match gave 0.063 to 0.080 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`, 2026-12-25).
+The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-25. In both runs the whole-DAC, headroom, mismatch, slice and timing benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. The runs are named as follows:
+- C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5). Each cell's cascode sits in the switch row under its pair, and the array holds the sinks alone.
+- C5: the same on commit 542b8fc, with the cascodes in the array's units.
+- X1: `make crossings` at commit 4e3e1d1, with the schematic switch pairs and the cascodes in the array. Its table is doc/crossings.md. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V on the tree of C6, where row_tau_match gave 0.078 to 0.097 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`).
 
-The table below gives each row's worst figure of C4 and C5, where C5 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew. The same seed draws the same switches in both runs (design notes, section 9), so the static rows are unchanged.
+The cascode move leaves the long cell net from the array to the row at a sink drain, which stays still when its pair switches, and makes the common source that every cell moves at an edge a 5.6 fF net of the row instead of about 224 fF (design notes, section 8, entry 12). The table below gives each row's worst figure of C5 and C6, where C6 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew. The array's and row's devices come in another order, so each seed draws other mismatch values than in C5, and the static rows moved by their draws.
 
-| Row | Limit | C4 | C5 | Where (C5) | Reason for a move |
+| Row | Limit | C5 | C6 | Where (C6) | Reason for a move |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0097 LSB | tt | |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0107 LSB (ss_cold 0.0077) | 0.0108 LSB (ss_cold 0.0078) | ff_hot | |
-| inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.312, 0.205 and 0.795 LSB | 0.312, 0.205 and 0.795 LSB | ss_cold, 20 seeds | |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0093 to 1.0304 mA | ss_cold low | |
-| settling to 0.5 LSB | 3.0 ns at most | 2.109 ns (ss_cold 1.915, ff_hot 2.089) | 2.501 ns (tt 2.432, ff_hot 2.358) | ss_cold | The extracted switches carry no estimated gate fringe, and the drawn gate lines keep 0.18 fF to their partner and 0.3 fF to the next pair's gate (design notes, section 9, entries 2 and 5) |
-| wrong-way kick, 0 to 255 (kick_mv, no row) | | 94.0 mV (ss_cold 78.1, ff_hot 104.3) | 88.3 mV (ss_cold 78.1, ff_hot 94.0) | tt | The gate lines' estimated 8 fF became 5.8 fF of drawn wiring, balanced between the two outputs |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.679 pV*s (tt 0.573, ss_cold 0.466) | 0.716 pV*s (tt 0.624, ss_cold 0.541) | ff_hot | 5 to 16 % up: what remains of the gate lines' coupling to each other and to the cell nets after the balance of entry 3 (design notes, section 9) |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.279 pV*s (tt 0.256, ss_cold 0.229) | 0.318 pV*s (tt 0.312, ss_cold 0.302) | ff_hot | 14 to 32 % up, same cause |
-| power, alternating full scale | 3.2 mW at most, tt | 2.207 mW | 2.159 mW | tt | Less gate-line capacitance to charge, 5.8 fF against 8 fF on each of the 76 lines |
-| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | |
-| slice_skew | 20 ps at most | 9.65 ps | 7.27 ps (7.77 at 85 C, 1.08 V) | ss_cold | The drawn gate lines carry 5.5 fF (LSB) and 5.8 fF (MSB) of wiring in place of the estimated 8 fF each; the split of the change was not measured |
-| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB (0.0115) | 0.0197 LSB (0.0117) | tt, 2 seeds | |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0031 LSB | tt | The settled levels no longer carry the long net's slow charge at the read point |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB (ss_cold 0.0078) | 0.0033 LSB (ss_cold 0.0025) | ff_hot | The same |
+| inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.312, 0.205 and 0.795 LSB | 0.283, 0.168 and 0.878 LSB | ss_cold, 20 seeds | Other draws of the same sinks |
+| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0094 to 1.0306 mA | ss_cold low, ff_hot high | |
+| settling to 0.5 LSB | 3.0 ns at most | 2.501 ns (tt 2.432, ff_hot 2.358) | 1.604 ns (tt 1.461, ff_hot 1.360) | ss_cold | The cell current no longer waits for the long net to settle |
+| wrong-way kick, 0 to 255 (kick_mv, no row) | | 88.3 mV (ss_cold 78.1, ff_hot 94.0) | 38.7 mV (ss_cold 27.3, ff_hot 46.6) | tt | Less common-source charge moved at the edge |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.716 pV*s (tt 0.624, ss_cold 0.541) | 0.394 pV*s (tt 0.366, ss_cold 0.309) | ff_hot | The same |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.318 pV*s (tt 0.312, ss_cold 0.302) | 0.317 pV*s (tt 0.307, ss_cold 0.275) | ff_hot | |
+| power, alternating full scale | 3.2 mW at most, tt | 2.159 mW | 2.158 mW | tt | |
+| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | The stack is the same |
+| slice_skew | 20 ps at most | 7.27 ps (7.77 at 85 C, 1.08 V) | 8.15 ps (8.32 at 85 C, 1.08 V) | ss_cold | Not measured; the gate lines now couple to the common source (0.137 fF a line) instead of the cell net |
+| slice_pair_current | 50 % at least | 94.4 % | 96.6 % | ss_cold | Read as the replica's channel current (design notes, section 8, entry 14) |
+| slice_cs_dip | 75 mV at most | 0.21 mV | 24.0 mV | ff_hot | The 5.6 fF common source follows the overlap of the gates, where the 224 fF cell net did not |
+| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | 110.2 mV (57.7 at 85 C, 1.08 V) | ss_cold | The same dip, now at the cascode's drain |
+| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB (0.0117) | 0.0292 LSB (0.0168) | tt, 2 seeds | Not measured; other draws |
 | decoder_outputs, decoder_reset, flow_setup, flow_hold, flow_violations | | 0, 0, 0.387 ns, 0.362 ns, 0 | the same | | |
-| sfdr (stretch, model) | 50 dBc at least | 62.0 dBc | 62.0 dBc (61.97) | tt, 10 seeds | |
+| sfdr (stretch, model) | 50 dBc at least | 62.0 dBc | 66.8 dBc | tt, 10 seeds | Smaller on-off difference and common-source charge in the model's timing |
 
-The other slice rows, the headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V, and the array configuration's row array_cascode_margin (120.6 mV) gave the same worst figures within 0.5 % (datasheet, section 5). The row configuration's row_tau_match gave 0.078 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
+The headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V stayed within the rows above (datasheet, section 5). The array configuration's row array_cascode_margin gave 120.6 mV, and signoff/unit_array.toml, changed after C6 to hold the sink margin too, passed alone on the tree after it (54.4 mV, SIGNOFF PASS). The row configuration's row_tau_match gave 0.093 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
 
-| Row | Limit | C4 | C5 | Where (C5) | Status |
+| Row | Limit | C5 | C6 | Where (C6) | Status |
 |---|---|---|---|---|---|
 | dwa_mismatches | 0 at most | 0 | 0 | Icarus | Met |
-| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.342 and 0.299 LSB | 0.337 and 0.143 LSB | tt, 2 seeds | Open after five recorded attempts (design notes, section 7) |
-| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | 2.269 pV*s at ss_cold seed 2 | 2.532 pV*s at ss_cold seed 2 (1.312 on seed 1, tt 1.115 and 1.539, ff_hot 0.998 and 1.128) | every corner, 2 seeds | Open, in signoff/pending |
-| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | 1.91 to 12.39 ps | 1.83 to 12.45 ps | tt, 10 seeds | Open after three recorded attempts (design notes, section 8) |
-| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | -3.24 to 9.19 ps | -3.38 to 9.43 ps | tt, 10 seeds | Open, same attempts |
-| msb_skew_corners, msb_swap_skew_corners | within +-3 ps | 7.06 and 7.37, 1.84 and 1.63 ps; 3.11 and 1.56, 0.13 and -1.17 ps | 5.16 and 7.03, 2.19 and 1.72 ps; 3.31 and 1.25, 0.33 and -1.40 ps | ss_cold and ff_hot, 2 seeds each | Open, same attempts |
+| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.337 and 0.143 LSB | 0.102 and 0.114 LSB | tt, 2 seeds | Met |
+| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | 2.532 pV*s at ss_cold seed 2 | 0.281 pV*s at ss_cold seed 1 (tt 0.217, ff_hot 0.250) | every corner, 2 seeds | Met, and the stretch row too |
+| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | 1.83 to 12.45 ps | -1.92 to 4.41 ps | tt, 10 seeds | Open, one seed outside, after four recorded attempts (design notes, section 8) |
+| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | -3.38 to 9.43 ps | -3.20 to 2.04 ps | tt, 10 seeds | Open, seed 5 outside by 0.20 ps |
+| msb_skew_corners | within +-3 ps | 5.16 and 7.03, 2.19 and 1.72 ps | 6.03 and 4.46, 0.76 and 1.18 ps | ss_cold and ff_hot, 2 seeds each | Open |
+| msb_swap_skew_corners | within +-3 ps | 3.31 and 1.25, 0.33 and -1.40 ps | 1.56 and 0.55, 0.04 and 0.33 ps | ss_cold and ff_hot, 2 seeds each | Met |
 
-msb_skew at ss_cold seed 1 moved from 7.06 to 5.16 ps, the ends of the tt range by under 0.1 ps, and the held DWA code's glitch at ss_cold seed 2 from 2.27 to 2.53 pV*s. The drawn row changed the gate lines' load and coupling and added 4.5 fF to each cell net, whose array wiring of about 224 fF stays. Which of these moved each figure was not measured. The spread of the MSB cells' on and off steps comes from the switch pairs' Vgs mismatch acting on the array's cell nets, about 6 ps at one sigma (design notes, section 8), and the drawn row leaves it in place.
+What is left of msb_skew comes from the latch slave's and the driver's mismatch together: with the slave's mismatch turned off in a copy of the timing run the figure fell from 3.82 to 0.20 ps at tt and from 7.09 to 0.10 ps at ss_cold (design notes, section 8, entry 13).
 
 The planted faults were each caught in C5, in a patched copy of the tree, by the check that they aim at:
 - vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
