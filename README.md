@@ -60,8 +60,8 @@ The cascode move leaves the long cell net from the array to the row at a sink dr
 
 | Row | Limit | C5 | C6 | Where (C6) | Reason for a move |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0031 LSB | tt | The settled levels no longer carry the long net's slow charge at the read point |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB (ss_cold 0.0078) | 0.0033 LSB (ss_cold 0.0025) | ff_hot | The same |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0031 LSB | tt | Not measured; the levels are read later in the period than the step now takes to settle (settling row) |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB (ss_cold 0.0078) | 0.0033 LSB (ss_cold 0.0025) | ff_hot | Not measured, as above |
 | inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.312, 0.205 and 0.795 LSB | 0.283, 0.168 and 0.878 LSB | ss_cold, 20 seeds | Other draws of the same sinks |
 | full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0094 to 1.0306 mA | ss_cold low, ff_hot high | |
 | settling to 0.5 LSB | 3.0 ns at most | 2.501 ns (tt 2.432, ff_hot 2.358) | 1.604 ns (tt 1.461, ff_hot 1.360) | ss_cold | The cell current no longer waits for the long net to settle |
