@@ -92,10 +92,10 @@ The headroom and slice rows at both supply splits and at 85 C with both supplies
 
 What is left of msb_skew comes from the latch slave's and the driver's mismatch together: with the slave's mismatch turned off in a copy of the timing run the figure fell from 3.82 to 0.20 ps at tt and from 7.09 to 0.10 ps at ss_cold (design notes, section 8, entry 13).
 
-The planted faults were each caught in C5, in a patched copy of the tree, by the check that they aim at:
+The planted faults were each caught in C6, in a patched copy of the tree, by the check that they aim at:
 - vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
-- cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.114 LSB.
-- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring of the switch row, which the block runs do not share) fails model_agreement, 8.61 LSB.
+- cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.069 LSB.
+- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring of the switch row, which the block runs do not share) fails model_agreement, 8.57 LSB.
 - do11 (do11 as the reference paper prints it) fails decoder_outputs, 102 outputs.
 - dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs.
 - drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
@@ -103,22 +103,22 @@ The planted faults were each caught in C5, in a patched copy of the tree, by the
 
 ## 4. Run times
 
-The time of one run of each bench in C5 is listed below beside C4's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
+The time of one run of each bench in C6 is listed below beside C5's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
 
-| Bench | Circuit | Minutes a run, C5 | C4 | Runs in C5 |
+| Bench | Circuit | Minutes a run, C6 | C5 | Runs in C6 |
 |---|---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 30.1 to 32.9 | 28.9 to 31.6 | 3 |
-| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 14.1 to 14.4 | 14.1 to 14.6 | 2, and 2 for a fault |
-| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 13.1 to 17.2 | 11.1 to 16.6 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 9.1 to 10.6 | 7.6 to 9.1 | 3 |
-| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 13.8 to 15.0 | 12.9 to 14.3 | 6 |
-| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 5.2 to 11.5 | 5.8 to 11.2 | 14 |
-| slice | Bias, array, tree, 38 latches, drivers and the row, 5 cycles | 2.1 to 2.4 | 2.4 to 2.7 | 12 |
+| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 22.5 to 24.9 | 30.1 to 32.9 | 3 |
+| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 11.4 to 11.5 | 14.1 to 14.4 | 2, and 2 for a fault |
+| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 8.9 to 13.2 | 13.1 to 17.2 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 6.0 to 7.0 | 9.1 to 10.6 | 3 |
+| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 9.9 to 11.2 | 13.8 to 15.0 | 6 |
+| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 4.5 to 9.3 | 5.2 to 11.5 | 14 |
+| slice | Bias, array, tree, 38 latches, drivers and the row, 5 cycles | 1.9 to 2.4 | 2.1 to 2.4 | 12 |
 | headroom, mismatch | Static bias, array and row, one operating point | under 0.1 | under 0.1 | 12 and 60, and more for faults |
 | flow, decoder | Timing of the routed decoder; Icarus benches | under 0.1 | under 0.1 | 1 each, and 2 decoder runs for faults |
-| row_tau (row configuration) | Extracted row and buses, ideal cells, MSB pair 16 toggled | under 0.5 | | 3 |
+| row_tau (row configuration) | Extracted row and buses, ideal cells, MSB pair 16 toggled | under 0.5 | under 0.5 | 3 |
 
-The rows took 55.6 minutes side by side, against 54.1 in C4. Before the row landed it was timed on the same machine load as the schematic pairs: the fullscale deck at tt took 10.2 minutes against 10.3, and the timing run of the sfdr bench 4.2 and 4.3 minutes against 4.5 and 4.6 for two seeds side by side, because the row is simulated with its fingers merged into the schematic's 90 devices (design notes, section 9). The longer whole-DAC runs of C5 lie within the spread that the machine's load gives between runs of one deck. The planted model fault gp_gn_swap took 15.1 minutes for its two seeds, one after the other, and the other faults ran beside it. The unit array and switch row configurations took about a minute each. CI stays over its 70-minute target: the boundary runs (30 to 33 minutes) and the sfdr and dwa benches' timing runs set the rows' wall time, and no sample, row or corner was dropped to meet it.
+The rows took 42.8 minutes side by side, against 55.6 in C5, and the planted faults 12.5 minutes, the model fault gp_gn_swap's two seeds one after the other, with the other faults beside it. The array's 255 cascodes left the netlist and the row gained 38, so every deck holds 217 devices fewer, and the output settles sooner after each edge, which leaves the solver fewer short steps. How the saving splits between the two was not measured. The unit array and switch row configurations took under a minute each. CI took 62.7 minutes, inside its 70-minute target and over its 30-minute aim. No sample, row or corner was dropped.
 
 ## 5. Use
 
@@ -133,7 +133,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C5 exited 0 after 4,739 s (79.0 minutes) of wall time, inside the 120-minute limit and over the 70-minute target and the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 45 of 51 spec items passed in 3,337 s, and the six that failed (dwa_error, dwa_idle_glitch, msb_skew, msb_swap_skew and their two rows at the slow and fast corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 905 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 216 Python tests passed. The commits after 542b8fc change documents, the reasons in signoff/pending and a comment of layout/switch_row.py, and three things that checks run. signoff/unit_array.toml's headroom deck now holds the extracted row in place of its schematic, as every other deck that holds the switches does. The row's port order is written once, in scripts/gen_top.py, which `make generated` shows leaves every generated netlist and fixture byte for byte as it was. The two layout scripts share their GDS writer and picture code, which leaves the layouts' extraction and both pictures as they were. CI was not rerun on them. On a clean clone of cab4bc8 with an empty HOME, after `make pex`, signoff/unit_array.toml gave SIGNOFF PASS (array_cascode_margin 120.6 mV, as in C5) and signoff/switch_row.toml SIGNOFF OPEN with only its 'tool:' item, each with its layout fault caught. The Python tests there passed but for one that needs the routed decoder's delays, which that clone did not build; all 216 passed in the built checkout.
+C6 exited 0 after 3,764 s (62.7 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 48 of 51 spec items passed in 2,566 s, and the three that failed (msb_skew, msb_swap_skew and msb_skew_corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 753 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 217 Python tests passed. The commits after f591562 change documents, and signoff/unit_array.toml, which gained the row array_sink_margin and names both blocks in array_cascode_margin. CI was not rerun on them. That configuration alone (`signoff run signoff/unit_array.toml` in the working tree after `make pex`) gave SIGNOFF PASS, with 54.4 mV of sink margin and 120.6 mV of cascode margin, and its layout fault caught.
 
 ## 6. Open items
 
