@@ -118,7 +118,7 @@ The time of one run of each bench in C6 is listed below beside C5's, read from t
 | flow, decoder | Timing of the routed decoder; Icarus benches | under 0.1 | under 0.1 | 1 each, and 2 decoder runs for faults |
 | row_tau (row configuration) | Extracted row and buses, ideal cells, MSB pair 16 toggled | under 0.5 | under 0.5 | 3 |
 
-The rows took 42.8 minutes side by side, against 55.6 in C5, and the planted faults 12.5 minutes, the model fault gp_gn_swap's two seeds one after the other, with the other faults beside it. The array's 255 cascodes left the netlist and the row gained 38, so every deck holds 217 devices fewer, and the output settles sooner after each edge, which leaves the solver fewer short steps. How the saving splits between the two was not measured. The unit array and switch row configurations took under a minute each. CI took 62.7 minutes, inside its 70-minute target and over its 30-minute aim. No sample, row or corner was dropped.
+The rows took 42.8 minutes side by side, against 55.6 in C5, and the planted faults 12.5 minutes, the model fault gp_gn_swap's two seeds one after the other, with the other faults beside it. Two changes of C6 bear on the time: every deck holds 217 devices fewer, since the array's 255 cascodes left and the row gained 38, and the output settles sooner after each edge. Which of them saves the time was not measured. The unit array and switch row configurations took under a minute each. CI took 62.7 minutes, inside its 70-minute target and over its 30-minute aim. No sample, row or corner was dropped.
 
 ## 5. Use
 
