@@ -295,7 +295,7 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 
 ## 12. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C5 by the check that it aims at.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C6 by the check that it aims at.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -309,25 +309,25 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## 13. CI time
 
-C5 took 79.0 minutes of wall time on the 8 cores, 9.0 minutes over the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C5's run folders, are listed below beside C4's and the plan's targets.
+C6 took 62.7 minutes of wall time on the 8 cores, inside the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C6's run folders, are listed below beside C5's and the plan's targets.
 
-| Part | Runs | Minutes a run, C5 | C4 | Target | Minutes of the wall time, C5 |
+| Part | Runs | Minutes a run, C6 | C5 | Target | Minutes of the wall time, C6 |
 |---|---|---|---|---|---|
-| Build (co-simulation library, layouts and their extraction, routed decoder on 8 cores) and 216 tests | 1 | about 7 | about 7.6 | 7 | about 7 |
-| boundary | 3 | 30.1 to 32.9 | 28.9 to 31.6 | 25 | |
-| model (four segments side by side, with the block runs beside them) | 2 | 14.1 to 14.4 | 14.1 to 14.6 | 10 | |
-| glitch | 3 | 13.1 to 17.2 | 11.1 to 16.6 | 10 | |
-| fullscale | 3 | 9.1 to 10.6 | 7.6 to 9.1 | 8 | |
-| dwa, 2 seeds at each corner | 6 | 13.8 to 15.0 | 12.9 to 14.3 | 11 | |
-| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 5.2 to 11.5 | 5.8 to 11.2 | 2.5 | |
-| slice, with the crossing rows | 12 | 2.1 to 2.4 | 2.4 to 2.7 | 3 | |
+| Build (co-simulation library, layouts and their extraction, routed decoder on 8 cores) and 217 tests | 1 | about 7 | about 7 | 7 | about 7 |
+| boundary | 3 | 22.5 to 24.9 | 30.1 to 32.9 | 25 | |
+| model (four segments side by side, with the block runs beside them) | 2 | 11.4 to 11.5 | 14.1 to 14.4 | 10 | |
+| glitch | 3 | 8.9 to 13.2 | 13.1 to 17.2 | 10 | |
+| fullscale | 3 | 6.0 to 7.0 | 9.1 to 10.6 | 8 | |
+| dwa, 2 seeds at each corner | 6 | 9.9 to 11.2 | 13.8 to 15.0 | 11 | |
+| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 4.5 to 9.3 | 5.2 to 11.5 | 2.5 | |
+| slice, with the crossing rows | 12 | 1.9 to 2.4 | 2.1 to 2.4 | 3 | |
 | headroom, mismatch, decoder, flow | 75 | under 0.1 | under 0.1 | | |
-| All rows, side by side | | | | 49 | 55.6 (C4 54.1) |
-| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 15.1 for both | 15.3 for both | 7 each | 15.1 |
-| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 4.2 | up to 3.9 | | |
-| Unit array and switch row configurations, with their layout faults | 2 | about 1 each | under 1 (array) | | about 2 |
+| All rows, side by side | | | | 49 | 42.8 (C5 55.6) |
+| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 12.5 for both | 15.1 for both | 7 each | 12.5 |
+| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 2.4 | up to 4.2 | | |
+| Unit array and switch row configurations, with their layout faults | 2 | under 1 each | about 1 each | | about 1 |
 
-Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The extracted row was timed outside CI before it landed, on the same machine load as the schematic pairs: the fullscale deck at tt took 10.2 minutes against 10.3 with the schematic pairs and estimated loads, and the timing run of the sfdr bench at tt 4.2 and 4.3 minutes against 4.5 and 4.6 for two seeds side by side (`signoff sim ... fullscale --corner tt` and `signoff sim ... sfdr --corner tt --samples 2` in a checkout of each). That holds because the row is simulated with its fingers merged into the schematic's 90 devices, whose 1,045 wiring capacitors add little to the 2,600 of the array (design notes, section 9). The whole-DAC decks of C5 took 1 to 1.5 minutes longer a run than C4's, within the spread that the load of the machine gives between runs of the same deck. The sfdr bench's runs miss their 2.5-minute target by two to four times, because each holds the 62 ns timing run, and the boundary and glitch runs set the rows' wall time.
+Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The boundary, model, glitch, fullscale and dwa runs still miss their targets of the plan, while the sum of the rows meets its 49 minutes.
 
 ## 14. Open items
 
@@ -344,7 +344,7 @@ The items below are open as design facts rather than rows:
 - The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
 - The timing budget's total of 1.6 ns is met at tt and ff_hot (settling 1.46 and 1.36 ns) and missed by 0.004 ns at ss_cold (1.604 ns), against the settling row's 3.0 ns.
 - The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15). They now join sink drains, which stay still when a pair switches.
-- CI is over its 70-minute target and its 30-minute aim (section 13).
+- CI meets its 70-minute target and is over its 30-minute aim (section 13).
 
 ## 15. Switch row and output buses
 
