@@ -327,7 +327,7 @@ C6 took 62.7 minutes of wall time on the 8 cores, inside the 70-minute target of
 | Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 2.4 | up to 4.2 | | |
 | Unit array and switch row configurations, with their layout faults | 2 | under 1 each | about 1 each | | about 1 |
 
-Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The boundary, model, glitch, fullscale and dwa runs still miss their targets of the plan, while the sum of the rows meets its 49 minutes.
+Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The model and sfdr runs miss their targets of the plan (11.5 against 10 and 9.3 against 2.5 minutes), and so do the longest glitch and dwa runs (13.2 against 10 and 11.2 against 11), while the boundary and fullscale runs and the sum of the rows meet theirs.
 
 ## 14. Open items
 
