@@ -345,7 +345,10 @@ def dwa_record(folder):
 
 
 def plot_dwa(root, path, label):
-    folders = run_folders(root, "dwa")
+    # The row dwa_error is judged at tt, so the figure shows the tt seeds alone.
+    folders = [folder for folder in run_folders(root, "dwa") if folder.name.split("_sample")[0] == "tt"]
+    if not folders:
+        raise Missing(f"no tt run of the dwa bench below {root}")
     records = {folder.name: dwa_record(folder) for folder in folders}
     codes = stimulus.dwa_codes()
     start = stimulus.latch_edge_ns(0) - stimulus.PERIOD_NS

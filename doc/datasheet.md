@@ -124,7 +124,7 @@ The falling CLK edge, at which the latches' set and reset gates return high and 
 
 ## 6. Typical curves
 
-The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C3's run folder and its array GDS) from the run folders of C3, and are generated files. They show the circuit with the schematic switch pairs and estimated wire loads, before the row was drawn, and were not redrawn from C5. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
+The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C6's run folder, and the array GDS of the committed tree) from the run folders of C6, and are generated files. They show the extracted array, switch row and buses with each cell's cascode under its pair. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
 
 INL and DNL against code for every seed of every corner, against the endpoint line:
 
@@ -138,7 +138,7 @@ The two named transitions at the three corners, relative to the final level:
 
 ![Glitches](datasheet_glitch.png)
 
-The DWA sequence at tt as C3 ran it, before it gained its plain-mode hold and before the model carried the common-source charge, the transistors' output of one seed with the model's settled levels, and the model's settled and period-averaged errors on both seeds against the 0.15 LSB of the dwa_error row (not redrawn from C4):
+The DWA sequence at tt, the transistors' output of one seed with the model's settled levels, and the model's settled and period-averaged errors on both seeds against the 0.15 LSB of the dwa_error row:
 
 ![DWA sequence](datasheet_dwa.png)
 
