@@ -328,6 +328,8 @@ switch row.
        runs in a row. The cut levels differ from the uncut run's by up to
        6.2 uV at tt (design notes, section 4), over the plan's 1 uV, which
        is stated. The new timing-run edges are edges of the existing run,
-       at a 15 ps maximum step.
+       at a 15 ps maximum step. The clean-clone CI run of f591562 took
+       62.7 minutes, inside the 70-minute target, with no sample, row or
+       corner dropped.
      - The clean-clone CI run, with each bench's minutes in the README,
        section 4; tests/test_model_bench.py (segment split and joining)
