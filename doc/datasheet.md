@@ -248,7 +248,7 @@ The figures are listed below, two seeds in seed order and ten seeds as their ran
 
 With each cell's cascode under its pair (C6), the worst DWA seed comes within 0.7 dB of the plain mode's worst at tt (66.1 against 66.8 dBc at 9.81 MHz, 66.0 against 66.1 dBc in the low tone's band), and 1.7 and 4.0 dB below it at 9.81 MHz at ss_cold and ff_hot on two seeds. In the low tone's band it is 0.1 dB above the plain mode's worst at ss_cold (65.6 against 65.4 dBc) and 3.1 dB below at ff_hot (65.1 against 68.1 dBc). In C5 the DWA records gave 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at tt. The rotation moves cells at every code, so the MSB cells' remaining on-off difference (msb_skew_ps) still becomes an error that follows the signal, and at ff_hot, where the skew is smallest, the common-source charge that follows the number of cells that move is largest (msb_source_follow_f 4.4 fF against 2.3 to 3.8 fF at tt). Which of the two sets the ff_hot figure was not measured. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
 
-dwa_error_lsb is 0.102 and 0.114 LSB at tt against the row's 0.15 LSB, down from 0.143 and 0.337 LSB in C5, because the common-source charge that depended on how many cells stay on and move shrank with the common source itself (design notes, section 7, entry 4, and section 8, entry 12). The settled levels agree within 0.054 LSB at every corner. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.220 and 0.266 LSB and at ff_hot 0.074 and 0.109 LSB.
+dwa_error_lsb is 0.102 and 0.114 LSB at tt against the row's 0.15 LSB, down from 0.143 and 0.337 LSB in C5, most likely because the common-source charge that depended on how many cells stay on and move shrank with the common source itself (msb_source_follow_f fell from 10.9 to 29.4 fF to 2.3 to 3.8 fF) (design notes, section 7, entry 4, and section 8, entry 12). The settled levels agree within 0.054 LSB at every corner. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.220 and 0.266 LSB and at ff_hot 0.074 and 0.109 LSB.
 
 ### 9.4 Cost at a held code
 
