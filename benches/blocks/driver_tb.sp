@@ -63,10 +63,11 @@ cvbc    VBC   VSS   2p
 * ----------------------------------------------------------------------------
 * MSB pair 16 of the switch row, 32 uA
 * ----------------------------------------------------------------------------
-* Every other pair of the row is off. Sink and cascode are eight units
-* merged into one device each. vcell reads
-* the cell current at the cascode drain, since the drain currents carry the
-* gates' edges through the switches' overlap capacitance.
+* Every other pair of the row is off. The sink is eight units merged into
+* one device, with the mean extracted cell-net wiring of an MSB cell, and
+* its cascode is the row's. vcell reads the cell current at the sink drain,
+* since the drain currents carry the gates' edges through the switches'
+* overlap capacitance.
 xrow
 + VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS
@@ -91,12 +92,11 @@ xrow
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD DN AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
-+ AVDD AVDD AVDD AVDD AVDD AVDD VSS
++ AVDD AVDD AVDD AVDD AVDD AVDD VBC VSS
 + switch_row
-vcell   CS    CD    0
-xcas    CD    VBC   SD    VSS   sg13_lv_nmos  w=16u  l=0.5u  ng=8
+vcell   CS    SD    0
 xsink   SD    VBN   VSS   VSS   sg13_lv_nmos  w=20u  l=4u    ng=8
-xcwcs   CS    VSS   cparasitic  c=20f
+xcwcs   CS    VSS   cparasitic  c=202f
 rp      AVDD  DP    100
 rn      AVDD  DN    100
 cp      DP    VSS   1p

@@ -395,13 +395,12 @@ xrow
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
 + AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD
-+ AVDD AVDD AVDD AVDD AVDD OMN VSS
++ AVDD AVDD AVDD AVDD AVDD OMN VBC VSS
 + switch_row
 
-* LSB cell 1, 4 uA
-xlcas   CSL   VBC   SDL   VSS   sg13_lv_nmos  w=2u    l=0.5u  ng=1
-xlsnk   SDL   VBN   VSS   VSS   sg13_lv_nmos  w=2.5u  l=4u    ng=1
-xcwcl   CSL   VSS   cparasitic  c=5f
+* LSB cell 1, 4 uA, with its extracted cell-net wiring
+xlsnk   CSL   VBN   VSS   VSS   sg13_lv_nmos  w=2.5u  l=4u    ng=1
+xcwcl   CSL   VSS   cparasitic  c=29f
 rlp     AVDD  OLP   100
 rln     AVDD  OLN   100
 clp     OLP   VSS   1p
@@ -410,10 +409,10 @@ cln     OLN   VSS   1p
 * ----------------------------------------------------------------------------
 * MSB cell 31, 32 uA
 * ----------------------------------------------------------------------------
-* Sink and cascode are eight units merged into one device each.
-xmcas   CSM   VBC   SDM   VSS   sg13_lv_nmos  w=16u   l=0.5u  ng=8
-xmsnk   SDM   VBN   VSS   VSS   sg13_lv_nmos  w=20u   l=4u    ng=8
-xcwcm   CSM   VSS   cparasitic  c=20f
+* The sink is eight units merged into one device, with the mean extracted
+* cell-net wiring of an MSB cell. Its cascode is the row's.
+xmsnk   CSM   VBN   VSS   VSS   sg13_lv_nmos  w=20u   l=4u    ng=8
+xcwcm   CSM   VSS   cparasitic  c=202f
 rmp     AVDD  OMP   100
 rmn     AVDD  OMN   100
 cmp     OMP   VSS   1p
