@@ -63,7 +63,7 @@ Every figure below was simulated in ngspice through `signoff`, C6 and C5 on 2026
 - C2: the same on commit 98c6dd9, before the DWA mode, KLU and the wider maximum steps.
 - S1: `make sfdr`, 10 seeds at each corner, on the tree of commit b2f95e8 (a docstring of model/model_bench.py was edited while it ran, and nothing else differed).
 - M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
-- X1: `make crossings` at commit 4e3e1d1 (section 10).
+- X2: `make crossings` on the tree of C6 (section 10). X1 was the same at commit 4e3e1d1, with the schematic switch pairs and the cascodes in the array.
 
 The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only) in C6 and C5, and the unit array alone in C3 and C4, while every other block is its schematic. In C6 the array holds the sinks alone and the row each cell's cascode, so a seed draws other values than in C5 and the static rows moved by their draws (README, section 3). "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
 
@@ -265,21 +265,24 @@ The specification sets no limit for the DWA mode, so the mode's rows are the pro
 
 ## 10. Crossings
 
-Each block's shortest bench was run outside CI at the crossings of the ranges (`make crossings`, run X1 at commit 4e3e1d1, whose circuits and array layout are those of this release). No bench of the sweep holds the decoder, whose register then still took the rising edge, and the slice circuit's data edge then came 0.8 ns earlier in the latch's open half period. The worst figure over the crossing corners of each bench is given below. The full table is doc/crossings.md.
+Each block's shortest bench was run outside CI at the crossings of the ranges on the extracted array and switch row with each cell's cascode under its pair (`make crossings`, run X2 on 2026-12-25 on the tree of C6). The latch and driver block benches first failed at every corner, because their row instance still lacked the VBC port, and they were rerun with the same commands once their row was fed from its sink drains (commit 66c9e23, which doc/crossings.md names); no other bench changed between the two. The worst figure over the crossing corners of each bench is given below. The full table is doc/crossings.md.
 
 | Bench | Crossing corners | Figure | Worst | Where | Limit |
 |---|---|---|---|---|---|
 | headroom | 28 | sink, cascode, switch margin | 44.1, 67.8, 202.9 mV | ff, ss, ff at 85 C and 1.08 V | 0 mV at least |
-| slice | 28 | skew | 10.56 ps | ss at 85 C, 1.08 V | 20 ps at most |
-| slice | 28 | least pair current | 94.1 % | ss, 1.32 V, -40 C | 50 % at least |
-| slice | 28 | common-source dip | 0.21 mV | ss_cold, passives bcs | 75 mV at most |
-| slice | 28 | cascode margin during an edge | 72.1 mV | ss at 85 C, 1.08 V | 0 mV at least |
+| slice | 28 | skew | 8.32 ps | ss at 85 C, 1.08 V | 20 ps at most |
+| slice | 28 | least pair current | 96.0 % | ss_cold, passives bcs, DVDD 1.32 V | 50 % at least |
+| slice | 28 | common-source dip | 24.0 mV | ff_hot, passives wcs | 75 mV at most |
+| slice | 28 | cascode margin during an edge | 57.7 mV | ss at 85 C, 1.08 V | 0 mV at least |
+| slice | 28 | CLK to gate crossing | 0.555 ns | ss at 85 C, 1.08 V | 0.6 ns (budget) |
 | array_block | 15 | full scale, no mismatch | 1.015 to 1.026 mA | fs_cold, ff_hot | 0.9792 to 1.0608 mA |
 | bias_block | 15 | bias current from AVDD | 18.53 uA | sf, cold, AVDD high | 20 uA at most |
 | latch_block | 15 | wrong captures of 190 | 0 | every corner | 0 |
-| latch_block | 15 | CLK to gate crossing | 0.585 ns | ss at 85 C, 1.08 V | 0.6 ns (budget) |
-| driver_block | 15 | rising gate below AVDD at the partner's fall | 36.2 mV | ff_hot, passives wcs | 75 mV at most |
+| latch_block | 15 | CLK to gate crossing | 0.597 ns | ss at 85 C, 1.08 V | 0.6 ns (budget) |
+| driver_block | 15 | rising gate below AVDD at the partner's fall | 45.4 mV | ff_hot, passives wcs | 75 mV at most |
 | tree_block | 15 | skew over 38 clocks | 0.01 ps | ss_cold, passives bcs | 10 ps at most |
+
+The latch block bench's CLK-to-crossing rose from 0.585 ns in X1 to 0.597 ns, 3 ps inside the budget, and the rising gate's distance below AVDD from 36.2 to 45.4 mV. Both benches now load the row's pair through its own cascode, whose 5.6 fF common source follows the gates, where X1's held a 20 fF estimate at the switches' sources. Which of the two loads the gates more was not measured. The slice bench, which holds the whole row and array, gives 0.555 ns at the same corner.
 
 ## 11. Design review
 
