@@ -54,7 +54,7 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-25. In both runs the whole-DAC, headroom, mismatch, slice and timing benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. The runs are named as follows:
 - C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5). Each cell's cascode sits in the switch row under its pair, and the array holds the sinks alone.
 - C5: the same on commit 542b8fc, with the cascodes in the array's units.
-- X1: `make crossings` at commit 4e3e1d1, with the schematic switch pairs and the cascodes in the array. Its table is doc/crossings.md. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V on the tree of C6, where row_tau_match gave 0.078 to 0.097 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`).
+- X2: `make crossings` on the tree of C6, with the latch and driver block benches rerun once their row instance had gained VBC (datasheet, section 10). Its table is doc/crossings.md, and every figure of the sweep meets its limit. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V on the same tree, where row_tau_match gave 0.078 to 0.097 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`).
 
 The cascode move leaves the long cell net from the array to the row at a sink drain, which stays still when its pair switches, and makes the common source that every cell moves at an edge a 5.6 fF net of the row instead of about 224 fF (design notes, section 8, entry 12). The table below gives each row's worst figure of C5 and C6, where C6 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew. The array's and row's devices come in another order, so each seed draws other mismatch values than in C5, and the static rows moved by their draws.
 
