@@ -112,6 +112,7 @@ Figures of this section were simulated on 2026-12-24 on the extracted array, by 
     Fix: the netlists and both layouts were changed to match (scripts/gen_unit_array.py, scripts/gen_switch_row.py, layout/unit_array.py and layout/switch_row.py), and the benches read the sink drains at the cell nets and the common sources at the row's labelled nets. On the drawn and extracted blocks, with the benches of the configuration (`signoff sim signoff/lodrivesegdac.toml` with fullscale, glitch, slice, sfdr and dwa at the three corners on 2026-12-25, before the clean-clone CI run), msb_skew_ps gave -1.92 to 4.41 ps over the ten tt seeds and msb_swap_skew_ps -3.20 to 2.04 ps, against 1.83 to 12.45 and -3.38 to 9.43 ps in C5. Settling fell from 2.43 to 1.46 ns at tt and from 2.50 to 1.60 ns at ss_cold, the wrong-way kick from 88.3 to 38.7 mV at tt, and the boundary glitch from 0.716 to 0.394 pV*s at its worst corner, because the common source that every cell moves at an edge is 5.6 fF instead of about 224 fF. The held DWA code's glitch fell from 2.53 to 0.28 pV*s at its worst corner and dwa_error_lsb at tt from 0.337 to 0.114 LSB, and the half steps' common-source charge fit (msb_source_follow_f) from 10.9 to 29.1 fF to 2.3 to 3.8 fF at tt. The cost is area in the row, which grew from 23.9 to 31.5 um in height, while the array shrank from 142.1 by 183.3 um to 140.7 by 165.3 um. Power at full scale did not move (2.158 mW at tt). The clean-clone CI run C6 of f591562 gave every one of these figures again.
 13. **What is left after the cascode move.** With the cascode in the row every seed still gives a positive figure, which a term linear in the draws cannot give. Reading the gate crossing of all 31 MSB cells in the same copies shows a mean on-less-off crossing difference of +2.72 and +1.93 ps at tt seeds 2 and 5 (per-cell sigma 3.7 and 3.2 ps) and +4.53 and +5.52 ps at ss_cold seeds 1 and 2 (5.8 and 7.3 ps), so the remainder lies in the latch and driver ahead of the switches. Turning off the mismatch of one block in every cell (the kit's mm_ok=0 on each of its devices) gave msb_skew_ps of +0.67 (latch off) and +0.23 ps (driver off) at tt seed 2, +0.76 and +2.39 ps at tt seed 5, and -0.81 and +2.35 ps at ss_cold seed 2, against +3.82, +3.79 and +7.09 ps with both. Either block alone thus leaves little, and the rest comes from the two together. Within the latch, turning off the master and local clock gave +1.84 and +4.07 ps (tt seed 2, ss_cold seed 2), the set and reset gates +0.80 and +2.97 ps, and the slave +0.20 and +0.10 ps, so the slave's set-reset pair is the latch's share. Whether mm_ok=0 leaves the later devices' draws as they were was not checked. Not fixed in this change: the next step is the slave's sizes together with the driver's, which entries 9 and 10 show also move the nominal figure.
 14. **Cell current read through the replica's capacitances.** With the cascode in the row, the slice bench's least cell current during an edge read -14.8 % of its resting value at ff_hot and 1.9 % with AVDD at 1.32 V and DVDD at 1.08 V, against the row's 50 % (`signoff sim signoff/lodrivesegdac.toml fullscale glitch slice headroom --corner tt,ss_cold,ff_hot`). The replica cascode sits at the terminal voltages of MSB cell 16's cascode, and its drain is now the 5.6 fF common source, which moves by 24 mV within some 20 ps, so the replica's terminal current carried the charge of its own drain capacitances (-0.59 uA at ff_hot, in a copy of the slice deck run by hand). Its channel current (the PSP device's ids) stayed at 97.5 % of its resting 4.02 uA in the same deck. Fix: the slice bench reads the replica's channel current.
+15. **Block benches left on the old row ports.** After the cascode move, `make crossings` ran the latch and driver block benches at all 15 of their corners without a result: "Too few parameters for subcircuit type switch_row", because their hand-written row instance lacked VBC and still fed the row's cell-net ports from a cascode of their own. CI runs neither bench, so C6 passed without them. Fix: each feeds the row from its sink drain, with the mean extracted cell-net wiring (202 fF for MSB, 29 fF for LSB) in place of the 20 fF and 5 fF estimates at the switches' sources, and passes VBC. The latch bench's CLK to gate crossing then read 0.597 ns at ss, 85 C, 1.08 V against 0.585 ns in X1, inside the 0.6 ns budget (datasheet, section 10).
 
 ## 9. Switch row and output buses
 
