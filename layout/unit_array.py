@@ -154,7 +154,7 @@ def track_x(column, track):
     return shield_x(column, track) + TRACK_PITCH / 2
 
 
-def draw(table, nets, devices, canvas):
+def draw(nets, devices, canvas):
     # tracks of each column
     tracks = []
     for column in range(16):
@@ -223,7 +223,6 @@ def draw(table, nets, devices, canvas):
                 canvas.square("via2", x, y)
 
 
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -275,7 +274,7 @@ def main(argv):
     top = layout.create_cell("unit_array")
     sink = layout.create_cell("nmos", "SG13_dev", {"w": "2.5u", "l": "4u", "ng": 1})
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.5u", "l": "0.5u"})
-    draw(table, nets, (sink, tap), Canvas(layout, top))
+    draw(nets, (sink, tap), Canvas(layout, top))
 
     write_gds(layout, top, output)
 
