@@ -353,6 +353,8 @@ The items below are open as design facts rather than rows:
 
 The 38 cells' steering pairs and cascodes are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 31.5 um. Each device is turned so that its fingers stack upward, which fits the 608 switch fingers and the cascodes into the array's width without folding the row into sub-rows. Every cell is drawn the same way round. Its cell-net port sits at the bottom of its tile on a strap of the same length and feeds the cascode's source, the cascode's drain joins the two switch sources through a short Metal2 ladder (the common source), its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. The VBC line runs along the row's bottom edge, below the VSS rail and tap, about 8 um from the gate lines. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
 
+The plan placed a cascode in each of the array's units. Each cell's cascode moved into its tile of the row instead, one 2u/0.5u device in an LSB cell and eight fingers in an MSB cell, so that the long cell net from the array is a sink drain and the only net that moves when a pair switches is its short common source (design notes, section 8, entry 12). The stack, and with it every headroom margin, is the same.
+
 The figures below were printed by the script from the row's extraction (`make pex`, capacitance only, Magic through `signoff extract`) on the committed layout.
 
 | Figure | Value |
