@@ -293,7 +293,7 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 | DR1 to DR7 | Closed. DR5 (the model fault) is covered by the fault gp_gn_swap on model_agreement |
 | R2-1 to R2-3 | Closed. R2-1 (the decoder racing the latch tree) is closed by the falling-edge register, the flow's hold and setup windows and the boundary bench at the flow's line delays |
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
-| R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is open (section 9.3) |
+| R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is met in C6 (section 9.3) |
 | R5-1 to R5-5 | R5-1 (the row must not hide the cell currents) is closed by the drains kept as ports of the row and the separate output_bus. R5-2 (cell nets of unequal length) is closed inside the row by identical tiles with equal straps, 2.79 to 2.81 fF of cell net and 5.63 to 5.64 fF of common source on every MSB cell (section 15); the array's own Metal4 straps keep their lengths. R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners. The tail went with the cascode move; msb_swap_skew_corners is met, and msb_swap_skew is open with one seed 0.20 ps outside (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 6.2 uV against the plan's 1 uV (section 7), and the run times of section 13. R5-5 (a row that the layout can move) has row_tau_match in the row's configuration and the 2 ohm stop on the buses |
 
 ## 12. Planted faults
