@@ -212,8 +212,10 @@ switch row.
        then every MSB cell, so a held code's swap carries the cells' on-off
        difference. The low tone's spurs are read from DC to 10 MHz. The
        model's lack of per-cell delay is stated (datasheet, section 9).
-       dwa_error is 0.88 LSB against its 0.15 and stays open.
-     - Bench dwa (row dwa_error, open in signoff/pending), bench sfdr
+       dwa_error was 0.88 LSB against its 0.15 here. With the
+       common-source charge in the model and each cell's cascode under its
+       pair it is 0.102 and 0.114 LSB in the CI run of f591562, and met.
+     - Bench dwa (row dwa_error), bench sfdr
        (sfdr_dwa_dbc, sfdr_low_dbc, sfdr_low_dwa_dbc),
        tests/test_dwa_figures.py, tests/test_sfdr.py, tests/test_model.py
        (test_against_time_stepped_reference with unequal on and off delays)
