@@ -57,6 +57,7 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 Every figure below was simulated in ngspice through `signoff`, C6 and C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
 - C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, the run of this release, with each cell's cascode moved from the array into the switch row under its pair (design notes, section 8, entries 12 to 14). The README compares each of its figures with C5.
+- C7: the same as C6 on commit 52b2abf, after the changes to the array's configuration, the block benches and the documents. Every row gave the same figure as in C6 (README, section 5).
 - C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, with the switch row and output buses drawn and extracted in every deck that holds them, and the cascodes still in the array. It also runs signoff/switch_row.toml. The README compares each of its figures with C4.
 - C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, with the schematic switch pairs and estimated wire loads on the gate lines and outputs. No circuit changed between C3 and C4, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
 - C3: `.ci/run` on a clean clone of commit b2f95e8 with an empty HOME, which builds the co-simulation library, the array layout and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml and signoff/unit_array.toml. The README compares each of its figures with C2.
@@ -109,7 +110,7 @@ The project's own rows hold the stack and the switching slice at every corner an
 | slice_cs_dip | 75 mV at most | 24.0 mV | ff_hot | C6 | Extracted |
 | slice_cascode_edge | 0 mV at least | 110.2 mV (57.7 at 85 C, 1.08 V) | ss_cold | C6 | Extracted |
 | slice rows at both supply splits | as above | within the rows above | every corner | C6 | Extracted |
-| array_sink_margin, array_cascode_margin (array configuration) | 0 mV at least | 54.4 and 120.6 mV | tt and ss_cold | the configuration alone on the tree after C6 (`signoff run signoff/unit_array.toml`, SIGNOFF PASS); C6 ran array_cascode_margin alone, 120.6 mV | Extracted |
+| array_sink_margin, array_cascode_margin (array configuration) | 0 mV at least | 54.4 and 120.6 mV | tt and ss_cold | C7 (C6 ran array_cascode_margin alone, 120.6 mV) | Extracted |
 | row_tau_match (row configuration) | within +-2 % | 0.093 % | ff_hot | C6 | Extracted row and buses |
 | dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C6 | RTL in Icarus |
 | dwa_error | 0.15 LSB at most | 0.114 LSB (0.102 on the other seed) | tt, 2 seeds | C6 | Model against extracted |
