@@ -78,7 +78,7 @@ The cascode move leaves the long cell net from the array to the row at a sink dr
 | decoder_outputs, decoder_reset, flow_setup, flow_hold, flow_violations | | 0, 0, 0.387 ns, 0.362 ns, 0 | the same | | |
 | sfdr (stretch, model) | 50 dBc at least | 62.0 dBc | 66.8 dBc | tt, 10 seeds | Smaller on-off difference and common-source charge in the model's timing |
 
-The headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V stayed within the rows above (datasheet, section 5). The array configuration's row array_cascode_margin gave 120.6 mV, and signoff/unit_array.toml, changed after C6 to hold the sink margin too, passed alone on the tree after it (54.4 mV, SIGNOFF PASS). The row configuration's row_tau_match gave 0.093 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
+The headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V stayed within the rows above (datasheet, section 5). The array configuration's row array_cascode_margin gave 120.6 mV, and signoff/unit_array.toml, changed after C6 to hold the sink margin too, gave 54.4 mV for it and SIGNOFF PASS in C7 (section 5). The row configuration's row_tau_match gave 0.093 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
 
 | Row | Limit | C5 | C6 | Where (C6) | Status |
 |---|---|---|---|---|---|
