@@ -6,11 +6,13 @@
 
 The row holds the 7 LSB and 31 MSB steering pairs, the LSB pairs' gate-load
 dummies and each cell's cascode, drawn under its pair so that the common source
-between them is a short net; the long cell net from the array arrives at the
-cascode's source, a sink drain that stays still when the pair switches. Each pair keeps its two drains as ports (OUTP1..OUTP38, OUTN1..OUTN38,
-LSB cells first), so that the static and slice benches can hold or read every
-cell at its own drain; the whole DAC joins them to the two output buses, which
-are a leaf block of their own.
+between them is a short net. The long cell net from the array arrives at the
+cascode's source, a sink drain that stays still when the pair switches.
+
+Each pair keeps its two drains as ports (OUTP1..OUTP38, OUTN1..OUTN38, LSB
+cells first), so that the static and slice benches can hold or read every cell
+at its own drain. The whole DAC joins them to the two output buses, which are a
+leaf block of their own.
 """
 
 from pathlib import Path
