@@ -65,8 +65,9 @@ inl:
 	$(PYTHON) scripts/inl_table.py build/signoff
 
 # The model against the whole DAC at typical, the model's SFDR records in
-# both modes with the timing run's skews (10 seeds at every corner, as CI
-# runs them) and the DWA mode against the whole DAC (2 seeds at every corner)
+# both modes with the timing run's skews (10 seeds at every corner, where CI
+# takes 10 at tt and 2 at ss_cold and ff_hot) and the DWA mode against the
+# whole DAC (2 seeds at every corner)
 model: build
 	$(SIM) model --corner tt --samples 2
 
