@@ -16,7 +16,7 @@
 * are labelled nets of the switch row. The replicas sit after the design so
 * that its mismatch draws are unchanged. Sizes follow spice/unit_array.spice
 * and spice/switch_row.spice, whose MSB cascode is eight unit cascodes.
-.param wsink=2.5u lsink=4u wcas=2u lcas=0.5u wswitch=1u lswitch=0.13u
+.param wsink=2.5u lsink=4u wcas=2u lcas=0.5u wswitch=1u lswitch=0.26u
 
 esinkl    RSINKL  0  CL1             0  1
 ecelll    RCELLL  0  xrow.csl1       0  1

@@ -44,9 +44,12 @@ DRAIN_X      = 1.0
 SOURCE_X     = 0.45
 RUNG         = 0.595   # half length of a common-source rung
 STRAP_WIDTH  = 0.22    # common-source strap from the cascode's drains
-FINGER       = 0.51
+SWITCH_L     = 0.26
+FINGER       = 0.38 + SWITCH_L    # switch finger pitch
 STRIPE       = 0.15    # first source or drain stripe above the active's edge
-POLY         = 0.405   # first finger's centre above the active's edge
+POLY         = 0.34 + SWITCH_L / 2    # first finger's centre above the active's edge
+MSB_FINGERS  = 4
+DUMMY_FINGERS = 3
 PORT_Y       = 0.3
 TAP_Y        = BAND + 0.9
 RAIL         = (BAND + 0.92, BAND + 1.18)
@@ -191,8 +194,8 @@ def stack(canvas, x, y, top):
 def pieces(kind):
     """Devices of one side from the bottom up: name, fingers, y of the active."""
     if kind == "M":
-        return [("switch_msb", 8, DEVICE_Y)]
-    return [("dummy_lsb", 7, DEVICE_Y), ("switch_lsb", 1, DEVICE_Y + 7 * FINGER + 0.3 + 0.21)]
+        return [("switch_msb", MSB_FINGERS, DEVICE_Y)]
+    return [("dummy_lsb", DUMMY_FINGERS, DEVICE_Y), ("switch_lsb", 1, DEVICE_Y + DUMMY_FINGERS * FINGER + 0.3 + 0.21)]
 
 
 def cascode(canvas, devices, x, kind, pins):
@@ -324,7 +327,7 @@ def pair(canvas, devices, x, net, drain_labels=True):
 
     # dummies' sources and drains to the rail
     if kind == "L":
-        stripes = [DEVICE_Y + STRIPE + FINGER * i for i in range(8)]
+        stripes = [DEVICE_Y + STRIPE + FINGER * i for i in range(DUMMY_FINGERS + 1)]
         canvas.box("m1", x - 0.08, RAIL[0], x + 0.08, stripes[-1] + 0.08)
 
 
@@ -561,9 +564,9 @@ def build(name, folder, order, row=False, bus=False, drain_labels=True):
     layout.dbu = 0.001
     top = layout.create_cell(name)
     devices = {} if not row else {
-        "switch_msb": layout.create_cell("nmos", "SG13_dev", {"w": "8u", "l": "0.13u", "ng": 8}),
-        "switch_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "0.13u", "ng": 1}),
-        "dummy_lsb":  layout.create_cell("nmos", "SG13_dev", {"w": "7u", "l": "0.13u", "ng": 7}),
+        "switch_msb": layout.create_cell("nmos", "SG13_dev", {"w": f"{MSB_FINGERS}u", "l": f"{SWITCH_L}u", "ng": MSB_FINGERS}),
+        "switch_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "1u", "l": f"{SWITCH_L}u", "ng": 1}),
+        "dummy_lsb":  layout.create_cell("nmos", "SG13_dev", {"w": f"{DUMMY_FINGERS}u", "l": f"{SWITCH_L}u", "ng": DUMMY_FINGERS}),
         "cascode_msb": layout.create_cell("nmos", "SG13_dev", {"w": "16u", "l": "0.5u", "ng": 8}),
         "cascode_lsb": layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.5u", "ng": 1}),
         "tap":        layout.create_cell("ptap1", "SG13_dev", {"w": "3u", "l": "0.3u"}),

@@ -22,9 +22,9 @@ from gen_top import LSB_CELLS, cells, row_instance, row_nets, wrap
 ROOT = Path(__file__).resolve().parent.parent
 RULE = "* " + "-" * 76
 
-LSB_SWITCH = "w=1u  l=0.13u  ng=1"
-LSB_DUMMY = "w=7u  l=0.13u  ng=7"
-MSB_SWITCH = "w=8u  l=0.13u  ng=8"
+LSB_SWITCH = "w=1u  l=0.26u  ng=1"
+LSB_DUMMY = "w=3u  l=0.26u  ng=3"
+MSB_SWITCH = "w=4u  l=0.26u  ng=4"
 LSB_CASCODE = "w=2u  l=0.5u   ng=1"
 MSB_CASCODE = "w=16u  l=0.5u  ng=8"
 
@@ -47,11 +47,11 @@ def switch_row():
         if kind == "L":
             lines += [
                 f"xswitch_p{tag:<4} {outp:<7} {gp:<6} {cs:<5} VSS  sg13_lv_nmos  {LSB_SWITCH}"
-                + ("  $ Vov 30 to 60 mV at 4 uA, least drain load" if first else ""),
+                + ("  $ twice the 0.13u length halves the charge that follows the drain" if first else ""),
                 f"xswitch_n{tag:<4} {outn:<7} {gn:<6} {cs:<5} VSS  sg13_lv_nmos  {LSB_SWITCH}"
                 + ("  $ same finger as the P side" if first else ""),
                 f"xdummy_p{tag:<5} VSS     {gp:<6} VSS   VSS  sg13_lv_nmos  {LSB_DUMMY}"
-                + ("  $ seven fingers give GP the MSB pair's gate load" if first else ""),
+                + ("  $ three fingers give GP the MSB pair's gate load" if first else ""),
                 f"xdummy_n{tag:<5} VSS     {gn:<6} VSS   VSS  sg13_lv_nmos  {LSB_DUMMY}"
                 + ("  $ and GN the same" if first else ""),
                 f"xcascode_{tag:<4} {cs:<7} VBC    {cell:<5} VSS  sg13_lv_nmos  {LSB_CASCODE}"
@@ -60,7 +60,7 @@ def switch_row():
         else:
             lines += [
                 f"xswitch_p{tag:<4} {outp:<7} {gp:<6} {cs:<5} VSS  sg13_lv_nmos  {MSB_SWITCH}"
-                + ("  $ eight LSB fingers, same density and Vgs at 32 uA" if first else ""),
+                + ("  $ half the 0.13u pair's width at twice its length keeps its gate area" if first else ""),
                 f"xswitch_n{tag:<4} {outn:<7} {gn:<6} {cs:<5} VSS  sg13_lv_nmos  {MSB_SWITCH}"
                 + ("  $ same as the P side" if first else ""),
                 f"xcascode_{tag:<4} {cs:<7} VBC    {cell:<5} VSS  sg13_lv_nmos  {MSB_CASCODE}"

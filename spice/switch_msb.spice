@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
-* switch_msb.spice    eight-finger NMOS current switch pair
+* switch_msb.spice    four-finger NMOS current switch pair
 * ----------------------------------------------------------------------------
 
 .subckt switch_msb CS GP GN OUTP OUTN VSS
 
 * steering pair
-xswitch_p  OUTP  GP  CS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8  $ eight LSB fingers, same density and Vgs at 32 uA
-xswitch_n  OUTN  GN  CS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8  $ same as xswitch_p
+xswitch_p  OUTP  GP  CS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4  $ half the 0.13u pair's width at twice its length keeps its gate area
+xswitch_n  OUTN  GN  CS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4  $ same as xswitch_p
 
 .ends switch_msb

@@ -280,79 +280,79 @@ xcwn38  GN38  VSS  cparasitic  c=8f
 * ----------------------------------------------------------------------------
 * Gate loads, cells 2 to 37
 * ----------------------------------------------------------------------------
-* Eight fingers with drain, source and bulk on VSS, as the LSB dummies.
-xglp2   VSS  GP2   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln2   VSS  GN2   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp3   VSS  GP3   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln3   VSS  GN3   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp4   VSS  GP4   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln4   VSS  GN4   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp5   VSS  GP5   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln5   VSS  GN5   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp6   VSS  GP6   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln6   VSS  GN6   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp7   VSS  GP7   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln7   VSS  GN7   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp8   VSS  GP8   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln8   VSS  GN8   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp9   VSS  GP9   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln9   VSS  GN9   VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp10  VSS  GP10  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln10  VSS  GN10  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp11  VSS  GP11  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln11  VSS  GN11  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp12  VSS  GP12  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln12  VSS  GN12  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp13  VSS  GP13  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln13  VSS  GN13  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp14  VSS  GP14  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln14  VSS  GN14  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp15  VSS  GP15  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln15  VSS  GN15  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp16  VSS  GP16  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln16  VSS  GN16  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp17  VSS  GP17  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln17  VSS  GN17  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp18  VSS  GP18  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln18  VSS  GN18  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp19  VSS  GP19  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln19  VSS  GN19  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp20  VSS  GP20  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln20  VSS  GN20  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp21  VSS  GP21  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln21  VSS  GN21  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp22  VSS  GP22  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln22  VSS  GN22  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp23  VSS  GP23  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln23  VSS  GN23  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp24  VSS  GP24  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln24  VSS  GN24  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp25  VSS  GP25  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln25  VSS  GN25  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp26  VSS  GP26  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln26  VSS  GN26  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp27  VSS  GP27  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln27  VSS  GN27  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp28  VSS  GP28  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln28  VSS  GN28  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp29  VSS  GP29  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln29  VSS  GN29  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp30  VSS  GP30  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln30  VSS  GN30  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp31  VSS  GP31  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln31  VSS  GN31  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp32  VSS  GP32  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln32  VSS  GN32  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp33  VSS  GP33  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln33  VSS  GN33  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp34  VSS  GP34  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln34  VSS  GN34  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp35  VSS  GP35  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln35  VSS  GN35  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp36  VSS  GP36  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln36  VSS  GN36  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xglp37  VSS  GP37  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
-xgln37  VSS  GN37  VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=8
+* Four fingers with drain, source and bulk on VSS, as the LSB dummies.
+xglp2   VSS  GP2   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln2   VSS  GN2   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp3   VSS  GP3   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln3   VSS  GN3   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp4   VSS  GP4   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln4   VSS  GN4   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp5   VSS  GP5   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln5   VSS  GN5   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp6   VSS  GP6   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln6   VSS  GN6   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp7   VSS  GP7   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln7   VSS  GN7   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp8   VSS  GP8   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln8   VSS  GN8   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp9   VSS  GP9   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln9   VSS  GN9   VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp10  VSS  GP10  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln10  VSS  GN10  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp11  VSS  GP11  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln11  VSS  GN11  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp12  VSS  GP12  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln12  VSS  GN12  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp13  VSS  GP13  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln13  VSS  GN13  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp14  VSS  GP14  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln14  VSS  GN14  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp15  VSS  GP15  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln15  VSS  GN15  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp16  VSS  GP16  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln16  VSS  GN16  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp17  VSS  GP17  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln17  VSS  GN17  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp18  VSS  GP18  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln18  VSS  GN18  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp19  VSS  GP19  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln19  VSS  GN19  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp20  VSS  GP20  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln20  VSS  GN20  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp21  VSS  GP21  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln21  VSS  GN21  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp22  VSS  GP22  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln22  VSS  GN22  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp23  VSS  GP23  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln23  VSS  GN23  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp24  VSS  GP24  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln24  VSS  GN24  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp25  VSS  GP25  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln25  VSS  GN25  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp26  VSS  GP26  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln26  VSS  GN26  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp27  VSS  GP27  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln27  VSS  GN27  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp28  VSS  GP28  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln28  VSS  GN28  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp29  VSS  GP29  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln29  VSS  GN29  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp30  VSS  GP30  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln30  VSS  GN30  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp31  VSS  GP31  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln31  VSS  GN31  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp32  VSS  GP32  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln32  VSS  GN32  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp33  VSS  GP33  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln33  VSS  GN33  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp34  VSS  GP34  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln34  VSS  GN34  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp35  VSS  GP35  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln35  VSS  GN35  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp36  VSS  GP36  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln36  VSS  GN36  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xglp37  VSS  GP37  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
+xgln37  VSS  GN37  VSS  VSS  sg13_lv_nmos  w=4u  l=0.26u  ng=4
 
 * ----------------------------------------------------------------------------
 * Sink bias
