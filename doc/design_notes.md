@@ -124,3 +124,33 @@ Figures of this section were simulated on 2026-12-24 and 2026-12-25 at tt, unles
 3. **Gate lines coupled to their own drains.** After the shield the boundary glitch area was still 1.044 pV*s at ff_hot, over the 1 pV*s stretch limit, against 0.679 in C4. Moving each class of the row's gate-line capacitors to VSS in turn (glitch deck at ff_hot): all gate couplings 0.686 pV*s, the gate-to-drain couplings alone 0.713, the gate-to-gate ones alone 1.009, the gate-to-cell ones alone 1.053, an extra 2.65 fF on each gate line 1.041, and the kit's estimated fringe put back (pre_layout=1) 1.037. A switching pair puts (a - b) times the gate swing into each output through its wiring, where a is a gate line's coupling to its own drain (0.186 fF) and b to the other drain of its pair (0.051 fF). Fix: each gate line gets a short Metal4 run beside the neighbouring tile's riser of the other output, so that a and b are equal within 0.014 fF on every line (the row ends get a drain stub in place of the missing neighbour). The glitch areas became 0.624, 0.716 and 0.541 pV*s (boundary) and 0.312, 0.318 and 0.302 pV*s (midscale) at tt, ff_hot and ss_cold, settling 2.432, 2.358 and 2.501 ns, and the kick 88.3, 94.0 and 78.1 mV (`signoff sim signoff/lodrivesegdac.toml glitch fullscale --corner tt,ff_hot,ss_cold` on the committed layout). Each gate line now carries 5.81 fF of wiring.
 4. **Extracted areas change the mismatch draws.** The timing run at tt, seed 1, gave msb_skew_ps -18.7 ps with the first merged row against +2.58 ps with the schematic pairs. The same deck with the row's capacitors removed and the estimated loads back gave -18.4 ps, and with the diffusion areas also left off the instances +2.585 ps. The kit's device takes another branch when ad and as are given, and ngspice then draws other mismatch values for the same seed. The distribution is the same, but a before-and-after comparison at a fixed seed is lost. Fix: scripts/merge_fingers.py leaves the areas for the kit to compute wherever they equal its formula within 1 %, which every switch does, and on the gate-load dummies, whose drain, source and bulk are one net. msb_skew_ps then read 4.94 and 3.45 ps at seeds 1 and 2 with the shielded row, against 2.58 and 3.87 ps (sfdr bench, `signoff sim ... sfdr --corner tt --samples 2`).
 5. **Settling slower with the drawn row.** Settling rose from 2.109 to 2.432 ns at tt and from 1.915 to 2.501 ns at ss_cold. Of the 0.32 ns at tt, the extracted devices without the kit's fringe estimate give 0.15 ns (entry 2), and the rest comes from the gate lines' remaining couplings (0.184 fF to the partner and 0.3 fF to the neighbouring pair's gate). It is accepted, because settling keeps 0.5 ns inside the 3.0 ns limit at every corner.
+
+## 10. Cause of the on-off shift
+
+Figures of this section were simulated on 2026-12-25 by hand with `ngspice -b`, in a cut copy of the timing run that the sfdr bench writes (block_timing at ss_cold, extracted array and row, schematic latch, driver, clock tree and decoder output cells). The copy stops at 32.1 ns, after the MSB on step at 22 ns and the off step at 27 ns, saves every node of the 31 MSB latches and drivers, and reads msb_skew_ps by area as the timing run does. It gave 6.13 and 4.41 ps at seeds 1 and 2, against 6.03 and 4.46 ps from the uncut run (`signoff sim build/scratch_a.toml sfdr --corner ss_cold --samples 2`). A stage's own on-off difference is the 50 % crossing of its edge at the on step less that of the edge before it, taken again at the off step, and the difference of the two is averaged over the 31 cells. Each MSB cell's on step passes SETB, Q, QB, GP, GPI, GPS and GN, and its off step RSTB, QB, Q, GN, GNI, GNS and GP.
+
+1. **Mismatch sizes set after the kit's include take effect.** The kit draws each device's mismatch with agauss from the global parameters sg13g2_lv_nmos_delvto_mm, _factuo_mm, _dw_mm and _dl_mm and their pmos twins. A `.param` line after the `.lib` line replaces them, and every size scaled by s keeps the same normal draws. In a deck of four devices at ss, -40 C, seed 1, a 0.3u/0.13u NMOS carried 1.4547 uA at s = 0 and 1.1916, 0.9649 and 0.6074 uA at s = 0.5, 1 and 2.
+2. **mm_ok=0 moves every later draw.** With mm_ok=0 on the first of the four devices, the second device drew the values of the first (0.9649 uA in both decks) and each later device moved on by one. A mismatch size of zero does the same, because ngspice then skips the draw, while a size of 1e-6 of the kit's keeps every later draw. The runs of section 8, entry 13, therefore compared other draws of every later block, and their shares do not measure the blocks. The runs below that hold one block's mismatch give the other blocks renamed copies of the kit's lv MOS subcircuits whose sizes are scaled by 1e-6.
+3. **The slave's second output moves the mean.** The mean own on-off difference of each stage at ss_cold, seed 1, is listed below.
+
+    | Case | SETB | first output | second output | make gate | sense 1 | sense 2 | crossing | msb_skew_ps |
+    |---|---|---|---|---|---|---|---|---|
+    | s = 0 | +0.27 | +1.19 | +0.41 | -0.37 | +0.11 | -0.60 | +1.32 | +1.09 |
+    | s = 1 | +0.42 | +0.82 | +4.04 | -0.15 | +0.89 | +0.15 | +5.91 | +6.13 |
+    | slave alone, s = 1 | +0.21 | +0.78 | +3.03 | -0.08 | -0.19 | +0.17 | +3.84 | +3.36 |
+    | local clock, master and set and reset gates alone | +0.54 | +1.13 | +3.08 | -0.07 | -0.03 | -0.08 | +4.56 | +4.03 |
+    | decoder output cells alone | +0.24 | +1.27 | +0.29 | -0.36 | +0.15 | -0.47 | +1.32 | +1.02 |
+
+    The crossing column is the mean on-less-off difference of the gate crossings (ps, sigma over the cells 5.84 ps at s = 1). Of its 4.6 ps shift, 3.6 ps arises at the slave's second output (QB falling after Q at the on step, Q falling after QB at the off step). Every other stage stays within 0.8 ps of its nominal figure, so neither the slope of an earlier edge nor the break gate's wait for its partner moves the mean. The decoder output cells, shared by 15 latches each, leave the nominal figure, and the set gate's kick on M (the data line of half A rose 38 mV above the decoder supply at the CK edge in every case) shows only in the SETB and first-output stages, which do not move.
+4. **Growth with the size of the mismatch.** The figures at seeds 1 and 2 for every size scaled by s are listed below (second-output stage, mean crossing difference and msb_skew_ps, in ps).
+
+    | s | Seed 1 | Seed 2 |
+    |---|---|---|
+    | 0 | +0.41, +1.32, +1.09 | +0.41, +1.32, +1.09 |
+    | 0.5 | +3.12, +4.44, +4.24 | +2.35, +3.21, +3.72 |
+    | 1 | +4.04, +5.91, +6.13 | +2.44, +3.06, +4.41 |
+    | 1.5 | +3.45, +5.29, +5.94 | +2.48, +2.41, +4.55 |
+    | 2 | +3.32, +5.70, +6.82 | +2.53, +2.22, +5.44 |
+
+    The shift is neither linear nor quadratic in s. It appears whole at half the kit's mismatch and then stays, while the spread of the second-output stage over the cells grows in proportion (3.3 to 5.2 ps at seed 1). A step of that kind follows a state that the draws switch, not the size of a delay.
+5. **Cause: a floating node in the slave's pull-down stack.** QB = NAND(RSTB, Q) had RSTB on the NMOS next to QB and Q on the NMOS next to VSS, and Q = NAND(SETB, QB) the mirror image. While a cell is off, Q is low and the stack node QBX is cut off from VSS, and it rests where the leakage of the two devices leaves it. At the on step, QB cannot fall until the Q device has discharged QBX as well. Before the on step QBX sat at 0.651 V in every cell without mismatch, and with mismatch at 0.64 to 0.65 V in some cells and 0.89 to 0.92 V in the others: 14, 16, 17 and 20 of 31 at s = 0.5, 1, 1.5 and 2 (seed 2), and 16 of 31 with the front blocks' mismatch alone. Which level a cell takes is set by currents of a few pA and changes with draws anywhere in the latch. The cells at 0.9 V took 83 to 88 ps from Q to QB, those at 0.65 V 76 to 81 ps (seed 1). The mirror node QX before the off step had been charged only 2.5 ns earlier, when SETB returned high, and sat at 0.60 to 0.63 V in every cell. The timing run holds the MSB cells off from power-up to the on step, so every on step starts from the leakage level and every off step from a fresh one. With one on and off cycle of the MSB segment 5 ns before the measured steps, which leaves QBX at 0.62 V in every cell, the second-output stage gave -0.60 ps against -0.34 ps without mismatch, the crossing +0.98 ps against +0.63 ps, and msb_skew_ps +1.41 ps against +0.43 ps (seed 1). The same memory acts in the whole DAC, where a cell's on step comes later the longer it has been held off.
