@@ -52,12 +52,19 @@ xrtd   RSTB MB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 * which change only with the data. SETB and RSTB return high on every
 * falling CK edge, and driving the gates from them pushed GP and GN 40 mV
 * above DVDD through the pull-up's gate-drain capacitance.
-xqn1   Q    SETB QX    VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1    $ Q and QB each carry a 3u driver input
-xqn2   QX   QB   VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+*
+* The partner output sits next to the output in each pull-down stack, and
+* the set or reset input, high while the latch holds, ties the stack node
+* to VSS. With the order reversed that node floated in a cell held off and
+* leaked up to 0.65 or 0.90 V by the cell's draws, so the second output
+* fell up to 8 ps later at an on step than at an off step (design notes,
+* section 10).
+xqn1   Q    QB   QX    VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1    $ Q and QB each carry a 3u driver input
+xqn2   QX   SETB VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
 xqp1   Q    SETB DVDD  DVDD  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
 xqp2   Q    QB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1    $ only holds Q high once SETB returns
-xbn1   QB   RSTB QBX   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
-xbn2   QBX  Q    VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+xbn1   QB   Q    QBX   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+xbn2   QBX  RSTB VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
 xbp1   QB   RSTB DVDD  DVDD  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
 xbp2   QB   Q    DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 
