@@ -126,6 +126,7 @@ Figures of this section were simulated on 2026-12-24 and 2026-12-25 at tt, unles
 3. **Gate lines coupled to their own drains.** After the shield the boundary glitch area was still 1.044 pV*s at ff_hot, over the 1 pV*s stretch limit, against 0.679 in C4. Moving each class of the row's gate-line capacitors to VSS in turn (glitch deck at ff_hot): all gate couplings 0.686 pV*s, the gate-to-drain couplings alone 0.713, the gate-to-gate ones alone 1.009, the gate-to-cell ones alone 1.053, an extra 2.65 fF on each gate line 1.041, and the kit's estimated fringe put back (pre_layout=1) 1.037. A switching pair puts (a - b) times the gate swing into each output through its wiring, where a is a gate line's coupling to its own drain (0.186 fF) and b to the other drain of its pair (0.051 fF). Fix: each gate line gets a short Metal4 run beside the neighbouring tile's riser of the other output, so that a and b are equal within 0.014 fF on every line (the row ends get a drain stub in place of the missing neighbour). The glitch areas became 0.624, 0.716 and 0.541 pV*s (boundary) and 0.312, 0.318 and 0.302 pV*s (midscale) at tt, ff_hot and ss_cold, settling 2.432, 2.358 and 2.501 ns, and the kick 88.3, 94.0 and 78.1 mV (`signoff sim signoff/lodrivesegdac.toml glitch fullscale --corner tt,ff_hot,ss_cold` on the committed layout). Each gate line now carries 5.81 fF of wiring.
 4. **Extracted areas change the mismatch draws.** The timing run at tt, seed 1, gave msb_skew_ps -18.7 ps with the first merged row against +2.58 ps with the schematic pairs. The same deck with the row's capacitors removed and the estimated loads back gave -18.4 ps, and with the diffusion areas also left off the instances +2.585 ps. The kit's device takes another branch when ad and as are given, and ngspice then draws other mismatch values for the same seed. The distribution is the same, but a before-and-after comparison at a fixed seed is lost. Fix: scripts/merge_fingers.py leaves the areas for the kit to compute wherever they equal its formula within 1 %, which every switch does, and on the gate-load dummies, whose drain, source and bulk are one net. msb_skew_ps then read 4.94 and 3.45 ps at seeds 1 and 2 with the shielded row, against 2.58 and 3.87 ps (sfdr bench, `signoff sim ... sfdr --corner tt --samples 2`).
 5. **Settling slower with the drawn row.** Settling rose from 2.109 to 2.432 ns at tt and from 1.915 to 2.501 ns at ss_cold. Of the 0.32 ns at tt, the extracted devices without the kit's fringe estimate give 0.15 ns (entry 2), and the rest comes from the gate lines' remaining couplings (0.184 fF to the partner and 0.3 fF to the neighbouring pair's gate). It is accepted, because settling keeps 0.5 ns inside the 3.0 ns limit at every corner.
+6. **Common-source charge over the DWA mode's budget (2026-12-25).** The charge that an output draws per volt from an MSB cell that is on in it, less that from a cell that is off in it, measured directly on the static circuit (section 7, entry 8), was 2.31, 1.35 and 3.04 fF at tt, ss_cold and ff_hot with the 8u/0.13u pair, against the 2.1 fF that keeps the DWA mode's low-band gain. The common source follows the on-side drain by k = 0.071 at tt and 0.089 at ff_hot, through the short switch's drain-induced barrier lowering, and carries 32 to 36 fF, of which 5.6 fF is wiring. Fix: each switch is twice as long at half the width, 4u/0.26u in four fingers for an MSB pair and 1u/0.26u with three dummy fingers of the same size on each LSB gate, so every gate keeps the old gate area and load. k fell to 0.053, 0.041 and 0.064 and the measured term to 1.21, 0.72 and 1.70 fF. layout/switch_row.py draws the new fingers in the same tiles (finger pitch 0.64 um against 0.51 um), so the row keeps its 143.1 by 31.5 um, and the common source's wiring fell from 5.63 to 3.87 fF. DRC and LVS pass and row_tau_match gave 0.119 % at its worst corner (`signoff run signoff/switch_row.toml`). The lowest headroom margins over the corners and their crossing rows moved from 44.1, 67.8 and 202.9 mV to 45.1 mV (sink), 88.5 mV (cascode, ss_cold at 85 C and 1.08 V) and 138.1 mV (switch, ff_hot with AVDD at 1.08 V and DVDD at 1.32 V), because the longer switch needs more Vgs (`signoff sim` of the headroom bench at the three corners and at the three crossing conditions). The gate lines' coupling to their own and the other output now differs by up to 0.059 fF on an LSB line (0.017 fF before), since the shorter devices moved the drain stripes under the unchanged gate stubs.
 
 ## 10. Cause of the on-off shift
 
