@@ -17,8 +17,10 @@ levels. The dwa bench compares the same levels over the dwa sequence with
 the MSB lines rotated. The model gives every MSB cell one delay for each
 direction and one ramp, and draws each MSB cell's common-source charge from
 its output, so its DWA record carries the cells' mismatch but not their
-skew. Figures are printed as "name = value"; anything that fails prints no
-figure and exits with status 2.
+skew. The sfdr bench also holds every code for 32 cycles in DWA mode and
+reads the INL and DNL of each code's last 31 cycles, one whole turn of the
+pointer. Figures are printed as "name = value"; anything that fails prints
+no figure and exits with status 2.
 """
 
 import math
@@ -512,6 +514,63 @@ def held_power(time, psupply, codes, modes):
 
 
 # ----------------------------------------------------------------------------
+# DWA average and low-band error
+# ----------------------------------------------------------------------------
+
+# One cycle that steps from the code before, then one whole turn of the pointer
+DWA_HOLD_CYCLES = model.MSB_CELLS + 1
+
+
+def dwa_hold_codes(hold=DWA_HOLD_CYCLES):
+    """Every code from 0 to 255, each held for hold cycles."""
+    return [code for code in range(256) for _ in range(hold)]
+
+
+def dwa_hold_averages(levels, hold=DWA_HOLD_CYCLES):
+    """Mean of each code's last 31 period averages, over which every MSB cell is on exactly n times.
+
+    The first cycles of a code also move the cells of the step from the code
+    before, so they are left out.
+    """
+    if hold <= model.MSB_CELLS:
+        raise BenchError(f"a hold of {hold} cycles has no {model.MSB_CELLS} cycles after its step")
+    try:
+        (levels,) = checked((levels,), 256 * hold)
+    except (TypeError, ValueError):
+        raise BenchError("the held-code record holds a value that is not a number")
+    return levels.reshape(256, hold)[:, -model.MSB_CELLS:].mean(axis=1)
+
+
+def dwa_average_linearity(averages):
+    """Worst INL and DNL of the 256 held-code averages, in LSB of their own endpoint line."""
+    (averages,) = checked((averages,), 256)
+    try:
+        integral, differential = inl.endpoint_profile(averages)
+    except inl.BadRecord as error:
+        raise BenchError(f"the DWA averages: {error}")
+    inl_lsb, inl_code = inl.worst(integral)
+    dnl_lsb, dnl_step = inl.worst(differential)
+    return {"dwa_avg_inl_lsb": inl_lsb, "dwa_avg_dnl_lsb": dnl_lsb,
+            "dwa_avg_inl_code": inl_code, "dwa_avg_dnl_code": dnl_step + 1}
+
+
+def mean_step_delay_ns(parameters):
+    """Delay of the model's output step read by its area, averaged over both edges and weighted by current.
+
+    Each cell's ramp is centred on its delay, and the load adds its time
+    constant to the step's area.
+    """
+    weights, delays = [], []
+    for kind, names in (("lsb", model.CURRENTS[:model.LSB_CELLS]), ("msb", model.CURRENTS[model.LSB_CELLS:])):
+        weights.append(sum(parameters[name] for name in names))
+        delays.append((parameters[f"{kind}_on_delay_ns"] + parameters[f"{kind}_off_delay_ns"]) / 2)
+    delay = np.dot(weights, delays) / sum(weights) + parameters["r_load_ohm"] * parameters["c_load_f"] * 1e9
+    if not (math.isfinite(delay) and 0 < delay < stimulus.PERIOD_NS):
+        raise BenchError(f"the model's mean step delay of {delay:g} ns does not lie within one period")
+    return float(delay)
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -539,15 +598,28 @@ def bench_sfdr(folder, env):
     parameters, block = block_parameters(folder, env)
     tone = model.sfdr_codes()
     low_tone = model.sfdr_codes(cycles=sfdr.LOW_CYCLES)
+    low_plain = model_record(parameters, low_tone, folder, "average", "sfdr_low")
+    low_dwa = model_record(parameters, low_tone, folder, "average", "sfdr_low_dwa", dwa_en=1)
+    # The schedule's zero cycles put code 0 ahead of each record
+    delay = mean_step_delay_ns(parameters) / stimulus.PERIOD_NS
     result = {
         "sfdr_dbc": sfdr.sfdr_dbc(model_record(parameters, tone, folder, "average"), sfdr.CYCLES),
         "sfdr_dwa_dbc": sfdr.sfdr_dbc(
             model_record(parameters, tone, folder, "average", "sfdr_dwa", dwa_en=1), sfdr.CYCLES),
-        "sfdr_low_dbc": sfdr.low_band_dbc(
-            model_record(parameters, low_tone, folder, "average", "sfdr_low")),
-        "sfdr_low_dwa_dbc": sfdr.low_band_dbc(
-            model_record(parameters, low_tone, folder, "average", "sfdr_low_dwa", dwa_en=1)),
+        "sfdr_low_dbc": sfdr.low_band_dbc(low_plain),
+        "sfdr_low_dwa_dbc": sfdr.low_band_dbc(low_dwa),
+        "sfdr_err_low_dbc": sfdr.error_low_dbc(low_plain, low_tone, delay, before=0),
+        "sfdr_err_low_dwa_dbc": sfdr.error_low_dbc(low_dwa, low_tone, delay, before=0),
     }
+
+    # Held codes in DWA mode, with the static figures of the same currents beside them
+    held = model_record(parameters, dwa_hold_codes(), folder, "average", "dwa_hold", dwa_en=1)
+    result.update(dwa_average_linearity(dwa_hold_averages(held)))
+    lsb = np.array([parameters[name] for name in model.CURRENTS[:model.LSB_CELLS]])
+    msb = np.array([parameters[name] for name in model.CURRENTS[model.LSB_CELLS:]])
+    static = inl.linearity(lsb, msb)
+    result.update({name: static[name] for name in ("inl_lsb", "dnl_lsb", "dwa_static_inl_lsb")})
+    result["mean_step_delay_ns"] = delay * stimulus.PERIOD_NS
     result.update({name: parameters[name] for name in TIMING})
     result.update(block)
     return result

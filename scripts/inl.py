@@ -66,28 +66,59 @@ def transfer(lsb, msb):
     return np.array([msb_sums[code >> 3] + lsb_sums[code & 7] for code in range(256)])
 
 
+def dwa_transfer(lsb, msb):
+    """Output current at every code averaged over 31 held cycles in DWA mode with ideal timing.
+
+    The pointer moves by n modulo 31, a prime, so each MSB cell is on n times
+    in 31 cycles and the MSB segment gives n mean cells. The LSB segment is
+    not rotated.
+    """
+    lsb_sums = np.concatenate([[0.0], np.cumsum(lsb)])
+    mean_msb = float(np.mean(msb))
+    return np.array([(code >> 3) * mean_msb + lsb_sums[code & 7] for code in range(256)])
+
+
+def endpoint_profile(levels):
+    """INL at every code and DNL at every step of a 256-code transfer, in LSB of its own endpoint line."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (256,):
+        raise BadRecord(f"a transfer holds {levels.size} levels, not 256")
+    if not np.all(np.isfinite(levels)):
+        raise BadRecord("a transfer holds a level that is not a finite number")
+    step = (levels[255] - levels[0]) / 255
+    if not step > 0:
+        raise BadRecord("the transfer does not rise from code 0 to code 255")
+    inl = (levels - levels[0]) / step - np.arange(256)
+    return inl, np.diff(levels) / step - 1
+
+
 def profile(lsb, msb):
     """INL at every code and DNL at every step, in LSB, against the endpoint line."""
     current = transfer(lsb, msb)
-    step = current[255] / 255
-    if step <= 0:
+    if not current[255] > 0:
         raise BadRecord("the full-scale current is not positive")
-    inl = (current - current[0]) / step - np.arange(256)
-    steps = np.diff(current) / step
-    return inl, steps - 1
+    return endpoint_profile(current)
+
+
+def worst(values):
+    """Largest magnitude and where it lies."""
+    index = int(np.argmax(np.abs(values)))
+    return float(abs(values[index])), index
 
 
 def linearity(lsb, msb):
     current = transfer(lsb, msb)
     inl, dnl = profile(lsb, msb)
     steps = dnl + 1
+    dwa_inl, _ = endpoint_profile(dwa_transfer(lsb, msb))
     return {
-        "inl_lsb": float(np.max(np.abs(inl))),
-        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": worst(inl)[0],
+        "dnl_lsb": worst(dnl)[0],
+        "dwa_static_inl_lsb": worst(dwa_inl)[0],
         "min_step_lsb": float(np.min(steps)),
         "fs_current_ma": float(current[255] * 1e3),
-        "inl_code": int(np.argmax(np.abs(inl))),
-        "dnl_code": int(np.argmax(np.abs(dnl)) + 1),
+        "inl_code": worst(inl)[1],
+        "dnl_code": worst(dnl)[1] + 1,
     }
 
 

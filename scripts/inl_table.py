@@ -3,7 +3,8 @@
 # inl_table.py    worst static linearity per corner from mismatch runs
 # ----------------------------------------------------------------------------
 """Reads every run.log of the mismatch bench under a folder and tabulates
-INL, DNL, smallest step and full scale per corner, with numpy.
+INL, DNL, the DWA mode's static INL bound, smallest step and full scale per
+corner, with numpy.
 
     inl_table.py FOLDER
 """
@@ -32,9 +33,11 @@ def main(argv):
             print(f"inl_table: {log}: {error}", file=sys.stderr)
             return 2
         corners.setdefault(corner, []).append(figures)
-    print(f"{'corner':<10} {'runs':>4} {'INL LSB':>8} {'DNL LSB':>8} {'min step':>9} {'FS min mA':>10} {'FS max mA':>10}")
+    print(f"{'corner':<10} {'runs':>4} {'INL LSB':>8} {'DNL LSB':>8} {'DWA INL':>8} {'min step':>9} "
+          f"{'FS min mA':>10} {'FS max mA':>10}")
     for corner, runs in corners.items():
-        print(f"{corner:<10} {len(runs):>4} {max(r['inl_lsb'] for r in runs):>8.3f} {max(r['dnl_lsb'] for r in runs):>8.3f} "
+        print(f"{corner:<10} {len(runs):>4} {max(r['inl_lsb'] for r in runs):>8.3f} "
+              f"{max(r['dnl_lsb'] for r in runs):>8.3f} {max(r['dwa_static_inl_lsb'] for r in runs):>8.3f} "
               f"{min(r['min_step_lsb'] for r in runs):>9.3f} {min(r['fs_current_ma'] for r in runs):>10.4f} "
               f"{max(r['fs_current_ma'] for r in runs):>10.4f}")
     return 0

@@ -16,7 +16,9 @@ bin is not the fundamental.
 
 The low tone of the DWA comparison is read only from DC up to LOW_BAND_HZ,
 where first-order shaping lowers the cells' mismatch error; everything above
-that band is left out of its figure.
+that band is left out of its figure. Its error record, the record less the
+ideal 8-bit record delayed by the DAC's mean step delay, is read over the
+same band against the tone.
 """
 
 import argparse
@@ -74,6 +76,48 @@ def band_bin(length, band_hz=LOW_BAND_HZ, rate_hz=RATE_HZ):
 def low_band_dbc(record, cycles=LOW_CYCLES):
     """SFDR of the low tone, with spurs read from bin 1 up to LOW_BAND_HZ only."""
     return sfdr_dbc(record, cycles, band_bin(len(record)))
+
+
+def delayed_ideal(codes, delay_periods, before=None):
+    """Period averages of an ideal DAC whose every step comes delay_periods of a period after its edge.
+
+    The first code steps from before, or from the last code when before is
+    None, as in a periodic record.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise BadRecord("the codes must be one row of finite numbers")
+    if not (math.isfinite(delay_periods) and 0 <= delay_periods < 1):
+        raise BadRecord(f"a step delay of {delay_periods} periods does not lie within one period")
+    previous = np.roll(codes, 1)
+    if before is not None:
+        previous[0] = before
+    return (1 - delay_periods) * codes + delay_periods * previous
+
+
+def error_low_dbc(record, codes, delay_periods, before=None, cycles=LOW_CYCLES):
+    """Largest bin of the record's error from bin 1 up to LOW_BAND_HZ against the tone, in dB.
+
+    The error is the record less the delayed ideal record scaled to it by a
+    least-squares gain and offset, which act on DC and the tone's bin and
+    only faintly elsewhere. Both bins are left out of the reading, so the
+    figure is negative by the error's level below the tone.
+    """
+    record = np.asarray(record, dtype=float)
+    top = band_bin(len(record))
+    sfdr_dbc(record, cycles, top)
+    ideal = delayed_ideal(codes, delay_periods, before)
+    if ideal.shape != record.shape:
+        raise BadRecord(f"{ideal.size} codes for a record of {record.size} samples")
+    basis = np.column_stack([ideal, np.ones_like(ideal)])
+    fit, *_ = np.linalg.lstsq(basis, record, rcond=None)
+    if not fit[0] > 0:
+        raise BadRecord(f"the record does not rise with the code: gain {fit[0]:.4g} a code")
+    error = amplitudes(record - basis @ fit)
+    worst = np.delete(error[1:top + 1], cycles - 1).max()
+    if not worst > 0:
+        raise BadRecord("the record equals the ideal record exactly, so its error has no level")
+    return 20 * math.log10(worst / amplitudes(record)[cycles])
 
 
 def read_record(path, length):

@@ -94,6 +94,14 @@ def test_script_prints_figures(tmp_path):
     assert "inl_lsb = " in done.stdout and "fs_current_ma = 1.02" in done.stdout
 
 
+def test_script_prints_the_dwa_static_bound(tmp_path):
+    lsb, msb = ideal()
+    lsb[0] *= 1.1
+    done = run(tmp_path, record(lsb, msb))
+    assert done.returncode == 0
+    assert f"dwa_static_inl_lsb = {25.4 / 255.1:.6g}\n" in done.stdout
+
+
 def test_missing_cell_fails(tmp_path):
     text = "\n".join(line for line in record(*ideal()).splitlines() if "vom17)" not in line)
     done = run(tmp_path, text)
@@ -115,3 +123,22 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.log")], capture_output=True, text=True)
     assert done.returncode != 0 and " = " not in done.stdout
+
+
+# Per-corner table
+
+def test_table_takes_the_worst_dwa_bound_of_each_corner(tmp_path):
+    lsb, msb = ideal()
+    for corner, sample, high in (("tt", 1, 1.1), ("tt", 2, 1.05), ("ff_hot", 1, 1.02)):
+        folder = tmp_path / "spec" / "mismatch" / f"{corner}_sample_{sample}"
+        folder.mkdir(parents=True)
+        cells = lsb.copy()
+        cells[0] *= high
+        (folder / "run.log").write_text(record(cells, msb))
+    table = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "inl_table.py"
+    done = subprocess.run([sys.executable, str(table), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0
+    rows = {line.split()[0]: line.split() for line in done.stdout.splitlines()[1:]}
+    assert done.stdout.split("\n")[0].split()[6:8] == ["DWA", "INL"]
+    assert float(rows["tt"][4]) == pytest.approx(25.4 / 255.1, abs=5e-4)
+    assert float(rows["ff_hot"][4]) == pytest.approx(0.02 * 254 / 255.02, abs=5e-4)
