@@ -52,6 +52,8 @@ BLOCK_TIMING = ("lsb_gate_delay_ns", "lsb_ramp_ns", "msb_gate_delay_ns", "msb_ra
                 "half_on_step_ns", "half_on_held_step_ns", "half_off_held_step_ns", "half_off_step_ns")
 # On step less off step of the whole MSB segment, and of the two halves swapping
 BLOCK_SKEW = ("msb_skew_ps", "msb_swap_skew_ps")
+# MSB common-source term of the static circuit, per cell
+BLOCK_FOLLOW = ("source_follow_f", "follow_k", "cs_total_f", "follow_cs_f")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 SUPPLY_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -170,10 +172,12 @@ def block_parameters(folder, env):
     text = simulate("block_timing", "model_timing.sp", folder, env)
     block = figures(text, BLOCK_TIMING, "block_timing")
     block.update(figures(text, BLOCK_SKEW, "block_timing", positive=False))
+    follow = figures(simulate("block_follow", "source_follow.sp", folder, env), BLOCK_FOLLOW, "block_follow")
     parameters = {"avdd_v": float(env["SIGNOFF_VDD"]), "r_load_ohm": LOAD_OHM, "c_load_f": LOAD_F}
     parameters.update({f"i_l{k}": float(value) for k, value in enumerate(lsb, start=1)})
     parameters.update({f"i_m{k}": float(value) for k, value in enumerate(msb, start=1)})
-    parameters.update(model_timing(block, parameters))
+    parameters.update(model_timing(block, parameters, follow["source_follow_f"]))
+    block.update(follow_figures(block, parameters, follow))
     return parameters, block
 
 
@@ -228,35 +232,56 @@ def follow_shift_ns(parameters, before, after):
     return -(charge[True] - charge[False]) / (2 * step) * 1e9
 
 
-def source_follow(block, parameters):
-    """msb_source_follow_f from the half steps, and each step's shift by it in ns.
+def half_steps(block, parameters):
+    """The half steps' two differences summed, in ns, and the model's shift of that sum for each farad.
 
     Each half steps once from a bare or a full segment and once beside the
     other half held on, in each direction. Both differences leave out the
-    step's own delay and keep only what the common-source charge adds.
+    step's own delay and keep what the common-source charge adds, and also
+    anything else that differs between the two halves' steps.
     """
     shift = {name: follow_shift_ns(parameters, *states) for name, states in TIMING_EDGES.items()}
     measured = ((block["half_on_held_step_ns"] - block["half_on_step_ns"])
                 + (block["half_off_step_ns"] - block["half_off_held_step_ns"]))
     per_farad = ((shift["half_on_held_step_ns"] - shift["half_on_step_ns"])
                  + (shift["half_off_step_ns"] - shift["half_off_held_step_ns"]))
+    return measured, per_farad
+
+
+def source_follow(block, parameters):
+    """The common-source charge a volt that the half steps alone give, printed beside the measured term."""
+    measured, per_farad = half_steps(block, parameters)
     follow = measured / per_farad
     if not (math.isfinite(follow) and abs(follow) < MAX_FOLLOW_F):
         raise BenchError(f"the half steps give a common-source charge of {follow:g} F a volt: {block}")
-    return follow, {name: follow * value for name, value in shift.items()}
+    return follow
 
 
-def model_timing(block, parameters, tau_ns=LOAD_OHM * LOAD_F * 1e9):
-    """Delays, ramps and common-source charge of the model from the timing run.
+def follow_figures(block, parameters, follow):
+    """The static circuit's figures with the half steps' fit, and the part of the half steps that the measured term leaves."""
+    measured, per_farad = half_steps(block, parameters)
+    return {
+        "msb_source_follow_fit_f": source_follow(block, parameters),
+        "msb_follow_k": follow["follow_k"],
+        "msb_cs_total_f": follow["cs_total_f"],
+        "msb_follow_cs_f": follow["follow_cs_f"],
+        "msb_half_residual_ps": (measured - per_farad * follow["source_follow_f"]) * 1e3,
+    }
+
+
+def model_timing(block, parameters, follow, tau_ns=LOAD_OHM * LOAD_F * 1e9):
+    """Delays, ramps and common-source charge of the model from the timing run and the measured term.
 
     A ramp centred at d, seen through the load's time constant tau, encloses
     the area of an ideal step at d + tau. So each kind's delay for each edge
     is the output step of that kind and edge, read by its area, less tau and
-    less the shift that the common-source charge gives that edge in the
-    model, and the ramp is the gates' own.
+    less the shift that the common-source charge follow gives that edge in
+    the model, and the ramp is the gates' own.
     """
-    follow, shift = source_follow(block, parameters)
-    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns - shift[f"{kind}_{way}_step_ns"]
+    if not (math.isfinite(follow) and 0 < follow < MAX_FOLLOW_F):
+        raise BenchError(f"the static circuit gives a common-source charge of {follow:g} F a volt")
+    timing = {f"{kind}_{way}_delay_ns": block[f"{kind}_{way}_step_ns"] - tau_ns
+              - follow * follow_shift_ns(parameters, *TIMING_EDGES[f"{kind}_{way}_step_ns"])
               for kind in ("lsb", "msb") for way in ("on", "off")}
     timing.update({name: block[name] for name in ("lsb_ramp_ns", "msb_ramp_ns")})
     for kind in ("lsb", "msb"):

@@ -2,7 +2,10 @@
 # ----------------------------------------------------------------------------
 # gen_benches.py    writes the shared bench fixtures
 # ----------------------------------------------------------------------------
-"""Writes benches/static_core.inc, slice_core.inc, timing_core.inc and dac_fixture.inc. Run from the project root."""
+"""Writes benches/static_core.inc, follow_core.inc, slice_core.inc, timing_core.inc and dac_fixture.inc.
+
+Run from the project root.
+"""
 
 import pathlib
 
@@ -81,6 +84,26 @@ def static_core():
     lines += ["", RULE, "* Supplies and reference", RULE] + supplies() + reference() + [""]
     return "\n".join(lines)
 
+
+
+def follow_core():
+    """The static circuit with the gates on two lines and the drains on two buses, each kind through its own ammeter."""
+    lines = banner("follow_core.inc", "bias, array and switch pairs on two drain buses")
+    lines += bias_and_array()
+    lines += ["* Every GP line is GATEP and every GN line GATEN, so the deck steers every",
+              "* pair to either side. The drains of each kind join on each side, as on the",
+              "* output buses."]
+    count = len(cells())
+    drains_p = [f"P{kind.upper()}" for kind, _ in cells()]
+    drains_n = [f"N{kind.upper()}" for kind, _ in cells()]
+    lines += gen_top.row_instance("xrow", drains_p, drains_n, ["GATEP"] * count, ["GATEN"] * count)
+    lines += ["", RULE, "* Drain ammeters", RULE,
+              "vpl    PL      OUTP  0",
+              "vpm    PM      OUTP  0",
+              "vnl    NL      OUTN  0",
+              "vnm    NM      OUTN  0"]
+    lines += ["", RULE, "* Supplies and reference", RULE] + supplies() + reference() + [""]
+    return "\n".join(lines)
 
 def dac_fixture():
     lines = banner("dac_fixture.inc", "whole-DAC test fixture around the top level")
@@ -223,4 +246,5 @@ if __name__ == "__main__":
     pathlib.Path("benches/slice_core.inc").write_text(slice_core())
     pathlib.Path("benches/timing_core.inc").write_text(timing_core())
     pathlib.Path("benches/static_core.inc").write_text(static_core())
+    pathlib.Path("benches/follow_core.inc").write_text(follow_core())
     pathlib.Path("benches/dac_fixture.inc").write_text(dac_fixture())

@@ -129,27 +129,32 @@ SLICE = {"lsb_gate_delay_ns": 0.37, "lsb_ramp_ns": 0.035, "msb_gate_delay_ns": 0
 CELLS = model.ideal_params()
 
 
+# A common-source term too small to move any delay by 1e-12 ns
+TINY_F = 1e-30
+
+
 def test_model_timing_takes_each_step_less_the_load():
-    timing = model_bench.model_timing(SLICE, CELLS, tau_ns=0.125)
+    timing = model_bench.model_timing(SLICE, CELLS, TINY_F, tau_ns=0.125)
     assert timing["lsb_on_delay_ns"] == pytest.approx(0.975, abs=1e-12)
     assert timing["lsb_off_delay_ns"] == pytest.approx(0.895, abs=1e-12)
     assert timing["msb_on_delay_ns"] == pytest.approx(0.565, abs=1e-12)
     assert timing["msb_off_delay_ns"] == pytest.approx(0.545, abs=1e-12)
     assert timing["lsb_ramp_ns"] == 0.035 and timing["msb_ramp_ns"] == 0.033
-    assert timing["msb_source_follow_f"] == pytest.approx(0, abs=1e-30)
+    assert timing["msb_source_follow_f"] == TINY_F
     assert list(timing) == list(model.SETTINGS[3:])
 
 
 def test_model_timing_keeps_each_edge_in_both_orders():
     swapped = dict(SLICE, msb_on_step_ns=0.67, msb_off_step_ns=0.69)
-    assert model_bench.model_timing(swapped, CELLS, tau_ns=0.125)["msb_on_delay_ns"] == pytest.approx(0.545, abs=1e-12)
-    assert model_bench.model_timing(swapped, CELLS, tau_ns=0.125)["msb_off_delay_ns"] == pytest.approx(0.565, abs=1e-12)
+    timing = model_bench.model_timing(swapped, CELLS, TINY_F, tau_ns=0.125)
+    assert timing["msb_on_delay_ns"] == pytest.approx(0.545, abs=1e-12)
+    assert timing["msb_off_delay_ns"] == pytest.approx(0.565, abs=1e-12)
 
 
 @pytest.mark.parametrize("step", [0.0, 0.1, 0.14, float("nan")])
 def test_model_timing_rejects_a_step_ahead_of_its_load(step):
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), CELLS, tau_ns=0.125)
+        model_bench.model_timing(dict(SLICE, msb_off_step_ns=step), CELLS, TINY_F, tau_ns=0.125)
 
 
 # ----------------------------------------------------------------------------
@@ -340,21 +345,73 @@ def test_follow_from_the_half_steps():
     # model's 3000 s a farad over both differences, give 20 fF
     block = dict(SLICE, half_on_step_ns=0.690, half_on_held_step_ns=0.717,
                  half_off_held_step_ns=0.680, half_off_step_ns=0.713)
-    timing = model_bench.model_timing(block, CELLS, tau_ns=0.125)
-    assert timing["msb_source_follow_f"] == pytest.approx(20e-15, rel=1e-9)
-    # Each delay is its step less the load and less the shift that 20 fF gives it
-    assert timing["msb_on_delay_ns"] == pytest.approx(0.69 - 0.125 + 20e-15 * 43.75e9, abs=1e-12)
-    assert timing["msb_off_delay_ns"] == pytest.approx(0.67 - 0.125 - 20e-15 * 43.75e9, abs=1e-12)
-    assert timing["lsb_on_delay_ns"] == pytest.approx(1.10 - 0.125 - 20e-15 * 1550e9, abs=1e-12)
+    assert model_bench.source_follow(block, CELLS) == pytest.approx(20e-15, rel=1e-9)
     # Held steps ahead of the others give a negative charge of the same size
     reverse = dict(block, half_on_step_ns=0.717, half_on_held_step_ns=0.690,
                    half_off_held_step_ns=0.713, half_off_step_ns=0.680)
-    assert model_bench.model_timing(reverse, CELLS, tau_ns=0.125)["msb_source_follow_f"] == pytest.approx(
-        -20e-15, rel=1e-9)
+    assert model_bench.source_follow(reverse, CELLS) == pytest.approx(-20e-15, rel=1e-9)
+
+
+def test_model_timing_takes_the_measured_term():
+    # Each delay is its step less the load and less the shift that the
+    # measured 20 fF gives it, whatever the half steps say
+    timing = model_bench.model_timing(SLICE, CELLS, 20e-15, tau_ns=0.125)
+    assert timing["msb_source_follow_f"] == 20e-15
+    assert timing["msb_on_delay_ns"] == pytest.approx(0.69 - 0.125 + 20e-15 * 43.75e9, abs=1e-12)
+    assert timing["msb_off_delay_ns"] == pytest.approx(0.67 - 0.125 - 20e-15 * 43.75e9, abs=1e-12)
+    assert timing["lsb_on_delay_ns"] == pytest.approx(1.10 - 0.125 - 20e-15 * 1550e9, abs=1e-12)
+
+
+@pytest.mark.parametrize("follow", [0.0, -2e-15, float("nan"), 2e-12])
+def test_model_timing_rejects_a_measured_term_out_of_reason(follow):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_timing(SLICE, CELLS, follow, tau_ns=0.125)
 
 
 @pytest.mark.parametrize("step", [float("nan"), 30.0])
 def test_follow_out_of_reason_fails(step):
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_timing(dict(SLICE, half_on_held_step_ns=step), CELLS, tau_ns=0.125)
+        model_bench.source_follow(dict(SLICE, half_on_held_step_ns=step), CELLS)
 
+
+# ----------------------------------------------------------------------------
+# Common-source term of the static circuit
+# ----------------------------------------------------------------------------
+
+FOLLOW_LOG = ("follow_k = 7.11e-02\nfollow_k_low = 7.46e-02\nfollow_k_high = 6.79e-02\n"
+              "source_follow_f = 2.31e-15\ndrain_on_f = 9.11e-15\ndrain_off_f = 6.80e-15\n"
+              "cs_total_f = 3.39e-14\nfollow_cs_f = 2.41e-15\n")
+
+
+def test_follow_figures_of_the_static_circuit():
+    found = model_bench.figures(FOLLOW_LOG, model_bench.BLOCK_FOLLOW, "block_follow")
+    assert found == {"source_follow_f": 2.31e-15, "follow_k": 7.11e-02, "cs_total_f": 3.39e-14,
+                     "follow_cs_f": 2.41e-15}
+
+
+@pytest.mark.parametrize("damage", [("source_follow_f =", "source_follow ="), ("7.11e-02", "nan"),
+                                    ("2.31e-15", "-2.31e-15"), ("3.39e-14", "3.39fF")])
+def test_missing_or_garbled_follow_figure_fails(damage):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.figures(FOLLOW_LOG.replace(*damage), model_bench.BLOCK_FOLLOW, "block_follow")
+
+
+def test_follow_figures_keep_the_fit_and_the_residual():
+    # Half steps that give a 20 fF fit leave 60 ps less 3 ps a femtofarad
+    # of the measured 2 fF
+    block = dict(SLICE, half_on_step_ns=0.690, half_on_held_step_ns=0.717,
+                 half_off_held_step_ns=0.680, half_off_step_ns=0.713)
+    follow = {"source_follow_f": 2e-15, "follow_k": 0.07, "cs_total_f": 34e-15, "follow_cs_f": 2.38e-15}
+    found = model_bench.follow_figures(block, CELLS, follow)
+    assert found["msb_source_follow_fit_f"] == pytest.approx(20e-15, rel=1e-9)
+    assert found["msb_half_residual_ps"] == pytest.approx(54.0, rel=1e-9)
+    assert found["msb_follow_k"] == 0.07 and found["msb_follow_cs_f"] == 2.38e-15
+
+
+def test_follow_deck_is_a_bench_deck():
+    deck = model_bench.flatten(model_bench.BENCHES / "source_follow.sp")
+    assert deck[0].startswith("* source_follow:")
+    text = "\n".join(deck).lower()
+    for name in model_bench.BLOCK_FOLLOW:
+        assert f" {name}" in text.split(".control")[1]
+    assert "xrow.csm16" in text and "vpm" in text
