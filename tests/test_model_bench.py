@@ -415,3 +415,17 @@ def test_follow_deck_is_a_bench_deck():
     for name in model_bench.BLOCK_FOLLOW:
         assert f" {name}" in text.split(".control")[1]
     assert "xrow.csm16" in text and "vpm" in text
+
+
+def test_follow_core_is_generated_and_draws_as_the_static_core():
+    import gen_benches
+
+    benches = model_bench.ROOT / "benches"
+    committed = (benches / "follow_core.inc").read_text()
+    assert committed == gen_benches.follow_core()
+
+    # Same instances in the same order, so a seed draws the mismatch bench's values
+    def instances(text):
+        return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+    assert instances(committed) == instances((benches / "static_core.inc").read_text()) == ["xbias", "xarray", "xrow"]
