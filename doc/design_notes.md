@@ -95,7 +95,7 @@ Figures of this section were simulated or run on 2026-12-24. The decoder figures
 
     The common source holds the row's 5.6 fF of wiring and about 28 fF of device capacitance, and k falls from 0.075 at full scale to 0.068 at AVDD (tt, seed 1). k times the common source's capacitance agrees with the measured term within 0.4 fF, the rest being the difference between the drain capacitance of an on and an off switch. The measured term moves by less than 0.02 fF between seeds, while the fit exceeds it by 1.23 to 1.71 fF on every seed at every corner, which is 3.7 to 5.1 ps of the half steps with the same sign everywhere. The fit has therefore taken in a second term of the half steps. A copy of the ff_hot sample's timing and follow decks without mismatch (build/hand/nominal) gave a fit of 3.95 fF against 3.04 fF measured, a residual of 2.74 ps, so most of that term is there without any mismatch draw. Its cause was not identified in this change.
 
-    Fix: model/model_bench.py runs the deck as block_follow at each sample's corner and seed, and the model carries the measured term as msb_source_follow_f. Each step delay is corrected by the shift that the measured term gives it in the model. The fit stays printed beside it as msb_source_follow_fit_f, with msb_half_residual_ps, msb_follow_k, msb_cs_total_f and msb_follow_cs_f, in every model, sfdr and dwa run. With the measured term the model's sfdr_dbc was 68.14 and 68.91 dBc at tt, 67.11 and 67.21 dBc at ss_cold and 68.98 and 68.92 dBc at ff_hot, and sfdr_dwa_dbc 68.99 and 68.78, 65.68 and 68.18, and 68.23 and 67.21 dBc (the same runs).
+    Fix: model/model_bench.py runs the deck as block_follow at each sample's corner and seed, and the model carries the measured term as msb_source_follow_f. Each step delay is corrected by the shift that the measured term gives it in the model. The fit stays printed beside it as msb_source_follow_fit_f, with msb_half_residual_ps, msb_follow_k, msb_cs_total_f and msb_follow_cs_f, in every model, sfdr and dwa run. With the measured term the model's sfdr_dbc was 68.14 and 68.91 dBc at tt, 67.11 and 67.21 dBc at ss_cold and 68.98 and 68.92 dBc at ff_hot, and sfdr_dwa_dbc 68.99 and 68.78, 65.68 and 68.18, and 68.23 and 67.21 dBc (the same runs). The dwa bench's dwa_error_lsb was 0.095 and 0.108 LSB at tt against 0.102 and 0.114 LSB with the fit (entry 4), so the model agrees with the transistors at least as well without the fit's second term (`signoff sim build/scratch_b.toml dwa --corner tt --samples 2 -j 2`). The model bench (model_agreement) was not run, and the dwa bench ran at tt only.
 
     The measured term exceeds the 2.1 fF budget of the DWA mode's low-band gain at tt and at ff_hot. k falls only slowly with the switch's length, because the common source's capacitance is mostly the overlap and junction capacitance of the two switches and the cascode, which scale with width. Candidate pairs were therefore tried in copies of the decks only, with every MSB and LSB switch and gate-load dummy of the extracted row resized and the row's wiring capacitors kept (build/hand/pair, seed 1). The results are listed below.
 
