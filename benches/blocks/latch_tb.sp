@@ -493,7 +493,9 @@ while n le 5
     let good = good and ((qb gt dhalf) eq 1 - expect)
     let good = good and ((gp gt ahalf) eq expect)
     let good = good and ((gn gt ahalf) eq 1 - expect)
-    let good = good and (q ge 0) and (qb ge 0) and (gp ge 0) and (gn ge 0)
+    * A failed find leaves the -1 set above. A settled low gate can read a
+    * few tens of nV below VSS, so only the -1 counts as a failure.
+    let good = good and (q gt -0.5) and (qb gt -0.5) and (gp gt -0.5) and (gn gt -0.5)
     if good eq 0
       let wrong = wrong + 1
       echo "wrong capture: cell $&k edge $&n"

@@ -153,4 +153,20 @@ Figures of this section were simulated on 2026-12-25 by hand with `ngspice -b`, 
     | 2 | +3.32, +5.70, +6.82 | +2.53, +2.22, +5.44 |
 
     The shift is neither linear nor quadratic in s. It appears whole at half the kit's mismatch and then stays, while the spread of the second-output stage over the cells grows in proportion (3.3 to 5.2 ps at seed 1). A step of that kind follows a state that the draws switch, not the size of a delay.
-5. **Cause: a floating node in the slave's pull-down stack.** QB = NAND(RSTB, Q) had RSTB on the NMOS next to QB and Q on the NMOS next to VSS, and Q = NAND(SETB, QB) the mirror image. While a cell is off, Q is low and the stack node QBX is cut off from VSS, and it rests where the leakage of the two devices leaves it. At the on step, QB cannot fall until the Q device has discharged QBX as well. Before the on step QBX sat at 0.651 V in every cell without mismatch, and with mismatch at 0.64 to 0.65 V in some cells and 0.89 to 0.92 V in the others: 14, 16, 17 and 20 of 31 at s = 0.5, 1, 1.5 and 2 (seed 2), and 16 of 31 with the front blocks' mismatch alone. Which level a cell takes is set by currents of a few pA and changes with draws anywhere in the latch. The cells at 0.9 V took 83 to 88 ps from Q to QB, those at 0.65 V 76 to 81 ps (seed 1). The mirror node QX before the off step had been charged only 2.5 ns earlier, when SETB returned high, and sat at 0.60 to 0.63 V in every cell. The timing run holds the MSB cells off from power-up to the on step, so every on step starts from the leakage level and every off step from a fresh one. With one on and off cycle of the MSB segment 5 ns before the measured steps, which leaves QBX at 0.62 V in every cell, the second-output stage gave -0.60 ps against -0.34 ps without mismatch, the crossing +0.98 ps against +0.63 ps, and msb_skew_ps +1.41 ps against +0.43 ps (seed 1). The same memory acts in the whole DAC, where a cell's on step comes later the longer it has been held off.
+5. **Cause: a floating node in the slave's pull-down stack.** QB = NAND(RSTB, Q) had RSTB on the NMOS next to QB and Q on the NMOS next to VSS, and Q = NAND(SETB, QB) the mirror image. While a cell is off, Q is low and the stack node QBX is cut off from VSS, and it rests where the leakage of the two devices leaves it. At the on step, QB cannot fall until the Q device has discharged QBX as well. Before the on step QBX sat at 0.651 V in every cell without mismatch, and with mismatch at 0.64 to 0.65 V in some cells and 0.89 to 0.92 V in the others: 14, 16, 17 and 20 of 31 at s = 0.5, 1, 1.5 and 2 (seed 2), and 16 of 31 at seed 1 with the mismatch of the local clock, master and set and reset gates alone. Which level a cell takes is set by currents of a few pA and changes with draws anywhere in the latch. The cells at 0.9 V took 83 to 88 ps from Q to QB, those at 0.65 V 76 to 81 ps (seed 1). The mirror node QX before the off step had been charged only 2.5 ns earlier, when SETB returned high, and sat at 0.60 to 0.63 V in every cell. The timing run holds the MSB cells off from power-up to the on step, so every on step starts from the leakage level and every off step from a fresh one. With one on and off cycle of the MSB segment 5 ns before the measured steps, which leaves QBX at 0.62 V in every cell, the second-output stage gave -0.60 ps against -0.34 ps without mismatch, the crossing +0.98 ps against +0.63 ps, and msb_skew_ps +1.41 ps against +0.43 ps (seed 1). The same memory acts in the whole DAC, where a cell's on step comes later the longer it has been held off.
+6. **Attempt 1, kept: the partner output next to the output.** In both NANDs of the slave the NMOS driven by the partner output now sits next to the output, and the one driven by SETB or RSTB next to VSS. The set or reset input is high whenever the latch holds, so the stack node is tied to VSS in every held state and every step starts from the same charge. The devices, their sizes and the area are unchanged: 28 devices and 3.198 um2 of gate in the latch, 16 and 2.028 um2 in the driver. In the cut deck at ss_cold, msb_skew_ps became 1.93 and 1.46 ps at seeds 1 and 2, against 6.13 and 4.41 ps, and 1.24 ps without mismatch, the second-output stage -0.35 and -1.07 ps, and the mean crossing difference +1.50 and -0.05 ps. The gates cross 10 ps earlier (381.6 against 391.3 ps after CK, seed 1). The figures of the configuration's benches with this latch (`signoff sim build/scratch_a.toml`, extracted array, row and buses) are listed below.
+
+    | Bench and corner | Figure |
+    |---|---|
+    | sfdr, tt, seeds 1 to 10 | msb_skew_ps +0.71, +0.78, -0.80, -2.37, -3.51, +0.25, +2.29, +0.48, +0.97, +1.24; msb_swap_skew_ps +0.54, +0.46, -0.14, -2.27, -2.80, +0.09, +2.26, +0.15, +0.79, +1.06 |
+    | sfdr, ss_cold, seeds 1 and 2 | msb_skew_ps +1.84, +1.50; msb_swap_skew_ps +2.18, +1.06 |
+    | sfdr, ff_hot, seeds 1 and 2 | msb_skew_ps +0.25, +0.49; msb_swap_skew_ps +0.01, +0.25 |
+    | fullscale, tt, ss_cold, ff_hot | settle_ns 1.440, 1.588, 1.344; kick_mv 38.9, 28.6, 46.4; power_mw 2.182 at tt |
+    | glitch, tt, ss_cold, ff_hot | boundary_pvs 0.344, 0.284, 0.377; midscale_pvs 0.302, 0.269, 0.314 |
+    | slice, tt, ss_cold, ff_hot, each also at the two supply splits and at 85 C with 1.08 V | skew_ps 4.63 to 8.02, pair_current_min_pct 95.9 to 97.8, cs_dip_mv 12.8 to 24.1, cascode_edge_margin_mv 57.7 to 373.6, CLK to crossing 0.552 ns at ss_cold |
+
+    Every row of these benches is met except msb_skew at tt seed 5. Power rose by 0.024 mW, the charge of the stack node that the first output now carries at each step.
+7. **Attempt 2, not kept: a faster break edge.** With the driver's break stacks at 1.5u instead of 0.6u the break gate fell in 49 ps instead of 125 ps (20 to 80 %, tt), and msb_skew_ps became -3.75 ps at tt seed 5, against -3.48 ps (cut deck at tt), and 1.58 ps at ss_cold seed 1, against 1.93 ps. The gates crossed 9 ps later at tt and 16 ps later at ss_cold, because the wider break stack loads Q, QB and the sense outputs. The overlap of the two gates is therefore not what sets the spread of entry 9.
+8. **Attempt 3, not kept: an inverter copy of M on the set gate.** Without mismatch the cut deck's figure at ss_cold is +1.24 ps, and it comes from the first output (+1.24 ps for Q rising against QB rising), since SETB is gated by the soft node M and RSTB by the inverter output MB. With SETB gated by MD, an inverter of MB (two 0.3u devices added at the end of the latch), the figure became -0.99 ps at ss_cold and -0.46 ps at tt without mismatch, against +1.24 and -0.21 ps, and -2.34 ps at ss_cold seed 1, whose draws differ because of the added devices. It moves every seed down, and the tt seed that misses the limit is already at -3.5 ps.
+9. **What is left: the switch pairs.** At tt seed 5 the cut deck gives -3.48 ps with the latch of attempt 1 and -1.88 ps with the old one, which carried the shift of entry 5. With only the 76 switches of the row drawing their mismatch it gives -3.46 ps, with only the latch and driver -0.32 ps, and -0.21 ps without mismatch. The switches leave the gate crossings where they were (mean on-less-off difference +0.45 ps, against +0.43 ps without mismatch). Their difference in the output builds up from 0.4 to 2 ns after the edge, after the crossing and while the cell nets settle, and it has one sign at both steps, so the on step reads 1.7 ps early and the off step 1.8 ps late. This is the switch-pair term of section 8, entries 3 and 8, at a smaller size since the cascode moved under the pair. The latch and driver do not reach it, and it alone puts tt seed 5 outside -3 ps.
+10. **Latch bench counted a settled low gate as a wrong capture.** With the latch of attempt 1, `signoff sim sweeps/crossings.toml latch_block` at the 15 crossing corners first reported 5 or 10 wrong captures at fs_cold, ss_cold_high, sf_cold_dhi, fs_cold_dhi and ss_cold_dhi, all of them the gate lines of cells 1 and 38, which read -16 to -65 nV at the capture time. The bench presets each read to -1 and took any value below 0 as a failed find. Fix: only a value below -0.5 V counts as a failed find, and the thresholds at half the supply still judge every capture. The rerun gave no wrong capture at any of the 15 corners, CLK to crossing 0.279 to 0.594 ns (0.594 ns at ss, 85 C, 1.08 V, against 0.597 ns before), MSB less LSB -4.5 to -8.1 ps and late-data slack of at least 2.04 ns. The driver bench at the same corners gave the rising gate 8.2 to 44.4 mV below AVDD when its partner starts to fall, against the 75 mV allowance.
