@@ -57,8 +57,7 @@ xrtd   RSTB MB   DVDD  DVDD  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
 * the set or reset input, high while the latch holds, ties the stack node
 * to VSS. With the order reversed that node floated in a cell held off and
 * leaked up to 0.65 or 0.90 V by the cell's draws, so the second output
-* fell up to 8 ps later at an on step than at an off step (design notes,
-* section 10).
+* fell up to 8 ps later at an on step than at an off step.
 xqn1   Q    QB   QX    VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1    $ Q and QB each carry a 3u driver input
 xqn2   QX   SETB VSS   VSS   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
 xqp1   Q    SETB DVDD  DVDD  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1
