@@ -37,11 +37,12 @@ set_input_delay -clock clk -min 0.0 $data_inputs
 # The lines are taken by the cell latches on the rising edge, through the
 # latch clock tree, which is held to 0.05 to 0.30 ns from the clk pin (the
 # tree bench gives 0.084 to 0.179 ns over the corners and crossings). The
-# latch's setup and hold are taken as 0.15 ns each, a bound that no bench
-# characterises.
-# -max is the setup less the least tree delay (0.15 - 0.05). -min is the
+# latch window bench gives a setup of up to 0.181 ns (ss_cold, D falling)
+# and a hold of up to 0.029 ns, so setup is taken as 0.19 ns and hold keeps
+# its earlier bound of 0.15 ns.
+# -max is the setup less the least tree delay (0.19 - 0.05). -min is the
 # negative of the largest tree delay plus the hold, -(0.30 + 0.15).
-set_output_delay -clock clk -max 0.10  [all_outputs]
+set_output_delay -clock clk -max 0.14  [all_outputs]
 set_output_delay -clock clk -min -0.45 [all_outputs]
 
 # ----------------------------------------------------------------------------
