@@ -12,9 +12,12 @@ below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. DR1 to DR7 are the first review's
 findings, R2-1 to R2-3 the second review's cases, R3-1 to R3-7 the cases of
 the review of the first cut, R4-1 to R4-7 the cases of the review of the
-finished specification and of the DWA plan, and R5-1 to R5-5 the cases of
+finished specification and of the DWA plan, R5-1 to R5-5 the cases of
 the review of the DWA mode's dynamic errors, of CI time and of the drawn
-switch row.
+switch row, and R6-1 to R6-5 the cases of the review of equal on and off
+steps, of the DWA mode's gain and of the drawn timing row. R6-1 and R6-2
+belong to the timing row, which is not drawn yet, so they have no test or
+run yet.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -335,3 +338,59 @@ switch row.
        corner dropped.
      - The clean-clone CI run, with each bench's minutes in the README,
        section 4; tests/test_model_bench.py (segment split and joining)
+   * - R6-3
+     - The DWA mode's low-band gain of 6 dB fails at ff_hot whatever the
+       latch does, because the common-source charge that the model draws
+       for every moved cell follows the tent 2 min(n, 31 - n), a third
+       harmonic of -66.7 dBc at the fitted 4.4 fF.
+     - High
+     - The term is measured on the circuit that makes it,
+       benches/source_follow.sp on the static bias, extracted array and
+       extracted row, as the charge an output draws per volt from an MSB
+       cell on in it less one off in it. The 8u/0.13u pair gave 2.31, 1.35
+       and 3.04 fF at tt, ss_cold and ff_hot, over the 2.1 fF budget, and
+       the half steps' fit had taken in a second term of 1.2 to 1.7 fF.
+       The model now carries the measured term, with the fit printed beside
+       it. Each switch became 4u/0.26u (1u/0.26u with three dummy fingers
+       in an LSB cell), drawn in the same tiles, which brought the term to
+       TERM_TT, TERM_SS and TERM_FF fF.
+     - block_follow in every model, sfdr and dwa run (msb_source_follow_f
+       against msb_source_follow_fit_f), row_tau_match and `make pex` for
+       the redrawn row, the sfdr bench's sfdr_err_low_dbc and
+       sfdr_err_low_dwa_dbc, tests/test_model_bench.py and
+       tests/test_dwa_average.py
+   * - R6-4
+     - Larger latch and driver devices cost about 0.26 (k - 1) mW, so they
+       reach only about 3 ps on the worst ss_cold seed, and a buffer that
+       crosses high by its rates alone loses the 75 mV crossing at the
+       supply split.
+     - Medium
+     - Neither option was used. A cut copy of the timing run at ss_cold,
+       with every mismatch size scaled, found the shift of the mean at the
+       slave's second output, where the node inside each NAND's pull-down
+       stack floated at 0.65 or 0.90 V by the cell's draws while the cell
+       was held off. The partner output now drives the NMOS next to the
+       output and the set or reset input the one next to VSS, so that node
+       is held at VSS, with no device or size changed. Two further attempts
+       (a faster break stack, an inverter copy of M on the set gate) were
+       measured and not kept. Power rose by 0.024 mW, and the driver's
+       crossing stays within 44.4 mV of AVDD at the 15 crossing corners.
+     - Rows msb_skew, msb_swap_skew and their corner rows on the sfdr
+       bench, the slice rows with the supply splits, fullscale (settling
+       and power), latch_block and driver_block at the crossing corners
+       (`make crossings`, X3); design notes, section 10
+   * - R6-5
+     - An average INL formed from the mismatch bench's static currents
+       cannot see the on-off difference or the common-source charge, so it
+       reads 0.06 to 0.08 LSB whatever the latch and driver do.
+     - Medium
+     - The sfdr bench runs the model with every code held for 32 cycles
+       in DWA mode through the product decoder, with the sample's currents
+       and timing run, and prints dwa_avg_inl_lsb and dwa_avg_dnl_lsb from
+       the last 31 period averages of each code. The static bound
+       dwa_static_inl_lsb is printed beside them and by `make inl`. The
+       planted pointer fault moves the model's average above twice the
+       bound in a test.
+     - Rows dwa_avg_inl (10 seeds at tt) and dwa_avg_inl_corners (2 seeds
+       at ss_cold and ff_hot), `make sfdr` (10 seeds at every corner),
+       tests/test_dwa_average.py and tests/test_inl.py

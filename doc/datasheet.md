@@ -352,7 +352,9 @@ The items below are open as design facts rather than rows:
 
 ## 15. Switch row and output buses
 
-The 38 cells' steering pairs and cascodes are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 31.5 um. Each device is turned so that its fingers stack upward, which fits the 608 switch fingers and the cascodes into the array's width without folding the row into sub-rows. Every cell is drawn the same way round. Its cell-net port sits at the bottom of its tile on a strap of the same length and feeds the cascode's source, the cascode's drain joins the two switch sources through a short Metal2 ladder (the common source), its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. The VBC line runs along the row's bottom edge, below the VSS rail and tap, about 8 um from the gate lines. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
+The 38 cells' steering pairs and cascodes are drawn by layout/switch_row.py from the kit's nmos PCells as 38 identical tiles of 3.66 um in one line along the array's top edge, 143.1 by 31.5 um. Each device is turned so that its fingers stack upward, which fits the 304 switch and dummy fingers of 1u/0.26u and the cascodes into the array's width without folding the row into sub-rows. Every cell is drawn the same way round. Its cell-net port sits at the bottom of its tile on a strap of the same length and feeds the cascode's source, the cascode's drain joins the two switch sources through a short Metal2 ladder (the common source), its gate lines enter from the top, and its drains rise to TopMetal1 pads under the two buses. The VBC line runs along the row's bottom edge, below the VSS rail and tap, about 8 um from the gate lines. A grounded line runs between the two gate lines of each pair, and each gate line carries a short run beside the other output's riser, so that it couples to both outputs of its pair alike and a switching pair puts no net charge into the outputs through its wiring (design notes, section 9). The buses are 4 um of TopMetal1 each, 143.1 um long, with a 2 um grounded shield on each outer side.
+
+Each switch is 0.26u long: four 1u fingers a side in an MSB pair, and one a side with three dummy fingers of the same size on each gate in an LSB pair, so every gate line carries the same gate area. The first row used 0.13u fingers at twice the width, whose common source followed its drain so strongly that an MSB cell drew 2.31 to 3.04 fF of charge a volt from its output, over the 2.1 fF that keeps the DWA mode's low-band gain (design notes, section 9, entry 6).
 
 The plan placed a cascode in each of the array's units. Each cell's cascode moved into its tile of the row instead, one 2u/0.5u device in an LSB cell and eight fingers in an MSB cell, so that the long cell net from the array is a sink drain and the only net that moves when a pair switches is its short common source (design notes, section 8, entry 12). The stack, and with it every headroom margin, is the same.
 
@@ -360,11 +362,11 @@ The figures below were printed by the script from the row's extraction (`make pe
 
 | Figure | Value |
 |---|---|
-| Common-source wiring, 31 MSB cells | 5.63 to 5.64 fF |
-| Common-source wiring, 7 LSB cells | 1.52 to 1.53 fF |
+| Common-source wiring, 31 MSB cells | 3.86 to 3.87 fF |
+| Common-source wiring, 7 LSB cells | 1.27 fF |
 | Cell-net wiring in the row, 31 MSB cells | 2.79 to 2.81 fF |
-| Gate-line wiring, MSB lines | GP 5.82 fF and GN 5.81 fF mean, each within 0.9 % |
-| Gate line to its own output less to the other output | 0.017 fF at most over the 76 lines |
+| Gate-line wiring, MSB lines | GP 5.73 fF and GN 5.72 fF mean, each within 0.9 % |
+| Gate line to its own output less to the other output | 0.019 fF at most over the 62 MSB lines and 0.059 fF over the 14 LSB lines |
 | Gate line to its own common source, GP less GN | 0.001 fF at most |
 | Gate line to the partner gate line | 0.184 fF |
 | Bus resistance, end to end | 0.644 ohm each (0.66 mV at 1.02 mA); the script stops above 2 ohm |

@@ -168,7 +168,7 @@ Figures of this section were simulated on 2026-12-24 and 2026-12-25 at tt, unles
 3. **Gate lines coupled to their own drains.** After the shield the boundary glitch area was still 1.044 pV*s at ff_hot, over the 1 pV*s stretch limit, against 0.679 in C4. Moving each class of the row's gate-line capacitors to VSS in turn (glitch deck at ff_hot): all gate couplings 0.686 pV*s, the gate-to-drain couplings alone 0.713, the gate-to-gate ones alone 1.009, the gate-to-cell ones alone 1.053, an extra 2.65 fF on each gate line 1.041, and the kit's estimated fringe put back (pre_layout=1) 1.037. A switching pair puts (a - b) times the gate swing into each output through its wiring, where a is a gate line's coupling to its own drain (0.186 fF) and b to the other drain of its pair (0.051 fF). Fix: each gate line gets a short Metal4 run beside the neighbouring tile's riser of the other output, so that a and b are equal within 0.014 fF on every line (the row ends get a drain stub in place of the missing neighbour). The glitch areas became 0.624, 0.716 and 0.541 pV*s (boundary) and 0.312, 0.318 and 0.302 pV*s (midscale) at tt, ff_hot and ss_cold, settling 2.432, 2.358 and 2.501 ns, and the kick 88.3, 94.0 and 78.1 mV (`signoff sim signoff/lodrivesegdac.toml glitch fullscale --corner tt,ff_hot,ss_cold` on the committed layout). Each gate line now carries 5.81 fF of wiring.
 4. **Extracted areas change the mismatch draws.** The timing run at tt, seed 1, gave msb_skew_ps -18.7 ps with the first merged row against +2.58 ps with the schematic pairs. The same deck with the row's capacitors removed and the estimated loads back gave -18.4 ps, and with the diffusion areas also left off the instances +2.585 ps. The kit's device takes another branch when ad and as are given, and ngspice then draws other mismatch values for the same seed. The distribution is the same, but a before-and-after comparison at a fixed seed is lost. Fix: scripts/merge_fingers.py leaves the areas for the kit to compute wherever they equal its formula within 1 %, which every switch does, and on the gate-load dummies, whose drain, source and bulk are one net. msb_skew_ps then read 4.94 and 3.45 ps at seeds 1 and 2 with the shielded row, against 2.58 and 3.87 ps (sfdr bench, `signoff sim ... sfdr --corner tt --samples 2`).
 5. **Settling slower with the drawn row.** Settling rose from 2.109 to 2.432 ns at tt and from 1.915 to 2.501 ns at ss_cold. Of the 0.32 ns at tt, the extracted devices without the kit's fringe estimate give 0.15 ns (entry 2), and the rest comes from the gate lines' remaining couplings (0.184 fF to the partner and 0.3 fF to the neighbouring pair's gate). It is accepted, because settling keeps 0.5 ns inside the 3.0 ns limit at every corner.
-6. **Common-source charge over the DWA mode's budget (2026-12-25).** The charge that an output draws per volt from an MSB cell that is on in it, less that from a cell that is off in it, measured directly on the static circuit (section 7, entry 8), was 2.31, 1.35 and 3.04 fF at tt, ss_cold and ff_hot with the 8u/0.13u pair, against the 2.1 fF that keeps the DWA mode's low-band gain. The common source follows the on-side drain by k = 0.071 at tt and 0.089 at ff_hot, through the short switch's drain-induced barrier lowering, and carries 32 to 36 fF, of which 5.6 fF is wiring. Fix: each switch is twice as long at half the width, 4u/0.26u in four fingers for an MSB pair and 1u/0.26u with three dummy fingers of the same size on each LSB gate, so every gate keeps the old gate area and load. k fell to 0.053, 0.041 and 0.064 and the measured term to 1.21, 0.72 and 1.70 fF. layout/switch_row.py draws the new fingers in the same tiles (finger pitch 0.64 um against 0.51 um), so the row keeps its 143.1 by 31.5 um, and the common source's wiring fell from 5.63 to 3.87 fF. DRC and LVS pass and row_tau_match gave 0.119 % at its worst corner (`signoff run signoff/switch_row.toml`). The lowest headroom margins over the corners and their crossing rows moved from 44.1, 67.8 and 202.9 mV to 45.1 mV (sink), 88.5 mV (cascode, ss_cold at 85 C and 1.08 V) and 138.1 mV (switch, ff_hot with AVDD at 1.08 V and DVDD at 1.32 V), because the longer switch needs more Vgs (`signoff sim` of the headroom bench at the three corners and at the three crossing conditions). The gate lines' coupling to their own and the other output now differs by up to 0.059 fF on an LSB line (0.017 fF before), since the shorter devices moved the drain stripes under the unchanged gate stubs.
+6. **Common-source charge over the DWA mode's budget (2026-12-25).** The charge that an output draws per volt from an MSB cell that is on in it, less that from a cell that is off in it, measured directly on the static circuit (section 7, entry 8), was 2.31, 1.35 and 3.04 fF at tt, ss_cold and ff_hot with the 8u/0.13u pair, against the 2.1 fF that keeps the DWA mode's low-band gain. The common source follows the on-side drain by k = 0.071 at tt and 0.089 at ff_hot, through the short switch's drain-induced barrier lowering, and carries 32 to 36 fF, of which 5.6 fF is wiring. Fix: each switch is twice as long at half the width, 4u/0.26u in four fingers for an MSB pair and 1u/0.26u with three dummy fingers of the same size on each LSB gate, so every gate keeps the old gate area and load. In copies of the follow deck with the extracted row's switches resized (section 7, entry 8) k fell to 0.053, 0.041 and 0.064 and the term to 1.21, 0.72 and 1.70 fF. On the drawn and extracted row the deck gave k of 0.052 and a common source of 29.9 fF at tt, but a term of 1.98 to 2.00 fF over the ten tt seeds, 1.50 to 1.51 fF at ss_cold and 2.46 to 2.48 fF at ff_hot (block_follow of `make sfdr`, run S2 of section 10, entry 11), against k times the common source of 1.56, 1.27 and 1.83 fF. The copies' figure was not reproduced, and why was not found. The term is therefore inside its 2.1 fF budget at tt and ss_cold and over it at ff_hot. layout/switch_row.py draws the new fingers in the same tiles (finger pitch 0.64 um against 0.51 um), so the row keeps its 143.1 by 31.5 um, and the common source's wiring fell from 5.63 to 3.87 fF. DRC and LVS pass and row_tau_match gave 0.119 % at its worst corner (`signoff run signoff/switch_row.toml`). The lowest headroom margins over the corners and their crossing rows moved from 44.1, 67.8 and 202.9 mV to 45.1 mV (sink), 88.5 mV (cascode, ss_cold at 85 C and 1.08 V) and 138.1 mV (switch, ff_hot with AVDD at 1.08 V and DVDD at 1.32 V), because the longer switch needs more Vgs (`signoff sim` of the headroom bench at the three corners and at the three crossing conditions). The gate lines' coupling to their own and the other output now differs by up to 0.059 fF on an LSB line (0.017 fF before), since the shorter devices moved the drain stripes under the unchanged gate stubs.
 
 ## 10. Cause of the on-off shift
 
@@ -215,3 +215,12 @@ Figures of this section were simulated on 2026-12-25 by hand with `ngspice -b`, 
 8. **Attempt 3, not kept: an inverter copy of M on the set gate.** Without mismatch the cut deck's figure at ss_cold is +1.24 ps, and it comes from the first output (+1.24 ps for Q rising against QB rising), since SETB is gated by the soft node M and RSTB by the inverter output MB. With SETB gated by MD, an inverter of MB (two 0.3u devices added at the end of the latch), the figure became -0.99 ps at ss_cold and -0.46 ps at tt without mismatch, against +1.24 and -0.21 ps, and -2.34 ps at ss_cold seed 1, whose draws differ because of the added devices. It moves every seed down, and the tt seed that misses the limit is already at -3.5 ps.
 9. **What is left: the switch pairs.** At tt seed 5 the cut deck gives -3.48 ps with the latch of attempt 1 and -1.88 ps with the old one, which carried the shift of entry 5. With only the 76 switches of the row drawing their mismatch it gives -3.46 ps, with only the latch and driver -0.32 ps, and -0.21 ps without mismatch. The switches leave the gate crossings where they were (mean on-less-off difference +0.45 ps, against +0.43 ps without mismatch). Their difference in the output builds up from 0.4 to 2 ns after the edge, after the crossing and while the cell nets settle, and it has one sign at both steps, so the on step reads 1.7 ps early and the off step 1.8 ps late. This is the switch-pair term of section 8, entries 3 and 8, at a smaller size since the cascode moved under the pair. The latch and driver do not reach it, and it alone puts tt seed 5 outside -3 ps.
 10. **Latch bench counted a settled low gate as a wrong capture.** With the latch of attempt 1, `signoff sim sweeps/crossings.toml latch_block` at the 15 crossing corners first reported 5 or 10 wrong captures at fs_cold, ss_cold_high, sf_cold_dhi, fs_cold_dhi and ss_cold_dhi, all of them the gate lines of cells 1 and 38, which read -16 to -65 nV at the capture time. The bench presets each read to -1 and took any value below 0 as a failed find. Fix: only a value below -0.5 V counts as a failed find, and the thresholds at half the supply still judge every capture. The rerun gave no wrong capture at any of the 15 corners, CLK to crossing 0.279 to 0.594 ns (0.594 ns at ss, 85 C, 1.08 V, against 0.597 ns before), MSB less LSB -4.5 to -8.1 ps and late-data slack of at least 2.04 ns. The driver bench at the same corners gave the rising gate 8.2 to 44.4 mV below AVDD when its partner starts to fall, against the 75 mV allowance.
+11. **The latch of attempt 1 with the lengthened switch pairs (S2).** The latch of entry 6 and the 4u/0.26u pairs of section 9, entry 6, were run together by `make sfdr` (run S2, 10 seeds at each corner, on the circuits and model of commit 65fd999, extracted array, switch row and buses). The figures are listed below, seeds 1 to 10 in order.
+
+    | Figure | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | msb_skew_ps | +1.02, +0.46, -0.67, -2.46, -2.85, +0.12, +2.73, +0.11, +0.67, +1.08 | +2.23, +1.20, +0.82, -2.17, -3.25, +1.34, +4.38, +0.93, +1.96, +2.94 | +0.58, +0.37, -1.13, -2.16, -2.53, -0.38, +1.87, -0.18, +0.53, +0.59 |
+    | msb_swap_skew_ps | +0.82, +0.30, +0.16, -2.06, -2.16, +0.13, +2.49, +0.07, +0.71, +1.18 | +2.46, +0.86, +1.27, -2.16, -2.27, +1.31, +4.52, +0.80, +2.04, +2.81 | +0.28, +0.10, -0.31, -1.95, -2.01, -0.29, +1.68, -0.22, +0.28, +0.62 |
+    | dwa_avg_inl_lsb (model) | 0.093, 0.072, 0.082, 0.105, 0.104, 0.064, 0.091, 0.063, 0.074, 0.058 | 0.109, 0.077, 0.065, 0.099, 0.109, 0.077, 0.123, 0.053, 0.091, 0.082 | 0.090, 0.077, 0.092, 0.104, 0.103, 0.064, 0.084, 0.072, 0.077, 0.061 |
+
+    The lengthened pairs took tt seed 5 from -3.51 to -2.85 ps, and every tt and ff_hot seed lies within +-3 ps. At ss_cold seeds 5 and 7 do not, and the same seeds lead at every corner with one sign, which the switch pairs' draws give (entry 9). The mean over the 31 MSB cells of the common source's level with the P switch on less that with the N switch on, from an operating point of each state on the static circuit with both outputs at AVDD - 51 mV (copies of the follow deck, tt), was -1.04, -0.45 and +0.43 mV at seeds 4, 5 and 7, against msb_skew_ps of -2.46, -2.85 and +2.73 ps. Twice the common source's 30 fF times that level difference over a cell's 32 uA gives -1.9, -0.8 and +0.8 ps, so the charge of the common source explains the sign but not the whole size, and the rest was not traced. The aim of 1.7 ps is not reached at any corner.
