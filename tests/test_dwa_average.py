@@ -366,16 +366,9 @@ def test_model_average_of_a_strong_cell_meets_the_static_bound(work):
     assert bound > 0.01
 
 
-def test_pointer_wrapping_at_32_moves_the_average(tmp_path, monkeypatch):
-    decoder = model.ROOT / "rtl" / "decoder.sv"
-    text = decoder.read_text()
-    assert "6'd31" in text, "the pointer wrap of rtl/decoder.sv is not where this test plants its fault"
-    planted = tmp_path / "decoder.sv"
-    planted.write_text(text.replace("6'd31", "6'd32"))
-    monkeypatch.setattr(model, "SOURCES", [*model.SOURCES[:2], planted])
-    model.build(tmp_path / "model")
+def test_pointer_wrapping_at_32_moves_the_average(wrap_at_32):
     lsb, msb = ideal()
     msb[4] *= 1.5
     bound = inl.linearity(lsb, msb)["dwa_static_inl_lsb"]
-    _, result = model_profile(tmp_path, "strong_planted", i_m5=12 * UNIT)
+    _, result = model_profile(wrap_at_32.parent, "strong_planted", i_m5=12 * UNIT)
     assert result["dwa_avg_inl_lsb"] > 2 * bound

@@ -413,15 +413,8 @@ def test_dwa_spreads_a_strong_cell(work, count, strong):
     assert abs(plain - expected) > 1e-4
 
 
-def test_dwa_pointer_wrapping_at_32_is_caught(tmp_path, monkeypatch):
-    decoder = model.ROOT / "rtl" / "decoder.sv"
-    text = decoder.read_text()
-    assert "6'd31" in text, "the pointer wrap of rtl/decoder.sv is not where this test plants its fault"
-    planted = tmp_path / "decoder.sv"
-    planted.write_text(text.replace("6'd31", "6'd32"))
-    monkeypatch.setattr(model, "SOURCES", [*model.SOURCES[:2], planted])
-    model.build(tmp_path)
-    mean, expected = held_mean(tmp_path, 16, 1)
+def test_dwa_pointer_wrapping_at_32_is_caught(wrap_at_32):
+    mean, expected = held_mean(wrap_at_32, 16, 1)
     assert abs(mean - expected) > 1e-3
 
 
