@@ -131,7 +131,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 .ci/run       # installs what is missing, builds from source, runs the tests and signoff run
 ```
 
-`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block and cosim_block), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
+`.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes, the DWA mode's 31-cycle average and low-band error, the measured common-source term and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs, with the DWA mode's static bound), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block, cosim_block and latch_window_block, which finds the latch's setup and hold), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
 C6 exited 0 after 3,764 s (62.7 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 48 of 51 spec items passed in 2,566 s, and the three that failed (msb_skew, msb_swap_skew and msb_skew_corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 753 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 217 Python tests passed. The commits after f591562 change documents and pictures, signoff/unit_array.toml (which gained the row array_sink_margin and names both blocks in array_cascode_margin), the latch and driver block benches, which CI does not run (design notes, section 8, entry 15), scripts/plots.py and tests/test_draw_order.py's comment. C7, `.ci/run` on a clean clone of 52b2abf with an empty HOME, exited 0 after 3,803 s (63.4 minutes). It gave the same verdicts and every row the same figure as C6: 48 of 51 spec items in 2,600 s with the same three open rows, 5 of 5 faults in 692 s, SIGNOFF PASS for signoff/unit_array.toml with 3 of 3 spec items (array_sink_margin 54.4 mV and array_cascode_margin 120.6 mV) and SIGNOFF OPEN with the 'tool:' item alone for signoff/switch_row.toml, and 217 tests passed. The commits after 52b2abf change documents, the pending reasons' citations and an unused argument of layout/unit_array.py, whose GDS KLayout's layout comparison finds unchanged; CI was not rerun on them.
 

@@ -2,7 +2,7 @@
 
 Written by scripts/crossings.py from the run logs of make crossings, so it is not edited by hand. A corner name with dvdd, vdd or temp after it is that corner with those values set by a crossing row. The netlists line of each bench is signoff's own statement of the blocks that stayed schematic.
 
-Run: make crossings, 66c9e23, 2026-12-25.
+Run: make crossings on the circuits of 7866250, 2026-12-25, its benches run side by side in two parts.
 
 ## headroom
 
@@ -12,34 +12,34 @@ Limits: sink_margin_mv at least 0, cascode_margin_mv at least 0, switch_margin_m
 
 | Corner | sink_margin_mv | cascode_margin_mv | switch_margin_mv |
 |---|---|---|---|
-| ff_hot_wcs | 58.59 | 391.7 | 222 |
-| ff_hot_wcs_dvdd_1.08_temp_85_vdd_1.08 | 44.12 | 181.3 | 202.9 |
-| ff_hot_wcs_dvdd_1.08_vdd_1.32 | 58.59 | 391.7 | 222 |
-| ff_hot_wcs_dvdd_1.32_vdd_1.08 | 44.12 | 181.3 | 202.9 |
-| fs_cold | 46.69 | 204.8 | 331.6 |
-| fs_cold_dvdd_1.08_temp_85_vdd_1.08 | 44.16 | 154.5 | 229.8 |
-| fs_cold_dvdd_1.08_vdd_1.32 | 59.52 | 416.3 | 351.1 |
-| fs_cold_dvdd_1.32_vdd_1.08 | 46.69 | 204.8 | 331.6 |
-| fs_hot | 44.16 | 154.5 | 229.8 |
-| fs_hot_dvdd_1.08_temp_85_vdd_1.08 | 44.16 | 154.5 | 229.8 |
-| fs_hot_dvdd_1.08_vdd_1.32 | 59.37 | 364.3 | 249 |
-| fs_hot_dvdd_1.32_vdd_1.08 | 44.16 | 154.5 | 229.8 |
-| sf_cold | 53.68 | 146.3 | 387.2 |
-| sf_cold_dvdd_1.08_temp_85_vdd_1.08 | 49.51 | 94.99 | 287.8 |
-| sf_cold_dvdd_1.08_vdd_1.32 | 67.56 | 357.2 | 406.5 |
-| sf_cold_dvdd_1.32_vdd_1.08 | 53.68 | 146.3 | 387.2 |
-| sf_hot | 49.51 | 94.99 | 287.8 |
-| sf_hot_dvdd_1.08_temp_85_vdd_1.08 | 49.51 | 94.99 | 287.8 |
-| sf_hot_dvdd_1.08_vdd_1.32 | 65.94 | 304.1 | 306.9 |
-| sf_hot_dvdd_1.32_vdd_1.08 | 49.51 | 94.99 | 287.8 |
-| ss_cold_bcs | 54.98 | 120.6 | 415.3 |
-| ss_cold_bcs_dvdd_1.08_temp_85_vdd_1.08 | 49.56 | 67.78 | 318.7 |
-| ss_cold_bcs_dvdd_1.08_vdd_1.32 | 69.59 | 331.2 | 434.4 |
-| ss_cold_bcs_dvdd_1.32_vdd_1.08 | 54.98 | 120.6 | 415.3 |
-| ss_cold_high | 69.59 | 331.2 | 434.4 |
-| ss_cold_high_dvdd_1.08_temp_85_vdd_1.08 | 49.56 | 67.78 | 318.7 |
-| ss_cold_high_dvdd_1.08_vdd_1.32 | 69.59 | 331.2 | 434.4 |
-| ss_cold_high_dvdd_1.32_vdd_1.08 | 54.98 | 120.6 | 415.3 |
+| ff_hot_wcs | 59.24 | 407.7 | 159.4 |
+| ff_hot_wcs_dvdd_1.08_temp_85_vdd_1.08 | 45.06 | 199.9 | 138.1 |
+| ff_hot_wcs_dvdd_1.08_vdd_1.32 | 59.24 | 407.7 | 159.4 |
+| ff_hot_wcs_dvdd_1.32_vdd_1.08 | 45.06 | 199.9 | 138.1 |
+| fs_cold | 48.09 | 239.2 | 266.1 |
+| fs_cold_dvdd_1.08_temp_85_vdd_1.08 | 45.16 | 173.4 | 163.4 |
+| fs_cold_dvdd_1.08_vdd_1.32 | 60.57 | 448.7 | 287 |
+| fs_cold_dvdd_1.32_vdd_1.08 | 48.09 | 239.2 | 266.1 |
+| fs_hot | 45.16 | 173.4 | 163.4 |
+| fs_hot_dvdd_1.08_temp_85_vdd_1.08 | 45.16 | 173.4 | 163.4 |
+| fs_hot_dvdd_1.08_vdd_1.32 | 60.07 | 380.5 | 184.8 |
+| fs_hot_dvdd_1.32_vdd_1.08 | 45.16 | 173.4 | 163.4 |
+| sf_cold | 55.18 | 180.6 | 318 |
+| sf_cold_dvdd_1.08_temp_85_vdd_1.08 | 50.66 | 115.1 | 215.7 |
+| sf_cold_dvdd_1.08_vdd_1.32 | 68.68 | 389.1 | 339.1 |
+| sf_cold_dvdd_1.32_vdd_1.08 | 55.18 | 180.6 | 318 |
+| sf_hot | 50.66 | 115.1 | 215.7 |
+| sf_hot_dvdd_1.08_temp_85_vdd_1.08 | 50.66 | 115.1 | 215.7 |
+| sf_hot_dvdd_1.08_vdd_1.32 | 66.74 | 321.1 | 237.4 |
+| sf_hot_dvdd_1.32_vdd_1.08 | 50.66 | 115.1 | 215.7 |
+| ss_cold_bcs | 56.49 | 154.1 | 344.3 |
+| ss_cold_bcs_dvdd_1.08_temp_85_vdd_1.08 | 50.8 | 88.51 | 242.9 |
+| ss_cold_bcs_dvdd_1.08_vdd_1.32 | 70.72 | 362.1 | 365.5 |
+| ss_cold_bcs_dvdd_1.32_vdd_1.08 | 56.49 | 154.1 | 344.3 |
+| ss_cold_high | 70.72 | 362.1 | 365.5 |
+| ss_cold_high_dvdd_1.08_temp_85_vdd_1.08 | 50.8 | 88.51 | 242.9 |
+| ss_cold_high_dvdd_1.08_vdd_1.32 | 70.72 | 362.1 | 365.5 |
+| ss_cold_high_dvdd_1.32_vdd_1.08 | 56.49 | 154.1 | 344.3 |
 
 ## slice
 
@@ -49,34 +49,34 @@ Limits: skew_ps at most 20, pair_current_min_pct at least 50, cs_dip_mv at most 
 
 | Corner | skew_ps | pair_current_min_pct | cs_dip_mv | cascode_edge_margin_mv | clk_to_crossing_ns |
 |---|---|---|---|---|---|
-| ff_hot_wcs | 4.81 | 97.54 | 24.01 | 372.1 | 0.2585 |
-| ff_hot_wcs_dvdd_1.08_temp_85_vdd_1.08 | 6 | 97.38 | 17.13 | 167.9 | 0.3608 |
-| ff_hot_wcs_dvdd_1.08_vdd_1.32 | 5.29 | 97.77 | 22.24 | 373.6 | 0.3308 |
-| ff_hot_wcs_dvdd_1.32_vdd_1.08 | 5.77 | 97.12 | 17.89 | 167.3 | 0.2899 |
-| fs_cold | 7.61 | 96.62 | 17.09 | 190.6 | 0.4482 |
-| fs_cold_dvdd_1.08_temp_85_vdd_1.08 | 7.8 | 97.12 | 17.36 | 141.1 | 0.4461 |
-| fs_cold_dvdd_1.08_vdd_1.32 | 5.86 | 97.15 | 21.89 | 397.6 | 0.4044 |
-| fs_cold_dvdd_1.32_vdd_1.08 | 7.45 | 96.12 | 18.9 | 187.4 | 0.3343 |
-| fs_hot | 7.8 | 97.12 | 17.36 | 141.1 | 0.4461 |
-| fs_hot_dvdd_1.08_temp_85_vdd_1.08 | 7.8 | 97.12 | 17.36 | 141.1 | 0.4461 |
-| fs_hot_dvdd_1.08_vdd_1.32 | 6.62 | 97.55 | 21.9 | 346.7 | 0.4058 |
-| fs_hot_dvdd_1.32_vdd_1.08 | 7.6 | 96.76 | 18.68 | 139.2 | 0.3503 |
-| sf_cold | 6.12 | 96.8 | 13.63 | 134.8 | 0.4425 |
-| sf_cold_dvdd_1.08_temp_85_vdd_1.08 | 6.36 | 97.22 | 14.08 | 84.02 | 0.4377 |
-| sf_cold_dvdd_1.08_vdd_1.32 | 4.9 | 97.25 | 19.37 | 340.3 | 0.4017 |
-| sf_cold_dvdd_1.32_vdd_1.08 | 6.17 | 96.29 | 15.5 | 132.7 | 0.3278 |
-| sf_hot | 6.36 | 97.22 | 14.08 | 84.02 | 0.4377 |
-| sf_hot_dvdd_1.08_temp_85_vdd_1.08 | 6.36 | 97.22 | 14.08 | 84.02 | 0.4377 |
-| sf_hot_dvdd_1.08_vdd_1.32 | 5.51 | 97.62 | 19.65 | 287.9 | 0.4004 |
-| sf_hot_dvdd_1.32_vdd_1.08 | 6.17 | 96.85 | 15.49 | 82.81 | 0.3422 |
-| ss_cold_bcs | 8.17 | 96.61 | 12.77 | 110.2 | 0.5435 |
-| ss_cold_bcs_dvdd_1.08_temp_85_vdd_1.08 | 8.25 | 96.98 | 13.46 | 57.75 | 0.5417 |
-| ss_cold_bcs_dvdd_1.08_vdd_1.32 | 6.1 | 97.13 | 17.53 | 316.3 | 0.488 |
-| ss_cold_bcs_dvdd_1.32_vdd_1.08 | 8.11 | 96.01 | 15 | 107.4 | 0.3926 |
-| ss_cold_high | 5.6 | 96.49 | 21.55 | 312.1 | 0.339 |
-| ss_cold_high_dvdd_1.08_temp_85_vdd_1.08 | 8.32 | 96.99 | 13.46 | 57.72 | 0.5549 |
-| ss_cold_high_dvdd_1.08_vdd_1.32 | 6.15 | 97.15 | 17.54 | 316.3 | 0.5011 |
-| ss_cold_high_dvdd_1.32_vdd_1.08 | 8.08 | 96.02 | 15.01 | 107.4 | 0.4004 |
+| ff_hot_wcs | 7.3 | 98.08 | 19.89 | 391.2 | 0.2574 |
+| ff_hot_wcs_dvdd_1.08_temp_85_vdd_1.08 | 9.06 | 98.02 | 13.33 | 190.1 | 0.3574 |
+| ff_hot_wcs_dvdd_1.08_vdd_1.32 | 8.11 | 98.32 | 19 | 391.7 | 0.3285 |
+| ff_hot_wcs_dvdd_1.32_vdd_1.08 | 8.79 | 97.83 | 13.78 | 189.3 | 0.2879 |
+| fs_cold | 11.51 | 97.43 | 12.53 | 228.4 | 0.4427 |
+| fs_cold_dvdd_1.08_temp_85_vdd_1.08 | 11.78 | 97.73 | 12.98 | 163 | 0.4427 |
+| fs_cold_dvdd_1.08_vdd_1.32 | 8.9 | 97.94 | 16.49 | 434.1 | 0.4007 |
+| fs_cold_dvdd_1.32_vdd_1.08 | 11.33 | 97.04 | 13.73 | 224.8 | 0.331 |
+| fs_hot | 11.78 | 97.73 | 12.98 | 163 | 0.4427 |
+| fs_hot_dvdd_1.08_temp_85_vdd_1.08 | 11.78 | 97.73 | 12.98 | 163 | 0.4427 |
+| fs_hot_dvdd_1.08_vdd_1.32 | 10.03 | 98.14 | 17.94 | 365.4 | 0.404 |
+| fs_hot_dvdd_1.32_vdd_1.08 | 11.49 | 97.49 | 13.63 | 162.7 | 0.3486 |
+| sf_cold | 9.06 | 97.55 | 9.95 | 172.3 | 0.4353 |
+| sf_cold_dvdd_1.08_temp_85_vdd_1.08 | 9.21 | 97.8 | 11.23 | 106.2 | 0.432 |
+| sf_cold_dvdd_1.08_vdd_1.32 | 7.31 | 98.01 | 15.58 | 375.5 | 0.396 |
+| sf_cold_dvdd_1.32_vdd_1.08 | 9.03 | 97.18 | 11.26 | 170.7 | 0.3234 |
+| sf_hot | 9.21 | 97.8 | 11.23 | 106.2 | 0.432 |
+| sf_hot_dvdd_1.08_temp_85_vdd_1.08 | 9.21 | 97.8 | 11.23 | 106.2 | 0.432 |
+| sf_hot_dvdd_1.08_vdd_1.32 | 8.15 | 98.2 | 16.99 | 306.7 | 0.3959 |
+| sf_hot_dvdd_1.32_vdd_1.08 | 8.96 | 97.55 | 11.7 | 106.2 | 0.3388 |
+| ss_cold_bcs | 11.71 | 97.32 | 9.548 | 146.7 | 0.5351 |
+| ss_cold_bcs_dvdd_1.08_temp_85_vdd_1.08 | 12.02 | 97.55 | 10.29 | 81.27 | 0.5354 |
+| ss_cold_bcs_dvdd_1.08_vdd_1.32 | 8.97 | 97.87 | 14.06 | 350.4 | 0.4815 |
+| ss_cold_bcs_dvdd_1.32_vdd_1.08 | 11.35 | 96.6 | 10.14 | 102.9 | 0.3881 |
+| ss_cold_high | 8.49 | 97.4 | 16.39 | 347.9 | 0.336 |
+| ss_cold_high_dvdd_1.08_temp_85_vdd_1.08 | 12.04 | 97.55 | 10.29 | 81.23 | 0.5486 |
+| ss_cold_high_dvdd_1.08_vdd_1.32 | 8.97 | 97.88 | 14 | 350.5 | 0.4946 |
+| ss_cold_high_dvdd_1.32_vdd_1.08 | 11.35 | 96.6 | 10.16 | 105 | 0.396 |
 
 ## array_block
 
@@ -89,17 +89,17 @@ Limits: full_scale_ma 0.9792 to 1.0608.
 | ff_hot_dhi | 1.021 |
 | ff_hot_low | 1.021 |
 | ff_hot_wcs | 1.026 |
-| fs_cold | 1.015 |
+| fs_cold | 1.016 |
 | fs_cold_ahi | 1.021 |
-| fs_cold_dhi | 1.015 |
-| fs_hot | 1.02 |
-| sf_cold | 1.016 |
+| fs_cold_dhi | 1.016 |
+| fs_hot | 1.021 |
+| sf_cold | 1.017 |
 | sf_cold_ahi | 1.022 |
-| sf_cold_dhi | 1.016 |
-| sf_hot | 1.02 |
+| sf_cold_dhi | 1.017 |
+| sf_hot | 1.021 |
 | ss_cold_bcs | 1.016 |
 | ss_cold_dhi | 1.016 |
-| ss_cold_high | 1.021 |
+| ss_cold_high | 1.022 |
 | ss_hot_low | 1.02 |
 
 ## bias_block
@@ -134,21 +134,21 @@ Limits: wrong_captures at most 0, clk_to_cross_rise_ns at most 0.6, clk_to_cross
 
 | Corner | wrong_captures | clk_to_cross_rise_ns | clk_to_cross_fall_ns | msb_minus_lsb_rise_ps | latch_rest_current_ua |
 |---|---|---|---|---|---|
-| ff_hot_dhi | 0 | 0.3061 | 0.3024 | -5.68 | 0.2493 |
-| ff_hot_low | 0 | 0.3756 | 0.3755 | -5.91 | 0.06847 |
-| ff_hot_wcs | 0 | 0.2782 | 0.2782 | -4.7 | 0.07572 |
-| fs_cold | 5 (miss) | 0.4803 | 0.4804 | -7.53 | 0.01387 |
-| fs_cold_ahi | 0 | 0.4217 | 0.4275 | -5.76 | 0.01637 |
-| fs_cold_dhi | 5 (miss) | 0.3652 | 0.3598 | -7.2 | 0.01384 |
-| fs_hot | 0 | 0.48 | 0.48 | -7.93 | 0.04669 |
-| sf_cold | 0 | 0.4695 | 0.4695 | -6.16 | 0.01117 |
-| sf_cold_ahi | 0 | 0.4153 | 0.422 | -4.69 | 0.008662 |
-| sf_cold_dhi | 5 (miss) | 0.3539 | 0.3473 | -5.83 | 0.01277 |
-| sf_hot | 0 | 0.466 | 0.4663 | -6.33 | 0.03487 |
-| ss_cold_bcs | 0 | 0.5778 | 0.5779 | -8.19 | 0.01073 |
-| ss_cold_dhi | 10 (miss) | 0.4385 | 0.4306 | -7.52 | 0.01008 |
-| ss_cold_high | 10 (miss) | 0.3643 | 0.3642 | -5.75 | 0.0101 |
-| ss_hot_low | 0 | 0.5966 | 0.5968 | -8.33 | 0.02214 |
+| ff_hot_dhi | 0 | 0.3068 | 0.3024 | -8.7 | 0.2382 |
+| ff_hot_low | 0 | 0.3753 | 0.3749 | -9.15 | 0.05602 |
+| ff_hot_wcs | 0 | 0.2791 | 0.2789 | -7.5 | 0.06461 |
+| fs_cold | 0 | 0.4785 | 0.478 | -11.69 | 0.002928 |
+| fs_cold_ahi | 0 | 0.4215 | 0.4266 | -9.16 | 0.00548 |
+| fs_cold_dhi | 0 | 0.3657 | 0.3597 | -11.09 | 0.003684 |
+| fs_hot | 0 | 0.4806 | 0.48 | -12.2 | 0.03272 |
+| sf_cold | 0 | 0.4648 | 0.4642 | -9.07 | 0.0004511 |
+| sf_cold_ahi | 0 | 0.4123 | 0.4187 | -7.54 | -0.002025 |
+| sf_cold_dhi | 0 | 0.3519 | 0.345 | -8.52 | 0.002717 |
+| sf_hot | 0 | 0.463 | 0.4625 | -9.26 | 0.02018 |
+| ss_cold_bcs | 0 | 0.5734 | 0.5724 | -11.76 | 9.013e-05 |
+| ss_cold_dhi | 0 | 0.4373 | 0.4286 | -11.24 | 0.0001761 |
+| ss_cold_high | 0 | 0.3636 | 0.3632 | -8.43 | 0.0002167 |
+| ss_hot_low | 0 | 0.5944 | 0.5935 | -12.49 | 0.007069 |
 
 ## driver_block
 
@@ -158,21 +158,21 @@ Limits: partner_below_avdd_at_fall_mv at most 75, pair_current_min_pct at least 
 
 | Corner | partner_below_avdd_at_fall_mv | pair_current_min_pct | idle_current_ua |
 |---|---|---|---|
-| ff_hot_dhi | 20.45 | 99.58 | 0.01125 |
-| ff_hot_low | 21.75 | 99.63 | 0.02099 |
-| ff_hot_wcs | 45.42 | 99.59 | 0.02553 |
-| fs_cold | 19.98 | 99.78 | 0.0002962 |
-| fs_cold_ahi | 42.99 | 99.72 | 0.001672 |
-| fs_cold_dhi | 20.07 | 99.74 | 0.0002266 |
-| fs_hot | 31.32 | 99.67 | 0.00275 |
-| sf_cold | 8.653 | 99.82 | 0.0007648 |
-| sf_cold_ahi | 23.05 | 99.76 | 0.02198 |
-| sf_cold_dhi | 9.042 | 99.78 | 0.0002473 |
-| sf_hot | 13.62 | 99.71 | 0.009285 |
-| ss_cold_bcs | 10.54 | 99.79 | 0.003189 |
-| ss_cold_dhi | 12.27 | 99.81 | 0.000372 |
-| ss_cold_high | 29.87 | 99.74 | 0.000198 |
-| ss_hot_low | 18.61 | 99.74 | 0.01365 |
+| ff_hot_dhi | 16.64 | 99.68 | 0.01138 |
+| ff_hot_low | 17.01 | 99.73 | 0.02105 |
+| ff_hot_wcs | 37.04 | 99.67 | 0.02556 |
+| fs_cold | 16.27 | 99.82 | 0.0003324 |
+| fs_cold_ahi | 34.89 | 99.75 | 0.001687 |
+| fs_cold_dhi | 16.61 | 99.78 | 0.0003411 |
+| fs_hot | 25.84 | 99.76 | 0.002633 |
+| sf_cold | 7.165 | 99.85 | 0.0005427 |
+| sf_cold_ahi | 18.31 | 99.81 | 0.02199 |
+| sf_cold_dhi | 7.275 | 99.82 | 0.0003665 |
+| sf_hot | 11.02 | 99.79 | 0.00866 |
+| ss_cold_bcs | 8.924 | 99.83 | 0.001578 |
+| ss_cold_dhi | 10.56 | 99.84 | 0.0004919 |
+| ss_cold_high | 23.67 | 99.77 | 0.0002465 |
+| ss_hot_low | 15.6 | 99.8 | 0.008111 |
 
 ## tree_block
 
@@ -182,20 +182,20 @@ Limits: skew_all_ps at most 10, clk_to_ck_ns none.
 
 | Corner | skew_all_ps | clk_to_ck_ns |
 |---|---|---|
-| ff_hot_dhi | 0 | 0.08447 |
-| ff_hot_low | 0 | 0.1139 |
-| ff_hot_wcs | 0 | 0.09003 |
-| fs_cold | 0.01 | 0.1387 |
-| fs_cold_ahi | 0.01 | 0.1387 |
-| fs_cold_dhi | 0 | 0.09353 |
+| ff_hot_dhi | 0 | 0.08437 |
+| ff_hot_low | 0 | 0.1138 |
+| ff_hot_wcs | 0 | 0.09015 |
+| fs_cold | 0 | 0.1388 |
+| fs_cold_ahi | 0 | 0.1388 |
+| fs_cold_dhi | 0 | 0.09374 |
 | fs_hot | 0 | 0.1414 |
-| sf_cold | 0 | 0.1413 |
+| sf_cold | 0 | 0.1414 |
 | sf_cold_ahi | 0 | 0.1413 |
-| sf_cold_dhi | 0 | 0.09506 |
+| sf_cold_dhi | 0 | 0.09505 |
 | sf_hot | 0 | 0.1429 |
-| ss_cold_bcs | 0.01 | 0.164 |
+| ss_cold_bcs | 0 | 0.1641 |
 | ss_cold_dhi | 0 | 0.1151 |
 | ss_cold_high | 0 | 0.1151 |
 | ss_hot_low | 0 | 0.1791 |
 
-Figures outside their limit or missing: 5.
+Figures outside their limit or missing: 0.

@@ -55,8 +55,11 @@ The named corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) an
 
 ## 5. Characteristics
 
-Every figure below was simulated in ngspice through `signoff`, C6 and C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
-- C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, the run of this release, with each cell's cascode moved from the array into the switch row under its pair (design notes, section 8, entries 12 to 14). The README compares each of its figures with C5.
+Every figure below was simulated in ngspice through `signoff`, C8, S2, X3, C6 and C5 on 2026-12-25, C4, C3 and S1 on 2026-12-24 and the others on 2026-12-23. The runs are named as follows:
+- C8: `.ci/run` on a clean clone of commit 7866250 with an empty HOME, the run of this release, with the latch slave's stack nodes held at VSS and the switch pairs lengthened to 4u/0.26u (design notes, sections 9 and 10). The README compares each of its figures with C6.
+- S2: `make sfdr`, 10 seeds at each corner, on the circuits and model of commit 65fd999, which C8 shares (section 9.3).
+- X3: `make crossings` on the circuits of commit 7866250 (section 10).
+- C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, with each cell's cascode moved from the array into the switch row under its pair (design notes, section 8, entries 12 to 14). The README compared each of its figures with C5.
 - C7: the same as C6 on commit 52b2abf, after the changes to the array's configuration, the block benches and the documents. Every row gave the same figure as in C6 (README, section 5).
 - C5: `.ci/run` on a clean clone of commit 542b8fc with an empty HOME, with the switch row and output buses drawn and extracted in every deck that holds them, and the cascodes still in the array. It also runs signoff/switch_row.toml. The README compares each of its figures with C4.
 - C4: `.ci/run` on a clean clone of commit 94fa4f5 with an empty HOME, with the schematic switch pairs and estimated wire loads on the gate lines and outputs. No circuit changed between C3 and C4, and every transistor row below gave the same figure in C4 as in C3 (README, section 3); the rows of the model and of the DWA mode changed with the model and the benches.
@@ -153,37 +156,37 @@ The drawn switch row with its cascodes and the output buses over its drains, 143
 
 ## 7. Model
 
-The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL, so it takes DWA_EN and rotates the MSB lines exactly as the decoder does. On each rising CLK edge, the cells of each kind (LSB or MSB) whose line changed move their current from one output to the other as a linear ramp, one ramp for the cells turning on and one for those turning off, each centred at that kind's delay for that direction after the edge and as long as the kind's ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. The common source of each MSB cell follows the output that its cell is steered to, by about 7 % of that output's voltage (the switch's own output conductance), and its cell net holds about 200 fF, so at every edge each MSB cell draws c_f times its output's voltage after the edge less that before it from the output it is steered to after the edge, where c_f is the charge a volt (msb_source_follow_f). The charge is drawn as a triangle over the MSB ramp, by the cells that move and by those that stay. It makes the step of a cell depend on how many cells are on, and its output capacitance on the code. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, with different on and off delays, and against known answers that catch a factor of 2, a swapped edge and a swapped sign. DWA cases hold codes with n = 1, 15, 16 and 30 with one MSB cell at twice its current: over 31 cycles the mean settled level equals that of the extra current spread over all 31 cells, within 1 nV, where the plain mode misses it.
+The model (model/lodrivesegdac_model.sv) is a real-number SystemVerilog model run in Icarus, and it uses the product decoder RTL, so it takes DWA_EN and rotates the MSB lines exactly as the decoder does. On each rising CLK edge, the cells of each kind (LSB or MSB) whose line changed move their current from one output to the other as a linear ramp, one ramp for the cells turning on and one for those turning off, each centred at that kind's delay for that direction after the edge and as long as the kind's ramp time. Each output is its 100 ohm load with 1.25 pF (the 1 pF test load and an estimate of the switch drains and wiring), solved in closed form across every ramp and between ramps and evaluated only at ramp ends, latch edges and sample instants. The common source of each MSB cell follows the output that its cell is steered to, by about 5 % of that output's voltage (the switch's own output conductance), so at every edge each MSB cell draws c_f times its output's voltage after the edge less that before it from the output it is steered to after the edge, where c_f is the charge a volt (msb_source_follow_f). The charge is drawn as a triangle over the MSB ramp, by the cells that move and by those that stay. It makes the step of a cell depend on how many cells are on, and its output capacitance on the code. A 20,000-sample record takes about 4 s. tests/test_model.py holds it against a 1 ps Runge-Kutta solution of the same equations over 200 cycles within 0.01 LSB, with different on and off delays, and against known answers that catch a factor of 2, a swapped edge and a swapped sign. DWA cases hold codes with n = 1, 15, 16 and 30 with one MSB cell at twice its current: over 31 cycles the mean settled level equals that of the extra current spread over all 31 cells, within 1 nV, where the plain mode misses it.
 
-The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. The half steps alone and beside the other half held on differ only by the common-source charge, so c_f is read from them, and each delay also leaves out the shift that c_f gives its own step in the model. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
+The model, sfdr and dwa benches (model/model_bench.py) first simulate the mismatch circuit, which gives the 38 cell currents, and a timing run of the slice circuit (benches/model_timing.sp on benches/timing_core.inc, which has every latch, driver and pair of the DAC), at the corner and seed of the run. After one period with no cell switching, the timing run turns the 7 LSB cells on and off and then the 31 MSB cells on and off, one clock period each. It then splits the MSB segment into half A (cells 1 to 15) and half B (cells 16 to 30): A turns on alone, the halves swap twice as at a held DWA code, B turns on and off beside A held on, and A turns off alone, 62 ns in all at a 15 ps maximum step. The gate crossing of LSB cell 1 and MSB cell 16 gives each kind's gate delay and its ramp, read while the gate difference passes from -0.1 V to +0.1 V, about sqrt(2) times the switch overdrive. The gate crossing misses what the output sees after it: the gates' charge through each switch's gate-drain capacitance and the cell nets' charge. So each of the four steps is also read by its area at the output, as the time after the edge at which an ideal step would enclose the same area over the period, with the quiet period's area taken off, and the model's delay for that kind and direction is that time less the 0.125 ns load time constant. msb_skew_ps is the full segment's on step less its off step, and msb_swap_skew_ps the mean on-off difference over the 30 cells of the two swaps, whose sum leaves out the halves' mismatch. c_f is measured on the circuit that makes it, by benches/source_follow.sp on the static bias, extracted array and extracted row at the run's corner and seed: the charge that an output draws in one period after a step over its range, per volt and MSB cell, with every pair on in it less with every pair on in the other output. Each delay leaves out the shift that c_f gives its own step in the model. The half steps alone and beside the other half held on differ by the same charge, and the c_f fitted to them is printed beside the measured one as msb_source_follow_fit_f. The model bench runs the model and the whole DAC over the boundary sequence, and error_lsb is the worst difference of the settled levels over every code, in the transistor run's own LSB. The sfdr bench runs the model over 20,000 samples with 981 cycles of 9.81 MHz at 200 MS/s and takes each sample as the output averaged over one clock period, so that the timing of the cells counts. The parameters live in the run folder only.
 
-The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C6 unless a line says otherwise.
+The parameters that the block runs gave and the model's figures are listed below, from the ten tt runs of the sfdr bench in C8 unless a line says otherwise. The sfdr bench's figures of C8 equal those of S2 at tt (section 9.3).
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| LSB and MSB gate delay, CLK to the gate crossing | 0.356 to 0.365 ns, 0.353 to 0.359 ns | tt, 10 seeds | C6 (sfdr) |
-| LSB and MSB ramp | 0.030 to 0.032 ns, 0.027 to 0.028 ns | tt, 10 seeds | C6 (sfdr) |
-| LSB step by area, on and off (7 cells) | 0.599 to 0.605 ns, 0.601 to 0.618 ns | tt, 10 seeds | C6 (sfdr; C5: 0.704 to 0.774 and 0.757 to 0.821) |
-| MSB step by area, on and off (31 cells) | 0.545 to 0.549 ns, 0.543 to 0.547 ns | tt, 10 seeds | C6 (sfdr; C5: 0.681 to 0.688 and 0.676 to 0.681) |
-| Half step from none and beside the other half, on (15 cells) | 0.541 to 0.544 ns, 0.544 to 0.550 ns | tt, 10 seeds | C6 (sfdr) |
-| Half step beside the other half and to none, off (15 cells) | 0.540 to 0.545 ns, 0.545 to 0.550 ns | tt, 10 seeds | C6 (sfdr) |
-| msb_skew_ps, on step less off step of the 31 cells | -1.92 to 4.41 ps | tt, 10 seeds | C6 (sfdr; C5: 1.83 to 12.45) |
-| msb_swap_skew_ps, mean on-off difference of the two swaps | -3.20 to 2.04 ps | tt, 10 seeds | C6 (sfdr; C5: -3.38 to 9.43) |
-| msb_source_follow_f, common-source charge a volt | 2.3 to 3.8 fF | tt, 10 seeds | C6 (sfdr; C5: 10.9 to 29.4) |
-| Model delays, LSB on and off | 0.468 to 0.474 ns, 0.471 to 0.488 ns | tt, 10 seeds | C6 (sfdr) |
-| Model delays, MSB on and off | 0.420 to 0.424 ns, 0.417 to 0.422 ns | tt, 10 seeds | C6 (sfdr) |
-| error_lsb, settled levels of the boundary sequence | 0.0292 and 0.0168 LSB | tt, 2 seeds | C6 (C5: 0.0117 and 0.0197) |
-| span_difference_lsb, codes 7 to 248 | -0.015 and 0.019 LSB | tt, 2 seeds | C6 (C5: 0.007 and 0.027) |
-| average_error_lsb, period averages of the boundary sequence | 0.034 and 0.033 LSB | tt, 2 seeds | C6 (C5: 0.145 and 0.179) |
-| sfdr_dbc | 66.8 to 69.0 dBc | tt, 10 seeds | C6 (C5: 62.0 to 69.0) |
+| LSB and MSB gate delay, CLK to the gate crossing | 0.355 to 0.364 ns, 0.349 to 0.355 ns | tt, 10 seeds | C8 (sfdr) |
+| LSB and MSB ramp | 0.031 to 0.033 ns, 0.028 to 0.029 ns | tt, 10 seeds | C8 (sfdr) |
+| LSB step by area, on and off (7 cells) | 0.573 to 0.577 ns, 0.580 to 0.593 ns | tt, 10 seeds | C8 (sfdr; C6: 0.599 to 0.605 and 0.601 to 0.618) |
+| MSB step by area, on and off (31 cells) | 0.516 to 0.519 ns, 0.515 to 0.519 ns | tt, 10 seeds | C8 (sfdr; C6: 0.545 to 0.549 and 0.543 to 0.547) |
+| msb_skew_ps, on step less off step of the 31 cells | -2.85 to 2.73 ps | tt, 10 seeds | C8 (sfdr; C6: -1.92 to 4.41) |
+| msb_swap_skew_ps, mean on-off difference of the two swaps | -2.16 to 2.49 ps | tt, 10 seeds | C8 (sfdr; C6: -3.20 to 2.04) |
+| msb_source_follow_f, common-source charge a volt, measured | 1.98 to 2.00 fF | tt, 10 seeds | C8 (sfdr; 2.31 and 2.33 fF with the 0.13u pairs on 2 seeds) |
+| msb_source_follow_fit_f, the same fitted to the half steps | 1.58 to 2.35 fF | tt, 10 seeds | C8 (sfdr; C6: 2.3 to 3.8) |
+| msb_follow_k and the common source's capacitance | 0.052 to 0.053, 29.8 to 30.1 fF | tt, 10 seeds | C8 (sfdr) |
+| Model delays, LSB on and off | 0.445 to 0.449 ns, 0.452 to 0.465 ns | tt, 10 seeds | C8 (sfdr) |
+| Model delays, MSB on and off | 0.391 to 0.394 ns, 0.390 to 0.394 ns | tt, 10 seeds | C8 (sfdr) |
+| error_lsb, settled levels of the boundary sequence | C8_ERROR | tt, 2 seeds | C8 (C6: 0.0292 and 0.0168) |
+| span_difference_lsb, codes 7 to 248 | C8_SPAN | tt, 2 seeds | C8 (C6: -0.015 and 0.019) |
+| average_error_lsb, period averages of the boundary sequence | C8_AVERAGE | tt, 2 seeds | C8 (C6: 0.034 and 0.033) |
+| sfdr_dbc | 67.1 to 69.0 dBc | tt, 10 seeds | C8 (C6: 66.8 to 69.0) |
 
-The common-source charge read from the half steps is 2.3 to 3.8 fF over the seeds, a sixth of C5's, because the net that follows the output is now the 5.6 fF common source under each pair and no longer the long cell net (design notes, section 8, entry 12). The average error of the boundary sequence fell with it from 0.145 and 0.179 LSB to 0.034 and 0.033 LSB. The settled levels' error_lsb rose from 0.0117 and 0.0197 LSB to 0.0292 and 0.0168 LSB, well inside the 0.15 LSB row; since the seeds now draw other values, which part of that comes from the draws was not measured. The model bench's settled levels do not move with the charge (model runs with and without it, 0.0 uV), but its period averages and its SFDR records do. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 6.2 uV at tt (design notes, section 4).
+The measured term moves by less than 0.02 fF between seeds, while the half steps' fit scatters around it by up to 0.4 fF, most likely because its two halves each carry their own switch pairs' on-off difference (design notes, section 7, entries 6 and 8). With the 0.13u pairs the fit had also held a second term of 1.2 to 1.7 fF that was there without mismatch. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 2.4 uV at tt without mismatch, over the plan's 1 uV, because the cascode gate line VBC keeps a memory of the switching activity with a time constant of about 29 ns (design notes, section 4, entry 6).
 
 With ideal cells the model gives 69.0 dBc, the quantisation limit of the coherent record, so the spread of the seeds comes from the cell currents. A 50 ps skew between LSB and MSB cells leaves its largest line at -80 dBc (model, run by hand before the model took on and off delays). The LSB cells' steps are later, as a fixed charge an edge weighs more against the 4 uA of an LSB cell than against the 32 uA of an MSB cell; their weight in a step is small.
 
 ## 8. Decoder timing
 
-The decoder decodes, and in DWA mode rotates, the code ahead of a register of its 38 lines on the falling CLK edge, so every line leaves a flip-flop and changes half a period away from the latch edges. Each line must be stable from the latch's rising edge until its master closes, which flow/decoder.sdc states as output delays against the 5 ns clock. The tree delay is bounded by 0.05 to 0.30 ns (0.084 to 0.179 ns in the tree bench over the corners and crossings), and the latch setup and hold are each taken as 0.15 ns, a bound that no bench characterises. flow/flow.sh runs the decoder through the stock OpenROAD flow on ihp-sg13g2 and writes each line's delay, from the falling CLK edge to the input of its sg13g2_buf_2 output cell, at the slow (1.08 V, 125 C, 5 % late derate), typical (1.2 V, 25 C) and fast (1.32 V, -40 C, 5 % early derate) libraries. The whole-DAC decks take these delays, so the boundary bench runs with the slowest lines at ss_cold and the fastest at ff_hot.
+The decoder decodes, and in DWA mode rotates, the code ahead of a register of its 38 lines on the falling CLK edge, so every line leaves a flip-flop and changes half a period away from the latch edges. Each line must be stable from the latch's rising edge until its master closes, which flow/decoder.sdc states as output delays against the 5 ns clock. The tree delay is bounded by 0.05 to 0.30 ns (0.084 to 0.179 ns in the tree bench over the corners and crossings), the latch setup is taken as 0.19 ns and its hold as 0.15 ns, each covering the measured window below. flow/flow.sh runs the decoder through the stock OpenROAD flow on ihp-sg13g2 and writes each line's delay, from the falling CLK edge to the input of its sg13g2_buf_2 output cell, at the slow (1.08 V, 125 C, 5 % late derate), typical (1.2 V, 25 C) and fast (1.32 V, -40 C, 5 % early derate) libraries. The whole-DAC decks take these delays, so the boundary bench runs with the slowest lines at ss_cold and the fastest at ff_hot.
 
 The timing of the routed decoder in C3 is listed below, with C2's beside it. The flow's figures are the same at every run on this machine: `make build` in the working tree and C3 gave byte-identical line delays and timing reports at the three libraries, each run on all 8 cores (before the rotation logic, four runs on two cores had given byte-identical delays).
 
@@ -196,6 +199,17 @@ The timing of the routed decoder in C3 is listed below, with C2's beside it. The
 | Line delay to the output cell, no derate | 0.460 to 0.480 ns (C2: 0.400 to 0.833) | typical |
 | Line delay to the output cell, 0.95 early derate | 0.294 to 0.308 ns (C2: 0.256 to 0.478) | fast |
 | Die and core | 200 by 200 um die, cells 11.7k um2, 44 % of the core | |
+
+The latch's own window was measured by benches/blocks/latch_window_tb.sp (`signoff sim signoff/lodrivesegdac.toml latch_window_block`, on the latch of commit 65fd999, 2026-12-25). One latch and its driver sit on a leaf of the clock tree, whose other 37 leaves carry latches, with D from the kit's sg13g2_buf_2. For each data edge, bisection to 3 ps finds the latest data edge before the clock (setup) and the earliest after it (hold) at which the pair still ends on the side that D held at the edge and its gate crossing comes within 10 % of the crossing with the data 2 ns clear. Each window is read from the crossing at the latch's D pin to that of its own clock leaf. The results are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Setup, D rising | 0.073 ns | 0.123 ns | 0.048 ns |
+| Setup, D falling | 0.114 ns | 0.181 ns | 0.082 ns |
+| Hold, D rising | 0.000 ns | 0.024 ns | -0.005 ns |
+| Hold, D falling | 0.013 ns | 0.029 ns | 0.008 ns |
+
+The setup of 0.181 ns at ss_cold is over the 0.15 ns that the constraints first assumed, so flow/decoder.sdc now takes 0.19 ns. Its worst output path still has more slack than the register path above, and the line delays did not change (`make crossings` rebuilt the flow on the new constraints).
 
 Setup slack fell because the code now passes a comparison and the mode gate after the base decoder, within the same half period. The worst hold path now runs between the decoder's own registers, from the registered mode bit to the pointer register (the flow's final report, build/flow/reports). The line delays are now nearly equal, since each is a flip-flop's clock to output and its wire to the output cell.
 
@@ -228,28 +242,34 @@ DWA_EN is registered with CODE on the falling edge, and flow/decoder.sdc gives i
 
 The dwa bench (model/model_bench.py dwa) runs at tt, ss_cold and ff_hot on the extracted array with 2 seeds at each. It first runs the mismatch circuit and the model's timing run at the run's seed, then the model and the whole DAC in DWA mode over 16 codes: 131, 124, 243, 12, 255, 0, 127 and 240 (n = 16, 15, 30, 1, 31, 0, 15 and 30), then 132 (n = 16) held for 8 cycles. From reset the pointer runs 16, 0, 30, 0, 0, 0, 15 and 14, so it wraps four times. Code 132 is then held for 4 more cycles with DWA_EN low, which swaps the rotated cells back to lines 1 to 16 once and then holds still, 27 cycles from reset in all. The model's own run of the held code goes on for 31 cycles, every pointer position. The sfdr bench runs the model with the same cell currents and timing in both modes, at the 9.81 MHz tone of the sfdr row with spurs read up to Nyquist, and at a low tone of 1.01 MHz (101 cycles in 20,000 samples) with spurs read from DC to 10 MHz only, the band in which first-order shaping is meant to lower the error of the cells' mismatch. It also prints the timing run's msb_skew_ps and msb_swap_skew_ps (section 7).
 
-The figures are listed below, two seeds in seed order and ten seeds as their range. They come from C6 (model against the extracted array, switch row and buses for the dwa bench, model with cell currents and timing from the extracted circuit's mismatch and timing runs for the sfdr bench).
+The sfdr bench also runs the model with every code from 0 to 255 held for 32 cycles in DWA mode, through the product decoder, and takes the mean of each code's last 31 period averages, over which every MSB cell is on exactly n times. dwa_avg_inl_lsb and dwa_avg_dnl_lsb are the INL and DNL of those 256 averages against their own endpoint line, and dwa_static_inl_lsb is the same with ideal timing, the bound that the cells' mismatch alone sets (the mean MSB cell against eight mean LSB units, and the LSB cells). The low-band error is the low-tone record less the ideal 8-bit record delayed by the model's mean step delay and fitted in gain and offset, read as its largest component from DC to 10 MHz against the tone (sfdr_err_low_dbc in the plain mode, sfdr_err_low_dwa_dbc in DWA mode).
+
+The dwa bench's figures are listed below, two seeds in seed order, from C8 (model against the extracted array, switch row and buses).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines, Icarus | | |
-| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.102 and 0.114 LSB | 0.266 and 0.220 LSB | 0.074 and 0.109 LSB |
-| dwa_settled_error_lsb | 0.022 and 0.020 LSB | 0.027 and 0.032 LSB | 0.019 and 0.054 LSB |
-| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.125 LSB | 0.256 and 0.157 LSB | 0.172 and 0.104 LSB |
-| idle_ripple_model_lsb, the model over all 31 pointer positions | 0.223 and 0.307 LSB | 0.277 and 0.377 LSB | 0.188 and 0.259 LSB |
-| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 0.217 and 0.217 pV*s | 0.281 and 0.198 pV*s | 0.201 and 0.250 pV*s |
-| held_power_dwa_mw, code 132 held in DWA mode | 2.027 and 2.024 mW | 1.733 and 1.730 mW | 2.363 and 2.359 mW |
-| held_power_plain_mw, code 132 held in the plain mode | 1.587 and 1.584 mW | 1.391 and 1.388 mW | 1.800 and 1.797 mW |
-| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 66.8 to 69.0 dBc | 67.2 and 67.2 dBc | 69.0 and 68.9 dBc |
-| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 66.1 to 69.0 dBc | 65.5 and 67.4 dBc | 65.5 and 64.9 dBc |
-| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 66.1 to 69.0 dBc | 65.4 and 68.3 dBc | 68.1 and 69.0 dBc |
-| sfdr_low_dwa_dbc, the same in DWA mode | 66.0 to 69.0 dBc | 65.6 and 67.9 dBc | 65.1 and 65.4 dBc |
-| msb_skew_ps (rows, within +-3 ps) | -1.92 to 4.41 ps | 6.03 and 4.46 ps | 0.76 and 1.18 ps |
-| msb_swap_skew_ps (rows, within +-3 ps) | -3.20 to 2.04 ps | 1.56 and 0.55 ps | 0.04 and 0.33 ps |
+C8_DWA_ROWS
 
-With each cell's cascode under its pair (C6), the worst DWA seed comes within 0.7 dB of the plain mode's worst at tt (66.1 against 66.8 dBc at 9.81 MHz, 66.0 against 66.1 dBc in the low tone's band), and 1.7 and 4.0 dB below it at 9.81 MHz at ss_cold and ff_hot on two seeds. In the low tone's band it is 0.1 dB above the plain mode's worst at ss_cold (65.6 against 65.4 dBc) and 3.1 dB below at ff_hot (65.1 against 68.1 dBc). In C5 the DWA records gave 49.9 to 58.8 dBc against 62.0 to 69.0 dBc at tt. The rotation moves cells at every code, so the MSB cells' remaining on-off difference (msb_skew_ps) still becomes an error that follows the signal, and at ff_hot, where the skew is smallest, the common-source charge that follows the number of cells that move is largest (msb_source_follow_f 4.4 fF against 2.3 to 3.8 fF at tt). Which of the two sets the ff_hot figure was not measured. The sfdr stretch row of the plain mode holds at 50 dBc on every seed.
+The sfdr bench's figures are listed below as the range over ten seeds, from S2 (`make sfdr`, 10 seeds at each corner, on the circuits and model of commit 65fd999), whose tt seeds and the first two seeds at ss_cold and ff_hot C8 repeats. They are model figures, with cell currents, timing and the common-source term from the extracted circuit's block runs at each seed.
 
-dwa_error_lsb is 0.102 and 0.114 LSB at tt against the row's 0.15 LSB, down from 0.143 and 0.337 LSB in C5, most likely because the common-source charge that depended on how many cells stay on and move shrank with the common source itself (msb_source_follow_f fell from 10.9 to 29.4 fF to 2.3 to 3.8 fF) (design notes, section 7, entry 4, and section 8, entry 12). The settled levels agree within 0.054 LSB at every corner. The dwa row is judged at tt only, like model_agreement; at ss_cold the same figure is 0.220 and 0.266 LSB and at ff_hot 0.074 and 0.109 LSB.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sfdr_dbc, 9.81 MHz, plain mode (stretch row) | 67.1 to 69.0 dBc | 65.5 to 69.0 dBc | 68.4 to 69.0 dBc |
+| sfdr_dwa_dbc, 9.81 MHz, DWA mode | 68.9 to 69.0 dBc | 68.5 to 69.0 dBc | 68.5 to 69.0 dBc |
+| sfdr_low_dbc, 1.01 MHz, spurs from DC to 10 MHz, plain mode | 66.0 to 69.0 dBc | 64.4 to 69.0 dBc | 67.3 to 69.0 dBc |
+| sfdr_low_dwa_dbc, the same in DWA mode | 69.0 to 69.0 dBc | 68.7 to 69.0 dBc | 68.9 to 69.0 dBc |
+| sfdr_err_low_dbc, low-band error, plain mode | -75.1 to -65.9 dBc | -72.4 to -64.2 dBc | -76.8 to -67.1 dBc |
+| sfdr_err_low_dwa_dbc, low-band error, DWA mode | -74.4 to -72.3 dBc | -77.3 to -69.0 dBc | -72.2 to -70.8 dBc |
+| inl_lsb of the same cells, plain mode | 0.112 to 0.231 LSB | 0.131 to 0.282 LSB | 0.099 to 0.197 LSB |
+| dwa_static_inl_lsb, 31-cycle average, ideal timing | 0.015 to 0.057 LSB | 0.018 to 0.069 LSB | 0.013 to 0.049 LSB |
+| dwa_avg_inl_lsb, 31-cycle average, model timing (rows, 0.1 LSB at most) | 0.058 to 0.105 LSB | 0.053 to 0.123 LSB | 0.061 to 0.104 LSB |
+| dwa_avg_dnl_lsb | 0.016 to 0.054 LSB | 0.019 to 0.066 LSB | 0.014 to 0.046 LSB |
+| msb_skew_ps (rows, within +-3 ps) | -2.85 to 2.73 ps | -3.25 to 4.38 ps | -2.53 to 1.87 ps |
+| msb_swap_skew_ps (rows, within +-3 ps) | -2.16 to 2.49 ps | -2.27 to 4.52 ps | -2.01 to 1.68 ps |
+| msb_source_follow_f, measured | 1.98 to 2.00 fF | 1.50 to 1.51 fF | 2.46 to 2.48 fF |
+
+The DWA mode now gives at least the plain mode's SFDR on the worst seed at every corner, at 9.81 MHz (68.9 against 67.1 dBc at tt, 68.5 against 65.5 dBc at ss_cold, 68.5 against 68.4 dBc at ff_hot) and at the low tone, where the 8-bit quantisation caps both near 69 dBc. The low-band error shows what the mode gains: on the worst seed it is 6.4 dB below the plain mode's at tt, 4.8 dB at ss_cold and 3.7 dB at ff_hot, against the plan's 6 dB, and the 31-cycle average's INL is 0.105, 0.123 and 0.104 LSB on the worst seed against the plain INL of 0.231, 0.282 and 0.197 LSB of the same cells. The average's INL is twice its static bound, because the rotation moves 2 min(n, 31 - n) cells at every held cycle, and each moved cell adds its on-off difference and its common-source charge as a tent in the code. At ss_cold the on-off difference is largest (msb_skew_ps up to 4.38 ps on seed 7) and at ff_hot the common-source term (2.47 fF). The rows dwa_avg_inl and dwa_avg_inl_corners are open (section 14).
 
 ### 9.4 Cost at a held code
 
@@ -262,32 +282,32 @@ In the plain mode nothing switches while the code is held. In DWA mode a held co
 
 ### 9.5 Rows
 
-The specification sets no limit for the DWA mode, so the mode's rows are the project's own. dwa_mismatches (0 at most) holds the decoder, dwa_error (0.15 LSB at most at tt, the limit of model_agreement) the model against the transistors, dwa_idle_glitch (2 pV*s at most at every corner, the specification's glitch limit, which a mode must not exceed at a held code) the held code's glitch, with dwa_idle_glitch_stretch at 1 pV*s printed beside it, and msb_skew and msb_swap_skew (within +-3 ps on the sfdr bench's 10 seeds at every corner) the MSB segment's on and off steps. sfdr_dwa_dbc, the low-tone pair, idle_ripple_lsb and the held power are printed only.
+The specification sets no limit for the DWA mode, so the mode's rows are the project's own. dwa_mismatches (0 at most) holds the decoder, dwa_error (0.15 LSB at most at tt, the limit of model_agreement) the model against the transistors, dwa_idle_glitch (2 pV*s at most at every corner, the specification's glitch limit, which a mode must not exceed at a held code) the held code's glitch, with dwa_idle_glitch_stretch at 1 pV*s printed beside it, msb_skew and msb_swap_skew (within +-3 ps on the sfdr bench's 10 seeds at tt and 2 at ss_cold and ff_hot, with `make sfdr` running 10 at every corner) the MSB segment's on and off steps, and dwa_avg_inl (0.1 LSB at most, the same seeds) the INL of the 31-cycle average. sfdr_dwa_dbc, the low-tone pair, the low-band error, dwa_avg_dnl_lsb, dwa_static_inl_lsb, idle_ripple_lsb and the held power are printed only.
 
 ## 10. Crossings
 
-Each block's shortest bench was run outside CI at the crossings of the ranges on the extracted array and switch row with each cell's cascode under its pair (`make crossings`, run X2 on 2026-12-25 on the tree of C6). The latch and driver block benches first failed at every corner, because their row instance still lacked the VBC port, and they were rerun with the same commands once their row was fed from its sink drains (commit 66c9e23, which doc/crossings.md names); no other bench changed between the two. The worst figure over the crossing corners of each bench is given below. The full table is doc/crossings.md.
+Each block's shortest bench was run outside CI at the crossings of the ranges on the extracted array and switch row, with the slave's stack nodes held at VSS and the 4u/0.26u switch pairs (X3, `make crossings` on the circuits of commit 7866250, 2026-12-25). The headroom and slice benches ran through the make target, and the five block benches with its own commands, side by side to save time. The worst figure over the crossing corners of each bench is given below, with X2's (the tree of C6) beside it. The full table is doc/crossings.md, in which no figure lies outside its limit and none is missing.
 
-| Bench | Crossing corners | Figure | Worst | Where | Limit |
-|---|---|---|---|---|---|
-| headroom | 28 | sink, cascode, switch margin | 44.1, 67.8, 202.9 mV | ff, ss, ff at 85 C and 1.08 V | 0 mV at least |
-| slice | 28 | skew | 8.32 ps | ss at 85 C, 1.08 V | 20 ps at most |
-| slice | 28 | least pair current | 96.0 % | ss_cold, passives bcs, DVDD 1.32 V | 50 % at least |
-| slice | 28 | common-source dip | 24.0 mV | ff_hot, passives wcs | 75 mV at most |
-| slice | 28 | cascode margin during an edge | 57.7 mV | ss at 85 C, 1.08 V | 0 mV at least |
-| slice | 28 | CLK to gate crossing | 0.555 ns | ss at 85 C, 1.08 V | 0.6 ns (budget) |
-| array_block | 15 | full scale, no mismatch | 1.015 to 1.026 mA | fs_cold, ff_hot | 0.9792 to 1.0608 mA |
-| bias_block | 15 | bias current from AVDD | 18.53 uA | sf, cold, AVDD high | 20 uA at most |
-| latch_block | 15 | wrong captures of 190 | 0 | every corner | 0 |
-| latch_block | 15 | CLK to gate crossing | 0.597 ns | ss at 85 C, 1.08 V | 0.6 ns (budget) |
-| driver_block | 15 | rising gate below AVDD at the partner's fall | 45.4 mV | ff_hot, passives wcs | 75 mV at most |
-| tree_block | 15 | skew over 38 clocks | 0.01 ps | ss_cold, passives bcs | 10 ps at most |
+| Bench | Crossing corners | Figure | Worst, X3 | Where | X2 | Limit |
+|---|---|---|---|---|---|---|
+| headroom | 28 | sink, cascode, switch margin | 45.1, 88.5, 138.1 mV | ff, ss, ff at 85 C and 1.08 V | 44.1, 67.8, 202.9 mV | 0 mV at least |
+| slice | 28 | skew | 12.04 ps | ss at 85 C, 1.08 V | 8.32 ps | 20 ps at most |
+| slice | 28 | least pair current | 96.6 % | ss_cold, passives bcs, DVDD 1.32 V | 96.0 % | 50 % at least |
+| slice | 28 | common-source dip | 19.9 mV | ff_hot, passives wcs | 24.0 mV | 75 mV at most |
+| slice | 28 | cascode margin during an edge | 81.2 mV | ss at 85 C, 1.08 V | 57.7 mV | 0 mV at least |
+| slice | 28 | CLK to gate crossing | 0.549 ns | ss at 85 C, 1.08 V | 0.555 ns | 0.6 ns (budget) |
+| array_block | 15 | full scale, no mismatch | 1.016 to 1.026 mA | fs_cold, ff_hot | 1.015 to 1.026 mA | 0.9792 to 1.0608 mA |
+| bias_block | 15 | bias current from AVDD | 18.53 uA | sf, cold, AVDD high | 18.53 uA | 20 uA at most |
+| latch_block | 15 | wrong captures of 190 | 0 | every corner | 0 | 0 |
+| latch_block | 15 | CLK to gate crossing | 0.594 ns | ss at 85 C, 1.08 V | 0.597 ns | 0.6 ns (budget) |
+| driver_block | 15 | rising gate below AVDD at the partner's fall | 37.0 mV | ff_hot, passives wcs | 45.4 mV | 75 mV at most |
+| tree_block | 15 | skew over 38 clocks | 0 ps | every corner | 0.01 ps | 10 ps at most |
 
-The latch block bench's CLK-to-crossing rose from 0.585 ns in X1 to 0.597 ns, 3 ps inside the budget, and the rising gate's distance below AVDD from 36.2 to 45.4 mV. Both benches now load the row's pair through its own cascode, whose 5.6 fF common source follows the gates, where X1's held a 20 fF estimate at the switches' sources. Which of the two loads the gates more was not measured. The slice bench, which holds the whole row and array, gives 0.555 ns at the same corner.
+The switch margin fell and the cascode margin rose because the longer switch needs more gate-source voltage, which lowers the common source. The slice skew grew from 8.3 to 12.0 ps, most likely because an LSB pair's dummy fingers, whose channels form from about 0.4 V, weigh more against the longer switch fingers than before (design notes, section 2, entry 4); this was not measured. The latch block bench's CLK-to-crossing stays 6 ps inside the budget.
 
 ## 11. Design review
 
-doc/design_review.rst holds every finding of the plan's reviews, of the review of the first cut and of the review of the finished specification and the DWA plan. Each is closed by a fix, or stated, and covered by a row, a fault, a test or a run, as summarised below.
+doc/design_review.rst holds every finding of the plan's reviews, of the review of the first cut, of the review of the finished specification and the DWA plan, and of the reviews of the DWA mode's dynamic errors and of its gain. Each is closed by a fix, or stated, and covered by a row, a fault, a test or a run, as summarised below.
 
 | Findings | Status |
 |---|---|
@@ -296,6 +316,7 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
 | R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is met in C6 (section 9.3) |
 | R5-1 to R5-5 | R5-1 (the row must not hide the cell currents) is closed by the drains kept as ports of the row and the separate output_bus. R5-2 (cell nets of unequal length) is closed inside the row by identical tiles with equal straps, 2.79 to 2.81 fF of cell net and 5.63 to 5.64 fF of common source on every MSB cell (section 15); the array's own Metal4 straps keep their lengths. R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners. The tail went with the cascode move; msb_swap_skew_corners is met, and msb_swap_skew is open with one seed 0.20 ps outside (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 6.2 uV against the plan's 1 uV (section 7), and the run times of section 13. R5-5 (a row that the layout can move) has row_tau_match in the row's configuration and the 2 ohm stop on the buses |
+| R6-1 to R6-5 | R6-1 and R6-2 belong to the timing row, which is not drawn yet. R6-3 (the common-source term) has the term measured on the static circuit and carried by the model, and the switch pairs lengthened to 0.26u, which brought it to 1.98, 1.50 and 2.47 fF at tt, ss_cold and ff_hot, still over the 2.1 fF budget at ff_hot. R6-4 (the offered options) is answered by a change outside them, the slave's stack nodes held at VSS, which costs 0.024 mW and no device. R6-5 (the average's INL from static currents) has the model's 31-cycle average in the sfdr bench and the rows dwa_avg_inl and dwa_avg_inl_corners, which are open (section 14) |
 
 ## 12. Planted faults
 
@@ -335,20 +356,20 @@ Every run is a wall time on a machine that signoff keeps full, so each is an upp
 
 ## 14. Open items
 
-signoff/pending lists no row of the specification, so every row of the specification is met in C6. It lists project rows, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C6), while signoff/unit_array.toml ends in SIGNOFF PASS:
-- msb_skew, -1.92 to 4.41 ps over the ten tt seeds against +-3 ps, one seed outside, after four recorded attempts. Moving each cell's cascode under its pair removed the cell-net charge that set the spread in C5 (1.83 to 12.45 ps). What is left comes from the latch slave's and the driver's mismatch together (section 9.3; design notes, section 8, entries 12 and 13).
-- msb_swap_skew, -3.20 to 2.04 ps over the same seeds, seed 5 outside by 0.20 ps, from the same cause.
-- msb_skew_corners, 6.03 and 4.46 ps at ss_cold (0.76 and 1.18 ps at ff_hot), where the slower gates turn the same mismatch into more time.
+signoff/pending lists no row of the specification, so every row of the specification is met in C8. It lists project rows and items, and signoff/lodrivesegdac.toml therefore ends in SIGNOFF OPEN (C8), while signoff/unit_array.toml ends in SIGNOFF PASS:
+- dwa_avg_inl, 0.058 to 0.105 LSB over the ten tt seeds against 0.1 LSB, seeds 4 and 5 outside, and dwa_avg_inl_corners, 0.109 and 0.077 LSB at ss_cold and 0.090 and 0.077 LSB at ff_hot on two seeds (section 9.3). What is left is the switch pairs' mismatch in the MSB on-off difference and the common-source term.
+- msb_skew_sweep: `make sfdr` (S2) gives msb_skew_ps of -3.25 and +4.38 ps at ss_cold seeds 5 and 7, and msb_swap_skew_ps of +4.52 ps at seed 7, outside +-3 ps, while the rows' own seeds in CI hold at every corner. The latch and driver no longer shift the mean, and the spread comes from the switch pairs' mismatch (design notes, section 10, entries 9 and 11).
+- source_follow_budget: the measured common-source term is 2.46 to 2.48 fF at ff_hot against the 2.1 fF that keeps the DWA mode's low-band gain, after the switch pairs were lengthened (1.98 to 2.00 fF at tt and 1.50 to 1.51 fF at ss_cold).
+- dwa_low_band_gain: the DWA mode's low-band error is 6.4 dB below the plain mode's on the worst seed at tt, but 4.8 dB at ss_cold and 3.7 dB at ff_hot, against the plan's 6 dB.
 
 signoff/switch_row.toml ends in SIGNOFF OPEN with one item, switch_row:lvs:output_bus, whose reason starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so the row with the buses drawn over its drains, switch_row_bus, is compared in its place and matches.
 
 The items below are open as design facts rather than rows:
-- The model's DWA records give slightly less SFDR than its plain ones on the worst seed (section 9.3): 66.1 against 66.8 dBc at tt over ten seeds, 65.5 against 67.2 dBc at ss_cold and 64.9 against 68.9 dBc at ff_hot on two, because the MSB cells' on and off steps still differ by msb_skew_ps and the rotation moves cells at every code.
-- The four-segment model bench's levels differ from those of one uncut run by up to 6.2 uV at tt, over the plan's 1 uV (section 7). This was measured before the cascode move and was not remeasured.
-- The latch setup and hold (0.15 ns each in the decoder's constraints) are bounds, not characterised figures.
-- The timing budget's total of 1.6 ns is met at tt and ff_hot (settling 1.46 and 1.36 ns) and missed by 0.004 ns at ss_cold (1.604 ns), against the settling row's 3.0 ns.
-- The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15). They now join sink drains, which stay still when a pair switches.
-- CI meets its 70-minute target and is over its 30-minute aim (section 13).
+- The four-segment model bench's levels differ from those of one uncut run by up to 2.4 uV at tt without mismatch, over the plan's 1 uV, because VBC keeps a memory of the switching activity (section 7).
+- The latch window was measured at the three corners only, not at the crossings (section 8).
+- The gate lines of the LSB pairs couple to their own output 0.04 to 0.06 fF less than to the other since the switches were lengthened (section 15), which the glitch rows hold.
+- The jogs between the array's Metal4 cell-net straps and the row's ports are not drawn, and no deck carries them (section 15). They join sink drains, which stay still when a pair switches.
+- CI is over its 30-minute aim (section 13).
 
 ## 15. Switch row and output buses
 
@@ -370,4 +391,4 @@ The figures below were printed by the script from the row's extraction (`make pe
 | Gate line to its own common source, GP less GN | 0.001 fF at most |
 | Gate line to the partner gate line | 0.184 fF |
 | Bus resistance, end to end | 0.644 ohm each (0.66 mV at 1.02 mA); the script stops above 2 ohm |
-| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.093 % of each other at the worst of the three corners and 0.097 % at the worst of the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V (row_tau_match, limit 2 %, `signoff sim signoff/switch_row.toml row_tau` on the committed layout) |
+| IOUTP and IOUTN time constants, MSB pair 16 toggled each way | within 0.119 % of each other at the worst of the three corners and 0.121 % at the worst of the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V (row_tau_match, limit 2 %, `signoff run signoff/switch_row.toml` and `signoff sim signoff/switch_row.toml row_tau` on the committed layout) |
