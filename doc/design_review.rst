@@ -353,7 +353,11 @@ run yet.
        The model now carries the measured term, with the fit printed beside
        it. Each switch became 4u/0.26u (1u/0.26u with three dummy fingers
        in an LSB cell), drawn in the same tiles, which brought the term to
-       TERM_TT, TERM_SS and TERM_FF fF.
+       1.98 to 2.00, 1.50 to 1.51 and 2.46 to 2.48 fF over ten seeds (make
+       sfdr, S2), still over the budget at ff_hot. The DWA mode's low-band
+       error is 6.4, 4.8 and 3.7 dB below the plain mode's on the worst
+       seed, against the 6 dB of the plan, and both items stay in
+       signoff/pending.
      - block_follow in every model, sfdr and dwa run (msb_source_follow_f
        against msb_source_follow_fit_f), row_tau_match and `make pex` for
        the redrawn row, the sfdr bench's sfdr_err_low_dbc and
@@ -373,8 +377,12 @@ run yet.
        output and the set or reset input the one next to VSS, so that node
        is held at VSS, with no device or size changed. Two further attempts
        (a faster break stack, an inverter copy of M on the set gate) were
-       measured and not kept. Power rose by 0.024 mW, and the driver's
-       crossing stays within 44.4 mV of AVDD at the 15 crossing corners.
+       measured and not kept. With the lengthened switch pairs (R6-3) the
+       skew rows hold on every seed that CI runs, while `make sfdr` (S2)
+       finds ss_cold seeds 5 and 7 outside +-3 ps, from the switch pairs'
+       own mismatch, which stays in signoff/pending. Power at tt is
+       2.168 mW, and the driver's crossing stays within 37.0 mV of
+       AVDD at the 15 crossing corners (X3).
      - Rows msb_skew, msb_swap_skew and their corner rows on the sfdr
        bench, the slice rows with the supply splits, fullscale (settling
        and power), latch_block and driver_block at the crossing corners

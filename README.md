@@ -51,74 +51,68 @@ Cell k is on when its thermometer line is 1, and its current then flows in IOUTP
 
 ## 3. Results
 
-The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-25. In both runs the whole-DAC, headroom, mismatch, slice and timing benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. The runs are named as follows:
-- C6: `.ci/run` on a clean clone of commit f591562 with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5). Each cell's cascode sits in the switch row under its pair, and the array holds the sinks alone.
-- C5: the same on commit 542b8fc, with the cascodes in the array's units.
-- X2: `make crossings` on the tree of C6, with the latch and driver block benches rerun once their row instance had gained VBC (datasheet, section 10). Its table is doc/crossings.md, and every figure of the sweep meets its limit. The row's own bench ran at the eight crossings of ss and ff at -40 and 85 C and 1.08 and 1.32 V on the same tree, where row_tau_match gave 0.078 to 0.097 % against 2 % (`signoff sim signoff/switch_row.toml row_tau --corner ss_cold,ff_hot --at vdd=1.08,1.32 --at temp=-40,85`).
+The full results, with every row's limit, worst figure, corner, run and source, are in the datasheet, doc/datasheet.md, section 5, and the DWA mode's in its section 9. Every figure below was simulated in ngspice through `signoff` on 2026-12-25. In every run the whole-DAC, headroom, mismatch, slice, timing and follow benches hold the unit array, the switch row and the output buses as the netlists extracted from their drawn layouts (capacitance only), and every other block is its schematic. The runs are named as follows:
+- C8: `.ci/run` on a clean clone of commit 7866250 with an empty HOME, which builds the co-simulation library, the layouts of the array, the row and the buses with their extraction and the routed decoder from source and runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml (section 5). The latch's slave holds its stack nodes at VSS, and the switch pairs are 4u/0.26u.
+- C6: the same on commit f591562, with the slave's stacks the other way round and 8u/0.13u switch pairs.
+- S2: `make sfdr`, 10 seeds at each corner, on the circuits and model of commit 65fd999, which C8 shares.
+- X3: `make crossings` on the tree of 7866250, its benches run side by side in two parts (section 6). Its table is doc/crossings.md.
 
-The cascode move leaves the long cell net from the array to the row at a sink drain, which stays still when its pair switches, and makes the common source that every cell moves at an edge a 5.6 fF net of the row instead of about 224 fF (design notes, section 8, entry 12). The table below gives each row's worst figure of C5 and C6, where C6 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew. The array's and row's devices come in another order, so each seed draws other mismatch values than in C5, and the static rows moved by their draws.
+Two changes of C8 move the figures. The slave's NAND stacks had a node that floated while a cell was held off and settled at one of two leakage levels by the cell's draws, so a cell's on step came up to 8 ps later than its off step, and the mean over the MSB cells shifted with the seed; the partner output now drives the NMOS next to each output and the set or reset input the one next to VSS, which holds that node at VSS in every held state (design notes, section 10). The common source of each MSB pair followed its drain by 7 % through the short switch's drain-induced barrier lowering, so an MSB cell drew 2.31 to 3.04 fF a volt from its output, over the DWA mode's 2.1 fF budget; each switch is now twice as long at half the width, redrawn in the same tiles (design notes, section 9, entry 6). The table below gives each row's worst figure of C6 and C8, where C8 found it, and the reason for every figure that moved by more than 0.02 ns, 5 % of a glitch area or 0.5 ps of skew.
 
-| Row | Limit | C5 | C6 | Where (C6) | Reason for a move |
+| Row | Limit | C6 | C8 | Where (C8) | Reason for a move |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0097 LSB | 0.0031 LSB | tt | Not measured; the levels are read later in the period than the step now takes to settle (settling row) |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0108 LSB (ss_cold 0.0078) | 0.0033 LSB (ss_cold 0.0025) | ff_hot | Not measured, as above |
-| inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.312, 0.205 and 0.795 LSB | 0.283, 0.168 and 0.878 LSB | ss_cold, 20 seeds | Other draws of the same sinks |
-| full_scale | 0.9792 to 1.0608 mA | 1.0093 to 1.0304 mA | 1.0094 to 1.0306 mA | ss_cold low, ff_hot high | |
-| settling to 0.5 LSB | 3.0 ns at most | 2.501 ns (tt 2.432, ff_hot 2.358) | 1.604 ns (tt 1.461, ff_hot 1.360) | ss_cold | The cell current no longer waits for the long net to settle |
-| wrong-way kick, 0 to 255 (kick_mv, no row) | | 88.3 mV (ss_cold 78.1, ff_hot 94.0) | 38.7 mV (ss_cold 27.3, ff_hot 46.6) | tt | Less common-source charge moved at the edge |
-| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.716 pV*s (tt 0.624, ss_cold 0.541) | 0.394 pV*s (tt 0.366, ss_cold 0.309) | ff_hot | The same |
-| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.318 pV*s (tt 0.312, ss_cold 0.302) | 0.317 pV*s (tt 0.307, ss_cold 0.275) | ff_hot | |
-| power, alternating full scale | 3.2 mW at most, tt | 2.159 mW | 2.158 mW | tt | |
-| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 54.4, 120.6, 222.0 mV | tt, ss_cold, ff_hot | The stack is the same |
-| slice_skew | 20 ps at most | 7.27 ps (7.77 at 85 C, 1.08 V) | 8.15 ps (8.32 at 85 C, 1.08 V) | ss_cold | Not measured; the gate lines now couple to the common source (0.137 fF a line) instead of the cell net |
-| slice_pair_current | 50 % at least | 94.4 % | 96.6 % | ss_cold | Read as the replica's channel current (design notes, section 8, entry 14) |
-| slice_cs_dip | 75 mV at most | 0.21 mV | 24.0 mV | ff_hot | The 5.6 fF common source follows the overlap of the gates, where the 224 fF cell net did not |
-| slice_cascode_edge | 0 mV at least | 123.7 mV (72.1 at 85 C, 1.08 V) | 110.2 mV (57.7 at 85 C, 1.08 V) | ss_cold | The same dip, now at the cascode's drain |
-| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0197 LSB (0.0117) | 0.0292 LSB (0.0168) | tt, 2 seeds | Not measured; other draws |
-| decoder_outputs, decoder_reset, flow_setup, flow_hold, flow_violations | | 0, 0, 0.387 ns, 0.362 ns, 0 | the same | | |
-| sfdr (stretch, model) | 50 dBc at least | 62.0 dBc | 66.8 dBc | tt, 10 seeds | Smaller on-off difference and common-source charge in the model's timing |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0031 LSB | 0.0051 LSB | tt | Not measured |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0033 LSB | 0.0051 LSB | tt (ss_cold 0.0051, ff_hot 0.0049) | Not measured |
+| inl, dnl, monotonic | 0.75, 0.5 and 0 LSB | 0.283, 0.168 and 0.878 LSB | 0.282, 0.164 and 0.874 LSB | ss_cold, 20 seeds | |
+| full_scale | 0.9792 to 1.0608 mA | 1.0094 to 1.0306 mA | 1.0100 to 1.0308 mA | ss_cold low, ff_hot high | |
+| settling to 0.5 LSB | 3.0 ns at most | 1.604 ns (tt 1.461, ff_hot 1.360) | 1.577 ns (tt 1.365, ff_hot 1.217) | ss_cold | Most likely the MSB step by area, which comes 0.03 ns sooner (datasheet, section 7); not measured |
+| wrong-way kick, 0 to 255 (kick_mv, no row) | | 38.7 mV (ss_cold 27.3, ff_hot 46.6) | 27.9 mV (ss_cold 20.9, ff_hot 32.2) | tt | Most likely the smaller overlap capacitance of the half-width switches; not measured |
+| glitch_boundary, 7 to 8 | 2 pV*s at most (stretch 1) | 0.394 pV*s (tt 0.366, ss_cold 0.309) | 0.458 pV*s (tt 0.391, ss_cold 0.305) | ff_hot | Most likely the LSB gate lines' coupling to the other output, now up to 0.059 fF over that to their own (datasheet, section 15); not measured |
+| glitch_midscale, 127 to 128 | 2 pV*s at most (stretch 1) | 0.317 pV*s (tt 0.307, ss_cold 0.275) | 0.433 pV*s (tt 0.388, ss_cold 0.314) | ff_hot | The same |
+| power, alternating full scale | 3.2 mW at most, tt | 2.158 mW | 2.168 mW | tt | |
+| headroom sink, cascode, switch | 0 mV at least | 54.4, 120.6, 222.0 mV | 55.5, 154.1, 159.4 mV | tt, ss_cold, ff_hot | The longer switch needs more Vgs, which lowers the common source |
+| slice_skew | 20 ps at most | 8.15 ps (8.32 at 85 C, 1.08 V) | 11.72 ps (12.04 at 85 C, 1.08 V) | ss_cold | Most likely the LSB pairs' dummy fingers against the longer switches; not measured |
+| slice_pair_current | 50 % at least | 96.6 % | 97.3 % (96.6 with DVDD at 1.32 V) | ss_cold | |
+| slice_cs_dip | 75 mV at most | 24.0 mV | 19.9 mV | ff_hot | Smaller k of the longer switch |
+| slice_cascode_edge | 0 mV at least | 110.2 mV (57.7 at 85 C, 1.08 V) | 146.7 mV (81.2 at 85 C, 1.08 V) | ss_cold | Lower common source, as for the headroom |
+| model_agreement (model against the extracted DAC) | 0.15 LSB at most | 0.0292 LSB (0.0168) | 0.0381 LSB (0.0174) | tt, 2 seeds | Not measured; the row's draws changed |
+| decoder_outputs, decoder_reset, flow_setup, flow_hold, flow_violations | | 0, 0, 0.387 ns, 0.362 ns, 0 | the same | | The new setup bound lies on output paths with more slack |
+| sfdr (stretch, model) | 50 dBc at least | 66.8 dBc | 67.1 dBc | tt, 10 seeds | |
 
-The headroom and slice rows at both supply splits and at 85 C with both supplies at 1.08 V stayed within the rows above (datasheet, section 5). The array configuration's row array_cascode_margin gave 120.6 mV, and signoff/unit_array.toml, changed after C6 to hold the sink margin too, gave 54.4 mV for it and SIGNOFF PASS in C7 (section 5). The row configuration's row_tau_match gave 0.093 % at its worst corner against 2 %. The project rows of the DWA mode and of the MSB steps are listed below.
+The project rows of the DWA mode and of the MSB steps are listed below.
 
-| Row | Limit | C5 | C6 | Where (C6) | Status |
+| Row | Limit | C6 | C8 | Where (C8) | Status |
 |---|---|---|---|---|---|
 | dwa_mismatches | 0 at most | 0 | 0 | Icarus | Met |
-| dwa_error (model against transistors in DWA mode, settled and period-averaged) | 0.15 LSB at most | 0.337 and 0.143 LSB | 0.102 and 0.114 LSB | tt, 2 seeds | Met |
-| dwa_idle_glitch (largest glitch area of the held DWA code) | 2 pV*s at most (stretch 1) | 2.532 pV*s at ss_cold seed 2 | 0.281 pV*s at ss_cold seed 1 (tt 0.217, ff_hot 0.250) | every corner, 2 seeds | Met, and the stretch row too |
-| msb_skew (MSB segment's on step less its off step, by area) | within +-3 ps | 1.83 to 12.45 ps | -1.92 to 4.41 ps | tt, 10 seeds | Open, one seed outside, after four recorded attempts (design notes, section 8) |
-| msb_swap_skew (mean on-off difference as the segment's halves swap) | within +-3 ps | -3.38 to 9.43 ps | -3.20 to 2.04 ps | tt, 10 seeds | Open, seed 5 outside by 0.20 ps |
-| msb_skew_corners | within +-3 ps | 5.16 and 7.03, 2.19 and 1.72 ps | 6.03 and 4.46, 0.76 and 1.18 ps | ss_cold and ff_hot, 2 seeds each | Open |
-| msb_swap_skew_corners | within +-3 ps | 3.31 and 1.25, 0.33 and -1.40 ps | 1.56 and 0.55, 0.04 and 0.33 ps | ss_cold and ff_hot, 2 seeds each | Met |
+| dwa_error (model against transistors in DWA mode) | 0.15 LSB at most | 0.102 and 0.114 LSB | 0.098 and 0.104 LSB | tt, 2 seeds | Met |
+| dwa_idle_glitch | 2 pV*s at most (stretch 1) | 0.281 pV*s | 0.370 pV*s at ss_cold seed 1 | every corner, 2 seeds | Met, and the stretch row too |
+| msb_skew | within +-3 ps | -1.92 to 4.41 ps | -2.85 to 2.73 ps | tt, 10 seeds | Met (S2 finds ss_cold seeds 5 and 7 outside, section 6) |
+| msb_swap_skew | within +-3 ps | -3.20 to 2.04 ps | -2.16 to 2.49 ps | tt, 10 seeds | Met |
+| msb_skew_corners | within +-3 ps | 6.03 and 4.46, 0.76 and 1.18 ps | 2.23 and 1.20, 0.58 and 0.37 ps | ss_cold and ff_hot, 2 seeds each | Met |
+| msb_swap_skew_corners | within +-3 ps | 1.56 and 0.55, 0.04 and 0.33 ps | 2.46 and 0.86, 0.28 and 0.10 ps | ss_cold and ff_hot, 2 seeds each | Met |
+| dwa_avg_inl (31-cycle average in DWA mode, model) | 0.1 LSB at most | | 0.058 to 0.105 LSB | tt, 10 seeds | Open, seeds 4 and 5 outside |
+| dwa_avg_inl_corners | 0.1 LSB at most | | 0.109 and 0.077, 0.090 and 0.077 LSB | ss_cold and ff_hot, 2 seeds each | Open, ss_cold seed 1 outside |
 
-What is left of msb_skew comes from the latch slave's and the driver's mismatch together: with the slave's mismatch turned off in a copy of the timing run the figure fell from 3.82 to 0.20 ps at tt and from 7.09 to 0.10 ps at ss_cold (design notes, section 8, entry 13).
-
-The planted faults were each caught in C6, in a patched copy of the tree, by the check that they aim at:
-- vbc_diode (the VBC diode at the cascode's own W/L) fails headroom_sink, -102.8 mV at ff_hot.
-- cell16_unit (one unit of MSB cell 16 wired to cell 17, in the layout script and the array netlist together, so that LVS still matches) fails dnl on the extracted array, 1.069 LSB.
-- gp_gn_swap (GP and GN of MSB cell 16 swapped in the top-level wiring of the switch row, which the block runs do not share) fails model_agreement, 8.57 LSB.
-- do11 (do11 as the reference paper prints it) fails decoder_outputs, 102 outputs.
-- dwa_wrap (the DWA pointer adder drops its carry, so the pointer wraps at 32) fails dwa_mismatches, 15,744 outputs.
-- drain_track (one unit's drain on its neighbour's track, in the layout script) fails lvs of signoff/unit_array.toml.
-- outn16_bus (the OUTN drain of MSB pair 16 joined to the IOUTP bus in the switch row's script) fails lvs of switch_row_bus in signoff/switch_row.toml.
+The slave's stack nodes removed the shift of the mean that took msb_skew_ps to 4.41 ps at tt and 6.03 ps at ss_cold in C6, and the lengthened pairs took the worst tt seed from -3.51 ps (with the new latch on the old pairs) to -2.85 ps. The same seeds lead at every corner with one sign, so what is left comes from the switch pairs' mismatch, which the latch and driver do not reach (design notes, section 10, entries 9 and 11). The measured common-source term is 1.98 to 2.00 fF at tt, 1.50 to 1.51 fF at ss_cold and 2.46 to 2.48 fF at ff_hot (S2), against 2.31, 1.35 and 3.04 fF with the 0.13u pairs, and the model now carries it in place of the half steps' fit. The DWA mode's 31-cycle average has an INL of 0.058 to 0.123 LSB over the three corners and ten seeds of S2, against a static bound of 0.013 to 0.069 LSB and a plain INL of 0.099 to 0.282 LSB of the same cells, and its low-band error is 6.4, 4.8 and 3.7 dB below the plain mode's on the worst seed at tt, ss_cold and ff_hot (datasheet, section 9.3).
 
 ## 4. Run times
 
-The time of one run of each bench in C6 is listed below beside C5's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time.
+The time of one run of each bench in C8 is listed below beside C6's, read from the file times of its run folders. signoff runs the benches side by side on the 8 cores, and the model bench runs five ngspice processes of its own, so each figure is a wall time under load and an upper bound on its CPU time. For the first 11 minutes of C8, the build and the first rows, the last block benches of X3 ran on the same machine.
 
-| Bench | Circuit | Minutes a run, C6 | C5 | Runs in C6 |
+| Bench | Circuit | Minutes a run, C8 | C6 | Runs in C8 |
 |---|---|---|---|---|
-| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 22.5 to 24.9 | 30.1 to 32.9 | 3 |
-| model | Mismatch circuit and timing run beside four whole-DAC segments of 25 cycles, then the model | 11.4 to 11.5 | 14.1 to 14.4 | 2, and 2 for a fault |
-| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 8.9 to 13.2 | 13.1 to 17.2 | 3 |
-| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 6.0 to 7.0 | 9.1 to 10.6 | 3 |
-| dwa | Mismatch circuit and timing run, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 9.9 to 11.2 | 13.8 to 15.0 | 6 |
-| sfdr | Mismatch circuit and timing run (62 ns at 15 ps), then four model records of 20,000 samples | 4.5 to 9.3 | 5.2 to 11.5 | 14 |
-| slice | Bias, array, tree, 38 latches, drivers and the row, 5 cycles | 1.9 to 2.4 | 2.1 to 2.4 | 12 |
+| boundary | Whole DAC, 69 codes, 76 cycles, the flow's line delays, 200 ps maximum step | 22.0 to 23.6 | 22.5 to 24.9 | 3 |
+| model | Mismatch circuit, timing run and follow deck beside four whole-DAC segments of 25 cycles, then the model | 9.9 to 10.3 | 11.4 to 11.5 | 2, and 2 for a fault |
+| glitch | Whole DAC, 18 codes, 25 cycles, 20 ps | 9.1 to 12.0 | 8.9 to 13.2 | 3 |
+| fullscale | Whole DAC, 12 codes, 19 cycles, 50 ps | 6.6 to 7.5 | 6.0 to 7.0 | 3 |
+| dwa | Mismatch circuit, timing run and follow deck, the model, then the whole DAC over 20 codes, 27 cycles, 100 ps | 9.7 to 10.6 | 9.9 to 11.2 | 6 |
+| sfdr | Mismatch circuit, timing run (62 ns at 15 ps) and follow deck, then five model records, the longest 8,192 held cycles | 4.5 to 8.4 | 4.5 to 9.3 | 14 |
+| slice | Bias, array, tree, 38 latches, drivers and the row, 5 cycles | 1.7 to 2.1 | 1.9 to 2.4 | 12 |
 | headroom, mismatch | Static bias, array and row, one operating point | under 0.1 | under 0.1 | 12 and 60, and more for faults |
-| flow, decoder | Timing of the routed decoder; Icarus benches | under 0.1 | under 0.1 | 1 each, and 2 decoder runs for faults |
+| flow, decoder | Timing of the routed decoder; Icarus benches | under 0.2 | under 0.1 | 1 each, and 2 decoder runs for faults |
 | row_tau (row configuration) | Extracted row and buses, ideal cells, MSB pair 16 toggled | under 0.5 | under 0.5 | 3 |
 
-The rows took 42.8 minutes side by side, against 55.6 in C5, and the planted faults 12.5 minutes, the model fault gp_gn_swap's two seeds one after the other, with the other faults beside it. Two changes of C6 bear on the time: every deck holds 217 devices fewer, since the array's 255 cascodes left and the row gained 38, and the output settles sooner after each edge. Which of them saves the time was not measured. The unit array and switch row configurations took under a minute each. CI took 62.7 minutes, inside its 70-minute target and over its 30-minute aim. No sample, row or corner was dropped.
+The rows took 41.9 minutes side by side, against 42.8 in C6, and the planted faults 13.4 minutes, the model fault gp_gn_swap's two seeds one after the other, with the other faults beside it. The follow deck that every model, sfdr and dwa run now adds takes seconds. The unit array and switch row configurations took under a minute each. CI took 64.1 minutes, inside its 70-minute target and over its 30-minute aim. No sample, row or corner was dropped.
 
 ## 5. Use
 
@@ -133,21 +127,22 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes, the DWA mode's 31-cycle average and low-band error, the measured common-source term and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs, with the DWA mode's static bound), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block, cosim_block and latch_window_block, which finds the latch's setup and hold), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C6 exited 0 after 3,764 s (62.7 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 48 of 51 spec items passed in 2,566 s, and the three that failed (msb_skew, msb_swap_skew and msb_skew_corners) are the open rows of signoff/pending; 5 of 5 faults were caught in 753 s. signoff/unit_array.toml ended in SIGNOFF PASS with its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6) and its layout fault caught. The 217 Python tests passed. The commits after f591562 change documents and pictures, signoff/unit_array.toml (which gained the row array_sink_margin and names both blocks in array_cascode_margin), the latch and driver block benches, which CI does not run (design notes, section 8, entry 15), scripts/plots.py and tests/test_draw_order.py's comment. C7, `.ci/run` on a clean clone of 52b2abf with an empty HOME, exited 0 after 3,803 s (63.4 minutes). It gave the same verdicts and every row the same figure as C6: 48 of 51 spec items in 2,600 s with the same three open rows, 5 of 5 faults in 692 s, SIGNOFF PASS for signoff/unit_array.toml with 3 of 3 spec items (array_sink_margin 54.4 mV and array_cascode_margin 120.6 mV) and SIGNOFF OPEN with the 'tool:' item alone for signoff/switch_row.toml, and 217 tests passed. The commits after 52b2abf change documents, the pending reasons' citations and an unused argument of layout/unit_array.py, whose GDS KLayout's layout comparison finds unchanged; CI was not rerun on them.
+C8 exited 0 after 3,844 s (64.1 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 51 of 53 spec items passed in 2,515 s, and the two that failed (dwa_avg_inl and dwa_avg_inl_corners) are open rows of signoff/pending; 5 of 5 faults were caught in 806 s. signoff/unit_array.toml ended in SIGNOFF PASS, with 55.5 mV of sink margin and 154.1 mV of cascode margin and its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6), row_tau_match 0.119 % and its layout fault caught. The 286 Python tests passed. The commits after 7866250 change documents and the datasheet's pictures only; CI was not rerun on them.
 
 ## 6. Open items
 
-signoff/pending lists no row of the specification. It lists these project rows, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
-- msb_skew, -1.92 to 4.41 ps over the ten tt seeds against +-3 ps, one seed outside, after four recorded attempts. The fourth, each cell's cascode moved under its pair, removed the cell-net charge that set the spread of C5. What is left comes from the latch slave's and the driver's mismatch together (design notes, section 8, entries 12 and 13).
-- msb_swap_skew, -3.20 to 2.04 ps over the same seeds, seed 5 outside by 0.20 ps, from the same cause.
-- msb_skew_corners, 6.03 and 4.46 ps at ss_cold, where the slower gates turn the same mismatch into more time, and 0.76 and 1.18 ps at ff_hot.
+signoff/pending lists no row of the specification. It lists these project rows and items, so signoff/lodrivesegdac.toml ends in SIGNOFF OPEN:
+- dwa_avg_inl, 0.058 to 0.105 LSB over the ten tt seeds against 0.1 LSB, seeds 4 and 5 outside, and dwa_avg_inl_corners, 0.109 LSB at ss_cold seed 1 (0.077 on seed 2, 0.090 and 0.077 at ff_hot). Both come from the model with each seed's own currents, timing and common-source term. What is left is the switch pairs' mismatch in the MSB on-off difference and the common-source term, which the rotation turns into a tent in the code.
+- msb_skew_sweep: `make sfdr` (S2) finds msb_skew_ps of -3.25 and +4.38 ps at ss_cold seeds 5 and 7, and msb_swap_skew_ps of +4.52 ps at seed 7, outside +-3 ps, while the rows hold on every seed that CI runs (10 at tt, 2 at ss_cold and ff_hot). The same seeds lead at every corner with one sign, so the spread comes from the switch pairs' draws, not from the latch and driver (design notes, section 10, entries 9 and 11).
+- source_follow_budget: the common-source term, now measured on the static circuit, is 2.46 to 2.48 fF at ff_hot against the 2.1 fF that keeps the DWA mode's low-band gain (1.98 to 2.00 fF at tt, 1.50 to 1.51 fF at ss_cold).
+- dwa_low_band_gain: the DWA mode's low-band error is 6.4 dB below the plain mode's on the worst seed at tt, but 4.8 dB at ss_cold and 3.7 dB at ff_hot, against the plan's 6 dB.
 
-dwa_error, dwa_idle_glitch and msb_swap_skew_corners left the list with the cascode move (section 3).
+msb_skew, msb_swap_skew and msb_skew_corners left the list, since every seed of the rows is now within +-3 ps in CI (section 3).
 
 signoff/pending also lists switch_row:lvs:output_bus, with a reason that starts with 'tool:'. signoff's lvs refuses a cell whose schematic holds no device, and the output buses are wires only, so signoff/switch_row.toml ends in SIGNOFF OPEN. The row with the buses drawn over its drains, switch_row_bus, is compared by the same lvs in its place and matches. The jogs of up to 6.7 um between the array's Metal4 cell-net straps and the row's ports are not drawn, because no layout joins the two blocks, and no deck carries them.
 
-The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met: the levels differed by up to 6.2 uV (0.008 LSB) at tt before the cascode move, from a slow memory of the switching history, most likely in the bias lines, and this was not remeasured (design notes, section 4). The model's worst DWA seed gives 66.1 dBc at 9.81 MHz at tt against the plain mode's 66.8 dBc, and 1.7 and 4.0 dB less than the plain mode at ss_cold and ff_hot (datasheet, section 9.3). The latch setup and hold of 0.15 ns in the decoder's constraints are bounds that no bench characterises. CI is over its 70-minute target (section 4). Settling takes 1.36 to 1.60 ns, inside its 3.0 ns limit and 0.004 ns over the timing budget's 1.6 ns at ss_cold only.
+The plan's check that the four-segment model bench gives the uncut run's levels within 1 uV is not met. Remeasured on the tree of d532be1 without mismatch, the levels differ by up to 2.38 uV (segment 4), and a deck that saves VBN and VBC beside the output shows VBC, the cascode gate line, 57 to 158 uV apart at each segment's first code, decaying by about 16 % a cycle, while VBN differs by at most 3.9 uV (design notes, section 4, entry 6). The latch's setup, measured at the three corners by benches/blocks/latch_window_tb.sp, is up to 0.181 ns (ss_cold), over the 0.15 ns that flow/decoder.sdc assumed, which now takes 0.19 ns; its hold is at most 0.029 ns against the 0.15 ns kept (datasheet, section 8). CI is over its 30-minute aim (section 4).
 
 ## 7. Documents
 
-doc/design_review.rst holds the review findings and the test or run that covers each. doc/design_notes.md holds each design failure met, with its cause and fix. doc/crossings.md holds the crossing sweep (X2). doc/datasheet.md is the datasheet of the IP, with its plots (doc/datasheet_*.png, generated by scripts/plots.py from the runs of C6).
+doc/design_review.rst holds the review findings and the test or run that covers each. doc/design_notes.md holds each design failure met, with its cause and fix. doc/crossings.md holds the crossing sweep (X3). doc/datasheet.md is the datasheet of the IP, with its plots (doc/datasheet_*.png, generated by scripts/plots.py from the runs of C8, and doc/switch_row.png from layout/switch_row.py on the committed row).

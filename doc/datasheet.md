@@ -69,66 +69,68 @@ Every figure below was simulated in ngspice through `signoff`, C8, S2, X3, C6 an
 - M1: `signoff sim signoff/lodrivesegdac.toml model --corner tt --samples 2` at commit e5e4cc4, whose circuits, benches and model equal those of 98c6dd9.
 - X2: `make crossings` on the tree of C6 (section 10). X1 was the same at commit 4e3e1d1, with the schematic switch pairs and the cascodes in the array.
 
-The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only) in C6 and C5, and the unit array alone in C3 and C4, while every other block is its schematic. In C6 the array holds the sinks alone and the row each cell's cascode, so a seed draws other values than in C5 and the static rows moved by their draws (README, section 3). "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
+The rows of the specification are listed in the following table, with the worst figure over the corners and seeds that each row names. "Extracted" means the unit array, the switch row and the output buses are netlists extracted from their drawn layouts (capacitance only), while every other block is its schematic. In C8 the switch row holds 4u/0.26u pairs, so a seed draws other values for the row's devices than in C6, while the array, which comes first, draws the same. "Model" means the real-number model of section 7, whose cell currents and timing come from transistor runs made inside the same bench.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| function_tt, boundary levels | 0.5 LSB at most | 0.0031 LSB | tt | C6 | Extracted |
-| function_corners, boundary levels | 0.5 LSB at most | 0.0033 LSB | ff_hot, fastest decoder lines (ss_cold, slowest lines, 0.0025) | C6 | Extracted |
-| inl, endpoint fit | 0.75 LSB at most | 0.283 LSB | ss_cold, 20 seeds | C6 | Extracted |
-| dnl | 0.5 LSB at most | 0.168 LSB | ss_cold, 20 seeds | C6 | Extracted |
-| monotonic, smallest step | 0 LSB at least | 0.878 LSB | ss_cold, 20 seeds | C6 | Extracted |
-| full_scale | 0.9792 to 1.0608 mA | 1.0094 to 1.0306 mA | ss_cold, ff_hot, 20 seeds | C6 | Extracted |
-| settling to 0.5 LSB | 3.0 ns at most | 1.604 ns | ss_cold (tt 1.461, ff_hot 1.360) | C6 | Extracted |
-| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.394 pV*s | ff_hot (tt 0.366, ss_cold 0.309) | C6 | Extracted |
-| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.317 pV*s | ff_hot (tt 0.307, ss_cold 0.275) | C6 | Extracted |
-| power, alternating full scale | 3.2 mW at most, tt | 2.158 mW | tt (ss_cold 1.834, ff_hot 2.530) | C6 | Extracted |
-| headroom_sink | 0 mV at least | 54.4 mV | tt | C6 | Extracted |
-| headroom_cascode | 0 mV at least | 120.6 mV | ss_cold | C6 | Extracted |
-| headroom_switch | 0 mV at least | 222.0 mV | ff_hot | C6 | Extracted |
-| model_agreement | 0.15 LSB at most | 0.0292 LSB (0.0168 on the other seed) | tt, 2 seeds | C6 | Model against extracted |
-| decoder_outputs | 0 outputs | 0 | every code, both orders | C6 | RTL in Icarus |
-| decoder_reset | 0 outputs | 0 | Icarus | C6 | RTL in Icarus |
-| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C6 | Routed decoder |
-| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C6 | Routed decoder |
-| flow_violations | 0 at most | 0 | routed database | C6 | Routed decoder |
+| function_tt, boundary levels | 0.5 LSB at most | 0.0051 LSB | tt | C8 | Extracted |
+| function_corners, boundary levels | 0.5 LSB at most | 0.0051 LSB | tt (ss_cold, slowest decoder lines, 0.0051; ff_hot, fastest, 0.0049) | C8 | Extracted |
+| inl, endpoint fit | 0.75 LSB at most | 0.282 LSB | ss_cold, 20 seeds | C8 | Extracted |
+| dnl | 0.5 LSB at most | 0.164 LSB | ss_cold, 20 seeds | C8 | Extracted |
+| monotonic, smallest step | 0 LSB at least | 0.874 LSB | ss_cold, 20 seeds | C8 | Extracted |
+| full_scale | 0.9792 to 1.0608 mA | 1.0100 to 1.0308 mA | ss_cold, ff_hot, 20 seeds | C8 | Extracted |
+| settling to 0.5 LSB | 3.0 ns at most | 1.577 ns | ss_cold (tt 1.365, ff_hot 1.217) | C8 | Extracted |
+| glitch_boundary, 00000111 to 00001000 | 2 pV*s at most | 0.458 pV*s | ff_hot (tt 0.391, ss_cold 0.305) | C8 | Extracted |
+| glitch_midscale, 01111111 to 10000000 | 2 pV*s at most | 0.433 pV*s | ff_hot (tt 0.388, ss_cold 0.314) | C8 | Extracted |
+| power, alternating full scale | 3.2 mW at most, tt | 2.168 mW | tt (ss_cold 1.846, ff_hot 2.538) | C8 | Extracted |
+| headroom_sink | 0 mV at least | 55.5 mV | tt | C8 | Extracted |
+| headroom_cascode | 0 mV at least | 154.1 mV | ss_cold | C8 | Extracted |
+| headroom_switch | 0 mV at least | 159.4 mV | ff_hot | C8 | Extracted |
+| model_agreement | 0.15 LSB at most | 0.0381 LSB (0.0174 on the other seed) | tt, 2 seeds | C8 | Model against extracted |
+| decoder_outputs | 0 outputs | 0 | every code, both orders | C8 | RTL in Icarus |
+| decoder_reset | 0 outputs | 0 | Icarus | C8 | RTL in Icarus |
+| flow_setup | 0 ns at least | 0.387 ns | slow library, 5 % derate | C8 | Routed decoder |
+| flow_hold | 0 ns at least | 0.362 ns | fast library, 5 % derate | C8 | Routed decoder |
+| flow_violations | 0 at most | 0 | routed database | C8 | Routed decoder |
 
 The stretch rows are printed and gate nothing. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 66.8 dBc (best seed 69.0; ss_cold 67.2, ff_hot 68.9 on 2 seeds) | tt, 10 seeds | C6 | Model |
-| glitch_boundary_stretch | 1 pV*s at most | 0.394 pV*s | ff_hot | C6 | Extracted |
-| glitch_midscale_stretch | 1 pV*s at most | 0.317 pV*s | ff_hot | C6 | Extracted |
+| sfdr, 9.81 MHz at 200 MS/s | 50 dBc at least | 67.1 dBc (best seed 69.0; ss_cold 66.1 and ff_hot 68.8 on 2 seeds) | tt, 10 seeds | C8 | Model |
+| glitch_boundary_stretch | 1 pV*s at most | 0.458 pV*s | ff_hot | C8 | Extracted |
+| glitch_midscale_stretch | 1 pV*s at most | 0.433 pV*s | ff_hot | C8 | Extracted |
 
 The project's own rows hold the stack and the switching slice at every corner and at the crossings. They are listed below.
 
 | Row | Limit | Worst figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 44.1, cascode 120.6, switch 202.9 mV | ff_hot, ss_cold, ff_hot | C6 | Extracted |
-| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 58.6, cascode 331.2, switch 222.0 mV | ff_hot, ss_cold, ff_hot | C6 | Extracted |
-| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 44.1, cascode 67.8, switch 202.9 mV | ff, ss, ff at 85 C | C6 | Extracted |
-| slice_skew | 20 ps at most | 8.15 ps (8.32 at 85 C, 1.08 V) | ss_cold | C6 | Extracted |
-| slice_pair_current | 50 % at least | 96.6 % | ss_cold | C6 | Extracted |
-| slice_cs_dip | 75 mV at most | 24.0 mV | ff_hot | C6 | Extracted |
-| slice_cascode_edge | 0 mV at least | 110.2 mV (57.7 at 85 C, 1.08 V) | ss_cold | C6 | Extracted |
-| slice rows at both supply splits | as above | within the rows above | every corner | C6 | Extracted |
-| array_sink_margin, array_cascode_margin (array configuration) | 0 mV at least | 54.4 and 120.6 mV | tt and ss_cold | C7 (C6 ran array_cascode_margin alone, 120.6 mV) | Extracted |
-| row_tau_match (row configuration) | within +-2 % | 0.093 % | ff_hot | C6 | Extracted row and buses |
-| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C6 | RTL in Icarus |
-| dwa_error | 0.15 LSB at most | 0.114 LSB (0.102 on the other seed) | tt, 2 seeds | C6 | Model against extracted |
-| dwa_idle_glitch | 2 pV*s at most (stretch 1) | 0.281 pV*s at ss_cold seed 1 (0.198 on seed 2, tt 0.217 and 0.217, ff_hot 0.201 and 0.250) | every corner, 2 seeds | C6 | Extracted |
-| msb_skew (open) | within +-3 ps | -1.92 to 4.41 ps | tt, 10 seeds | C6 | Extracted, timing run |
-| msb_swap_skew (open) | within +-3 ps | -3.20 to 2.04 ps | tt, 10 seeds | C6 | Extracted, timing run |
-| msb_skew_corners (open), msb_swap_skew_corners | within +-3 ps | msb_skew_ps 6.03 and 4.46 ps at ss_cold, 0.76 and 1.18 ps at ff_hot; msb_swap_skew_ps 1.56 and 0.55 ps at ss_cold, 0.04 and 0.33 ps at ff_hot | ss_cold and ff_hot, 2 seeds | C6 | Extracted, timing run |
+| headroom_*_dvdd_high (DVDD 1.32 V, AVDD 1.08 V) | 0 mV at least | sink 45.1, cascode 154.1, switch 138.1 mV | ff_hot, ss_cold, ff_hot | C8 | Extracted |
+| headroom_*_avdd_high (AVDD 1.32 V, DVDD 1.08 V) | 0 mV at least | sink 59.2, cascode 362.1, switch 159.4 mV | ff_hot, ss_cold, ff_hot | C8 | Extracted |
+| headroom_*_hot_low (85 C, both 1.08 V) | 0 mV at least | sink 45.1, cascode 88.5, switch 138.1 mV | ff, ss, ff at 85 C | C8 | Extracted |
+| slice_skew | 20 ps at most | 11.72 ps (12.04 at 85 C, 1.08 V) | ss_cold | C8 | Extracted |
+| slice_pair_current | 50 % at least | 97.3 % (96.6 with DVDD at 1.32 V) | ss_cold | C8 | Extracted |
+| slice_cs_dip | 75 mV at most | 19.9 mV | ff_hot | C8 | Extracted |
+| slice_cascode_edge | 0 mV at least | 146.7 mV (81.2 at 85 C, 1.08 V) | ss_cold | C8 | Extracted |
+| slice rows at both supply splits | as above | within the rows above | every corner | C8 | Extracted |
+| array_sink_margin, array_cascode_margin (array configuration) | 0 mV at least | 55.5 and 154.1 mV | tt and ss_cold | C8 | Extracted |
+| row_tau_match (row configuration) | within +-2 % | 0.119 % | ff_hot | C8 | Extracted row and buses |
+| dwa_mismatches | 0 at most | 0 | Icarus, 4,271 DWA edges | C8 | RTL in Icarus |
+| dwa_error | 0.15 LSB at most | 0.104 LSB (0.098 on the other seed) | tt, 2 seeds | C8 | Model against extracted |
+| dwa_idle_glitch | 2 pV*s at most (stretch 1) | 0.370 pV*s at ss_cold seed 1 (0.119 on seed 2, tt 0.242 and 0.230, ff_hot 0.192 and 0.241) | every corner, 2 seeds | C8 | Extracted |
+| msb_skew | within +-3 ps | -2.85 to 2.73 ps | tt, 10 seeds | C8 | Extracted, timing run |
+| msb_swap_skew | within +-3 ps | -2.16 to 2.49 ps | tt, 10 seeds | C8 | Extracted, timing run |
+| msb_skew_corners, msb_swap_skew_corners | within +-3 ps | msb_skew_ps 2.23 and 1.20 ps at ss_cold, 0.58 and 0.37 ps at ff_hot; msb_swap_skew_ps 2.46 and 0.86 ps at ss_cold, 0.28 and 0.10 ps at ff_hot (S2 finds ss_cold seeds 5 and 7 outside, section 9.3) | ss_cold and ff_hot, 2 seeds | C8 | Extracted, timing run |
+| dwa_avg_inl (open) | 0.1 LSB at most | 0.058 to 0.105 LSB | tt, 10 seeds | C8 | Model with the extracted circuit's block runs |
+| dwa_avg_inl_corners (open) | 0.1 LSB at most | 0.109 and 0.077 LSB at ss_cold, 0.090 and 0.077 LSB at ff_hot | ss_cold and ff_hot, 2 seeds | C8 | Model with the extracted circuit's block runs |
 
-A 0 to 255 step first moves the output the wrong way, by 38.7 mV at tt, 27.3 mV at ss_cold and 46.6 mV at ff_hot (figure kick_mv of the fullscale bench, run C6; 88.3, 78.1 and 94.0 mV in C5), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
+A 0 to 255 step first moves the output the wrong way, by 27.9 mV at tt, 20.9 mV at ss_cold and 32.2 mV at ff_hot (figure kick_mv of the fullscale bench, run C8; 38.7, 27.3 and 46.6 mV in C6), because the make and break edges of a cell come at different times and their gate charge does not cancel. The step then settles within the settling row. The model of section 7 does not carry the kick, because it is over within 0.5 ns of the edge and every sample of the model is taken later in the period.
 
-The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.079 mV at tt, 0.055 mV at ss_cold and 0.097 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C6). It lands about 2.5 ns after the latch edge, once the output has settled, and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
+The falling CLK edge, at which the latches' set and reset gates return high and the decoder's register changes its lines, moves the settled output by up to 0.034 mV at tt, 0.036 mV at ss_cold and 0.035 mV at ff_hot within 1 ns after it, read at the held cycles of the glitch bench as falling_edge_mv (C8; up to 0.097 mV in C6). It lands about 2.5 ns after the latch edge, once the output has settled, and stays inside the 0.4 mV band of the settling row, which watches it at every corner. The model does not carry it, and the dwa bench's period-averaged comparison includes it.
 
 ## 6. Typical curves
 
-The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C6's run folder, and the array GDS of the committed tree) from the run folders of C6, and are generated files. They show the extracted array, switch row and buses with each cell's cascode under its pair. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
+The curves below were drawn by scripts/plots.py (`make plots`, with PLOT_RUNS set to C8's run folder, and the array GDS of the committed tree) from the run folders of C8, and are generated files. They show the extracted array, switch row and buses with each cell's cascode under its pair and the 4u/0.26u switch pairs. The falling CLK edge shows in the settling curves about 2.5 ns after the latch edge (section 5).
 
 INL and DNL against code for every seed of every corner, against the endpoint line:
 
@@ -175,9 +177,9 @@ The parameters that the block runs gave and the model's figures are listed below
 | msb_follow_k and the common source's capacitance | 0.052 to 0.053, 29.8 to 30.1 fF | tt, 10 seeds | C8 (sfdr) |
 | Model delays, LSB on and off | 0.445 to 0.449 ns, 0.452 to 0.465 ns | tt, 10 seeds | C8 (sfdr) |
 | Model delays, MSB on and off | 0.391 to 0.394 ns, 0.390 to 0.394 ns | tt, 10 seeds | C8 (sfdr) |
-| error_lsb, settled levels of the boundary sequence | C8_ERROR | tt, 2 seeds | C8 (C6: 0.0292 and 0.0168) |
-| span_difference_lsb, codes 7 to 248 | C8_SPAN | tt, 2 seeds | C8 (C6: -0.015 and 0.019) |
-| average_error_lsb, period averages of the boundary sequence | C8_AVERAGE | tt, 2 seeds | C8 (C6: 0.034 and 0.033) |
+| error_lsb, settled levels of the boundary sequence | 0.0381 and 0.0174 LSB | tt, 2 seeds | C8 (C6: 0.0292 and 0.0168) |
+| span_difference_lsb, codes 7 to 248 | 0.003 and 0.021 LSB | tt, 2 seeds | C8 (C6: -0.015 and 0.019) |
+| average_error_lsb, period averages of the boundary sequence | 0.047 and 0.029 LSB | tt, 2 seeds | C8 (C6: 0.034 and 0.033) |
 | sfdr_dbc | 67.1 to 69.0 dBc | tt, 10 seeds | C8 (C6: 66.8 to 69.0) |
 
 The measured term moves by less than 0.02 fF between seeds, while the half steps' fit scatters around it by up to 0.4 fF, most likely because its two halves each carry their own switch pairs' on-off difference (design notes, section 7, entries 6 and 8). With the 0.13u pairs the fit had also held a second term of 1.2 to 1.7 fF that was there without mismatch. The model bench's whole-DAC run is four segments of the boundary sequence, each from reset and code 0 and then the code before its first step, whose levels differ from those of one uncut run by up to 2.4 uV at tt without mismatch, over the plan's 1 uV, because the cascode gate line VBC keeps a memory of the switching activity with a time constant of about 29 ns (design notes, section 4, entry 6).
@@ -249,7 +251,15 @@ The dwa bench's figures are listed below, two seeds in seed order, from C8 (mode
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | dwa_mismatches, decoder lines in DWA mode | 0 of 4,271 edges by 38 lines, Icarus | | |
-C8_DWA_ROWS
+| dwa_error_lsb, worst of settled and period-averaged (row at tt, 0.15 LSB at most) | 0.098 and 0.104 LSB | 0.116 and 0.141 LSB | 0.098 and 0.102 LSB |
+| dwa_settled_error_lsb | 0.024 and 0.021 LSB | 0.028 and 0.078 LSB | 0.020 and 0.018 LSB |
+| idle_ripple_lsb, held code 132 over 8 cycles | 0.205 and 0.125 LSB | 0.256 and 0.156 LSB | 0.172 and 0.104 LSB |
+| idle_ripple_model_lsb, the model over all 31 pointer positions | 0.225 and 0.307 LSB | 0.278 and 0.378 LSB | 0.189 and 0.260 LSB |
+| idle_pvs, largest glitch area of a held cycle (row, 2 pV*s at most) | 0.242 and 0.230 pV*s | 0.370 and 0.119 pV*s | 0.192 and 0.241 pV*s |
+| held_power_dwa_mw, code 132 held in DWA mode | 2.037 and 2.034 mW | 1.744 and 1.741 mW | 2.371 and 2.368 mW |
+| held_power_plain_mw, code 132 held in the plain mode | 1.600 and 1.597 mW | 1.399 and 1.396 mW | 1.822 and 1.819 mW |
+
+dwa_error_lsb is 0.098 and 0.104 LSB at tt against the row's 0.15 LSB, and the settled levels agree within 0.078 LSB at every corner. The row judges tt alone, like model_agreement; at ss_cold the same figure is 0.116 and 0.141 LSB and at ff_hot 0.098 and 0.102 LSB.
 
 The sfdr bench's figures are listed below as the range over ten seeds, from S2 (`make sfdr`, 10 seeds at each corner, on the circuits and model of commit 65fd999), whose tt seeds and the first two seeds at ss_cold and ff_hot C8 repeats. They are model figures, with cell currents, timing and the common-source term from the extracted circuit's block runs at each seed.
 
@@ -275,9 +285,9 @@ The DWA mode now gives at least the plain mode's SFDR on the worst seed at every
 
 In the plain mode nothing switches while the code is held. In DWA mode a held code with 0 < n < 31 turns the smaller of n and 31 - n MSB cells on and as many off every cycle, 15 each for the held code 132, which costs the following:
 - The settled level moves with the mismatch of the cells that are on: idle_ripple_lsb over the 8 held cycles and idle_ripple_model_lsb over all 31 pointer positions of the model are given in section 9.3.
-- Each held cycle carries a glitch at its latch edge, up to 0.28 pV*s (idle_pvs, C6, ss_cold; 2.53 pV*s in C5), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, so it depends on the seed.
-- The supply power at code 132 is 2.024 to 2.027 mW in DWA mode against 1.584 to 1.587 mW in the plain mode at tt over both seeds (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C6), 1.730 to 1.733 mW against 1.388 to 1.391 mW at ss_cold, and 2.359 to 2.363 mW against 1.797 to 1.800 mW at ff_hot, so the mode costs 0.34 to 0.56 mW at a held code, as in C5. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
-- The MSB cells' on step and off step differ by msb_skew_ps, and the rotation turns that difference into an error that follows the signal, so sfdr_dwa_dbc falls with it (section 9.3).
+- Each held cycle carries a glitch at its latch edge, up to 0.37 pV*s (idle_pvs, C8, ss_cold; 0.28 pV*s in C6), where the plain mode has none. It is the sum of the on-off differences of the 15 cells that move each way, so it depends on the seed.
+- The supply power at code 132 is 2.034 to 2.037 mW in DWA mode against 1.597 to 1.600 mW in the plain mode at tt over both seeds (held_power_dwa_mw and held_power_plain_mw, AVDD and DVDD over whole held cycles, C8), 1.741 to 1.744 mW against 1.396 to 1.399 mW at ss_cold, and 2.368 to 2.371 mW against 1.819 to 1.822 mW at ff_hot, so the mode costs 0.34 to 0.55 mW at a held code, as in C6. The difference is the clock-edge work of the 30 latches, drivers and switch pairs that move each cycle; the decoder's own power is not counted.
+- The MSB cells' on step and off step differ by msb_skew_ps, and each moved cell also draws its common-source charge, so the rotation turns both into an error that follows the code as a tent, which the 31-cycle average's INL shows (section 9.3).
 - The cascode under each pair, which made the mode worth using, costs 7.6 um of row height (4,510 against 3,420 um2) and no power, while the array lost 18 um of height with the cascodes (section 15).
 
 ### 9.5 Rows
@@ -314,13 +324,13 @@ doc/design_review.rst holds every finding of the plan's reviews, of the review o
 | DR1 to DR7 | Closed. DR5 (the model fault) is covered by the fault gp_gn_swap on model_agreement |
 | R2-1 to R2-3 | Closed. R2-1 (the decoder racing the latch tree) is closed by the falling-edge register, the flow's hold and setup windows and the boundary bench at the flow's line delays |
 | R3-1 to R3-7 | Closed. R3-7 (the wrong-way kick) is stated in section 5 |
-| R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is met in C6 (section 9.3) |
-| R5-1 to R5-5 | R5-1 (the row must not hide the cell currents) is closed by the drains kept as ports of the row and the separate output_bus. R5-2 (cell nets of unequal length) is closed inside the row by identical tiles with equal straps, 2.79 to 2.81 fF of cell net and 5.63 to 5.64 fF of common source on every MSB cell (section 15); the array's own Metal4 straps keep their lengths. R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners. The tail went with the cascode move; msb_swap_skew_corners is met, and msb_swap_skew is open with one seed 0.20 ps outside (section 9.5). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 6.2 uV against the plan's 1 uV (section 7), and the run times of section 13. R5-5 (a row that the layout can move) has row_tau_match in the row's configuration and the 2 ohm stop on the buses |
-| R6-1 to R6-5 | R6-1 and R6-2 belong to the timing row, which is not drawn yet. R6-3 (the common-source term) has the term measured on the static circuit and carried by the model, and the switch pairs lengthened to 0.26u, which brought it to 1.98, 1.50 and 2.47 fF at tt, ss_cold and ff_hot, still over the 2.1 fF budget at ff_hot. R6-4 (the offered options) is answered by a change outside them, the slave's stack nodes held at VSS, which costs 0.024 mW and no device. R6-5 (the average's INL from static currents) has the model's 31-cycle average in the sfdr bench and the rows dwa_avg_inl and dwa_avg_inl_corners, which are open (section 14) |
+| R4-1 to R4-7 | R4-1, R4-2, R4-4, R4-5 and R4-6 closed; R4-7 (the falling-edge disturbance) stated in section 5 and printed by the glitch bench. R4-3 (the model and the mode's own error) has its benches, and the row dwa_error they feed is met in C8 (section 9.3) |
+| R5-1 to R5-5 | R5-1 (the row must not hide the cell currents) is closed by the drains kept as ports of the row and the separate output_bus. R5-2 (cell nets of unequal length) is closed inside the row by identical tiles with equal straps, 2.79 to 2.81 fF of cell net and 3.86 to 3.87 fF of common source on every MSB cell (section 15); the array's own Metal4 straps keep their lengths. R5-3 (the skew row must see the tail of many switching cells) has its swap edges in the timing run and the rows msb_swap_skew and msb_swap_skew_corners. The tail went with the cascode move, and msb_swap_skew and msb_swap_skew_corners are met in C8 (section 9.3). R5-4 (CI time) has the four-segment model bench, whose levels differ from the uncut run's by up to 2.4 uV without mismatch against the plan's 1 uV (section 7), and the run times of section 13. R5-5 (a row that the layout can move) has row_tau_match in the row's configuration and the 2 ohm stop on the buses |
+| R6-1 to R6-5 | R6-1 and R6-2 belong to the timing row, which is not drawn yet. R6-3 (the common-source term) has the term measured on the static circuit and carried by the model, and the switch pairs lengthened to 0.26u, which brought it to 1.98, 1.50 and 2.47 fF at tt, ss_cold and ff_hot, still over the 2.1 fF budget at ff_hot. R6-4 (the offered options) is answered by a change outside them, the slave's stack nodes held at VSS, which costs no device, with power at tt 0.010 mW above C6's. R6-5 (the average's INL from static currents) has the model's 31-cycle average in the sfdr bench and the rows dwa_avg_inl and dwa_avg_inl_corners, which are open (section 14) |
 
 ## 12. Planted faults
 
-Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C6 by the check that it aims at.
+Each planted fault is a patch applied by signoff to a copy of the project, and each was caught in C8 by the check that it aims at: vbc_diode with a sink margin of -102.4 mV at ff_hot, cell16_unit with a DNL of 1.073 LSB, gp_gn_swap with a model error of 8.58 LSB, do11 with 102 wrong outputs and dwa_wrap with 15,744.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -334,25 +344,25 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## 13. CI time
 
-C6 took 62.7 minutes of wall time on the 8 cores, inside the 70-minute target of the plan's simulation-time table and over the 30-minute aim. Each part's minutes, read from the file times of C6's run folders, are listed below beside C5's and the plan's targets.
+C8 took 64.1 minutes of wall time on the 8 cores, inside the 70-minute target of the plan's simulation-time table and over the 30-minute aim. For its first 11 minutes the last block benches of X3 ran on the same machine. Each part's minutes, read from the file times of C8's run folders, are listed below beside C6's and the plan's targets.
 
-| Part | Runs | Minutes a run, C6 | C5 | Target | Minutes of the wall time, C6 |
+| Part | Runs | Minutes a run, C8 | C6 | Target | Minutes of the wall time, C8 |
 |---|---|---|---|---|---|
-| Build (co-simulation library, layouts and their extraction, routed decoder on 8 cores) and 217 tests | 1 | about 7 | about 7 | 7 | about 7 |
-| boundary | 3 | 22.5 to 24.9 | 30.1 to 32.9 | 25 | |
-| model (four segments side by side, with the block runs beside them) | 2 | 11.4 to 11.5 | 14.1 to 14.4 | 10 | |
-| glitch | 3 | 8.9 to 13.2 | 13.1 to 17.2 | 10 | |
-| fullscale | 3 | 6.0 to 7.0 | 9.1 to 10.6 | 8 | |
-| dwa, 2 seeds at each corner | 6 | 9.9 to 11.2 | 13.8 to 15.0 | 11 | |
-| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 4.5 to 9.3 | 5.2 to 11.5 | 2.5 | |
-| slice, with the crossing rows | 12 | 1.9 to 2.4 | 2.1 to 2.4 | 3 | |
-| headroom, mismatch, decoder, flow | 75 | under 0.1 | under 0.1 | | |
-| All rows, side by side | | | | 49 | 42.8 (C5 55.6) |
-| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 12.5 for both | 15.1 for both | 7 each | 12.5 |
-| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 2.4 | up to 4.2 | | |
-| Unit array and switch row configurations, with their layout faults | 2 | under 1 each | about 1 each | | about 1 |
+| Build (co-simulation library, layouts and their extraction, routed decoder on 8 cores) and 286 tests | 1 | about 7 | about 7 | 7 | about 7 |
+| boundary | 3 | 22.0 to 23.6 | 22.5 to 24.9 | 25 | |
+| model (four segments side by side, with the block runs beside them) | 2 | 9.9 to 10.3 | 11.4 to 11.5 | 10 | |
+| glitch | 3 | 9.1 to 12.0 | 8.9 to 13.2 | 10 | |
+| fullscale | 3 | 6.6 to 7.5 | 6.0 to 7.0 | 8 | |
+| dwa, 2 seeds at each corner | 6 | 9.7 to 10.6 | 9.9 to 11.2 | 11 | |
+| sfdr, 10 seeds at tt and 2 at ss_cold and ff_hot | 14 | 4.5 to 8.4 | 4.5 to 9.3 | 2.5 | |
+| slice, with the crossing rows | 12 | 1.7 to 2.1 | 1.9 to 2.4 | 3 | |
+| headroom, mismatch, decoder, flow | 75 | under 0.2 | under 0.1 | | |
+| All rows, side by side | | | | 49 | 41.9 (C6 42.8) |
+| Fault gp_gn_swap: the model bench at its 2 seeds, one after the other | 2 | 13.4 for both | 12.5 for both | 7 each | 13.4 |
+| Faults vbc_diode, cell16_unit, do11 and dwa_wrap, beside it | 4 | up to 2.6 | up to 2.4 | | |
+| Unit array and switch row configurations, with their layout faults | 2 | under 1 each | under 1 each | | about 1 |
 
-Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The model and sfdr runs miss their targets of the plan (11.5 against 10 and 9.3 against 2.5 minutes), and so do the longest glitch and dwa runs (13.2 against 10 and 11.2 against 11), while the boundary and fullscale runs and the sum of the rows meet theirs.
+Every run is a wall time on a machine that signoff keeps full, so each is an upper bound on its CPU time. The sfdr runs miss their target of the plan (8.4 against 2.5 minutes), and so do the longest glitch run (12.0 against 10) and the model runs by 0.3 minutes, while the boundary, fullscale and dwa runs and the sum of the rows meet theirs. The follow deck that the model, sfdr and dwa benches now run takes seconds, and the sfdr bench's held-code record in DWA mode (8,192 cycles of the model) about 5 seconds.
 
 ## 14. Open items
 

@@ -50,7 +50,7 @@ Each entry is a design failure met during the first cut or while closing the cor
 5. **Timing run twice as long with the swap edges.** The timing run gained six periods in which the halves of the MSB segment (cells 1 to 15 and 16 to 30) step alone, swap twice and step beside each other, so it runs 62 ns instead of 32 ns. The flattened deck of tt seed 1 was run by hand on 2026-12-24 in ngspice at three maximum steps, with `rusage` counting iterations, which the machine's load does not change. At 10 ps, 4,948 of its 6,670 accepted points fall outside the 0.7 ns after each rising CLK edge and the 0.5 ns after each falling one, so the maximum step sets three quarters of the points. At 15 ps the run took 14,460 transient iterations against 18,319 (21 % fewer), and at 20 ps 12,778 (30 % fewer). Against the 10 ps run, the LSB and MSB steps by area moved by at most 0.11 ps at 15 ps and 0.20 ps at 20 ps, msb_skew_ps and msb_swap_skew_ps by 0.07 ps and 0.10 ps, and the half steps by 0.26 ps and 0.34 ps. A reltol of 3e-4 at 20 ps moved msb_off_step_ns by 1.9 ps and was dropped. Fix: the timing run uses a 15 ps maximum step at reltol 1e-4. The half steps miss the 0.2 ps aim by 0.06 ps; they are read from a step of 15 cells, half the size of the full segment's, so the same error of the area is twice as large in time.
 6. **Cut boundary run not equal to the uncut one.** The model bench runs the boundary sequence as four segments side by side (18, 17, 17 and 17 codes, each after reset, three cycles of code 0 and the code before its first step, 25 cycles each), so that the planted model fault, which reruns both seeds one after the other, no longer runs two 24-minute whole-DAC runs. On 2026-12-24 at tt the cut levels were compared with those of an uncut run on the same seeds (`signoff sim signoff/lodrivesegdac.toml model --corner tt`, before and after the cut, extracted array). They differ by at most 0.0017 and 0.0040 uV in the first segment, and by up to 6.20 uV (0.008 LSB, seed 1) and 1.72 uV (seed 2) at the first codes of the later segments, against the plan's 1 uV. The difference fades over the following MSB steps. The plain-mode DAC therefore keeps a slow memory of its switching history beyond its latches, most likely the bias lines VBN and VBC, which every switching cell kicks through its sink and cascode and which recover through the decoupled reference branch. Running the MSB codes 8 to 176 ahead of the last segment's lead-in (22 more cycles) brought its difference to 1.05 to 1.11 uV, still over 1 uV, at almost twice the cycles. Not fixed: the cut stays, and error_lsb moved from 0.0157 to 0.0115 LSB (seed 1) and stayed at 0.0197 LSB (seed 2) against the 0.15 LSB limit. The 1 uV equality of the plan is not met. The node that holds the memory was not measured.
 
-    Remeasured on 2026-12-25 on the tree of d532be1 (extracted array, switch row and buses, every other block its schematic), without mismatch at tt, with one deck that saves VBN and VBC beside the output: the uncut boundary sequence and segments 2 to 4 of the cut, each a copy of benches/boundary.sp with its segment's vector file and stop time, run side by side through `signoff sim` with a scratch configuration. The levels of a segment's own codes differ from the uncut run's by up to 0.96 uV in segment 2, 0.35 uV in segment 3 and 2.38 uV in segment 4 (code 184), still over the plan's 1 uV in segment 4. At the same instants VBC differs by 57, 153 and 158 uV at each segment's first code and decays by about 16 % a cycle (a time constant of about 29 ns), while VBN differs by at most 3.9 uV. The memory is therefore held on VBC, the cascode gate line. Every cell's cascode kicks it through its gate capacitance at each edge, and the 16 uA diode branch behind its 2.4 pF recovers slowly, so its level follows the recent switching activity. It was left as it is, because error_lsb stays near 0.02 LSB against 0.15 LSB.
+    Remeasured on 2026-12-25 on the tree of d532be1 (extracted array, switch row and buses, every other block its schematic), without mismatch at tt, with one deck that saves VBN and VBC beside the output: the uncut boundary sequence and segments 2 to 4 of the cut, each a copy of benches/boundary.sp with its segment's vector file and stop time, run side by side through `signoff sim` with a scratch configuration. The levels of a segment's own codes differ from the uncut run's by up to 0.96 uV in segment 2, 0.35 uV in segment 3 and 2.38 uV in segment 4 (code 184), still over the plan's 1 uV in segment 4. At the same instants VBC differs by 57, 153 and 158 uV at each segment's first code and decays by about 16 % a cycle (a time constant of about 29 ns), while VBN differs by at most 3.9 uV. The memory is therefore held on VBC, the cascode gate line. Every cell's cascode kicks it through its gate capacitance at each edge, and the 16 uA diode branch behind its 2.4 pF recovers slowly, so its level follows the recent switching activity. It was left as it is, because error_lsb stays at 0.017 to 0.038 LSB against 0.15 LSB (C6 and the clean-clone CI run of 7866250).
 7. **Rows with samples ran at typical only.** The first clean-clone CI run of this stage (commit db2197e, 2026-12-24) ran the dwa bench and the sfdr bench at tt alone, because signoff runs a row's samples at the typical corner unless the row names its corners, and the rows dwa_idle_glitch, msb_skew and msb_swap_skew named none. It was stopped after 50 minutes. Fix: dwa_idle_glitch and its stretch row name all three corners with two seeds, and msb_skew_corners and msb_swap_skew_corners hold the slow and fast corners with two seeds of the sfdr bench beside the ten tt seeds of msb_skew and msb_swap_skew. Ten seeds at all three corners would add about 200 run minutes, about 25 minutes of CI, so they stay in `make sfdr`.
 8. **Draw-order test off by the solver's own tolerance.** After the cascode move, tests/test_draw_order.py found the cell currents of its deck with an idle kit device after the design 3e-5 away from those of the plain deck (2026-12-25), where a device ahead of the design moves them by 1.8 %. Adding a node changes the operating point's Newton path, and the default tolerances let it end 3e-5 away. Fix: the test's decks solve at reltol 1e-9, abstol 1e-18 and vntol 1e-12, which gives equal currents again; the test's own comparison is unchanged.
 
