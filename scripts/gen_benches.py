@@ -85,7 +85,6 @@ def static_core():
     return "\n".join(lines)
 
 
-
 def follow_core():
     """The static circuit with the gates on two lines and the drains on two buses, each kind through its own ammeter."""
     lines = banner("follow_core.inc", "bias, array and switch pairs on two drain buses")
@@ -104,6 +103,7 @@ def follow_core():
               "vnm    NM      OUTN  0"]
     lines += ["", RULE, "* Supplies and reference", RULE] + supplies() + reference() + [""]
     return "\n".join(lines)
+
 
 def dac_fixture():
     lines = banner("dac_fixture.inc", "whole-DAC test fixture around the top level")
