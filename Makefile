@@ -93,7 +93,7 @@ CROSS_CONFIG  := sweeps/crossings.toml
 CROSS_CORNERS := sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 BLOCK_CORNERS := sf_cold_dhi,sf_cold_ahi,fs_cold_dhi,fs_cold_ahi,ss_cold_dhi,ff_hot_dhi,ss_hot_low,ff_hot_low
 ROW_BENCHES   := headroom slice
-BLOCK_BENCHES := array_block bias_block latch_block driver_block tree_block
+BLOCK_BENCHES := bias_block latch_block driver_block tree_block
 
 crossings: build
 	mkdir -p build/signoff
@@ -103,6 +103,10 @@ crossings: build
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS),$(BLOCK_CORNERS) > build/signoff/crossings.$$bench.log 2>&1 || true; \
 	done
+	# The array bench reads each sink's Vdsat by device probe, which the
+	# extracted array does not keep, so it runs on the schematic array. Its
+	# figures are an operating point, which the extracted capacitors do not move.
+	signoff sim $(CROSS_CONFIG) array_block --schematic --corner $(CROSS_CORNERS),$(BLOCK_CORNERS) > build/signoff/crossings.array_block.log 2>&1 || true
 	$(PYTHON) scripts/crossings.py build/signoff "make crossings, $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 	@echo "crossings: table in doc/crossings.md"

@@ -296,7 +296,7 @@ The specification sets no limit for the DWA mode, so the mode's rows are the pro
 
 ## 10. Crossings
 
-Each block's shortest bench was run outside CI at the crossings of the ranges on the extracted array and switch row, with the slave's stack nodes held at VSS and the 4u/0.26u switch pairs (X3, `make crossings` on the circuits of commit 7866250, 2026-12-25). The headroom and slice benches ran through the make target, and the five block benches with its own commands, side by side to save time. The worst figure over the crossing corners of each bench is given below, with X2's (the tree of C6) beside it. The full table is doc/crossings.md, in which no figure lies outside its limit and none is missing.
+Each block's shortest bench was run outside CI at the crossings of the ranges on the extracted array and switch row, with the slave's stack nodes held at VSS and the 4u/0.26u switch pairs (X3, `make crossings` on the circuits of commit 7866250, 2026-12-25). The headroom and slice benches ran through the make target, and the five block benches with its own commands, side by side to save time. The worst figure over the crossing corners of each bench is given below, with X2's (the tree of C6) beside it. The full table is doc/crossings.md, in which no figure lies outside its limit. Its array_block section holds full scale alone, because the bench's margin lines read device probes that the extracted array does not keep, in X2 as in X3. The margins were read afterwards with the schematic array, which `make crossings` now uses for that bench (design notes, section 4, entry 9).
 
 | Bench | Crossing corners | Figure | Worst, X3 | Where | X2 | Limit |
 |---|---|---|---|---|---|---|
@@ -307,6 +307,7 @@ Each block's shortest bench was run outside CI at the crossings of the ranges on
 | slice | 28 | cascode margin during an edge | 81.2 mV | ss at 85 C, 1.08 V | 57.7 mV | 0 mV at least |
 | slice | 28 | CLK to gate crossing | 0.549 ns | ss at 85 C, 1.08 V | 0.555 ns | 0.6 ns (budget) |
 | array_block | 15 | full scale, no mismatch | 1.016 to 1.026 mA | fs_cold, ff_hot | 1.015 to 1.026 mA | 0.9792 to 1.0608 mA |
+| array_block, schematic array, run after X3 | 15 | sink, cascode, switch margin | 45.1, 88.5, 138.1 mV | ff, ss, ff at the DVDD-high and 85 C corners | not read | 0 mV at least |
 | bias_block | 15 | bias current from AVDD | 18.53 uA | sf, cold, AVDD high | 18.53 uA | 20 uA at most |
 | latch_block | 15 | wrong captures of 190 | 0 | every corner | 0 | 0 |
 | latch_block | 15 | CLK to gate crossing | 0.594 ns | ss at 85 C, 1.08 V | 0.597 ns | 0.6 ns (budget) |

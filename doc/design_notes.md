@@ -53,6 +53,7 @@ Each entry is a design failure met during the first cut or while closing the cor
     Remeasured on 2026-12-25 on the tree of d532be1 (extracted array, switch row and buses, every other block its schematic), without mismatch at tt, with one deck that saves VBN and VBC beside the output: the uncut boundary sequence and segments 2 to 4 of the cut, each a copy of benches/boundary.sp with its segment's vector file and stop time, run side by side through `signoff sim` with a scratch configuration. The levels of a segment's own codes differ from the uncut run's by up to 0.96 uV in segment 2, 0.35 uV in segment 3 and 2.38 uV in segment 4 (code 184), still over the plan's 1 uV in segment 4. At the same instants VBC differs by 57, 153 and 158 uV at each segment's first code and decays by about 16 % a cycle (a time constant of about 29 ns), while VBN differs by at most 3.9 uV. The memory is therefore held on VBC, the cascode gate line. Every cell's cascode kicks it through its gate capacitance at each edge, and the 16 uA diode branch behind its 2.4 pF recovers slowly, so its level follows the recent switching activity. It was left as it is, because error_lsb stays at 0.017 to 0.038 LSB against 0.15 LSB (C6 and the clean-clone CI run of 7866250).
 7. **Rows with samples ran at typical only.** The first clean-clone CI run of this stage (commit db2197e, 2026-12-24) ran the dwa bench and the sfdr bench at tt alone, because signoff runs a row's samples at the typical corner unless the row names its corners, and the rows dwa_idle_glitch, msb_skew and msb_swap_skew named none. It was stopped after 50 minutes. Fix: dwa_idle_glitch and its stretch row name all three corners with two seeds, and msb_skew_corners and msb_swap_skew_corners hold the slow and fast corners with two seeds of the sfdr bench beside the ten tt seeds of msb_skew and msb_swap_skew. Ten seeds at all three corners would add about 200 run minutes, about 25 minutes of CI, so they stay in `make sfdr`.
 8. **Draw-order test off by the solver's own tolerance.** After the cascode move, tests/test_draw_order.py found the cell currents of its deck with an idle kit device after the design 3e-5 away from those of the plain deck (2026-12-25), where a device ahead of the design moves them by 1.8 %. Adding a node changes the operating point's Newton path, and the default tolerances let it end 3e-5 away. Fix: the test's decks solve at reltol 1e-9, abstol 1e-18 and vntol 1e-12, which gives equal currents again; the test's own comparison is unchanged.
+9. **Array block bench's margins lost at the crossings.** benches/blocks/array_tb.sp reads each sink's, cascode's and switch's Vdsat through device probes, which the extracted array and row do not keep, so at every crossing corner of `make crossings` ngspice stopped the margin lines with "no such device or model name n.xarray.xsink_lsb1.nsg13_lv_nmos" (257 in all), and doc/crossings.md held only full_scale_ma for array_block in X2 and X3 while counting no figure missing. Fix: `make crossings` runs array_block with `--schematic`, because its figures are an operating point, which the extracted capacitors do not move, and the extracted headroom bench holds the same margins. Run that way on 2026-12-25 at the 15 crossing corners on the circuits of 7866250 (`signoff sim sweeps/crossings.toml array_block --schematic`, separately from X3), it gave full scale 1.016 to 1.026 mA and the least sink, cascode and switch margins 45.1 mV (ff_hot, DVDD 1.32 V), 88.5 mV (ss, 85 C, 1.08 V) and 138.1 mV (ff_hot, DVDD 1.32 V), the figures of the extracted headroom bench at the same conditions. doc/crossings.md was not rewritten, since its other benches' run logs were not kept.
 
 ## 5. Array layout
 
