@@ -64,6 +64,7 @@ Each entry is a design failure met during the first cut or while closing the cor
 
 1. **Decoder output cell counted twice.** The first per-line delays that scripts/flow.sh wrote ran from the falling CLK edge to the decoder's output port, so they held the flow's own sg13g2_buf_2 port cell (0.05 to 0.20 ns over the libraries), and every whole-DAC deck then added a transistor-level sg13g2_buf_2 after each delay. Each line reached its latch up to 0.2 ns late, which overstates the hold margin at the fast corner. Fix: each delay ends at the input of the port cell, which the timing script checks to be sg13g2_buf_2. The line delays went from 0.833 to 1.554 ns to 0.666 to 1.378 ns at the slow library and from 0.317 to 0.528 ns to 0.256 to 0.478 ns at the fast one (summaries printed by scripts/flow.sh).
 2. **Boundary run over its time limit.** With each decoder line at its own delay from the flow, the boundary run took 33.7 minutes at tt and 29.5 at ff_hot, against 23 to 29 minutes with one fixed 0.8 ns delay, and the run at ss_cold passed the bench's 40-minute limit and was stopped (the clean-clone CI run of e5e4cc4, which was then abandoned). The 38 lines now change at up to 38 instants a cycle, each with its own 80 ps bridge edge, which is the likely cause, but the split was not measured. Fix: the boundary and model benches have 90 minutes a run.
+3. **Latch setup over the constraints' bound (2026-12-25).** flow/decoder.sdc took the latch's setup and hold as 0.15 ns each, a bound that no bench had measured. benches/blocks/latch_window_tb.sp, which bisects the data edge against the latch's own clock leaf until the gate crossing comes 10 % late or the wrong side is taken, gave a setup of up to 0.181 ns at ss_cold with D falling (0.114 ns at tt, 0.082 ns at ff_hot) and a hold of at most 0.029 ns, on the latch with its stack nodes held at VSS (`signoff sim signoff/lodrivesegdac.toml latch_window_block` at the three corners). Fix: the output delay takes a setup of 0.19 ns, and the hold keeps its 0.15 ns. The worst setup path stays the register path from CODE[3] with 0.387 ns of slack, and the line delays did not change (`make crossings` and the clean-clone CI run of 7866250 rebuilt the flow).
 
 ## 7. DWA mode
 
