@@ -127,7 +127,7 @@ make tt       # the whole DAC at typical on the boundary, glitch and full-scale 
 
 `.ci/run` runs `make check`, the test command of the project. It builds the decoder's co-simulation library, the GDS of the array, the switch row and the output buses with their extraction (`make pex`, which writes build/extracted and the row's finger-merged netlist that every deck simulates) and the routed decoder with its line delays (`make flow`), runs the Python tests, and then runs `signoff run` on signoff/lodrivesegdac.toml, signoff/unit_array.toml and signoff/switch_row.toml. Other targets are `make model` (the model against the whole DAC at tt, 2 seeds), `make sfdr` (the model's SFDR records in both modes, the DWA mode's 31-cycle average and low-band error, the measured common-source term and the timing run's skews, 10 seeds at each of the three corners, where CI takes 10 at tt and 2 at the other two), `make dwa` (the DWA mode, model against the whole DAC, 2 seeds at each corner), `make plots` (the datasheet plots from the runs in build/signoff/lodrivesegdac), `make corners` (every whole-DAC, headroom and slice bench at every corner), `make mismatch` (20 seeds at each corner) with `make inl` (the INL and DNL table of those runs, with the DWA mode's static bound), `make crossings` (each block's shortest bench at the crossing corners of sweeps/crossings.toml, written to doc/crossings.md), `make layout` (the GDS of the array, the row, the buses and the row with its buses, with each bus's resistance), `make pex` (their extraction in build/extracted, the row's finger-merged netlist and the row's report of cell-net, gate-line and coupling capacitance), `make test` and `make generated` (rewrites the generated netlists, fixtures and vector files). A block bench runs at any corner with `signoff sim signoff/lodrivesegdac.toml latch_block --corner ss_cold` (also driver_block, bias_block, array_block, tree_block, cosim_block and latch_window_block, which finds the latch's setup and hold), and at a crossing corner with `signoff sim sweeps/crossings.toml latch_block --corner fs_cold`.
 
-C8 exited 0 after 3,844 s (64.1 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 51 of 53 spec items passed in 2,515 s, and the two that failed (dwa_avg_inl and dwa_avg_inl_corners) are open rows of signoff/pending; 5 of 5 faults were caught in 806 s. signoff/unit_array.toml ended in SIGNOFF PASS, with 55.5 mV of sink margin and 154.1 mV of cascode margin and its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6), row_tau_match 0.119 % and its layout fault caught. The 286 Python tests passed. The commits after 7866250 change documents, the datasheet's pictures and the blank lines between two functions of scripts/gen_benches.py, whose output `make generated` leaves unchanged; CI was not rerun on them.
+C8 exited 0 after 3,844 s (64.1 minutes) of wall time, inside the 120-minute limit and the 70-minute target and over the 30-minute aim (section 4). signoff/lodrivesegdac.toml ended in SIGNOFF OPEN, not signed off: 51 of 53 spec items passed in 2,515 s, and the two that failed (dwa_avg_inl and dwa_avg_inl_corners) are open rows of signoff/pending; 5 of 5 faults were caught in 806 s. signoff/unit_array.toml ended in SIGNOFF PASS, with 55.5 mV of sink margin and 154.1 mV of cascode margin and its layout fault caught. signoff/switch_row.toml ended in SIGNOFF OPEN with its one 'tool:' item (section 6), row_tau_match 0.119 % and its layout fault caught. The 286 Python tests passed. The commits after 7866250 change documents, the datasheet's pictures, the blank lines between two functions of scripts/gen_benches.py, whose output `make generated` leaves unchanged, and the crossings target of the Makefile, which CI does not run (design notes, section 4, entry 9); CI was not rerun on them.
 
 ## 6. Open items
 
